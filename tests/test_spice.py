@@ -1,0 +1,33 @@
+import pytest
+
+from measure import spice
+
+
+def test_parse_reads_figures_only():
+    text = "Circuit: x\nsnm_mv = 1.5e+02\nwm0_mv = 2.1e2\nnote = nan\nfoo bar = 3\n"
+    assert spice.parse(text) == {"snm_mv": 150.0, "wm0_mv": 210.0, "note": pytest.approx(float("nan"), nan_ok=True)}
+
+
+def test_run_divider(tmp_path):
+    body = """
+r1 a b 1k
+r2 b 0 3k
+v1 a 0 4
+.control
+op
+let vb = v(b)
+print vb
+.endc
+"""
+    figures = spice.run("* divider\n" + body + ".end\n", tmp_path)
+    assert figures["vb"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_run_raises_on_error(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("* broken\nr1 a 0\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def test_run_raises_on_unknown_subcircuit(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("* broken\nx1 a 0 nosuch\nv1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path)
