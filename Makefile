@@ -1,0 +1,46 @@
+# sram16x16 build, benches and sign-off
+PYTHON ?= python3
+CONFIG ?= signoff/sram16x16.toml
+CORNER ?= tt
+SAMPLES ?= 0
+
+GENERATED = spice/column.spice spice/core.spice spice/sram16x16.spice spice/decoder.spice \
+	benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/standby.sp
+
+BENCHES = hold_snm write_margin latch_offset column_read macro_pattern standby power vmin \
+	decoder_walk control_timing
+
+.PHONY: all netlists sizing test signoff clean $(BENCHES)
+
+all: netlists sizing
+
+netlists: $(GENERATED)
+
+# gm/ID and delay tables, about two minutes of ngspice
+sizing:
+	$(PYTHON) sizing/generate.py
+
+spice/decoder.spice: spice/make_decoder.py
+	$(PYTHON) spice/make_decoder.py
+
+spice/column.spice spice/core.spice spice/sram16x16.spice: spice/generate.py
+	$(PYTHON) spice/generate.py
+
+benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/standby.sp: benches/make_decks.py measure/pattern.py
+	$(PYTHON) benches/make_decks.py
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit $$?; \
+	done
+
+# one bench at one corner, for example: make macro_pattern CORNER=ss
+$(BENCHES): netlists
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
+
+clean:
+	rm -rf build

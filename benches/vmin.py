@@ -1,0 +1,69 @@
+#!/usr/bin/env python3
+"""Runs the macro pattern at tt at several supplies side by side and prints the lowest that passes."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import pattern_check  # noqa: E402
+from measure import spice  # noqa: E402
+
+SUPPLIES = (1.5, 1.4, 1.3, 1.2, 1.1)
+
+
+def supply_deck(template, supply):
+    body = re.sub(r"\$ROOT\b", str(ROOT), template.split("\n", 1)[1])
+    body = body.replace(".end\n", "").rstrip()
+    return spice.deck(f"macro pattern at {supply} V", f".param vdd={supply}\n{body}")
+
+
+def lowest_passing(errors):
+    """The lowest supply reached from the top through passing supplies only.
+
+    errors maps each supply to its bit errors; None means no supply passes.
+    """
+    lowest = None
+    for supply in sorted(errors, reverse=True):
+        if errors[supply] != 0:
+            break
+        lowest = supply
+    return lowest
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    template = (ROOT / "benches" / "macro_pattern.sp").read_text()
+    runs = {}
+    for supply in SUPPLIES:
+        run_folder = folder / f"vdd_{supply:.2f}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        (run_folder / "run.sp").write_text(supply_deck(template, supply))
+        log = open(run_folder / "run.log", "w")
+        runs[supply] = (run_folder, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT), log)
+
+    errors = {}
+    for supply, (run_folder, process, log) in runs.items():
+        process.wait()
+        log.close()
+        output = (run_folder / "run.log").read_text()
+        if process.returncode != 0 or spice.ERROR.search(output):
+            print(f"ngspice failed at {supply} V; see {run_folder / 'run.log'}", file=sys.stderr)
+            return 1
+        errors[supply] = int(pattern_check.figures(run_folder / "waves.txt")["bit_errors"])
+        print(f"bit_errors_{int(round(supply * 100))} = {errors[supply]}")
+
+    lowest = lowest_passing(errors)
+    if lowest is None:
+        print(f"the pattern fails at every supply from {max(SUPPLIES)} V down", file=sys.stderr)
+        return 1
+    print(f"vdd_min_v = {lowest}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

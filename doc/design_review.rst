@@ -1,0 +1,57 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it, and they worked concrete cases through it by hand. A second reading of the plan added five more cases. Each case that held is listed below with its fix and the bench and figure that now covers it. Severity high means a binding row or the whole function would fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Cells written 0 hold vga at vss through their inverter-2 NMOS and access device, so a 1 written beside them (0x0001 over 0x0000 at ss or sf, 1.5 V) loses its assist and stays 0.
+     - high
+     - A write takes two steps under one wwl pulse. The fill step drives every wbl high with the assist off, so the whole word goes to 1 while vga floats. The data step then writes each 0 against inverter 2's weak PMOS.
+     - write_margin (wm0_mv, wm1_mv) with 0x0001 and 0x5555 over 0x0000 and their inverses over 0xFFFF, every corner, 30 samples. macro_pattern starts from all-zero words.
+   * - Sixteen latches kick the shared ref when sae fires, so ref drops several times further than rbl and a 0 reads as 1.
+     - high
+     - ref carries sixteen times rbl's capacitance (a kit MIM capacitor over the replica column), so both inputs drop alike, and eight replica stacks discharge it at half of a 0 cell's rate.
+     - column_read with fifteen more latches on ref as transistors (sense0_mv, sense1_mv, rows sense_margin_0 and sense_margin_1 at every corner).
+   * - rwl_replica came straight from control while the real rwl passed predecode, final gate and driver, so sae fired before rbl moved.
+     - high
+     - A seventeenth dummy row in the decoder, with its selects tied active and the same gate, driver and load, drives rwl_replica.
+     - column_read, which contains the whole decoder and its dummy row (access_ns, row read_access).
+   * - Wordline enables rose with the clock while the old selects were still valid, so back-to-back accesses pulsed the previous word's wordline.
+     - high
+     - ren and wen rise from a decode-done path: a kit register reset in the low phase, a copy of the predecode gate and a copy of the row driver's final gate.
+     - macro_pattern runs words 0, 5, 10 and 15 back to back and prints wl_glitch_mv. decoder_walk walks all sixteen addresses (row address_walk).
+   * - wbl returned low before wwl fell at the end of a write, so a freshly written 1 was emptied at ff and fs.
+     - medium
+     - wbl_en is wen stretched through a replica of the row path (a row driver into sixteen cells' access gates), so wbl falls only after wwl.
+     - control_timing (wbl_hold_ns, row wbl_hold, at least 0.2 ns at every corner). macro_pattern prints the least wwl-to-wbl time over all writes (wbl_hold_ns).
+   * - The vmin bisection and the CI time did not fit: three macro runs in a chain took 36 minutes.
+     - medium
+     - vmin is one command bench that runs four supplies side by side.
+     - doc/ci-times.md, with each bench's wall time from the CI log.
+   * - The four pattern words have addr[3:2] equal to addr[1:0], so a decoder in which both predecoders read addr[1:0] passes the pattern while twelve rows are unreachable.
+     - high
+     - A bench of control and decoder writes and reads all sixteen addresses in an order that changes one to four address bits at a time, and counts every access in which the addressed line did not rise or another line rose.
+     - decoder_walk (wrong_rows, row address_walk). A copy with both predecoders on addr[1:0] gave 48.
+   * - The plan promises 100 mV at sae for a 4 sigma weak cell, but no bench applies a weak cell or replica mismatch.
+     - high
+     - Nominal margins are now gated at 100 mV at every corner. A read of a 4 sigma weak cell with replica mismatch is not built yet and stands on the pending list.
+     - column_read (rows sense_margin_0 and sense_margin_1, nominal cells only).
+   * - Nothing set the length of the write steps, so the margin bench could use longer steps than the macro.
+     - medium
+     - The fill step ends at the falling clock edge, when the decode-done register is reset. The data step lasts for a chain of kit delay cells after that. The margin bench uses 6 ns and 1.2 ns, shorter than control gives at any corner.
+     - control_timing (fill_ns and data_ns, rows fill_step and data_step at every corner).
+   * - The margin data words always had many cells sharing vga, or vga starting near 0 V, so both margins were measured with help that legal data do not give.
+     - high
+     - 0xFFFF over 0xFFFE (one cell must raise the floating vga) joins the write-1 cases, and 0xFFFE over 0x0000 (one cell must discharge the vga left by the fill) joins the write-0 cases. Each margin is the worst of its cases, under mismatch.
+     - write_margin (wm0_mv, wm1_mv), every corner, 30 samples.
+   * - No transistor bench runs the margin test mode, so a wa_bias that never powers up, a vwa at the wrong level or swapped test_ref codes go unseen.
+     - high
+     - Not built yet. The test-mode bench, with the cell weakness that each setting must reject, stands on the pending list.
+     - none yet

@@ -1,0 +1,148 @@
+"""Access schedules for the control and decoder benches, and the netlist lines that drive them."""
+
+import dataclasses
+
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 10.0
+SETUP_NS = 5.0
+RAMP_NS = 0.2
+WORDS = 16
+BITS = 16
+
+ADDRESS_PINS = [f"a{bit}" for bit in range(4)]
+DATA_PINS = [f"d{bit}" for bit in range(BITS)]
+INPUT_PINS = ["ce", "we"] + ADDRESS_PINS + DATA_PINS + ["test_ref0", "test_ref1", "test_wa"]
+
+CONTROL_PORTS = (
+    ["clk", "ce", "we"] + ADDRESS_PINS + DATA_PINS + ["test_ref0", "test_ref1", "test_wa", "tbl"]
+    + [f"aq{bit}" for bit in range(4)] + [f"dq{bit}" for bit in range(BITS)]
+    + ["test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en", "vdd", "vss"]
+)
+DECODER_PORTS = (
+    [f"aq{bit}" for bit in range(4)] + ["ren", "wen", "wal"]
+    + [f"rwl{word}" for word in range(WORDS)] + [f"wwl{word}" for word in range(WORDS)]
+    + [f"vga{word}" for word in range(WORDS)] + ["rwl_replica", "vdd", "vss"]
+)
+
+
+@dataclasses.dataclass(frozen=True)
+class Access:
+    kind: str  # "idle", "read" or "write"
+    word: int = 0
+    data: int = 0
+
+    def __post_init__(self):
+        if self.kind not in ("idle", "read", "write"):
+            raise ValueError(f"unknown access kind {self.kind!r}")
+        if not 0 <= self.word < WORDS:
+            raise ValueError(f"word {self.word} out of range")
+
+
+def edge_ns(cycle):
+    return FIRST_EDGE_NS + cycle * PERIOD_NS
+
+
+def levels(access):
+    """Logic level of every input pin during one access."""
+    values = {
+        "ce": int(access.kind != "idle"),
+        "we": int(access.kind == "write"),
+        "test_ref0": 0,
+        "test_ref1": 0,
+        "test_wa": 0,
+    }
+    for bit in range(4):
+        values[f"a{bit}"] = (access.word >> bit) & 1
+    for bit in range(BITS):
+        values[f"d{bit}"] = (access.data >> bit) & 1
+    return values
+
+
+def pwl(sequence, invert):
+    """PWL text for one pin: a level per cycle, changed SETUP_NS before each edge."""
+    def volts(level):
+        return "{vdd}" if level ^ invert else "0"
+
+    points = [f"0 {volts(sequence[0])}"]
+    for cycle in range(1, len(sequence)):
+        if sequence[cycle] == sequence[cycle - 1]:
+            continue
+        start = edge_ns(cycle) - SETUP_NS
+        points.append(f"{start:g}n {volts(sequence[cycle - 1])}")
+        points.append(f"{start + RAMP_NS:g}n {volts(sequence[cycle])}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def drivers(schedule):
+    """Supplies, the clock and every input pin, each through a kit inverter from its own source."""
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "vdrive vdrive 0 {vdd}",
+        "",
+        "* clock, high phase first",
+        f"vclk clk_source 0 pulse({{vdd}} 0 {FIRST_EDGE_NS - RAMP_NS / 2:g}n {RAMP_NS:g}n {RAMP_NS:g}n "
+        f"{PERIOD_NS / 2 - RAMP_NS:g}n {PERIOD_NS:g}n)",
+        "xclk clk_source 0 0 vdrive vdrive clk sky130_fd_sc_hd__inv_4",
+        "",
+        "* inputs",
+    ]
+    table = [levels(access) for access in schedule]
+    for pin in INPUT_PINS:
+        sequence = [row[pin] for row in table]
+        lines.append(f"v{pin} {pin}_source 0 {pwl(sequence, invert=True)}")
+        lines.append(f"x{pin} {pin}_source 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__inv_2")
+    return lines
+
+
+def control_and_decoder(root):
+    """The two blocks under test on nets named as their ports, with vss and wal (no test mode) on ground."""
+    ports = {name: name for name in CONTROL_PORTS}
+    ports["vss"] = "0"
+    decoder = {name: name for name in DECODER_PORTS}
+    decoder["vss"] = "0"
+    decoder["wal"] = "0"
+    return [
+        f".include {root}/spice/control.spice",
+        f".include {root}/spice/decoder.spice",
+        f".include {root}/spice/replica_column.spice",
+        "xcontrol " + " ".join(ports[name] for name in CONTROL_PORTS) + " control",
+        "xdecoder " + " ".join(decoder[name] for name in DECODER_PORTS) + " decoder",
+    ]
+
+
+def mos(name, drain, gate, source, kind, width, length=0.15, count=1):
+    """A kit MOSFET with contacted junctions, for bench loads."""
+    bulk = "vdd" if kind == "p" else "0"
+    area = width * 0.29
+    perimeter = 2 * (width + 0.29)
+    sizes = f"w={width:g} l={length:g} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+    multiple = f" m={count}" if count > 1 else ""
+    return f"{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind}fet_01v8 {sizes}{multiple}"
+
+
+def column_loads():
+    """Read bitlines with their precharge, and a write driver on every column's wbl."""
+    lines = ["* column stand-ins"]
+    for bit in range(BITS):
+        lines += [
+            f"xpre{bit} pre_n rbl{bit} vdd precharge",
+            f"cw_rbl{bit} rbl{bit} 0 8f",
+            f"xwrite{bit} dq{bit} fill wbl_en wbl{bit} vdd 0 write_driver",
+            f"cw_wbl{bit} wbl{bit} 0 8f",
+        ]
+    return lines
+
+
+def replica_loads():
+    """The replica column itself, and sae loaded with sixteen latch tails as kit devices."""
+    # Each latch puts its tail NMOS and four reset PMOS on sae, copied here from
+    # sense_latch as kit devices.
+    return [
+        "* replica column, normal read",
+        "xreplica rwl_replica pre_n 0 0 ref tbl vdd 0 replica_column",
+        "cw_rwl_replica rwl_replica 0 22.8f",
+        "",
+        "* sae: sixteen latch tails",
+        mos("xsae_tail", "0", "sae", "0", "n", 3.0, count=BITS),
+        mos("xsae_reset", "vdd", "sae", "vdd", "p", 0.6, 0.3, count=4 * BITS),
+    ]
