@@ -3,6 +3,7 @@ PYTHON ?= python3
 CONFIG ?= signoff/sram16x16.toml
 CORNER ?= tt
 SAMPLES ?= 0
+JOBS ?= 7
 
 GENERATED = spice/column.spice spice/core.spice spice/sram16x16.spice spice/decoder.spice \
 	benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/standby.sp
@@ -10,7 +11,7 @@ GENERATED = spice/column.spice spice/core.spice spice/sram16x16.spice spice/deco
 BENCHES = hold_snm write_margin latch_offset column_read macro_pattern standby power vmin \
 	decoder_walk control_timing
 
-.PHONY: all netlists sizing test signoff clean $(BENCHES)
+.PHONY: all netlists sizing setup test signoff clean $(BENCHES)
 
 all: netlists sizing
 
@@ -29,13 +30,20 @@ spice/column.spice spice/core.spice spice/sram16x16.spice: spice/generate.py
 benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/standby.sp: benches/make_decks.py measure/pattern.py
 	$(PYTHON) benches/make_decks.py
 
-test: netlists
+setup: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+test: setup netlists
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
 	@for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit $$?; \
+		signoff run -j $(JOBS) $$config || exit $$?; \
 	done
 
 # one bench at one corner, for example: make macro_pattern CORNER=ss

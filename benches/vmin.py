@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
-"""Runs the macro pattern at tt at several supplies side by side and prints the lowest that passes."""
+"""Runs the macro pattern at tt at several supplies and prints the lowest that passes."""
 
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -13,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from benches import pattern_check  # noqa: E402
 from measure import spice  # noqa: E402
 
-SUPPLIES = (1.5, 1.4, 1.3, 1.2, 1.1)
+SUPPLIES = (1.4, 1.3, 1.2, 1.1)
 
 
 def supply_deck(template, supply):
@@ -38,21 +37,15 @@ def lowest_passing(errors):
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     template = (ROOT / "benches" / "macro_pattern.sp").read_text()
-    runs = {}
+    # One supply at a time: a macro run holds about 3 GB, and the other macro
+    # benches of a sign-off run beside this one.
+    errors = {}
     for supply in SUPPLIES:
         run_folder = folder / f"vdd_{supply:.2f}"
-        run_folder.mkdir(parents=True, exist_ok=True)
-        (run_folder / "run.sp").write_text(supply_deck(template, supply))
-        log = open(run_folder / "run.log", "w")
-        runs[supply] = (run_folder, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT), log)
-
-    errors = {}
-    for supply, (run_folder, process, log) in runs.items():
-        process.wait()
-        log.close()
-        output = (run_folder / "run.log").read_text()
-        if process.returncode != 0 or spice.ERROR.search(output):
-            print(f"ngspice failed at {supply} V; see {run_folder / 'run.log'}", file=sys.stderr)
+        try:
+            spice.run(supply_deck(template, supply), run_folder)
+        except spice.SimulationError as error:
+            print(f"at {supply} V: {error}", file=sys.stderr)
             return 1
         errors[supply] = int(pattern_check.figures(run_folder / "waves.txt")["bit_errors"])
         print(f"bit_errors_{int(round(supply * 100))} = {errors[supply]}")

@@ -31,12 +31,13 @@ CASES = {
 }
 
 EDGE_NS = 0.1
-RESOLUTION_MV = 10.0
+RESOLUTION_MV = 2.5
 LOWEST_VWL = 0.3
 
-# One transient a probe, the word before set by .ic. vga and the bitlines
-# come out of the operating point as in the macro between writes (assist on,
-# wbl low), and vwl and din are steady from the start.
+# One transient a probe, all in one ngspice session, so the netlist is
+# expanded once for each word before. That word is set by .ic. vga and the
+# bitlines come out of the operating point as in the macro between writes
+# (assist on, wbl low), and vwl and din are steady from the start.
 START_NS = 0.5
 CHECK_NS = 0.4
 WBL_EN_LAG_NS = 0.6
@@ -45,9 +46,9 @@ SETTLE_NS = 1.5
 # First probe and stride, in grid steps below vdd. A case starts from the
 # edge of the case before it in its group. The groups lie up to 200 mV apart,
 # so the first case of each starts cold, at a guess that suits every corner.
-COLD_GUESS = 40
-COLD_STRIDE = 8
-WARM_STRIDE = 1
+COLD_GUESS = 160
+COLD_STRIDE = 32
+WARM_STRIDE = 2
 GROUPS = [
     ["0001_over_0000", "5555_over_0000", "fffe_over_0000", "ffff_over_fffe"],
     ["fffe_over_ffff", "aaaa_over_ffff"],

@@ -6,7 +6,10 @@ import re
 import subprocess
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|simulation interrupted|timestep too small|failed!?$|ignored!?$|unknown subckt")
+ERROR = re.compile(
+    r"(?im)^\s*(error|fatal)\b|simulation interrupted|timestep too small|failed!?$"
+    r"|is not a valid .* line, ignored|unknown subckt"
+)
 
 
 class SimulationError(RuntimeError):

@@ -145,6 +145,7 @@ class Session:
 
     def command(self, lines):
         """Send lines and return the figures they print as {name: value}."""
+        # ngspice in pipe mode prints no end of output, so we echo a mark
         self.marks += 1
         mark = f"end_of_command_{self.marks}"
         try:

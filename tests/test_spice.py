@@ -31,3 +31,28 @@ def test_run_raises_on_error(tmp_path):
 def test_run_raises_on_unknown_subcircuit(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nx1 a 0 nosuch\nv1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def test_redefinition_warning_is_no_error(tmp_path):
+    text = """* twice
+.subckt half a b
+r1 a b 1k
+.ends
+.subckt half a b
+r1 a b 2k
+.ends
+x1 a 0 half
+v1 a 0 1
+.control
+op
+let current = -i(v1)
+print current
+.endc
+.end
+"""
+    assert "current" in spice.run(text, tmp_path)
+
+
+def test_invalid_line_is_an_error(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("* broken\nr1 a 0\nv1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path)
