@@ -234,7 +234,7 @@ def column_read_deck():
     zero_edge, one_edge = pattern.edge_ns(2), pattern.edge_ns(3)
     lines += [
         "",
-        ".save v(clk) v(dout) v(sae) v(ref) v(xcolumn.rbl) v(vdd)",
+        ".save v(clk) v(dout) v(sae) v(ref) v(xcolumn.rbl) v(vdd) v(tbl) v(rwl3) v(rwl12)",
         f".tran 0.2n {pattern.stop_ns(schedule):g}n",
         ".control",
         "run",
@@ -255,6 +255,10 @@ def column_read_deck():
         "let sense0_mv = (ref0 - rbl0) * 1e3",
         "let sense1_mv = (rbl1 - ref1) * 1e3",
         "print access0_ns access1_ns access_ns sense0_mv sense1_mv",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let rbl = v(xcolumn.rbl)",
+        "wrdata read.txt clk rwl3 rwl12 tbl sae ref rbl dout",
         ".endc",
         ".end",
         "",
