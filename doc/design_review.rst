@@ -41,8 +41,8 @@ The plan was read against the specification by reviewers who had no part in it, 
      - decoder_walk (wrong_rows, row address_walk). A copy with both predecoders on addr[1:0] gave 48.
    * - The plan promises 100 mV at sae for a 4 sigma weak cell, but no bench applies a weak cell or replica mismatch.
      - high
-     - Nominal margins are now gated at 100 mV at every corner. A read of a 4 sigma weak cell with replica mismatch is not built yet and stands on the pending list.
-     - column_read (rows sense_margin_0 and sense_margin_1, nominal cells only).
+     - weak_read reads a 0 from a cell whose read current is 4 sigma low, against a replica 4 sigma strong, and a 1 against a replica 4 sigma weak, through the real control, decoder and replica column. The sigma comes from the kit's threshold mismatch of the two read devices, combined in read current. Both differences must be at least 100 mV. Nominal margins are gated too.
+     - weak_read (weak0_mv, sense1_mv, rows weak_read_0 and weak_read_1 at every corner). column_read (rows sense_margin_0 and sense_margin_1).
    * - Nothing set the length of the write steps, so the margin bench could use longer steps than the macro.
      - medium
      - The fill step ends at the falling clock edge, when the decode-done register is reset. The data step lasts for a chain of kit delay cells after that. The margin bench uses 6 ns and 1.2 ns, shorter than control gives at any corner.
@@ -53,5 +53,5 @@ The plan was read against the specification by reviewers who had no part in it, 
      - write_margin (wm0_mv, wm1_mv), every corner, 30 samples.
    * - No transistor bench runs the margin test mode, so a wa_bias that never powers up, a vwa at the wrong level or swapped test_ref codes go unseen.
      - high
-     - Not built yet. The test-mode bench, with the cell weakness that each setting must reject, stands on the pending list.
-     - none yet
+     - doc/test_mode.md states the weakness that each setting must reject, and test_mode reads and writes a nominal and a weakened cell under every setting at every corner. Still open: test_ref 01 does not fail its leaky 1 cell at any corner, and test_wa does not fail its weak cell at sf. The row stands on the pending list.
+     - test_mode (test_mode_misses, row test_mode at every corner).

@@ -1,0 +1,476 @@
+#!/usr/bin/env python3
+"""Margin test mode on one column: each setting against a nominal and a weakened cell.
+
+I0 is the read current of a nominal 0 cell at the corner, taken as the DC
+current of its read stack with rwl and rbl at vdd. Each setting must reject:
+
+  test_ref 01 (ref at 0.375 of a 0 cell's rate): a 1 cell whose read stack
+      passes 0.4375 I0 must read 0.
+  test_ref 10 (0.625): a 0 cell with a read current of 0.5625 I0 must read 1.
+  test_ref 11 (0.8125): a 0 cell with 0.71875 I0 must read 1.
+  test_wa: a cell with 50 mV of write-1 margin (wordline underdrive, as the
+      write_margin bench takes it) must stay 0 when 1 is written over 0.
+
+A code faster than the normal 0.5 catches slow 0 cells and a slower one catches
+leaky 1 cells. Each fraction sits halfway between the code's rate and the next
+rate towards 0.5, so a code catches what the looser codes let through, and the
+other half step is left for ref's load ratio and the latch offset.
+
+The weakened cells are a bench copy of the bitcell with a gate offset source on
+one device. The offsets are sized at the corner: for a read fraction from a DC
+table of the read current against the offset, on the rwl device for a slow 0
+and on the qb device for a leaky 1. For test_wa the access device gets the
+nominal word's write-1 margin less 50 mV, which the write_margin bench
+measures at the corner first. The nominal cells must read or write right and
+every weakened one wrong.
+
+With --weak-read the bench reads a 0 from a cell whose read current is 4 sigma
+low and a 1 from a nominal cell, with the replica's eight ref stacks 4 sigma
+strong for the 0 and 4 sigma weak for the 1.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import make_decks  # noqa: E402
+from benches import write_margin as margin_bench  # noqa: E402
+from measure import pattern, spice, test_mode, write_margin  # noqa: E402
+
+WORDS = pattern.WORDS
+BITS = pattern.BITS
+SIGMAS = 4.0
+SLOPE_STEP_V = 0.01
+FILL_NS = 6.0
+DATA_NS = 1.2
+
+# rows of the test_mode column
+NOMINAL0 = 0
+NOMINAL1 = 5
+LEAKY1 = 10
+SLOW0_10 = 15
+SLOW0_11 = 3
+WEAK_WRITE = 12
+
+# rows of the weak-read column, as in column_read
+WEAK0 = make_decks.ZERO_WORD
+ONE = make_decks.ONE_WORD
+
+
+def device_size(text, name):
+    match = re.search(rf"(?m)^{name}\s.*\bw=(\S+)\s+l=(\S+)", text)
+    if not match:
+        raise test_mode.WeaknessError(f"no {name} in the bitcell")
+    return float(match.group(1)), float(match.group(2))
+
+
+def regate(text, device, gate, shift):
+    """Put a gate offset source on one device: the device sees its gate minus the shift."""
+    lines = text.splitlines()
+    hits = [index for index, line in enumerate(lines) if line.split()[:1] == [device]]
+    if len(hits) != 1 or lines[hits[0]].split()[2] != gate:
+        raise test_mode.WeaknessError(f"{device} with gate {gate} is not in the bitcell")
+    tokens = lines[hits[0]].split(" ")
+    tokens[2] = f"{gate}_{device}"
+    lines[hits[0]] = " ".join(tokens)
+    lines.insert(hits[0], f"vshift_{device} {gate} {gate}_{device} {{{shift}}}")
+    return "\n".join(lines)
+
+
+def weak_bitcell():
+    """bitcell_weak: the product cell with threshold shifts on its read and access devices."""
+    text = (ROOT / "spice/bitcell.spice").read_text()
+    header = ".subckt bitcell wbl rbl wwl rwl vga vdd vss"
+    if header not in text:
+        raise test_mode.WeaknessError("the bitcell ports have changed")
+    text = text.replace(header, ".subckt bitcell_weak wbl rbl wwl rwl vga vdd vss dvt_rwl=0 dvt_qb=0 dvt_access=0")
+    text = regate(text, "xr2", "rwl", "dvt_rwl")
+    text = regate(text, "xr1", "qb", "dvt_qb")
+    return regate(text, "xa", "wwl", "dvt_access")
+
+
+def test_column(weak):
+    """column_test: the product column with some cells swapped for bitcell_weak."""
+    text = (ROOT / "spice/column.spice").read_text()
+    if text.count(".subckt column ") != 1 or text.count(".ends column\n") != 1:
+        raise test_mode.WeaknessError("the column subcircuit has changed")
+    text = text.replace(".subckt column ", ".subckt column_test ").replace(".ends column\n", ".ends column_test\n")
+    for row, shifts in weak.items():
+        cell = f"xcell{row} wbl rbl wwl{row} rwl{row} vga{row} vdd vss bitcell"
+        if text.count(cell + "\n") != 1:
+            raise test_mode.WeaknessError(f"cell {row} is not in the column")
+        settings = " ".join(f"{name}={value:.6f}" for name, value in shifts.items())
+        text = text.replace(cell + "\n", f"{cell}_weak {settings}\n")
+    return text
+
+
+def shifted_replica():
+    """replica_shifted: the product replica with its ref stacks gated from their own port."""
+    text = (ROOT / "spice/replica_column.spice").read_text()
+    header = ".subckt replica_column rwl_replica "
+    if header not in text:
+        raise test_mode.WeaknessError("the replica ports have changed")
+    text = text.replace(header, ".subckt replica_shifted rwl_replica rwl_ref ")
+    text = text.replace(".ends replica_column", ".ends replica_shifted")
+    lines = text.splitlines()
+    moved = 0
+    for index, line in enumerate(lines):
+        tokens = line.split(" ")
+        if tokens[0].startswith("xref_rw") and tokens[2] == "rwl_replica":
+            tokens[2] = "rwl_ref"
+            lines[index] = " ".join(tokens)
+            moved += 1
+    if moved < test_mode.STACKS["00"]:
+        raise test_mode.WeaknessError(f"only {moved} ref stacks are gated by rwl_replica")
+    return "\n".join(lines)
+
+
+# read-current table
+
+def grid(low, high, step):
+    return [round(low + index * step, 4) for index in range(int(round((high - low) / step)) + 1)]
+
+
+RWL_GRID = grid(-0.3, 0.8, 0.005)
+QB_GRID = grid(-1.6, 0.0, 0.01)
+
+
+def table_deck(supply):
+    """DC read current of cells held by their access device, rbl and rwl at vdd."""
+    cells = {"nominal": (0, {})}
+    for index, shift in enumerate(RWL_GRID):
+        cells[f"rwl{index}"] = (0, {"dvt_rwl": shift})
+    for index, shift in enumerate(QB_GRID):
+        cells[f"qb{index}"] = (1, {"dvt_qb": shift})
+    for sign, name in ((1, "up"), (-1, "down")):
+        cells[f"slope_rwl_{name}"] = (0, {"dvt_rwl": sign * SLOPE_STEP_V})
+        cells[f"slope_qb_{name}"] = (0, {"dvt_qb": sign * SLOPE_STEP_V})
+
+    # A 1 cell gets vga at vdd, because with the assist on the operating point
+    # can settle at 0 against the access device (seen at ss).
+    lines = [weak_bitcell(), ".option num_threads=1", f"vdd vdd 0 {supply}"]
+    for name, (value, shifts) in cells.items():
+        wbl, vga = ("vdd", "vdd") if value else ("0", "0")
+        settings = " ".join(f"{key}={shift:.6f}" for key, shift in shifts.items())
+        lines.append(f"x{name} {wbl} rbl_{name} vdd vdd {vga} vdd 0 bitcell_weak {settings}")
+        lines.append(f"vrbl_{name} rbl_{name} 0 {supply}")
+    lines += [".control", "op"]
+    for name in cells:
+        lines.append(f"let read_{name} = -i(vrbl_{name})")
+        lines.append(f"print read_{name}")
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+class Table:
+    def __init__(self, figures):
+        try:
+            self.nominal = figures["read_nominal"]
+            self.rwl = [figures[f"read_rwl{index}"] for index in range(len(RWL_GRID))]
+            self.qb = [figures[f"read_qb{index}"] for index in range(len(QB_GRID))]
+            slope_rwl = (figures["read_slope_rwl_down"] - figures["read_slope_rwl_up"]) / (2 * SLOPE_STEP_V)
+            slope_qb = (figures["read_slope_qb_down"] - figures["read_slope_qb_up"]) / (2 * SLOPE_STEP_V)
+        except KeyError as missing:
+            raise spice.SimulationError(f"the current table printed no {missing}") from None
+        self.slopes = (slope_qb, slope_rwl)
+        if not self.nominal > 0:
+            raise spice.SimulationError(f"nominal read current is {self.nominal} A")
+        if not self.qb[QB_GRID.index(0.0)] < 0.01 * self.nominal:
+            raise spice.SimulationError("the 1 cells of the current table do not hold 1")
+
+    def shift(self, shifts, currents, fraction):
+        # Points below 1% of I0 are dropped. They sit near the leakage floor,
+        # which need not be monotonic and broke the interpolation at ss.
+        kept = [(shift, current) for shift, current in zip(shifts, currents) if current > 0.01 * self.nominal]
+        return test_mode.shift_for_current([s for s, _ in kept], [i for _, i in kept], fraction * self.nominal)
+
+    def rwl_shift(self, fraction):
+        return self.shift(RWL_GRID, self.rwl, fraction)
+
+    def qb_shift(self, fraction):
+        return self.shift(QB_GRID, self.qb, fraction)
+
+
+def kit_sigmas():
+    """Threshold sigmas of the two read devices from the kit files that the header includes."""
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    texts = [header]
+    for match in re.finditer(r"(?mi)^\.include\s+(\S+)", header):
+        path = pathlib.Path(match.group(1).strip("\"'"))
+        if path.suffix == ".spice" and path.exists():
+            texts.append(path.read_text())
+    models = [text for text in texts if "sky130_fd_pr__nfet_01v8 " in text and ".subckt" in text]
+    if not models:
+        raise test_mode.WeaknessError("the header includes no nfet_01v8 model")
+    for text in models:
+        if "nshort_model" in text:
+            test_mode.check_nfet_geometry(text)
+    sw_mm_vth0 = test_mode.kit_parameter(texts, "sw_mm_vth0_sky130_fd_pr__nfet_01v8")
+    factor = test_mode.kit_parameter(texts, "mismatch_factor")
+    cell = (ROOT / "spice/bitcell.spice").read_text()
+    return [test_mode.nfet_sigma(sw_mm_vth0, *device_size(cell, name), factor) for name in ("xr1", "xr2")]
+
+
+# column transient
+
+def other_columns(values, written):
+    """Fifteen more columns on the rows used: cells, precharge and a latch on ref each."""
+    lines = ["* the other fifteen columns"]
+    for column in range(1, BITS):
+        lines.append(f"xsense{column} rbl{column} ref sae dout{column} vdd 0 sense_latch")
+        lines.append(f"xprecharge{column} pre_n rbl{column} vdd precharge")
+        lines.append(f"cw_rbl{column} rbl{column} 0 10f")
+        for row in values:
+            wbl = f"wbl{column}" if row in written else "0"
+            lines.append(f"xword{row}_{column} {wbl} rbl{column} wwl{row} rwl{row} vga{row} vdd 0 bitcell")
+        if written:
+            lines.append(f"xwrite{column} dq{column} fill wbl_en wbl{column} vdd 0 write_driver")
+            lines.append(f"cw_wbl{column} wbl{column} 0 8f")
+    for row in values:
+        for kind in ("rwl", "wwl", "vga"):
+            lines.append(f"cw_{kind}{row}_columns {kind}{row} 0 {0.2 * make_decks.CELL_WIDTH_UM * 15:.1f}f")
+    return lines
+
+
+def initial(column_values, values):
+    lines = ["* cell contents"]
+    for row in range(WORDS):
+        low, high = ("qb", "q") if column_values.get(row, 0) else ("q", "qb")
+        lines.append(f".ic v(xcolumn.xcell{row}.{low})=0 v(xcolumn.xcell{row}.{high})={{vdd}}")
+    for row, value in values.items():
+        low, high = ("qb", "q") if value else ("q", "qb")
+        for column in range(1, BITS):
+            lines.append(f".ic v(xword{row}_{column}.{low})=0 v(xword{row}_{column}.{high})={{vdd}}")
+    return lines
+
+
+def test_pins(levels):
+    lines = []
+    for pin in make_decks.STILL:
+        lines.append(f"v{pin} {pin}_source 0 pwl({make_decks.pwl(levels[pin])})")
+        lines.append(f"x{pin} {pin}_source 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__buf_1")
+    return lines
+
+
+def column_deck(schedule, pins, weak, column_values, values, written, replica):
+    """Deck body of one column through the real control, decoder, wa_bias and replica."""
+    rows = [f"{kind}{word}" for kind in ("rwl", "wwl", "vga") for word in range(WORDS)]
+    inputs = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
+    outputs = [f"aq{bit}" for bit in range(4)] + [f"dq{bit}" for bit in range(BITS)]
+    outputs += ["test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en"]
+    lines = [
+        f".include {ROOT}/spice/control.spice",
+        f".include {ROOT}/spice/decoder.spice",
+        weak_bitcell(),
+        test_column(weak),
+        ".option num_threads=1",
+        ".option method=gear",
+        "",
+        "vdd vdd 0 {vdd}",
+        f"xcontrol {' '.join(inputs)} {' '.join(make_decks.STILL)} tbl {' '.join(outputs)} vdd 0 control",
+        f"xdecoder aq0 aq1 aq2 aq3 ren wen wal {' '.join(rows)} rwl_replica vdd 0 decoder",
+        "xassist test_wa_q wal vdd 0 wa_bias",
+        f"xcolumn {' '.join(rows)} pre_n sae ref fill wbl_en dq0 dout vdd 0 column_test",
+        "xload dout 0 0 vdrive vdrive load sky130_fd_sc_hd__buf_1",
+        "cload dout 0 18f",
+        f"cw_ref ref 0 {0.2 * 16 * make_decks.CELL_WIDTH_UM:.1f}f",
+        f"cw_wal wal 0 {0.2 * 16 * make_decks.CELL_WIDTH_UM:.1f}f",
+    ]
+    if replica is None:
+        lines.insert(1, f".include {ROOT}/spice/replica_column.spice")
+        lines.append("xreplica rwl_replica pre_n test_ref_q0 test_ref_q1 ref tbl vdd 0 replica_column")
+    else:
+        lines.insert(1, shifted_replica())
+        lines.append("xreplica rwl_replica rwl_ref pre_n test_ref_q0 test_ref_q1 ref tbl vdd 0 replica_shifted")
+        lines.append(f"vref_shift rwl_replica rwl_ref pwl({replica})")
+    lines += [""] + other_columns(values, written)
+    lines += [""] + make_decks.stimulus(schedule)[:-len(make_decks.STILL)] + test_pins(pins)
+    lines += [""] + initial(column_values, values)
+    return lines
+
+
+def read_measures(cycle):
+    # the vectors get a read_ prefix, because rbl1, dout1 and so on are nodes of the deck
+    edge = pattern.edge_ns(cycle)
+    return [
+        f"meas tran read_sae{cycle} when v(sae)=$&half rise=1 td={edge:g}n",
+        f"meas tran read_ref{cycle} find v(ref) at=$&read_sae{cycle}",
+        f"meas tran read_rbl{cycle} find v(xcolumn.rbl) at=$&read_sae{cycle}",
+        f"meas tran read_dout{cycle} find v(dout) at={edge + 15:g}n",
+        f"let sense{cycle}_mv = (read_rbl{cycle} - read_ref{cycle}) * 1e3",
+        f"print sense{cycle}_mv read_dout{cycle}",
+    ]
+
+
+def finish(lines, schedule, saves, measures):
+    lines += [
+        "",
+        ".save " + " ".join(f"v({name})" for name in saves),
+        f".tran 0.2n {pattern.stop_ns(schedule):g}n",
+        ".control",
+        "run",
+        "let half = v(vdd)[0] / 2",
+    ]
+    lines += measures + [".endc"]
+    return "\n".join(lines)
+
+
+READS = [
+    # (setting, cell, row, code, value dout must give)
+    ("ref01", "nominal", NOMINAL1, "01", 1),
+    ("ref01", "weak", LEAKY1, "01", 0),
+    ("ref10", "nominal", NOMINAL0, "10", 0),
+    ("ref10", "weak", SLOW0_10, "10", 1),
+    ("ref11", "nominal", NOMINAL0, "11", 0),
+    ("ref11", "weak", SLOW0_11, "11", 1),
+]
+
+
+def test_mode_run(folder, supply):
+    table = Table(spice.run(spice.deck("read current table", table_deck(supply)), folder, "table"))
+    shifts = {}
+    for code in ("01", "10", "11"):
+        kind, fraction = test_mode.screen(code)
+        shifts[code] = table.qb_shift(fraction) if kind == "leaky1" else table.rwl_shift(fraction)
+
+    with write_margin.Session(folder / "write_margin") as session:
+        simulator = margin_bench.Simulator(session, supply, margin_bench.Timing(FILL_NS, DATA_NS))
+        found = margin_bench.margins(simulator, supply)
+    _, write1_mv = write_margin.worst({name: found[name] for name, _, _ in margin_bench.CASES["wm1"]})
+    access_shift = (write1_mv - test_mode.WRITE1_LIMIT_MV) / 1e3
+
+    weak = {
+        LEAKY1: {"dvt_qb": shifts["01"]},
+        SLOW0_10: {"dvt_rwl": shifts["10"]},
+        SLOW0_11: {"dvt_rwl": shifts["11"]},
+        WEAK_WRITE: {"dvt_access": access_shift},
+    }
+    column_values = {NOMINAL0: 0, NOMINAL1: 1, LEAKY1: 1, SLOW0_10: 0, SLOW0_11: 0, WEAK_WRITE: 0}
+    values = dict(column_values)
+
+    # One read a cycle after an idle one, then the write. test_wa is held from
+    # the start, as a tester would, because wal needs about 8 ns to reach vwa
+    # after test_wa is registered and a write in that cycle is not screened.
+    schedule = [pattern.Access("idle")]
+    pins = {"test_ref0": [0], "test_ref1": [0], "test_wa": [1]}
+    for _, _, row, code, _ in READS:
+        schedule.append(pattern.Access("read", row))
+        pins["test_ref0"].append(int(code[1]))
+        pins["test_ref1"].append(int(code[0]))
+        pins["test_wa"].append(1)
+    schedule.append(pattern.Access("write", WEAK_WRITE, (1 << BITS) - 1))
+    pins["test_ref0"].append(0)
+    pins["test_ref1"].append(0)
+    pins["test_wa"].append(1)
+    write_cycle = len(schedule) - 1
+
+    lines = column_deck(schedule, pins, weak, column_values, values, {WEAK_WRITE}, None)
+    measures = []
+    for cycle in range(1, write_cycle):
+        measures += read_measures(cycle)
+    check = pattern.edge_ns(write_cycle + 1) - 0.5
+    cells = ["xcolumn.xcell12"] + [f"xword{WEAK_WRITE}_{column}" for column in range(1, BITS)]
+    for column, cell in enumerate(cells):
+        measures += [f"meas tran written{column} find v({cell}.q) at={check:g}n", f"print written{column}"]
+    saves = ["clk", "vdd", "dout", "sae", "ref", "xcolumn.rbl"] + [f"{cell}.q" for cell in cells]
+    deck = finish(lines, schedule, saves, measures)
+    figures = spice.run(spice.deck("test mode on one column", deck), folder, "column")
+
+    # outcomes
+    try:
+        cases = {}
+        for cycle, (setting, cell, _, _, required) in enumerate(READS, start=1):
+            name = f"{setting}_{cell}"
+            cases[name] = (required, test_mode.logic_level(figures[f"read_dout{cycle}"], supply))
+            print(f"{name}_mv = {figures[f'sense{cycle}_mv']:.1f}")
+        written = [figures[f"written{column}"] for column in range(BITS)]
+    except KeyError as missing:
+        raise spice.SimulationError(f"the column run printed no {missing}") from None
+    others = [test_mode.logic_level(level, supply) for level in written[1:]]
+    cases["wa_nominal"] = (1, None if None in others else min(others))
+    cases["wa_weak"] = (0, test_mode.logic_level(written[0], supply))
+    print(f"wa_nominal_mv = {1e3 * min(written[1:]):.1f}")
+    print(f"wa_weak_mv = {1e3 * written[0]:.1f}")
+
+    for code in ("01", "10", "11"):
+        print(f"shift_ref{code}_mv = {1e3 * shifts[code]:.1f}")
+    print(f"write1_margin_mv = {write1_mv:.1f}")
+    print(f"shift_wa_mv = {1e3 * access_shift:.1f}")
+    print(f"read_current_ua = {1e6 * table.nominal:.3f}")
+    missed = test_mode.misses(cases)
+    for name in missed:
+        print(f"test_mode: {name} did not behave as required", file=sys.stderr)
+    print(f"test_mode_misses = {len(missed)}")
+
+
+def weak_read_run(folder, supply, combine):
+    table = Table(spice.run(spice.deck("read current table", table_deck(supply)), folder, "table"))
+    sigma_qb, sigma_rwl = kit_sigmas()
+    sigma = test_mode.current_sigma(table.slopes, (sigma_qb, sigma_rwl))
+    stacks = test_mode.STACKS[test_mode.NORMAL]
+    if combine == "current":
+        cell_shift = table.rwl_shift(1 - SIGMAS * sigma / table.nominal)
+
+        # the eight ref stacks of the normal read move together, so their sum has sqrt(8) sigma
+        replica_step = SIGMAS * sigma / math.sqrt(stacks) / table.nominal
+        strong = table.rwl_shift(1 + replica_step)
+        weak = table.rwl_shift(1 - replica_step)
+    else:
+        # both sigmas on the rwl device as they are, which ignores that qb's device hardly sets the current
+        cell_shift = SIGMAS * math.hypot(sigma_qb, sigma_rwl)
+        weak = cell_shift / math.sqrt(stacks)
+        strong = -weak
+
+    schedule = [pattern.Access("idle"), pattern.Access("read", WEAK0, 0), pattern.Access("read", ONE, 1)]
+    pins = {pin: [0] * len(schedule) for pin in make_decks.STILL}
+    swap = pattern.edge_ns(2) - pattern.PERIOD_NS / 2
+    replica = f"0 {strong:.6f} {swap:g}n {strong:.6f} {swap + 0.2:g}n {weak:.6f}"
+    lines = column_deck(schedule, pins, {WEAK0: {"dvt_rwl": cell_shift}}, {WEAK0: 0, ONE: 1},
+                        {WEAK0: 0, ONE: 1}, set(), replica)
+    deck = finish(lines, schedule, ["clk", "vdd", "dout", "sae", "ref", "xcolumn.rbl"],
+                  read_measures(1) + read_measures(2))
+    figures = spice.run(spice.deck("4 sigma weak read on one column", deck), folder, "column")
+    try:
+        weak0 = -figures["sense1_mv"]
+        sense1 = figures["sense2_mv"]
+        levels = [test_mode.logic_level(figures[f"read_dout{cycle}"], supply) for cycle in (1, 2)]
+    except KeyError as missing:
+        raise spice.SimulationError(f"the column run printed no {missing}") from None
+
+    print(f"sigma_qb_mv = {1e3 * sigma_qb:.2f}")
+    print(f"sigma_rwl_mv = {1e3 * sigma_rwl:.2f}")
+    print(f"sigma_read_pct = {100 * sigma / table.nominal:.2f}")
+    print(f"shift_cell_mv = {1e3 * cell_shift:.1f}")
+    print(f"shift_replica_strong_mv = {1e3 * strong:.1f}")
+    print(f"shift_replica_weak_mv = {1e3 * weak:.1f}")
+    print(f"read_errors = {(levels[0] != 0) + (levels[1] != 1)}")
+    print(f"weak0_mv = {weak0:.1f}")
+    print(f"sense1_mv = {sense1:.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--weak-read", action="store_true", help="4 sigma weak 0 and nominal 1 instead")
+    parser.add_argument("--combine", choices=["current", "threshold"], default="current",
+                        help="add the two read devices' sigmas in read current or in threshold")
+    options = parser.parse_args()
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    if options.weak_read:
+        weak_read_run(folder, supply, options.combine)
+    else:
+        test_mode_run(folder, supply)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+        print(f"test_mode: {error}", file=sys.stderr)
+        sys.exit(1)

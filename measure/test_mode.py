@@ -1,0 +1,131 @@
+"""Weak-cell arithmetic for the test-mode and weak-read benches."""
+
+import math
+import re
+
+# ref stacks turned on by each test_ref code, out of the sixteen that match ref's load
+STACKS = {"00": 8, "01": 6, "10": 10, "11": 13}
+REF_LOAD_STACKS = 16
+NORMAL = "00"
+
+# test_wa must fail a cell below the specification's write-1 limit
+WRITE1_LIMIT_MV = 50.0
+
+# geometry factors of delvto in the kit's sky130_fd_pr__nfet_01v8 subcircuit
+NFET_DELVTO = "delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}"
+
+
+class WeaknessError(ValueError):
+    pass
+
+
+def rate(code):
+    """ref's discharge rate under a test_ref code, as a fraction of a 0 cell's rate on rbl."""
+    if code not in STACKS:
+        raise WeaknessError(f"no test_ref code {code!r}")
+    return STACKS[code] / REF_LOAD_STACKS
+
+
+def screen(code):
+    """(kind, fraction) that a test_ref code must reject.
+
+    A code faster than the normal read catches slow 0 cells, a slower one leaky 1
+    cells. The stated fraction sits halfway between the code's rate and the next
+    rate towards the normal read, so each code owns the band that the codes
+    before it let through, and half a step is left for ref's load ratio and the
+    latch offset.
+    """
+    own = rate(code)
+    normal = rate(NORMAL)
+    if code == NORMAL:
+        raise WeaknessError("the normal read screens nothing")
+    if own > normal:
+        inner = max(rate(other) for other in STACKS if normal <= rate(other) < own)
+        return "slow0", (own + inner) / 2
+    inner = min(rate(other) for other in STACKS if own < rate(other) <= normal)
+    return "leaky1", (own + inner) / 2
+
+
+def kit_parameter(texts, name):
+    """Value of a `.param`-style assignment `name = value` in the kit's parameter files."""
+    pattern = re.compile(rf"(?mi)^(?:\.param\s+|\+\s*)?{re.escape(name)}\s*=\s*([-+0-9.eE]+)")
+    found = [float(match.group(1)) for text in texts for match in pattern.finditer(text)]
+    if not found:
+        raise WeaknessError(f"{name} is in none of the parameter files")
+    if len(set(found)) > 1:
+        raise WeaknessError(f"{name} has several values: {sorted(set(found))}")
+    return found[0]
+
+
+def check_nfet_geometry(models_text):
+    """The typed-in geometry factors must be the kit's own."""
+    start = models_text.find(".subckt  sky130_fd_pr__nfet_01v8  ")
+    if start < 0:
+        start = models_text.find(".subckt sky130_fd_pr__nfet_01v8 ")
+    if start < 0:
+        raise WeaknessError("no sky130_fd_pr__nfet_01v8 subcircuit in the models")
+    end = models_text.find(".model", start)
+    if NFET_DELVTO not in models_text[start:end]:
+        raise WeaknessError("the nfet_01v8 delvto geometry factors differ from the ones typed in")
+
+
+def nfet_sigma(sw_mm_vth0, w, l, mismatch_factor=1.0):
+    """Threshold sigma in V of one sky130_fd_pr__nfet_01v8, w and l in um."""
+    if not (w > 0 and l > 0 and sw_mm_vth0 > 0 and mismatch_factor > 0):
+        raise WeaknessError(f"bad device or kit term: w={w} l={l} sw_mm_vth0={sw_mm_vth0}")
+    geometry = (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
+    return sw_mm_vth0 * mismatch_factor / math.sqrt(w * l) * geometry
+
+
+def current_sigma(slopes, sigmas):
+    """Sigma of a current whose slopes dI/dVth (A/V) and threshold sigmas (V) are given."""
+    if len(slopes) != len(sigmas) or not slopes:
+        raise WeaknessError("one slope is needed for each sigma")
+    values = list(slopes) + list(sigmas)
+    if any(not math.isfinite(value) for value in values):
+        raise WeaknessError(f"slopes and sigmas must be numbers: {values}")
+    return math.sqrt(sum((slope * sigma) ** 2 for slope, sigma in zip(slopes, sigmas)))
+
+
+def shift_for_current(shifts, currents, target):
+    """Gate shift that gives target current, interpolated in a monotonic table."""
+    if len(shifts) != len(currents) or len(shifts) < 2:
+        raise WeaknessError("the table needs at least two shifts, each with a current")
+    pairs = sorted(zip(shifts, currents))
+    if any(not (math.isfinite(s) and math.isfinite(i)) for s, i in pairs) or not math.isfinite(target):
+        raise WeaknessError("the table or the target is not a number")
+    steps = [later[1] - earlier[1] for earlier, later in zip(pairs, pairs[1:])]
+    if not (all(step < 0 for step in steps) or all(step > 0 for step in steps)):
+        raise WeaknessError("current is not monotonic in the shift")
+    for (s0, i0), (s1, i1) in zip(pairs, pairs[1:]):
+        if min(i0, i1) <= target <= max(i0, i1):
+            return s0 + (target - i0) * (s1 - s0) / (i1 - i0)
+    raise WeaknessError(f"target {target:g} A is outside {pairs[0][1]:g} to {pairs[-1][1]:g} A")
+
+
+def logic_level(volts, supply):
+    """1 or 0 for a settled node, None between 30 % and 70 % of the supply."""
+    if not (math.isfinite(volts) and supply > 0):
+        raise WeaknessError(f"no level from {volts} V on a {supply} V supply")
+    if volts > 0.7 * supply:
+        return 1
+    if volts < 0.3 * supply:
+        return 0
+    return None
+
+
+def misses(cases):
+    """Names of the cases whose observed value is not the required one.
+
+    cases maps a (setting, cell) name to (required, observed). required is 0 or
+    1; observed is 0, 1 or None for a node that never settled, which is a miss.
+    """
+    if not cases:
+        raise WeaknessError("no cases")
+    missed = []
+    for name, (required, observed) in cases.items():
+        if required not in (0, 1) or observed not in (0, 1, None):
+            raise WeaknessError(f"case {name} has no clean values: {required}, {observed}")
+        if observed != required:
+            missed.append(name)
+    return missed

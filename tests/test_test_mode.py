@@ -1,0 +1,124 @@
+import math
+import pathlib
+
+import pytest
+
+from measure import test_mode
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def test_rates_follow_the_stack_counts():
+    assert test_mode.rate("00") == 0.5
+    assert test_mode.rate("01") == 0.375
+    assert test_mode.rate("11") == 0.8125
+
+
+def test_screens_sit_between_neighbouring_codes():
+    assert test_mode.screen("01") == ("leaky1", pytest.approx(0.4375))
+    assert test_mode.screen("10") == ("slow0", pytest.approx(0.5625))
+    assert test_mode.screen("11") == ("slow0", pytest.approx(0.71875))
+
+
+def test_screen_refuses_normal_and_unknown_codes():
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.screen("00")
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.screen("12")
+
+
+def test_nfet_sigma_of_the_read_devices():
+    # 3.356 mV um over sqrt(0.063 um2) is 13.37 mV, times 1.4187 * 1.5483 * 1.8889
+    assert test_mode.nfet_sigma(3.356e-3, 0.42, 0.15) == pytest.approx(55.45e-3, rel=1e-3)
+    assert test_mode.nfet_sigma(3.356e-3, 0.42, 5) == pytest.approx(3.695e-3, rel=1e-3)
+
+
+def test_nfet_sigma_is_not_symmetric_in_w_and_l():
+    assert test_mode.nfet_sigma(3.356e-3, 0.42, 5) != pytest.approx(test_mode.nfet_sigma(3.356e-3, 5, 0.42))
+
+
+def test_nfet_sigma_refuses_bad_sizes():
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.nfet_sigma(3.356e-3, 0, 0.15)
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.nfet_sigma(-1e-3, 0.42, 0.15)
+
+
+def test_kit_parameter_reads_both_styles():
+    text = (CASES / "kit_parameters.spice").read_text()
+    assert test_mode.kit_parameter([text], "sw_mm_vth0_sky130_fd_pr__nfet_01v8") == 3.356e-3
+    assert test_mode.kit_parameter([text], "mismatch_factor") == 1.0
+
+
+def test_kit_parameter_missing_or_conflicting():
+    text = (CASES / "kit_parameters.spice").read_text()
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.kit_parameter([text], "sw_mm_vth0_sky130_fd_pr__pfet_01v8")
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.kit_parameter([text, "+ mismatch_factor = 2\n"], "mismatch_factor")
+
+
+def test_geometry_check_catches_a_changed_factor():
+    text = (CASES / "kit_parameters.spice").read_text()
+    test_mode.check_nfet_geometry(text)
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.check_nfet_geometry(text.replace("0.035*7/w", "0.035*8/w"))
+
+
+def test_current_sigma_adds_in_quadrature():
+    assert test_mode.current_sigma([3.0, 4.0], [1.0, 1.0]) == pytest.approx(5.0)
+    assert test_mode.current_sigma([2e-7, 1.5e-5], [0.05, 0.0]) == pytest.approx(1e-8)
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.current_sigma([1.0], [1.0, 2.0])
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.current_sigma([math.nan, 1.0], [1.0, 2.0])
+
+
+def test_shift_for_current_interpolates_both_directions():
+    shifts = [0.0, 0.1, 0.2]
+    falling = [10e-6, 8e-6, 4e-6]
+    assert test_mode.shift_for_current(shifts, falling, 6e-6) == pytest.approx(0.15)
+    assert test_mode.shift_for_current(shifts[::-1], falling[::-1], 9e-6) == pytest.approx(0.05)
+    rising = [1e-9, 1e-7, 1e-5]
+    assert test_mode.shift_for_current(shifts, rising, 1e-7) == pytest.approx(0.1)
+
+
+def test_shift_for_current_refuses_bad_tables():
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.shift_for_current([0.0, 0.1], [10e-6, 8e-6], 12e-6)
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.shift_for_current([0.0, 0.1, 0.2], [10e-6, 8e-6, 9e-6], 8.5e-6)
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.shift_for_current([0.0, 0.1], [10e-6, math.nan], 9e-6)
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.shift_for_current([0.0], [10e-6], 10e-6)
+
+
+def test_logic_level():
+    assert test_mode.logic_level(1.4, 1.5) == 1
+    assert test_mode.logic_level(0.1, 1.5) == 0
+    assert test_mode.logic_level(0.75, 1.5) is None
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.logic_level(math.nan, 1.5)
+
+
+def test_misses_counts_each_wrong_case_in_any_order():
+    cases = {
+        "ref10_nominal": (0, 0),
+        "ref10_weak": (1, 0),
+        "wa_nominal": (1, None),
+        "wa_weak": (0, 0),
+    }
+    assert test_mode.misses(cases) == ["ref10_weak", "wa_nominal"]
+    backwards = dict(reversed(list(cases.items())))
+    assert sorted(test_mode.misses(backwards)) == ["ref10_weak", "wa_nominal"]
+    assert test_mode.misses({"ref11_weak": (1, 1)}) == []
+
+
+def test_misses_refuses_garbled_cases():
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.misses({})
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.misses({"ref01_weak": (None, 0)})
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.misses({"ref01_weak": (0, 0.4)})

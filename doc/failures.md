@@ -16,6 +16,8 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 ## Read path
 
+**tbl overshoot.** When rwl_replica rises, the channel charge of the 5 um rwl devices lifts tbl about 0.35 V above the supply for a moment, and rbl and ref by less (column_read at ss, doc/read_ss.png). It delays the sae trigger a little and is inside the access time. It is not changed yet.
+
 **Bitlines discharged before sae could act.** With both read-stack devices at 0.42/0.15 um, a cell holding 0 drew about 100 uA at tt, 1.5 V, and rbl fell at about 6 V/ns. By the time tbl had crossed the sae inverter's threshold and sae had risen, rbl was at 0.02 V and ref at 0.31 V. Both inputs of the NMOS pair were below threshold, so the latch did not resolve until the clock fell and precharge lifted its inputs. The pattern at tt still passed, because dout is sampled at the end of the cycle, but the access time for a 0 was 12.2 ns (column_read, tt, 1.5 V). The rwl device of the read stack became 5 um long, which brings the read current to 6.8 uA at ss and 12.4 uA at ff, and the row pitch estimate grew from 3.0 to 6.5 um to hold it. The access time is now 6.7 ns at ss, with 301 mV between ref and rbl at sae for a 0. We tried four tbl stacks instead of two as well: the access time at ss fell to 6.0 ns, but the margin at ff fell to 67 mV for a 0, so two stacks were kept.
 
 **Offset bench with the full ref on one latch.** In the first latch_offset bench one latch carried the whole 270 fF of ref, so its kickback landed on inp alone and every input within 100 mV read as 0. In the macro sixteen latches kick ref together, so per latch ref moves as rbl does. The bench now loads inn with one latch's share of ref.
@@ -28,6 +30,16 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Latch bench sampling.** Sampling dout 1.8 ns after sae caught it mid-swing, and a 200 ps step limit lost decisions. The bench now waits 3.5 ns, raises an error on any undecided level, and limits the step to 50 ps.
 
+## Test mode
+
+**test_ref 01 passes a leaky 1 cell.** Code 01 should make a 1 cell whose read stack passes 0.44 of a 0 cell's current read 0. It does not, at any corner: rbl stays 42 to 155 mV above ref at sae. When rwl rises, the long rwl device charges the node between the two read devices to about 0.86 V (tt), and the nearly-off qb device needs about 1 ns of the 1.8 ns window to empty it, so the leaky cell moves rbl only 0.15 as far as a nominal 0. Not fixed yet. Either code 01 turns on about two stacks instead of six, or the weakness is restated as discharge within the read window. Neither has been run.
+
+**test_wa passes a weak cell at sf.** wal sits at 0.61 V at sf, about the threshold of the cold, slow assist NMOS, so vga still rises to 0.46 V and a cell with 50 mV of write-1 margin flips in about 2.5 ns of the fill step. Not fixed yet. Raising vwa by about 100 mV in wa_bias is the change to try, and it must be checked against the nominal write 1 at ss.
+
+**wal settles slowly.** wal needs about 9 ns to reach vwa after test_wa_q rises (tt, 1.8 V), so a write in the same cycle is not screened. doc/test_mode.md tells the tester to set test_wa at least one cycle before the first write.
+
+**Test-mode bench.** Cells holding 1 settled at 0 in the DC table at ss until vga was put at vdd. Currents near the leakage floor were not monotonic at ss, so points below 1% of the nominal current are dropped. Measure names clashed with the nodes rbl1 and dout1 and now carry a read_ prefix.
+
 ## Control
 
 **sae too slow at ss.** inv_1 and buf_8 gave 0.60 ns from tbl to sae, and inv_2, inv_6 and inv_16 gave 0.54 ns, against 0.5 ns. The kit inverters trip low (0.63 V) and rise slowly at ss, -40 C. The first stage is now our own inverter (PMOS 2 um, NMOS 0.5 um), which trips at 0.71 V and gives 0.43 ns.
@@ -37,6 +49,14 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 **wbl_en hold thin at ff.** An or2 and buf_4 held wbl_en only 0.26 ns past the fall of wwl at ff. A dlygate4sd1 on the replica wordline branch delays only the falling edge and gives 0.36 ns.
 
 **Decode-done recovery.** No failure was seen, but the decode-done register's reset was released at the same moment as its clock edge. The reset now comes from the first clock buffer, so it is released earlier.
+
+## Sign-off runs
+
+**Out of memory.** A whole-macro ngspice run holds about 3 GB. In the first full sign-off, five macro_pattern runs, power, standby and vmin's five supplies side by side ran at once on a 24 GB machine, and the kernel killed the sf pattern run and the standby run. vmin now runs its supplies one after another, and CI runs signoff with seven jobs at most.
+
+**A warning taken for an error.** measure/spice.py treated any line ending in "ignored" as an ngspice error, so the subcircuit redefinition warnings that a command bench's netlist produces failed vmin. Only invalid lines that ngspice ignores count now.
+
+**Write margin without visible mismatch at ff.** With a 9.4 mV search grid every ff sample gave the same 581.2 mV, so the spread was not measured. The grid is now 2.3 mV.
 
 ## Benches and tools
 

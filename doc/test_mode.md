@@ -13,13 +13,13 @@ During a read, ref is discharged by replica read stacks under rwl_replica. ref c
 | 10 | 10 | 0.625 | slow 0 cells | a 0 cell with a read current of 0.5625 I0 reads 1 |
 | 11 | 13 | 0.8125 | slower 0 cells | a 0 cell with a read current of 0.71875 I0 reads 1 |
 
-I0 is the read current of a nominal 0 cell at the same corner and supply, taken as the DC current of its read stack with rwl and rbl at vdd (10.7 uA at tt and 1.8 V). A code above 0.5 raises the bar for a 0, because rbl must now fall faster than a ref that falls faster. A code below 0.5 lowers ref's threshold towards vdd, so a 1 cell whose rbl sags reads 0.
+I0 is the read current of a nominal 0 cell at the same corner and supply, taken as the DC current of its read stack with rwl and rbl at vdd (10.7 uA at tt and 1.8 V). A code above 0.5 makes ref fall faster, so a 0 cell must pull rbl down faster to still read 0. A code below 0.5 keeps ref nearer vdd, so a 1 cell whose rbl sags reads 0.
 
 Each stated fraction sits halfway between the code's rate and the next rate towards 0.5. For example, a 0 cell at 0.56 I0 passes the normal read and must fail under 10, and a 0 cell at 0.72 I0 passes 10 and must fail under 11. The remaining half step is left for things that move the effective threshold, mainly ref's load ratio (17.3 times rbl at ss, 15.0 at ff) and the latch offset. Cells between a stated fraction and the code's own rate may go either way.
 
 ## Write assist step
 
-In a normal write, the fill step turns the word's assist device off, so vga floats and every cell goes to 1 through its access device with almost no fight from inverter 2. With test_wa set, wa_bias drives wal to vwa (about 0.66 V at tt), the assist gate sits at wal while wwl is high, and vga stays low. A cell with a slow access device then cannot pull q over inverter 1's trip point in time and keeps its 0.
+In a normal write, the fill step turns the word's assist device off, so vga floats and every cell goes to 1 through its access device with almost no fight from inverter 2. With test_wa set, wa_bias drives wal to vwa (about 0.66 V at tt), the assist gate sits at wal while wwl is high, and the assist device holds vga down. A cell with a slow access device then cannot pull q over inverter 1's trip point in time and keeps its 0.
 
 test_wa must fail a cell whose write-1 margin is below 50 mV, the specification's write-1 limit. The margin is the one the write_margin bench measures (wordline underdrive with a 6 ns fill step).
 
@@ -66,12 +66,40 @@ Schematic, nominal process at each corner, no mismatch samples.
 
 test_mode at each corner's own supply:
 
-RESULTS_TEST_MODE
+| Corner | vdd (V) | I0 (uA) | 01 nominal / leaky | 10 nominal / weak | 11 nominal / weak | test_wa q nominal / weak (mV) | test_mode_misses |
+|---|---|---|---|---|---|---|---|
+| ss | 1.5 | 6.78 | 262.4 / 72.5 | -251.1 / 110.4 | -151.4 / 90.6 | 1500 / 0 | 1 |
+| tt | 1.8 | 10.69 | 204.3 / 129.4 | -191.0 / 121.6 | -112.0 / 96.6 | 1800 / 0 | 1 |
+| ff | 1.95 | 12.44 | 176.6 / 147.3 | -112.2 / 146.6 | -46.1 / 118.6 | 1950 / 0 | 1 |
+| sf | 1.5 | 9.02 | 294.3 / 41.6 | -233.2 / 142.7 | -131.9 / 120.5 | 1500 / 1500 | 2 |
+| fs | 1.95 | 10.07 | 168.1 / 154.9 | -145.4 / 113.4 | -73.4 / 95.8 | 1950 / 0 | 1 |
+
+The read columns give rbl minus ref at sae in mV, so a positive value reads 1. The leaky 1 must come out negative, the nominal 0 negative and the weak 0 positive. The offsets that the bench sized were:
+
+| Corner | qb offset, leaky 1 (mV) | rwl offset, 0.5625 I0 (mV) | rwl offset, 0.71875 I0 (mV) | write-1 margin (mV) | access offset (mV) |
+|---|---|---|---|---|---|
+| ss | -928.0 | 237.0 | 145.7 | 194.5 | 144.5 |
+| tt | -831.7 | 348.5 | 215.3 | 684.1 | 634.1 |
+| ff | -743.1 | 416.9 | 258.2 | 987.7 | 937.7 |
+| sf | -755.4 | 252.6 | 155.2 | 344.5 | 294.5 |
+| fs | -906.9 | 400.9 | 248.2 | 752.5 | 702.5 |
 
 weak_read at 1.5 V:
 
-RESULTS_WEAK_READ
+| Corner | Cell offset (mV) | Replica offsets (mV) | weak0_mv | sense1_mv |
+|---|---|---|---|---|
+| ss | 16.1 | -5.6 / 5.7 | 288.2 | 327.0 |
+| tt | 15.5 | -5.4 / 5.5 | 216.8 | 253.7 |
+| ff | 15.2 | -5.3 / 5.4 | 149.9 | 201.9 |
+| sf | 15.3 | -5.4 / 5.4 | 256.3 | 343.2 |
+| fs | 15.8 | -5.6 / 5.6 | 171.1 | 193.7 |
+
+Both rows are met at every corner, and both reads came out right. With the threshold sum instead (--combine threshold, 222 mV on the cell and 79 mV on the replica) the weak 0 reads 1 at ss (weak0_mv is -77.0, sense1_mv 275.2). We take the current sum as the 4 sigma cell, for the reason given above.
 
 ## Known misses
 
-MISSES
+test_ref 01 misses its leaky 1 at every corner. A 1 cell whose read stack passes 0.4375 I0 at DC moves rbl much less than that during a read, and it still reads 1 (by 41.6 mV at sf up to 154.9 mV at fs). When rwl rises, the channel of the long rwl device pulls the node between the two read devices up to about 0.86 V (tt, 1.8 V). A leaky qb device, which is nearly off, needs about a nanosecond of the 1.8 ns window to bring that node back down, and only then does its DC current flow. At tt the leaky cell took 84 mV off rbl by sae, 0.15 of a nominal 0's 574 mV, while ref fell 214 mV. To screen this cell, 01 would need about two stacks (0.125) rather than six. Restating the leaky-1 weakness as discharge within the read window instead of DC current is the other way out, and it is a choice about the screen rather than the circuit.
+
+test_wa misses its weak cell at sf. There, wal sits at 0.612 V, which is about the threshold of the cold, slow assist NMOS, so vga still floats up to 0.46 V in the fill step. The weak cell then flips in about 2.5 ns, well inside a fill step of about 10 ns (nominal cells flip in 0.5 ns). We would raise vwa by about 100 mV, for example by running the wa_bias diode at a higher current density (a shorter load PMOS), and then rerun test_mode at every corner, because a higher vwa also makes the nominal write 1 harder at ss. That change has not been simulated.
+
+The closest pass is the nominal 0 under 11 at ff, which leads ref by only 46.1 mV.
