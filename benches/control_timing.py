@@ -39,25 +39,7 @@ def row_lines():
 
 
 def netlist():
-    lines = [".option num_threads=1", ".option method=gear", ""]
-    lines += access.control_and_decoder(ROOT)
-    lines += [""] + access.drivers(SCHEDULE)
-    lines += [""] + row_lines()
-    lines += [""] + access.column_loads()
-    lines += [""] + access.replica_loads()
-    saved = " ".join(f"v({name})" for name in SAVED)
-    lines += [
-        "",
-        f".save {saved}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"tran 10p {STOP_NS:g}n 0 50p",
-        f"wrdata waves.txt {saved}",
-        ".endc",
-    ]
-    return "\n".join(lines)
+    return access.bench_netlist(ROOT, SCHEDULE, row_lines(), SAVED, 50, STOP_NS)
 
 
 def figures(table):

@@ -45,26 +45,8 @@ def row_lines():
 
 
 def netlist(accesses):
-    stop = access.edge_ns(len(accesses))
-    lines = [".option num_threads=1", ".option method=gear", ""]
-    lines += access.control_and_decoder(ROOT)
-    lines += [""] + access.drivers(accesses)
-    lines += [""] + row_lines()
-    lines += [""] + access.column_loads()
-    lines += [""] + access.replica_loads()
-    saved = " ".join(f"v({name})" for name in ["clk", "vdd"] + CONTROLS + walk.line_names())
-    lines += [
-        "",
-        f".save {saved}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        f"tran 100p {stop:g}n 0 500p",
-        f"wrdata waves.txt {saved}",
-        ".endc",
-    ]
-    return "\n".join(lines)
+    saved = ["clk", "vdd"] + CONTROLS + walk.line_names()
+    return access.bench_netlist(ROOT, accesses, row_lines(), saved, 500, access.edge_ns(len(accesses)))
 
 
 def windows(time_ns, clock, vdd, count):

@@ -146,3 +146,26 @@ def replica_loads():
         mos("xsae_tail", "0", "sae", "0", "n", 3.0, count=BITS),
         mos("xsae_reset", "vdd", "sae", "vdd", "p", 0.6, 0.3, count=4 * BITS),
     ]
+
+
+def bench_netlist(root, accesses, rows, saved, step_ps, stop_ns):
+    """Control and decoder with their loads and drivers, run and written out as waves.txt."""
+    names = " ".join(f"v({name})" for name in saved)
+    lines = [".option num_threads=1", ".option method=gear", ""]
+    lines += control_and_decoder(root)
+    lines += [""] + drivers(accesses)
+    lines += [""] + rows
+    lines += [""] + column_loads()
+    lines += [""] + replica_loads()
+    lines += [
+        "",
+        f".save {names}",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran {step_ps / 5:g}p {stop_ns:g}n 0 {step_ps:g}p",
+        f"wrdata waves.txt {names}",
+        ".endc",
+    ]
+    return "\n".join(lines)

@@ -4,6 +4,8 @@ import dataclasses
 
 import numpy
 
+from measure import waves
+
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 20.0
 WORDS = 16
@@ -54,27 +56,9 @@ def stop_ns(schedule):
     return edge_ns(len(schedule))
 
 
-class WaveformError(ValueError):
-    pass
-
-
-def read_table(path):
-    """A wrdata file written with wr_singlescale and wr_vecnames: a header row, then numbers."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise WaveformError(f"{path}: no header row starting with time")
-        rows = [line.split() for line in handle if line.strip()]
-    if not rows:
-        raise WaveformError(f"{path}: no data")
-    try:
-        data = numpy.array(rows, dtype=float)
-    except ValueError as error:
-        raise WaveformError(f"{path}: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise WaveformError(f"{path}: rows do not match the header")
-    names = [name.lower().replace("v(", "").replace(")", "") for name in header]
-    return {name: data[:, index] for index, name in enumerate(names)}
+# the waveform reader and its error are shared with the other benches
+WaveformError = waves.WaveError
+read_table = waves.read_table
 
 
 def _signal(table, name):

@@ -112,5 +112,5 @@ def test_read_table_rejects_garbled_file(tmp_path):
     headless.write_text("0 0\n1e-9 1.8\n")
     with pytest.raises(pattern.WaveformError):
         pattern.read_table(headless)
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(pattern.WaveformError):
         pattern.read_table(tmp_path / "missing.txt")
