@@ -9,8 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import pattern_check  # noqa: E402
-from measure import spice  # noqa: E402
+from measure import pattern, spice  # noqa: E402
 
 SUPPLIES = (1.4, 1.3, 1.2, 1.1)
 
@@ -34,11 +33,17 @@ def lowest_passing(errors):
     return lowest
 
 
+def bit_errors(folder, supply):
+    """Wrong dout bits of one run; the other pattern figures need not exist at a failing supply."""
+    table = pattern.read_table(pathlib.Path(folder) / "waves.txt")
+    return pattern.bit_errors(table, pattern.pattern_schedule(), supply)
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     template = (ROOT / "benches" / "macro_pattern.sp").read_text()
-    # One supply at a time: a macro run holds about 3 GB, and the other macro
-    # benches of a sign-off run beside this one.
+    # One supply at a time, from the top: a macro run holds about 3 GB, and the
+    # other macro benches of a sign-off run beside this one.
     errors = {}
     for supply in SUPPLIES:
         run_folder = folder / f"vdd_{supply:.2f}"
@@ -47,8 +52,12 @@ def main():
         except spice.SimulationError as error:
             print(f"at {supply} V: {error}", file=sys.stderr)
             return 1
-        errors[supply] = int(pattern_check.figures(run_folder / "waves.txt")["bit_errors"])
+        errors[supply] = bit_errors(run_folder, supply)
         print(f"bit_errors_{int(round(supply * 100))} = {errors[supply]}")
+
+        # a lower supply cannot extend a run of passing supplies that has ended
+        if errors[supply]:
+            break
 
     lowest = lowest_passing(errors)
     if lowest is None:
