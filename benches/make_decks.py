@@ -177,6 +177,68 @@ def power_deck(schedule):
     return "\n".join(lines)
 
 
+ROWS = [f"{kind}{word}" for kind in ("rwl", "wwl", "vga") for word in range(pattern.WORDS)]
+CONTROL_INPUTS = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(pattern.BITS)]
+CONTROL_OUTPUTS = [f"aq{bit}" for bit in range(4)] + [f"dq{bit}" for bit in range(pattern.BITS)] + [
+    "test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en",
+]
+REPLICA = "xreplica rwl_replica pre_n test_ref_q0 test_ref_q1 ref tbl vdd 0 replica_column"
+
+
+def one_column(column_cell="column", replica=(REPLICA,)):
+    """Control, decoder, wa_bias, the replica column and one column, dout loaded as in the macro."""
+    lines = [
+        "vdd vdd 0 {vdd}",
+        f"xcontrol {' '.join(CONTROL_INPUTS)} {' '.join(STILL)} tbl {' '.join(CONTROL_OUTPUTS)} vdd 0 control",
+        f"xdecoder aq0 aq1 aq2 aq3 ren wen wal {' '.join(ROWS)} rwl_replica vdd 0 decoder",
+        "xassist test_wa_q wal vdd 0 wa_bias",
+        *replica,
+        f"xcolumn {' '.join(ROWS)} pre_n sae ref fill wbl_en dq0 dout vdd 0 {column_cell}",
+        "xload dout 0 0 vdrive vdrive load sky130_fd_sc_hd__buf_1",
+        "cload dout 0 18f",
+        "",
+        "* lines across sixteen columns",
+    ]
+    for net in ["ref", "wal"]:
+        lines.append(f"cw_{net} {net} 0 {0.2 * 16 * CELL_WIDTH_UM:.1f}f")
+    return lines
+
+
+def other_columns(values, written=()):
+    """Fifteen more columns on the rows used: cells, precharge and a latch on ref each.
+
+    values maps each row used to the value its cells hold; rows in written get write drivers.
+    """
+    lines = ["* the other fifteen columns on the rows used: cells, precharge and latch on ref"]
+    for column in range(1, pattern.BITS):
+        lines.append(f"xsense{column} rbl{column} ref sae dout{column} vdd 0 sense_latch")
+        lines.append(f"xprecharge{column} pre_n rbl{column} vdd precharge")
+        lines.append(f"cw_rbl{column} rbl{column} 0 10f")
+        for row in values:
+            wbl = f"wbl{column}" if row in written else "0"
+            lines.append(f"xword{row}_{column} {wbl} rbl{column} wwl{row} rwl{row} vga{row} vdd 0 bitcell")
+        if written:
+            lines.append(f"xwrite{column} dq{column} fill wbl_en wbl{column} vdd 0 write_driver")
+            lines.append(f"cw_wbl{column} wbl{column} 0 8f")
+    for row in values:
+        for kind in ("rwl", "wwl", "vga"):
+            lines.append(f"cw_{kind}{row}_columns {kind}{row} 0 {0.2 * CELL_WIDTH_UM * 15:.1f}f")
+    return lines
+
+
+def cell_contents(column_values, values):
+    """.ic for the column's sixteen cells (0 unless column_values says 1) and the other columns' cells."""
+    lines = ["* cell contents"]
+    for row in range(pattern.WORDS):
+        low, high = ("qb", "q") if column_values.get(row, 0) else ("q", "qb")
+        lines.append(f".ic v(xcolumn.xcell{row}.{low})=0 v(xcolumn.xcell{row}.{high})={{vdd}}")
+    for row, value in values.items():
+        low, high = ("qb", "q") if value else ("q", "qb")
+        for column in range(1, pattern.BITS):
+            lines.append(f".ic v(xword{row}_{column}.{low})=0 v(xword{row}_{column}.{high})={{vdd}}")
+    return lines
+
+
 def column_read_deck():
     """One column read through the real control, decoder and replica, with fifteen more latches on ref."""
     schedule = [
@@ -185,10 +247,7 @@ def column_read_deck():
         pattern.Access("read", ZERO_WORD, 0),
         pattern.Access("read", ONE_WORD, 1),
     ]
-    rows = [f"{kind}{word}" for kind in ("rwl", "wwl", "vga") for word in range(pattern.WORDS)]
-    inputs = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(pattern.BITS)]
-    outputs = [f"aq{bit}" for bit in range(4)] + [f"dq{bit}" for bit in range(pattern.BITS)]
-    outputs += ["test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en"]
+    contents = {ZERO_WORD: 0, ONE_WORD: 1}
     lines = [
         "column read: access time and sense margins on one column",
         HEADER,
@@ -198,39 +257,13 @@ def column_read_deck():
         ".option num_threads=1",
         ".option method=gear",
         "",
-        "vdd vdd 0 {vdd}",
-        f"xcontrol {' '.join(inputs)} {' '.join(STILL)} tbl {' '.join(outputs)} vdd 0 control",
-        f"xdecoder aq0 aq1 aq2 aq3 ren wen wal {' '.join(rows)} rwl_replica vdd 0 decoder",
-        "xassist test_wa_q wal vdd 0 wa_bias",
-        "xreplica rwl_replica pre_n test_ref_q0 test_ref_q1 ref tbl vdd 0 replica_column",
-        f"xcolumn {' '.join(rows)} pre_n sae ref fill wbl_en dq0 dout vdd 0 column",
-        "xload dout 0 0 vdrive vdrive load sky130_fd_sc_hd__buf_1",
-        "cload dout 0 18f",
-        "",
-        "* lines across sixteen columns",
     ]
-    for net in ["ref", "wal"]:
-        lines.append(f"cw_{net} {net} 0 {0.2 * 16 * CELL_WIDTH_UM:.1f}f")
-    lines += ["", "* the other fifteen columns on the two rows read: cells, precharge and latch on ref"]
-    for column in range(1, pattern.BITS):
-        lines.append(f"xsense{column} rbl{column} ref sae dout{column} vdd 0 sense_latch")
-        lines.append(f"xprecharge{column} pre_n rbl{column} vdd precharge")
-        for word in (ZERO_WORD, ONE_WORD):
-            lines.append(f"xword{word}_{column} 0 rbl{column} wwl{word} rwl{word} vga{word} vdd 0 bitcell")
-        lines.append(f"cw_rbl{column} rbl{column} 0 10f")
-    for word in (ZERO_WORD, ONE_WORD):
-        for kind in ("rwl", "wwl", "vga"):
-            lines.append(f"cw_{kind}{word}_columns {kind}{word} 0 {0.2 * CELL_WIDTH_UM * 15:.1f}f")
+    lines += one_column()
+    lines += [""] + other_columns(contents)
     lines += [""] + stimulus(schedule)[:-len(STILL)]
     for pin in STILL:
         lines.append(f"x{pin} 0 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__buf_1")
-    lines += ["", "* cell contents"]
-    for word in range(pattern.WORDS):
-        low, high = ("qb", "q") if word == ONE_WORD else ("q", "qb")
-        lines.append(f".ic v(xcolumn.xcell{word}.{low})=0 v(xcolumn.xcell{word}.{high})={{vdd}}")
-    for column in range(1, pattern.BITS):
-        lines.append(f".ic v(xword{ZERO_WORD}_{column}.q)=0 v(xword{ZERO_WORD}_{column}.qb)={{vdd}}")
-        lines.append(f".ic v(xword{ONE_WORD}_{column}.qb)=0 v(xword{ONE_WORD}_{column}.q)={{vdd}}")
+    lines += [""] + cell_contents({ONE_WORD: 1}, contents)
     zero_edge, one_edge = pattern.edge_ns(2), pattern.edge_ns(3)
     lines += [
         "",

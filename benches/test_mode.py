@@ -43,7 +43,6 @@ from benches import make_decks  # noqa: E402
 from benches import write_margin as margin_bench  # noqa: E402
 from measure import pattern, spice, test_mode, write_margin  # noqa: E402
 
-WORDS = pattern.WORDS
 BITS = pattern.BITS
 SIGMAS = 4.0
 SLOPE_STEP_V = 0.01
@@ -219,37 +218,6 @@ def kit_sigmas():
 
 # column transient
 
-def other_columns(values, written):
-    """Fifteen more columns on the rows used: cells, precharge and a latch on ref each."""
-    lines = ["* the other fifteen columns"]
-    for column in range(1, BITS):
-        lines.append(f"xsense{column} rbl{column} ref sae dout{column} vdd 0 sense_latch")
-        lines.append(f"xprecharge{column} pre_n rbl{column} vdd precharge")
-        lines.append(f"cw_rbl{column} rbl{column} 0 10f")
-        for row in values:
-            wbl = f"wbl{column}" if row in written else "0"
-            lines.append(f"xword{row}_{column} {wbl} rbl{column} wwl{row} rwl{row} vga{row} vdd 0 bitcell")
-        if written:
-            lines.append(f"xwrite{column} dq{column} fill wbl_en wbl{column} vdd 0 write_driver")
-            lines.append(f"cw_wbl{column} wbl{column} 0 8f")
-    for row in values:
-        for kind in ("rwl", "wwl", "vga"):
-            lines.append(f"cw_{kind}{row}_columns {kind}{row} 0 {0.2 * make_decks.CELL_WIDTH_UM * 15:.1f}f")
-    return lines
-
-
-def initial(column_values, values):
-    lines = ["* cell contents"]
-    for row in range(WORDS):
-        low, high = ("qb", "q") if column_values.get(row, 0) else ("q", "qb")
-        lines.append(f".ic v(xcolumn.xcell{row}.{low})=0 v(xcolumn.xcell{row}.{high})={{vdd}}")
-    for row, value in values.items():
-        low, high = ("qb", "q") if value else ("q", "qb")
-        for column in range(1, BITS):
-            lines.append(f".ic v(xword{row}_{column}.{low})=0 v(xword{row}_{column}.{high})={{vdd}}")
-    return lines
-
-
 def test_pins(levels):
     lines = []
     for pin in make_decks.STILL:
@@ -260,10 +228,6 @@ def test_pins(levels):
 
 def column_deck(schedule, pins, weak, column_values, values, written, replica):
     """Deck body of one column through the real control, decoder, wa_bias and replica."""
-    rows = [f"{kind}{word}" for kind in ("rwl", "wwl", "vga") for word in range(WORDS)]
-    inputs = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
-    outputs = [f"aq{bit}" for bit in range(4)] + [f"dq{bit}" for bit in range(BITS)]
-    outputs += ["test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en"]
     lines = [
         f".include {ROOT}/spice/control.spice",
         f".include {ROOT}/spice/decoder.spice",
@@ -272,26 +236,20 @@ def column_deck(schedule, pins, weak, column_values, values, written, replica):
         ".option num_threads=1",
         ".option method=gear",
         "",
-        "vdd vdd 0 {vdd}",
-        f"xcontrol {' '.join(inputs)} {' '.join(make_decks.STILL)} tbl {' '.join(outputs)} vdd 0 control",
-        f"xdecoder aq0 aq1 aq2 aq3 ren wen wal {' '.join(rows)} rwl_replica vdd 0 decoder",
-        "xassist test_wa_q wal vdd 0 wa_bias",
-        f"xcolumn {' '.join(rows)} pre_n sae ref fill wbl_en dq0 dout vdd 0 column_test",
-        "xload dout 0 0 vdrive vdrive load sky130_fd_sc_hd__buf_1",
-        "cload dout 0 18f",
-        f"cw_ref ref 0 {0.2 * 16 * make_decks.CELL_WIDTH_UM:.1f}f",
-        f"cw_wal wal 0 {0.2 * 16 * make_decks.CELL_WIDTH_UM:.1f}f",
     ]
     if replica is None:
         lines.insert(1, f".include {ROOT}/spice/replica_column.spice")
-        lines.append("xreplica rwl_replica pre_n test_ref_q0 test_ref_q1 ref tbl vdd 0 replica_column")
+        replica_lines = [make_decks.REPLICA]
     else:
         lines.insert(1, shifted_replica())
-        lines.append("xreplica rwl_replica rwl_ref pre_n test_ref_q0 test_ref_q1 ref tbl vdd 0 replica_shifted")
-        lines.append(f"vref_shift rwl_replica rwl_ref pwl({replica})")
-    lines += [""] + other_columns(values, written)
+        replica_lines = [
+            "xreplica rwl_replica rwl_ref pre_n test_ref_q0 test_ref_q1 ref tbl vdd 0 replica_shifted",
+            f"vref_shift rwl_replica rwl_ref pwl({replica})",
+        ]
+    lines += make_decks.one_column("column_test", replica_lines)
+    lines += [""] + make_decks.other_columns(values, written)
     lines += [""] + make_decks.stimulus(schedule)[:-len(make_decks.STILL)] + test_pins(pins)
-    lines += [""] + initial(column_values, values)
+    lines += [""] + make_decks.cell_contents(column_values, values)
     return lines
 
 
