@@ -9,7 +9,7 @@ GENERATED = spice/column.spice spice/core.spice spice/sram16x16.spice spice/deco
 	benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/standby.sp
 
 BENCHES = hold_snm write_margin latch_offset column_read macro_pattern standby power vmin \
-	decoder_walk control_timing
+	decoder_walk control_timing test_mode weak_read
 
 .PHONY: all netlists sizing setup test signoff clean $(BENCHES)
 
