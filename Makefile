@@ -5,7 +5,7 @@ CORNER ?= tt
 SAMPLES ?= 0
 JOBS ?= 7
 
-GENERATED = spice/column.spice spice/core.spice spice/sram16x16.spice spice/decoder.spice \
+GENERATED = spice/column.spice spice/column_pair.spice spice/core.spice spice/sram16x16.spice spice/decoder.spice \
 	benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/standby.sp
 
 BENCHES = hold_snm write_margin latch_offset column_read macro_pattern standby power vmin \
@@ -24,7 +24,7 @@ sizing:
 spice/decoder.spice: spice/make_decoder.py
 	$(PYTHON) spice/make_decoder.py
 
-spice/column.spice spice/core.spice spice/sram16x16.spice: spice/generate.py
+spice/column.spice spice/column_pair.spice spice/core.spice spice/sram16x16.spice: spice/generate.py
 	$(PYTHON) spice/generate.py
 
 benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/standby.sp: benches/make_decks.py measure/pattern.py

@@ -8,6 +8,7 @@ HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
 from measure import pattern  # noqa: E402
+from spice import generate  # noqa: E402
 
 EDGE_NS = 0.2
 INPUTS = ["ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(pattern.BITS)]
@@ -201,6 +202,7 @@ def one_column(column_cell="column", replica=(REPLICA,)):
     ]
     for net in ["ref", "wal"]:
         lines.append(f"cw_{net} {net} 0 {0.2 * 16 * CELL_WIDTH_UM:.1f}f")
+    lines += ["", "* the replica column's own lines", *generate.replica_wires("0")]
     return lines
 
 

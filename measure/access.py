@@ -141,6 +141,8 @@ def replica_loads():
         "* replica column, normal read",
         "xreplica rwl_replica pre_n 0 0 ref tbl vdd 0 replica_column",
         "cw_rwl_replica rwl_replica 0 22.8f",
+        "cw_replica_ref ref 0 8f",
+        "cw_replica_tbl tbl 0 8f",
         "",
         "* sae: sixteen latch tails",
         mos("xsae_tail", "0", "sae", "0", "n", 3.0, count=BITS),

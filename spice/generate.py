@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular levels of the macro: column, core and sram16x16."""
+"""Types out the regular levels of the macro: column, column_pair, core and sram16x16."""
 
 import pathlib
 
@@ -48,6 +48,42 @@ def column():
     return "\n".join(lines)
 
 
+def replica_wires(ground="vss"):
+    """Wire estimates of the schematic replica column, whose own file holds devices only."""
+    return [
+        f"cw_replica_ref ref {ground} {WIRE_FF_PER_UM * COLUMN_LINE_UM:.2f}f",
+        f"cw_replica_tbl tbl {ground} {WIRE_FF_PER_UM * COLUMN_LINE_UM:.2f}f",
+    ]
+
+
+def pair_ports():
+    rows = buses("rwl", WORDS) + buses("wwl", WORDS) + buses("vga", WORDS)
+    return rows + [
+        "pre_n", "sae", "fill", "wbl_en", "din", "dout",
+        "rwl_replica", "test_ref0", "test_ref1", "ref", "tbl", "vdd", "vss",
+    ]
+
+
+def column_pair():
+    """The drawn block: one column and the replica column, with no estimated wire loads."""
+    lines = [HEADER, f".subckt column_pair {' '.join(pair_ports())}", "", "* cells"]
+    for word in range(WORDS):
+        lines.append(f"xcell{word} wbl rbl wwl{word} rwl{word} vga{word} vdd vss bitcell")
+    lines += [
+        "",
+        "* column periphery",
+        "xprecharge pre_n rbl vdd precharge",
+        "xwrite din fill wbl_en wbl vdd vss write_driver",
+        "xsense rbl ref sae dout vdd vss sense_latch",
+        "",
+        "* reference and timing bitlines",
+        "xreplica rwl_replica pre_n test_ref0 test_ref1 ref tbl vdd vss replica_column",
+        ".ends column_pair",
+        "",
+    ]
+    return "\n".join(lines)
+
+
 def core_ports():
     return (
         buses("aq", 4)
@@ -68,6 +104,7 @@ def core():
         "",
         "* reference and timing bitlines",
         "xreplica rwl_replica pre_n test_ref_q0 test_ref_q1 ref tbl vdd vss replica_column",
+        *replica_wires(),
         "",
         "* columns",
     ]
@@ -113,6 +150,7 @@ def top():
 
 def main():
     (HERE / "column.spice").write_text(column())
+    (HERE / "column_pair.spice").write_text(column_pair())
     (HERE / "core.spice").write_text(core())
     (HERE / "sram16x16.spice").write_text(top())
 

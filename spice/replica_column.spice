@@ -89,8 +89,8 @@ xref_en15 ref_m15 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=
 * The MIM plate brings ref to 16.0 times rbl (270 fF against 16.8 fF at tt) once the
 * sixteen latch gates of the macro hang on it. rbl here is sixteen read ports, its own
 * precharge, 40 um of wire and one latch. The ratio follows the MIM corner, so it is
-* 17.3 at ss and 15.0 at ff, where the wire estimates stay fixed.
-cw_ref ref vss 8f
+* 17.3 at ss and 15.0 at ff, where the wire estimates stay fixed. The wire of ref and
+* tbl is added where the schematic is instanced, or comes from extraction.
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 
 * tbl, two stacks always enabled and fourteen idle ports
@@ -127,5 +127,4 @@ xtbl_rw14 tbl vss tbl_m14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.
 xtbl_en14 tbl_m14 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 xtbl_rw15 tbl vss tbl_m15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
 xtbl_en15 tbl_m15 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
-cw_tbl tbl vss 8f
 .ends replica_column
