@@ -24,7 +24,7 @@ sizing:
 spice/decoder.spice: spice/make_decoder.py
 	$(PYTHON) spice/make_decoder.py
 
-spice/column.spice spice/column_pair.spice spice/core.spice spice/sram16x16.spice: spice/generate.py
+spice/column.spice spice/column_pair.spice spice/core.spice spice/sram16x16.spice: spice/generate.py spice/bitcell.spice spice/precharge.spice spice/write_driver.spice spice/sense_latch.spice spice/replica_column.spice
 	$(PYTHON) spice/generate.py
 
 benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/standby.sp: benches/make_decks.py measure/pattern.py

@@ -64,23 +64,65 @@ def pair_ports():
     ]
 
 
+def read_block(name):
+    """Ports and element lines of one of our block files."""
+    ports, body = None, []
+    for line in (HERE / f"{name}.spice").read_text().splitlines():
+        tokens = line.split("$")[0].split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        if tokens[0].lower() == ".subckt":
+            ports = tokens[2:]
+        elif tokens[0].lower() == ".ends":
+            break
+        elif ports is not None:
+            body.append(tokens)
+    if ports is None:
+        raise ValueError(f"spice/{name}.spice holds no subcircuit")
+    return ports, body
+
+
+def flatten(block, instance, nets):
+    """Element lines of one block instance, our own sub-blocks inlined, nets named instance_net.
+
+    The drawn block's extraction names its nets the same way (x1/n becomes x1_n), so
+    probes and .ic lines reach a cell node by one name in both netlists.
+    """
+    ports, body = read_block(block)
+    if len(nets) != len(ports):
+        raise ValueError(f"{instance}: {block} has {len(ports)} ports, not {len(nets)}")
+    mapping = dict(zip(ports, nets))
+    lines = []
+    for tokens in body:
+        name = f"{instance}_{tokens[0]}"
+        model_index = next(
+            index for index, token in enumerate(tokens) if index > 0 and "=" not in token
+            and (token.startswith("sky130_") or (HERE / f"{token}.spice").exists())
+        )
+        model = tokens[model_index]
+        local = [mapping.get(node, f"{instance}_{node}") for node in tokens[1:model_index]]
+        if model.startswith("sky130_"):
+            lines.append(" ".join([name, *local, *tokens[model_index:]]))
+        else:
+            lines += flatten(model, name, local)
+    return lines
+
+
 def column_pair():
-    """The drawn block: one column and the replica column, with no estimated wire loads."""
+    """The drawn block: one column and the replica column, flat, with no estimated wire loads."""
     lines = [HEADER, f".subckt column_pair {' '.join(pair_ports())}", "", "* cells"]
     for word in range(WORDS):
-        lines.append(f"xcell{word} wbl rbl wwl{word} rwl{word} vga{word} vdd vss bitcell")
-    lines += [
-        "",
-        "* column periphery",
-        "xprecharge pre_n rbl vdd precharge",
-        "xwrite din fill wbl_en wbl vdd vss write_driver",
-        "xsense rbl ref sae dout vdd vss sense_latch",
-        "",
-        "* reference and timing bitlines",
-        "xreplica rwl_replica pre_n test_ref0 test_ref1 ref tbl vdd vss replica_column",
-        ".ends column_pair",
-        "",
-    ]
+        lines += flatten("bitcell", f"xcell{word}", ["wbl", "rbl", f"wwl{word}", f"rwl{word}", f"vga{word}", "vdd", "vss"])
+    lines += ["", "* column periphery"]
+    lines += flatten("precharge", "xprecharge", ["pre_n", "rbl", "vdd"])
+    lines += flatten("write_driver", "xwrite", ["din", "fill", "wbl_en", "wbl", "vdd", "vss"])
+    lines += flatten("sense_latch", "xsense", ["rbl", "ref", "sae", "dout", "vdd", "vss"])
+    lines += ["", "* reference and timing bitlines"]
+    lines += flatten(
+        "replica_column", "xreplica",
+        ["rwl_replica", "pre_n", "test_ref0", "test_ref1", "ref", "tbl", "vdd", "vss"],
+    )
+    lines += [".ends column_pair", ""]
     return "\n".join(lines)
 
 
