@@ -97,9 +97,12 @@ def initial_state(value, core="xsram.xcore"):
     lines = []
     for bit in range(pattern.BITS):
         for word in range(pattern.WORDS):
-            cell = f"{core}.xcolumn{bit}.xcell{word}"
             low, high = ("q", "qb") if value == 0 else ("qb", "q")
-            lines.append(f".ic v({cell}.{low})=0 v({cell}.{high})={{vdd}}")
+            if bit == 0:
+                cell = f"{core}.xpair.xcell{word}_"
+            else:
+                cell = f"{core}.xcolumn{bit}.xcell{word}."
+            lines.append(f".ic v({cell}{low})=0 v({cell}{high})={{vdd}}")
     return lines
 
 
@@ -108,7 +111,8 @@ def probes():
     names += [f"dout{bit}" for bit in range(pattern.BITS)]
     names += [f"xsram.xcore.rwl{word}" for word in range(pattern.WORDS)]
     names += [f"xsram.xcore.wwl{word}" for word in range(pattern.WORDS)]
-    names += [f"xsram.xcore.xcolumn{bit}.wbl" for bit in range(pattern.BITS)]
+    names += ["xsram.xcore.xpair.wbl"]
+    names += [f"xsram.xcore.xcolumn{bit}.wbl" for bit in range(1, pattern.BITS)]
     return names
 
 
@@ -116,7 +120,6 @@ def common(title, schedule):
     lines = [title, HEADER]
     lines += [
         ".include $ROOT/spice/decoder.spice",
-        ".include $ROOT/spice/replica_column.spice",
         ".include $ROOT/spice/column.spice",
         ".include $ROOT/spice/core.spice",
         ".include $ROOT/spice/sram16x16.spice",
@@ -136,6 +139,8 @@ def save_names():
         short = "supply" if name == "vdd" else name.split(".")[-1]
         if ".xcolumn" in name:
             short = "wbl" + name.split(".xcolumn")[1].split(".")[0]
+        elif ".xpair" in name:
+            short = "wbl0"
         renamed.append((name, short))
     return renamed
 
@@ -184,17 +189,28 @@ CONTROL_OUTPUTS = [f"aq{bit}" for bit in range(4)] + [f"dq{bit}" for bit in rang
     "test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en",
 ]
 REPLICA = "xreplica rwl_replica pre_n test_ref_q0 test_ref_q1 ref tbl vdd 0 replica_column"
+PAIR = (
+    f"xpair {' '.join(ROWS)} pre_n sae fill wbl_en dq0 dout rwl_replica test_ref_q0 test_ref_q1"
+    " ref tbl vdd 0 column_pair"
+)
 
 
 def one_column(column_cell="column", replica=(REPLICA,)):
-    """Control, decoder, wa_bias, the replica column and one column, dout loaded as in the macro."""
+    """Control, decoder, wa_bias, the replica column and one column, dout loaded as in the macro.
+
+    With column_cell "column_pair" the drawn pair stands for both the column and the replica.
+    """
     lines = [
         "vdd vdd 0 {vdd}",
         f"xcontrol {' '.join(CONTROL_INPUTS)} {' '.join(STILL)} tbl {' '.join(CONTROL_OUTPUTS)} vdd 0 control",
         f"xdecoder aq0 aq1 aq2 aq3 ren wen wal {' '.join(ROWS)} rwl_replica vdd 0 decoder",
         "xassist test_wa_q wal vdd 0 wa_bias",
-        *replica,
-        f"xcolumn {' '.join(ROWS)} pre_n sae ref fill wbl_en dq0 dout vdd 0 {column_cell}",
+    ]
+    if column_cell == "column_pair":
+        lines.append(PAIR)
+    else:
+        lines += [*replica, f"xcolumn {' '.join(ROWS)} pre_n sae ref fill wbl_en dq0 dout vdd 0 {column_cell}"]
+    lines += [
         "xload dout 0 0 vdrive vdrive load sky130_fd_sc_hd__buf_1",
         "cload dout 0 18f",
         "",
@@ -202,7 +218,8 @@ def one_column(column_cell="column", replica=(REPLICA,)):
     ]
     for net in ["ref", "wal"]:
         lines.append(f"cw_{net} {net} 0 {0.2 * 16 * CELL_WIDTH_UM:.1f}f")
-    lines += ["", "* the replica column's own lines", *generate.replica_wires("0")]
+    if column_cell != "column_pair":
+        lines += ["", "* the replica column's own lines", *generate.replica_wires("0")]
     return lines
 
 
@@ -228,16 +245,25 @@ def other_columns(values, written=()):
     return lines
 
 
-def cell_contents(column_values, values):
+def cell_node(column, row, node):
+    """A node of one cell of the one-column benches; the drawn pair is flat, so its names join with _."""
+    if column == "xpair":
+        return f"xpair.xcell{row}_{node}"
+    return f"{column}.xcell{row}.{node}"
+
+
+def cell_contents(column_values, values, column="xcolumn"):
     """.ic for the column's sixteen cells (0 unless column_values says 1) and the other columns' cells."""
     lines = ["* cell contents"]
     for row in range(pattern.WORDS):
         low, high = ("qb", "q") if column_values.get(row, 0) else ("q", "qb")
-        lines.append(f".ic v(xcolumn.xcell{row}.{low})=0 v(xcolumn.xcell{row}.{high})={{vdd}}")
+        lines.append(
+            f".ic v({cell_node(column, row, low)})=0 v({cell_node(column, row, high)})={{vdd}}"
+        )
     for row, value in values.items():
         low, high = ("qb", "q") if value else ("q", "qb")
-        for column in range(1, pattern.BITS):
-            lines.append(f".ic v(xword{row}_{column}.{low})=0 v(xword{row}_{column}.{high})={{vdd}}")
+        for other in range(1, pattern.BITS):
+            lines.append(f".ic v(xword{row}_{other}.{low})=0 v(xword{row}_{other}.{high})={{vdd}}")
     return lines
 
 
@@ -254,22 +280,20 @@ def column_read_deck():
         "column read: access time and sense margins on one column",
         HEADER,
         ".include $ROOT/spice/decoder.spice",
-        ".include $ROOT/spice/replica_column.spice",
-        ".include $ROOT/spice/column.spice",
         ".option num_threads=1",
         ".option method=gear",
         "",
     ]
-    lines += one_column()
+    lines += one_column("column_pair")
     lines += [""] + other_columns(contents)
     lines += [""] + stimulus(schedule)[:-len(STILL)]
     for pin in STILL:
         lines.append(f"x{pin} 0 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__buf_1")
-    lines += [""] + cell_contents({ONE_WORD: 1}, contents)
+    lines += [""] + cell_contents({ONE_WORD: 1}, contents, "xpair")
     zero_edge, one_edge = pattern.edge_ns(2), pattern.edge_ns(3)
     lines += [
         "",
-        ".save v(clk) v(dout) v(sae) v(ref) v(xcolumn.rbl) v(vdd) v(tbl) v(rwl3) v(rwl12)",
+        ".save v(clk) v(dout) v(sae) v(ref) v(xpair.rbl) v(vdd) v(tbl) v(rwl3) v(rwl12)",
         f".tran 0.2n {pattern.stop_ns(schedule):g}n",
         ".control",
         "run",
@@ -281,9 +305,9 @@ def column_read_deck():
         f"meas tran sense0 when v(sae)=$&half rise=1 td={zero_edge:g}n",
         f"meas tran sense1 when v(sae)=$&half rise=1 td={one_edge:g}n",
         "meas tran ref0 find v(ref) at=$&sense0",
-        "meas tran rbl0 find v(xcolumn.rbl) at=$&sense0",
+        "meas tran rbl0 find v(xpair.rbl) at=$&sense0",
         "meas tran ref1 find v(ref) at=$&sense1",
-        "meas tran rbl1 find v(xcolumn.rbl) at=$&sense1",
+        "meas tran rbl1 find v(xpair.rbl) at=$&sense1",
         "let access0_ns = (data0 - clock0) * 1e9",
         "let access1_ns = (data1 - clock1) * 1e9",
         "let access_ns = (access0_ns + access1_ns) / 2 + abs(access0_ns - access1_ns) / 2",
@@ -292,7 +316,7 @@ def column_read_deck():
         "print access0_ns access1_ns access_ns sense0_mv sense1_mv",
         "set wr_singlescale",
         "set wr_vecnames",
-        "let rbl = v(xcolumn.rbl)",
+        "let rbl = v(xpair.rbl)",
         "wrdata read.txt clk rwl3 rwl12 tbl sae ref rbl dout",
         ".endc",
         ".end",
@@ -316,7 +340,6 @@ def standby_deck():
         "standby: array current after 200 ns idle, wordlines low and read bitlines precharged",
         HEADER,
         ".include $ROOT/spice/decoder.spice",
-        ".include $ROOT/spice/replica_column.spice",
         ".include $ROOT/spice/column.spice",
         ".include $ROOT/spice/core.spice",
         ".option num_threads=1",

@@ -144,13 +144,13 @@ def core():
         f"xdecoder {' '.join(buses('aq', 4))} ren wen wal {' '.join(rows)} rwl_replica vdd vss decoder",
         "xassist test_wa_q wal vdd vss wa_bias",
         "",
-        "* reference and timing bitlines",
-        "xreplica rwl_replica pre_n test_ref_q0 test_ref_q1 ref tbl vdd vss replica_column",
-        *replica_wires(),
+        "* column 0 and the replica column, drawn",
+        f"xpair {' '.join(rows)} pre_n sae fill wbl_en dq0 dout0 rwl_replica test_ref_q0 test_ref_q1 ref tbl vdd vss"
+        " column_pair",
         "",
         "* columns",
     ]
-    for bit in range(BITS):
+    for bit in range(1, BITS):
         lines.append(
             f"xcolumn{bit} {' '.join(rows)} pre_n sae ref fill wbl_en dq{bit} dout{bit} vdd vss column"
         )
