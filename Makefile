@@ -11,15 +11,23 @@ GENERATED = spice/column.spice spice/column_pair.spice spice/core.spice spice/sr
 BENCHES = hold_snm write_margin latch_offset column_read macro_pattern standby power vmin \
 	decoder_walk control_timing test_mode weak_read
 
-.PHONY: all netlists sizing setup test signoff clean $(BENCHES)
+.PHONY: all netlists sizing layout plots setup test signoff clean $(BENCHES)
 
-all: netlists sizing
+all: netlists sizing layout
 
 netlists: $(GENERATED)
 
 # gm/ID and delay tables, about two minutes of ngspice
 sizing:
 	$(PYTHON) sizing/generate.py
+
+# the drawn column pair, build/gds/column_pair.gds
+layout:
+	$(PYTHON) layout/column_pair.py
+
+# picture of the drawn pair, committed as doc/column_pair.png
+plots: layout
+	$(PYTHON) layout/plot.py
 
 spice/decoder.spice: spice/make_decoder.py
 	$(PYTHON) spice/make_decoder.py

@@ -18,7 +18,8 @@ SCHEDULE = [
 WRITE_CYCLE = 1
 READ_CYCLE = 2
 LOADED_ROWS = (5, 10)
-STOP_NS = access.edge_ns(READ_CYCLE) + 6
+# sae comes about 6.5 ns after the read edge at ss with the drawn column's line loads
+STOP_NS = access.edge_ns(READ_CYCLE) + 9
 
 SAVED = [
     "clk", "vdd", "aq0", "ren", "wen", "pre_n", "sae", "fill", "wbl_en", "tbl", "rwl_replica",

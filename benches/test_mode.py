@@ -4,17 +4,17 @@
 I0 is the read current of a nominal 0 cell at the corner, taken as the DC
 current of its read stack with rwl and rbl at vdd. Each setting must reject:
 
-  test_ref 01 (ref at 0.375 of a 0 cell's rate): a 1 cell whose read stack
-      passes 0.4375 I0 must read 0.
+  test_ref 01 (ref at 0.125 of a 0 cell's rate, sae late): a 1 cell whose
+      read stack passes 0.4375 I0 must read 0.
   test_ref 10 (0.625): a 0 cell with a read current of 0.5625 I0 must read 1.
   test_ref 11 (0.8125): a 0 cell with 0.71875 I0 must read 1.
   test_wa: a cell with 50 mV of write-1 margin (wordline underdrive, as the
       write_margin bench takes it) must stay 0 when 1 is written over 0.
 
 A code faster than the normal 0.5 catches slow 0 cells and a slower one catches
-leaky 1 cells. Each fraction sits halfway between the code's rate and the next
-rate towards 0.5, so a code catches what the looser codes let through, and the
-other half step is left for ref's load ratio and the latch offset.
+leaky 1 cells. The slow-0 fractions sit halfway between the code's rate and the
+next rate towards 0.5, so a code catches what the looser codes let through, and
+the other half step is left for ref's load ratio and the latch offset.
 
 The weakened cells are a bench copy of the bitcell with a gate offset source on
 one device. The offsets are sized at the corner: for a read fraction from a DC
@@ -262,7 +262,8 @@ def read_measures(cycle):
         f"meas tran read_rbl{cycle} find v(xcolumn.rbl) at=$&read_sae{cycle}",
         f"meas tran read_dout{cycle} find v(dout) at={edge + 15:g}n",
         f"let sense{cycle}_mv = (read_rbl{cycle} - read_ref{cycle}) * 1e3",
-        f"print sense{cycle}_mv read_dout{cycle}",
+        f"let sae{cycle}_ns = read_sae{cycle} * 1e9 - {edge:g}",
+        f"print sense{cycle}_mv read_dout{cycle} sae{cycle}_ns",
     ]
 
 
@@ -299,8 +300,8 @@ def test_mode_run(folder, supply):
 
     with write_margin.Session(folder / "write_margin") as session:
         simulator = margin_bench.Simulator(session, supply, margin_bench.Timing(FILL_NS, DATA_NS))
-        found = margin_bench.margins(simulator, supply)
-    _, write1_mv = write_margin.worst({name: found[name] for name, _, _ in margin_bench.CASES["wm1"]})
+        least, _ = margin_bench.margins(simulator, supply)
+    write1_mv = least["wm1"]
     access_shift = (write1_mv - test_mode.WRITE1_LIMIT_MV) / 1e3
 
     weak = {
@@ -313,7 +314,7 @@ def test_mode_run(folder, supply):
     values = dict(column_values)
 
     # One read a cycle after an idle one, then the write. test_wa is held from
-    # the start, as a tester would, because wal needs about 8 ns to reach vwa
+    # the start, as a tester would, because wal needs up to 12 ns to reach vwa
     # after test_wa is registered and a write in that cycle is not screened.
     schedule = [pattern.Access("idle")]
     pins = {"test_ref0": [0], "test_ref1": [0], "test_wa": [1]}
@@ -336,7 +337,8 @@ def test_mode_run(folder, supply):
     cells = ["xcolumn.xcell12"] + [f"xword{WEAK_WRITE}_{column}" for column in range(1, BITS)]
     for column, cell in enumerate(cells):
         measures += [f"meas tran written{column} find v({cell}.q) at={check:g}n", f"print written{column}"]
-    saves = ["clk", "vdd", "dout", "sae", "ref", "xcolumn.rbl"] + [f"{cell}.q" for cell in cells]
+    measures += [f"meas tran wal_write find v(wal) at={pattern.edge_ns(write_cycle):g}n", "print wal_write"]
+    saves = ["clk", "vdd", "dout", "sae", "ref", "wal", "xcolumn.rbl"] + [f"{cell}.q" for cell in cells]
     deck = finish(lines, schedule, saves, measures)
     figures = spice.run(spice.deck("test mode on one column", deck), folder, "column")
 
@@ -347,7 +349,9 @@ def test_mode_run(folder, supply):
             name = f"{setting}_{cell}"
             cases[name] = (required, test_mode.logic_level(figures[f"read_dout{cycle}"], supply))
             print(f"{name}_mv = {figures[f'sense{cycle}_mv']:.1f}")
+            print(f"{name}_sae_ns = {figures[f'sae{cycle}_ns']:.3f}")
         written = [figures[f"written{column}"] for column in range(BITS)]
+        vwa = figures["wal_write"]
     except KeyError as missing:
         raise spice.SimulationError(f"the column run printed no {missing}") from None
     others = [test_mode.logic_level(level, supply) for level in written[1:]]
@@ -355,6 +359,7 @@ def test_mode_run(folder, supply):
     cases["wa_weak"] = (0, test_mode.logic_level(written[0], supply))
     print(f"wa_nominal_mv = {1e3 * min(written[1:]):.1f}")
     print(f"wa_weak_mv = {1e3 * written[0]:.1f}")
+    print(f"vwa_mv = {1e3 * vwa:.1f}")
 
     for code in ("01", "10", "11"):
         print(f"shift_ref{code}_mv = {1e3 * shifts[code]:.1f}")

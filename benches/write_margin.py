@@ -43,16 +43,24 @@ CHECK_NS = 0.4
 WBL_EN_LAG_NS = 0.6
 SETTLE_NS = 1.5
 
-# First probe and stride, in grid steps below vdd. A case starts from the
-# edge of the case before it in its group. The groups lie up to 200 mV apart,
-# so the first case of each starts cold, at a guess that suits every corner.
-COLD_GUESS = 160
-COLD_STRIDE = 32
-WARM_STRIDE = 2
-GROUPS = [
-    ["0001_over_0000", "5555_over_0000", "fffe_over_0000", "ffff_over_fffe"],
-    ["fffe_over_ffff", "aaaa_over_ffff"],
+# Only the least edge of each margin is wanted. The cases go in ORDER, and a
+# case is searched only when one probe just past the worst edge so far fails
+# (measure.write_margin.least_edges). ORDER starts with the case that set wm1
+# in 20 and wm0 in 12 of 30 samples at ss, and keeps the cases over one word
+# together, so that each circuit is loaded once.
+ORDER = [
+    "5555_over_0000", "fffe_over_0000", "0001_over_0000",
+    "ffff_over_fffe",
+    "aaaa_over_ffff", "fffe_over_ffff",
 ]
+
+# First probe and stride of a search, in grid steps below vdd. The first case
+# starts cold, at 187 mV, where its edge lay within 30 mV in 30 samples at ss.
+# A later case is searched only below the worst edge so far, so it starts
+# there with a short stride.
+COLD_GUESS = 80
+COLD_STRIDE = 8
+WARM_STRIDE = 2
 
 # KLU takes about a third off the time of a probe, with the same levels.
 # noinit keeps the node table of every operating point out of the log.
@@ -194,22 +202,36 @@ class Simulator:
 
 
 def margins(simulator, supply):
-    """Margin in mV of every distinct case."""
+    """Margin in mV of each figure of CASES, and of every case that was searched."""
     steps = math.ceil(math.log2(1000 * (supply - LOWEST_VWL) / RESOLUTION_MV))
     cases = {name: (before, data) for group in CASES.values() for name, before, data in group}
-    if sorted(cases) != sorted(name for group in GROUPS for name in group):
-        raise write_margin.MarginError("the search groups do not hold every case exactly once")
+    if sorted(cases) != sorted(ORDER):
+        raise write_margin.MarginError("ORDER does not hold every case exactly once")
+    groups = {figure: [name for name, _, _ in group] for figure, group in CASES.items()}
 
-    found = {}
-    for group in GROUPS:
-        guess, stride = COLD_GUESS, COLD_STRIDE
-        for name in group:
+    # one probe per case and setting, shared by the first probe and the search
+    known = {name: {} for name in cases}
+
+    def passes(name, vwl):
+        if vwl not in known[name]:
             before, data = cases[name]
-            lowest_vwl, index = write_margin.last_passing_near(
-                lambda vwl: simulator.passes(before, data, vwl), supply, LOWEST_VWL, steps, guess, stride)
-            found[name] = 1000 * (supply - lowest_vwl)
-            guess, stride = index, WARM_STRIDE
-    return found
+            known[name][vwl] = simulator.passes(before, data, vwl)
+        return known[name][vwl]
+
+    def probe(name, index):
+        return passes(name, write_margin.grid_setting(supply, LOWEST_VWL, steps, index))
+
+    def search(name, guess):
+        start, stride = (COLD_GUESS, COLD_STRIDE) if guess is None else (guess, WARM_STRIDE)
+        return write_margin.last_passing_near(
+            lambda vwl: passes(name, vwl), supply, LOWEST_VWL, steps, start, stride)[1]
+
+    def millivolts(index):
+        return 1000 * (supply - write_margin.grid_setting(supply, LOWEST_VWL, steps, index))
+
+    least, found = write_margin.least_edges(ORDER, groups, search, probe)
+    return ({figure: millivolts(index) for figure, index in least.items()},
+            {name: millivolts(index) for name, index in found.items()})
 
 
 def main():
@@ -222,13 +244,13 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     with write_margin.Session(folder) as session:
         simulator = Simulator(session, supply, Timing(options.tfill, options.tdata))
-        found = margins(simulator, supply)
+        figures, searched = margins(simulator, supply)
 
-    for figure, group in CASES.items():
-        for name, _, _ in group:
-            print(f"{figure}_{name}_mv = {found[name]:.1f}")
-        _, value = write_margin.worst({name: found[name] for name, _, _ in group})
-        print(f"{figure}_mv = {value:.1f}")
+    for name, value in searched.items():
+        print(f"write_margin: {name} searched, {value:.1f} mV", file=sys.stderr)
+    print(f"write_margin: {simulator.probes} probes", file=sys.stderr)
+    for figure in CASES:
+        print(f"{figure}_mv = {figures[figure]:.1f}")
 
 
 if __name__ == "__main__":

@@ -53,5 +53,25 @@ The plan was read against the specification by reviewers who had no part in it, 
      - write_margin (wm0_mv, wm1_mv), every corner, 30 samples.
    * - No transistor bench runs the margin test mode, so a wa_bias that never powers up, a vwa at the wrong level or swapped test_ref codes go unseen.
      - high
-     - doc/test_mode.md states the weakness that each setting must reject, and test_mode reads and writes a nominal and a weakened cell under every setting at every corner. Still open: test_ref 01 does not fail its leaky 1 cell at any corner, and test_wa does not fail its weak cell at sf. The row stands on the pending list.
-     - test_mode (test_mode_misses, row test_mode at every corner).
+     - doc/test_mode.md states the weakness that each setting must reject, and test_mode reads and writes a nominal and a weakened cell under every setting at every corner. The first cut missed two cases: 01 passed its leaky 1 cell at every corner, and test_wa passed its weak cell at sf. 01 now runs two ref stacks and one of tbl's two stacks, so sae comes later and the leaky cell has time to move rbl, and wa_bias runs its diode at a high current density so vwa holds the assist on at sf.
+     - test_mode (test_mode_misses, row test_mode, 0 at every corner).
+   * - The test_wa write is a race at ss. Once the other cells of a word have flipped, vga falls and the last cell fights the assist alone, so a cell 5 mV slower than the rest of its word fails the screen although its write-1 margin is large.
+     - medium
+     - None yet. It has been seen on one scratch run with a single shifted cell and has not been run with mismatch samples, so it is listed in signoff/pending.
+     - A scratch run of the write_margin word with test_wa set at ss. No bench in CI.
+   * - Before the corners were closed, no block had run at the crossings of the ranges (fast and hot at 1.5 V, fast and cold at 1.95 V, slow devices against passives at their low corner, fast devices against passives at their high corner).
+     - medium
+     - Each block's shortest bench ran once at each crossing from a development copy of the configuration. Every row was met, so no row was added.
+     - doc/crossings.md, with each run.
+   * - vmin was given in the first cut without the supplies around it, from a run that had stopped on an error at 1.2 V.
+     - low
+     - vmin searches from 1.2 V in 0.1 V steps and prints the last passing and the first failing supply. The README gives both and the supplies simulated.
+     - vmin (vdd_pass_v, vdd_fail_v), the README's results.
+   * - tbl swings about 0.35 V past the supply when rwl_replica rises and past ground when it falls, which could forward bias the junctions on tbl.
+     - low
+     - column_read now prints the extremes of tbl, ref and rbl. On the extracted pair, tbl reaches 358 mV over vdd at ff and 365 mV at fs. A DC run of the precharge PMOS with its drain 0.36 V over vdd at ff, 85 C gave 0.95 uA for under half a nanosecond, under 2% of tbl's charge, so nothing was changed.
+     - column_read (tbl_high_mv, tbl_low_mv and the same for ref and rbl). doc/failures.md.
+   * - read_access was judged on the schematic column, whose wire loads were estimated for a 40 um column line.
+     - high
+     - layout/column_pair.py draws one column and the replica column, and the pair is simulated from its extraction in both configurations. The extraction gave 15.9 fF on rbl and 27.7 fF on ref, and ref came to only eleven times rbl, so a 0 read at ff was 99 mV under ref. The MIM plate grew from 9.6 by 9.6 to 9.6 by 15 um, and the undrawn columns and the schematic replica now carry the extracted line loads.
+     - column_pair configuration (drc, lvs, pex, read_access on the extracted pair at every corner, the layout fault). column_read in signoff/sram16x16.toml (rows read_access, sense_margin_0 and sense_margin_1).

@@ -2,6 +2,8 @@
 
 import dataclasses
 
+from spice.generate import LINE_FF
+
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 10.0
 SETUP_NS = 5.0
@@ -126,9 +128,9 @@ def column_loads():
     for bit in range(BITS):
         lines += [
             f"xpre{bit} pre_n rbl{bit} vdd precharge",
-            f"cw_rbl{bit} rbl{bit} 0 8f",
+            f"cw_rbl{bit} rbl{bit} 0 {LINE_FF['rbl']:g}f",
             f"xwrite{bit} dq{bit} fill wbl_en wbl{bit} vdd 0 write_driver",
-            f"cw_wbl{bit} wbl{bit} 0 8f",
+            f"cw_wbl{bit} wbl{bit} 0 {LINE_FF['wbl']:g}f",
         ]
     return lines
 
@@ -141,8 +143,8 @@ def replica_loads():
         "* replica column, normal read",
         "xreplica rwl_replica pre_n 0 0 ref tbl vdd 0 replica_column",
         "cw_rwl_replica rwl_replica 0 22.8f",
-        "cw_replica_ref ref 0 8f",
-        "cw_replica_tbl tbl 0 8f",
+        f"cw_replica_ref ref 0 {LINE_FF['ref']:g}f",
+        f"cw_replica_tbl tbl 0 {LINE_FF['tbl']:g}f",
         "",
         "* sae: sixteen latch tails",
         mos("xsae_tail", "0", "sae", "0", "n", 3.0, count=BITS),

@@ -1,6 +1,7 @@
 """Access schedules for the macro benches and the checks on their waveforms."""
 
 import dataclasses
+import re
 
 import numpy
 
@@ -54,6 +55,14 @@ def edge_ns(cycle):
 
 def stop_ns(schedule):
     return edge_ns(len(schedule))
+
+
+UNSET = re.compile(r"IC on non-existent node - (\S+), ignored")
+
+
+def unset_initial_conditions(log):
+    """Nodes of .ic lines that ngspice ignored because the netlist has no such node."""
+    return UNSET.findall(log)
 
 
 # the waveform reader and its error are shared with the other benches

@@ -53,6 +53,24 @@ def worst(margins):
     return name, margins[name]
 
 
+def grid_setting(good, bad, steps, index):
+    """Setting of grid index, 0 at good and 2**steps at bad, formed by the same halving as bisection."""
+    low, high = good, bad
+    low_index, high_index = 0, 2 ** steps
+    if not 0 <= index <= high_index:
+        raise SearchError(f"index {index} lies outside the grid of {high_index} steps")
+    while True:
+        if index == low_index:
+            return low
+        if index == high_index:
+            return high
+        middle_index, middle = (low_index + high_index) // 2, (low + high) / 2
+        if index < middle_index:
+            high_index, high = middle_index, middle
+        else:
+            low_index, low = middle_index, middle
+
+
 def last_passing_near(passes, good, bad, steps, guess, stride):
     """last_passing(passes, good, bad, steps), found by walking out from a guess.
 
@@ -73,18 +91,7 @@ def last_passing_near(passes, good, bad, steps, guess, stride):
     known = {}
 
     def setting(index):
-        low, high = good, bad
-        low_index, high_index = 0, size
-        while True:
-            if index == low_index:
-                return low
-            if index == high_index:
-                return high
-            middle_index, middle = (low_index + high_index) // 2, (low + high) / 2
-            if index < middle_index:
-                high_index, high = middle_index, middle
-            else:
-                low_index, low = middle_index, middle
+        return grid_setting(good, bad, steps, index)
 
     def probe(index):
         if index not in known:
@@ -124,6 +131,36 @@ def last_passing_near(passes, good, bad, steps, guess, stride):
         else:
             high = middle
     return setting(low), low
+
+
+def least_edges(order, groups, search, probe):
+    """Least edge index in every group of cases, searching only the cases that can set one.
+
+    order lists the cases, and groups maps each figure to the cases it takes the
+    least of. search(case, guess) returns a case's edge index (guess None for a
+    cold start), and probe(case, index) says whether the case passes at index.
+    Once every group of a case has an edge, the case is probed one step past the
+    largest of them first. If it passes there, it can't be the least of any of
+    its groups and is not searched. Returns ({figure: index}, {case: index}) with
+    the edge of every case that was searched.
+    """
+    least, found = {}, {}
+    for case in order:
+        mine = [figure for figure, members in groups.items() if case in members]
+        if not mine:
+            raise MarginError(f"case {case} belongs to no group")
+        guess = None
+        if all(figure in least for figure in mine):
+            guess = max(least[figure] for figure in mine) + 1
+            if probe(case, guess):
+                continue
+        found[case] = search(case, guess)
+        for figure in mine:
+            least[figure] = min(least.get(figure, found[case]), found[case])
+    missing = sorted(set(groups) - set(least))
+    if missing:
+        raise MarginError(f"no case searched for {', '.join(missing)}")
+    return least, found
 
 
 class Session:

@@ -46,21 +46,21 @@ xend_p en_d end_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xend_n en_d end_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ref read stacks, the bitcell's read port exactly
-* 00 turns on 8 of 16, half of rbl's rate. 01, 10 and 11 turn on 6, 10 and 13.
-* always on, six stacks
+* 00 turns on 8 of 16, half of rbl's rate. 01, 10 and 11 turn on 2, 10 and 13.
+* always on, two stacks
 xref_rw0 ref rwl_replica ref_m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
 xref_en0 ref_m0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 xref_rw1 ref rwl_replica ref_m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
 xref_en1 ref_m1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+* en_b, six stacks
 xref_rw2 ref rwl_replica ref_m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-xref_en2 ref_m2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xref_en2 ref_m2 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 xref_rw3 ref rwl_replica ref_m3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-xref_en3 ref_m3 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xref_en3 ref_m3 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 xref_rw4 ref rwl_replica ref_m4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-xref_en4 ref_m4 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xref_en4 ref_m4 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 xref_rw5 ref rwl_replica ref_m5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-xref_en5 ref_m5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
-* en_b, two stacks
+xref_en5 ref_m5 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 xref_rw6 ref rwl_replica ref_m6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
 xref_en6 ref_m6 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 xref_rw7 ref rwl_replica ref_m7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
@@ -86,18 +86,21 @@ xref_rw15 ref vss ref_m15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.
 xref_en15 ref_m15 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 
 * ref load
-* The MIM plate brings ref to 16.0 times rbl (270 fF against 16.8 fF at tt) once the
-* sixteen latch gates of the macro hang on it. rbl here is sixteen read ports, its own
-* precharge, 40 um of wire and one latch. The ratio follows the MIM corner, so it is
-* 17.3 at ss and 15.0 at ff, where the wire estimates stay fixed. The wire of ref and
-* tbl is added where the schematic is instanced, or comes from extraction.
-xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+* The MIM plate brings ref to about sixteen times rbl once the sixteen latch gates of
+* the macro hang on it. rbl is sixteen read ports, its own precharge, one latch and the
+* 90 um line of the drawn column (about 16 fF extracted). A 9.6 um square plate, sized
+* for a 40 um line, left ref near eleven times rbl on the extracted pair, and a 0 read
+* only 99 mV under ref at ff. The wire of ref and tbl is added where the schematic is
+* instanced, or comes from extraction.
+xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=9.6 l=15
 
-* tbl, two stacks always enabled and fourteen idle ports
+* tbl, one stack always on and one on en_b, so sae comes later under 01
+* A leaky 1 cell first has to empty its read node, which the long rwl device
+* charges when rwl rises, so it needs the extra time to move rbl before sae.
 xtbl_rw0 tbl rwl_replica tbl_m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
 xtbl_en0 tbl_m0 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 xtbl_rw1 tbl rwl_replica tbl_m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
-xtbl_en1 tbl_m1 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
+xtbl_en1 tbl_m1 en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42
 * dummy read ports
 xtbl_rw2 tbl vss tbl_m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.063 pd=1.42 ps=1.14
 xtbl_en2 tbl_m2 vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.063 as=0.1218 pd=1.14 ps=1.42

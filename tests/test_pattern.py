@@ -114,3 +114,13 @@ def test_read_table_rejects_garbled_file(tmp_path):
         pattern.read_table(headless)
     with pytest.raises(pattern.WaveformError):
         pattern.read_table(tmp_path / "missing.txt")
+
+
+def test_unset_initial_conditions_are_found():
+    log = (
+        "Warning : IC on non-existent node - xsram.xcore.xpair.xcell3_q, ignored\n"
+        "   Please check line .ic v(xsram.xcore.xpair.xcell3_q)=0\n"
+        "Doing analysis at TEMP = 27.000000\n"
+    )
+    assert pattern.unset_initial_conditions(log) == ["xsram.xcore.xpair.xcell3_q"]
+    assert pattern.unset_initial_conditions("Doing analysis at TEMP = 27.000000\n") == []

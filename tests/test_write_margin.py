@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from benches import write_margin as bench
@@ -255,7 +257,96 @@ def test_probe_raises_on_a_missing_level():
         sim.passes(0x0000, 0x0001, 1.2)
 
 
-def test_every_case_is_searched_once():
-    searched = sorted(name for group in bench.GROUPS for name in group)
+def test_every_case_is_in_the_order_once():
     cases = sorted({name for group in bench.CASES.values() for name, _, _ in group})
-    assert searched == cases
+    assert sorted(bench.ORDER) == cases
+
+
+class Edges:
+    """A fake bench on known edges: each case passes up to its edge index."""
+
+    def __init__(self, edges):
+        self.edges = edges
+        self.searched = []
+        self.probed = []
+
+    def search(self, case, guess):
+        self.searched.append((case, guess))
+        return self.edges[case]
+
+    def probe(self, case, index):
+        self.probed.append((case, index))
+        return index <= self.edges[case]
+
+
+GROUPS = {"wm0": ["a", "b", "c"], "wm1": ["a", "b", "d"]}
+
+
+def test_least_edges_searches_only_cases_that_can_set_a_figure():
+    fake = Edges({"a": 40, "b": 30, "c": 90, "d": 35})
+    least, found = write_margin.least_edges(["a", "b", "c", "d"], GROUPS, fake.search, fake.probe)
+    assert least == {"wm0": 30, "wm1": 30}
+    assert found == {"a": 40, "b": 30}
+    assert fake.searched == [("a", None), ("b", 41)]
+    assert fake.probed == [("b", 41), ("c", 31), ("d", 31)]
+
+
+def test_least_edges_in_either_order():
+    edges = {"a": 40, "b": 30, "c": 20, "d": 35}
+    for order in (["a", "b", "c", "d"], ["d", "c", "b", "a"]):
+        fake = Edges(edges)
+        least, _ = write_margin.least_edges(order, GROUPS, fake.search, fake.probe)
+        assert least == {"wm0": 20, "wm1": 30}
+
+
+def test_least_edges_probes_past_the_larger_figure():
+    # b is not the least of wm0 but is of wm1, so its probe must go past 60, not 10
+    fake = Edges({"a": 60, "c": 10, "b": 50, "d": 70})
+    least, found = write_margin.least_edges(["a", "c", "b", "d"], GROUPS, fake.search, fake.probe)
+    assert least == {"wm0": 10, "wm1": 50}
+    assert ("b", 61) in fake.probed and found["b"] == 50
+
+
+def test_least_edges_fails_on_a_stray_or_missing_case():
+    fake = Edges({"a": 40, "b": 30, "c": 90, "d": 35, "e": 5})
+    with pytest.raises(write_margin.MarginError):
+        write_margin.least_edges(["a", "e"], GROUPS, fake.search, fake.probe)
+    with pytest.raises(write_margin.MarginError):
+        write_margin.least_edges(["c"], GROUPS, fake.search, fake.probe)
+
+
+def test_grid_setting_is_the_bisection_grid():
+    assert write_margin.grid_setting(1.5, 0.3, 2, 0) == 1.5
+    assert write_margin.grid_setting(1.5, 0.3, 2, 2) == pytest.approx(0.9)
+    assert write_margin.grid_setting(1.5, 0.3, 2, 1) == pytest.approx(1.2)
+    assert write_margin.grid_setting(1.5, 0.3, 2, 4) == 0.3
+    with pytest.raises(search.SearchError):
+        write_margin.grid_setting(1.5, 0.3, 2, 5)
+    with pytest.raises(search.SearchError):
+        write_margin.grid_setting(1.5, 0.3, 2, -1)
+
+
+def test_margins_match_a_full_search_of_every_case():
+    # a fake bench where each case's write holds down to a known wordline level
+    edges_mv = {"0001_over_0000": 400, "5555_over_0000": 380, "fffe_over_0000": 500,
+                "ffff_over_fffe": 300, "fffe_over_ffff": 350, "aaaa_over_ffff": 420}
+    cases = {name: (before, data) for group in bench.CASES.values() for name, before, data in group}
+
+    class Fake:
+        probes = 0
+
+        def passes(self, before, data, vwl):
+            self.probes += 1
+            name = next(name for name, case in cases.items() if case == (before, data))
+            return 1000 * (SUPPLY - vwl) <= edges_mv[name]
+
+    figures, searched = bench.margins(Fake(), SUPPLY)
+    steps = math.ceil(math.log2(1000 * (SUPPLY - bench.LOWEST_VWL) / bench.RESOLUTION_MV))
+    for figure, group in bench.CASES.items():
+        full = min(
+            1000 * (SUPPLY - search.last_passing(
+                lambda vwl, name=name: 1000 * (SUPPLY - vwl) <= edges_mv[name], SUPPLY, bench.LOWEST_VWL, steps))
+            for name, _, _ in group)
+        assert figures[figure] == full
+    assert figures["wm0"] == pytest.approx(350, abs=2.5) and figures["wm1"] == pytest.approx(300, abs=2.5)
+    assert "fffe_over_0000" not in searched

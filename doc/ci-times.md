@@ -1,33 +1,94 @@
 # CI times
 
-The table below was made by `python3 doc/ci_times.py build/signoff/sram16x16/spec` after `.ci/run` on a fresh clone of main at commit 0011b29 with an empty HOME, on 2026-12-25, on an 8-core machine with 24 GB. Each run's wall time is taken from the stamps of its run folder. signoff ran with seven jobs (`-j 7`).
+Sign-off of sram16x16 (`signoff run signoff/sram16x16.toml`) makes 479 bench runs. Most of its time goes into the benches that simulate the whole macro (macro_pattern at five corners, power and vmin) or its core (standby). A whole-macro run holds about 2.7 GB. CI must fit a 2-core machine with 24 GB, so all benches together should take at most 120 core-minutes.
 
-| Bench | Runs | Longest run, min | Median run, min | Sum, core-min |
+## How the macro runs are kept short
+
+### Start without an operating point
+
+A whole-macro run used to spend 4.5 to 5.5 minutes in the DC operating point before its transient (279 s at tt, 329 s at ss, see the table below). The macro decks now start their transient with `uic` from a defined idle state, written as `.ic` lines by benches/make_decks.py:
+
+| State | Nodes | Level |
+|---|---|---|
+| Cells | q and qb of all 256 cells | 0 stored, or as the deck sets |
+| Read path | every rbl, tbl and ref | vdd (precharged) |
+| Sense latches | s_n, r_n, fp, fn and q, qb of the hold latch | reset, q at vdd and qb at 0 |
+| Outputs | dout0 to dout15 | vdd |
+| Registers | master and slave nodes of every address, data, ce, we and test register | holding 0, clock low |
+| Control | done register, clock buffers, delay and timing cells, replica write cells | idle levels |
+| Row and write drivers | rwl_b, wwl_b and ag of every row, wbl_b of every write driver | vdd |
+
+The registers need their own levels. Left to themselves they power up at 1 in a uic start, so the first clock edge fired a write (ce_q and we_q at 1) before they had loaded the idle inputs. In a 62 ns cut of the tt deck with the registers set, run with ngspice on 2026-12-25, every register output stayed below 5 mV, the sense latches and dout held their rails, no wordline rose above 0.2 V before the first access, and the first write of word 0 wrote exactly its checkerboard while no other cell moved by more than 0.5 mV. Nodes without an `.ic` start at 0 V and reach their levels within the first few picoseconds. In that step every cell's low node is kicked to 0.35 V and is back at 0 V after 1 ns, well before the first clock edge at 20 ns.
+
+An `.ic` that names a node which no longer exists is ignored by ngspice with a warning (`IC on non-existent node`). benches/pattern_check.py and benches/vmin.py fail the run on that warning, so a renamed net can't leave part of the macro undefined. The drawn column pair keeps the net names of its schematic (xcell3_q, xsense_q, xwrite_wbl_b), and only those names are used on xpair.
+
+Standby is the exception that needs time to settle. From the uic start its array current reaches the operating-point value only after several microseconds, because stack and junction nodes charge by leakage alone (6% high after 220 ns at tt, 40% at ss). The standby deck holds the core's inputs at their idle levels with kit buffers, leaves the control block out and runs 20 us in 20 ns steps. It prints drift_pct, the change between the last two 2 us windows, which was 0.005% at tt and 0.04% at ss.
+
+### Solver
+
+The macro decks use KLU (`.option klu`). At tt it halved the transient of macro_pattern (357 s against 706 s with the default solver, both from the uic start) and gave the same wl_glitch_mv and wbl_hold_ns to five digits. We also tried a 1 ns step limit with the default solver (`.tran 0.2n 360n 0 1n uic`). It took 577 s with the same two figures, so KLU alone was kept and the step limit left at its default.
+
+### vmin
+
+vmin runs the macro_pattern deck in one ngspice session. It starts at 1.2 V, where the last sign-off found vmin, and steps by 0.1 V down while the pattern passes or up while it fails, so two supplies usually settle it. Each later supply is set with `alterparam vdd=...` and `reset`, which reloads the netlist with every source and `.ic` level at the new supply. With the default solver, the session's second supply (1.1 V) and a standalone run of the same deck (`signoff sim signoff/sram16x16.toml macro_pattern --corner tt --at vdd=1.1`) started from the same levels (within 50 uV on every saved node) and gave the same 96 bit errors. At 1.1 V the pattern fails throughout, and single edges then differ by up to 0.5 ns between the two runs.
+
+### write_margin
+
+Only the worst case of each margin is reported (wm0_mv and wm1_mv). The cases are taken in a fixed order, starting with the one that most often sets both margins at ss, and every later case is first probed one grid step past the worst edge found so far. A case that passes there can't set a margin and is not searched. The search grid is unchanged, so the figures are exactly those of a full search. At ss the 30-sample runs took 15.0 probes a sample on average instead of 38.8, and gave the same mean-minus-3-sigma figures (141.82 mV for wm0 and 132.42 mV for wm1).
+
+## Measured runs
+
+Each run was made on 2026-12-25 with `signoff sim -j 1 --out DIR signoff/sram16x16.toml BENCH --corner CORNER` (write_margin with `-j 2 --samples 30`), on the 8-core machine shared with other jobs. "Before" is the decks of commit fe8a973, with the operating point and the default solver, run beside the new ones. The splits are those of ngspice's `rusage all` and the wall time that of the whole `signoff sim`, all in seconds.
+
+| Bench, corner | Deck | Expansion | Operating point | Transient | Wall, s | Figures |
+|---|---|---|---|---|---|---|
+| macro_pattern, tt | before | 13 | 279 | 797 | 1092 | bit_errors 1, wl_glitch_mv 18.988, wbl_hold_ns 0.68859 |
+| macro_pattern, tt | new | 16 | 0 | 357 | 375 | bit_errors 1, wl_glitch_mv 18.986, wbl_hold_ns 0.68855 |
+| macro_pattern, ss | before | 15 | 329 | 861 | 1207 | bit_errors 0, wl_glitch_mv 7.8452, wbl_hold_ns 1.6006 |
+| macro_pattern, ss | new | 12 | 0 | 375 | 389 | bit_errors 0, wl_glitch_mv 7.8234, wbl_hold_ns 1.6005 |
+| power, tt | before | 14 | 271 | 452 | 739 | macro_uw 312.03 |
+| power, tt | new | 14 | 0 | 222 | 238 | macro_uw 311.10 |
+| power, ss | before | 12 | 214 | 486 | 714 | macro_uw 305.84 |
+| power, ss | new | 11 | 0 | 207 | 220 | macro_uw 305.62 |
+| standby, tt | before | 11 | 101 | 138 | 252 | idd_ua 0.30429 |
+| standby, tt | new | 7 | 0 | 27 | 35 | idd_ua 0.30438, drift_pct 0.005 |
+| standby, ss | before | 10 | 92 | 146 | 249 | idd_ua 0.050319 |
+| standby, ss | new | 6 | 0 | 27 | 35 | idd_ua 0.050419, drift_pct 0.044 |
+| vmin, tt | new | 11 and 4 | 0 | 276 and 198 | 493 | bit_errors_120 0, bit_errors_110 96, vdd_min_v 1.2, vdd_fail_v 1.1 |
+| write_margin, ss, 30 samples | before | | | | 5.3 min, 10.3 core-min | wm0_mv 141.82, wm1_mv 132.42 |
+| write_margin, ss, 30 samples | new | | | | 2.1 min, 4.1 core-min | wm0_mv 141.82, wm1_mv 132.42 |
+
+The wall times here are about 1.7 times those of the last full CI run, because other jobs shared the machine. The estimate below therefore scales each bench's CI time by its new-to-before ratio measured side by side.
+
+Four results need a word.
+
+- The bit error at tt comes from column 0, not from the start, and the pattern_typical row failed with both decks. Reading a 1 in column 0 fails or passes depending on numerical detail. With the operating point it failed in cycle 5, with the uic start and the default solver it passed, with KLU it failed in cycle 5 again, and with the 1 ns step limit in cycle 7. A run that saved column 0 showed why. When sae fires, the kickback of the latch's input pair pulls rbl of column 0 from 1.90 V to 1.09 V, below ref at 1.15 V, while rbl of column 2 falls only to 1.29 V. The schematic of the drawn column pair carries no wire load, so its rbl lacks the 8 fF that every other column's rbl has, and its sense margin for a 1 collapses at the latch. column_read takes sense1_mv just before sae fires (175 mV at tt with the column pair of commit fe8a973), so its figure does not show the collapse. The configuration now simulates the extracted pair, whose rbl carries 15.9 fF of wire, and the pattern then passed at tt and ss with the new decks (0 bit errors, wl_glitch_mv 16.41 and 6.60, wbl_hold_ns 0.716 and 1.625, same command, 2026-12-25).
+- Power at tt is 0.3% lower with the uic start (0.07% at ss). Traces of the supply current at ss show that the difference sits in the first read (20 fC less in cycle 2) and at the end of the schedule, while the cycles between agree to 0.01%. The read path's stack and tail nodes reach the first read from their start levels rather than their DC levels.
+- wl_glitch_mv at ss is 0.02 mV lower. The wordline peak is taken at the simulator's time points, which differ between the two runs.
+- Standby at ss is 0.2% higher than from the operating point, and still falls by 0.04% in the last 2 us, so it errs on the high side. The row is set at ff, where leakage is larger and settles sooner. No ff run was made.
+
+## Estimate for a full sign-off
+
+| Bench | Runs | Before, core-min | Ratio, new to before | New, core-min |
 |---|---|---|---|---|
-| column_read | 5 | 1.5 | 1.0 | 5.3 |
-| control_timing | 5 | 0.7 | 0.7 | 3.3 |
-| decoder_walk | 1 | 5.2 | 5.2 | 5.2 |
-| hold_snm | 150 | 0.1 | 0.1 | 8.2 |
-| latch_offset | 150 | 0.1 | 0.1 | 13.0 |
-| macro_pattern | 5 | 22.1 | 10.8 | 64.9 |
-| power | 1 | 7.4 | 7.4 | 7.4 |
-| standby | 1 | 3.7 | 3.7 | 3.7 |
-| test_mode | 5 | 5.4 | 3.3 | 18.5 |
-| vmin | 1 | 34.7 | 34.7 | 34.7 |
-| weak_read | 5 | 1.7 | 1.1 | 5.8 |
-| write_margin | 150 | 0.4 | 0.3 | 44.7 |
-| all | 479 | | | 215 |
+| column_read | 5 | 5.3 | 1 | 5.3 |
+| control_timing | 5 | 3.3 | 1 | 3.3 |
+| decoder_walk | 1 | 5.2 | 1 | 5.2 |
+| hold_snm | 150 | 8.2 | 1 | 8.2 |
+| latch_offset | 150 | 13.0 | 1 | 13.0 |
+| macro_pattern | 5 | 64.9 | 0.33 | 21.4 |
+| power | 1 | 7.4 | 0.32 | 2.4 |
+| standby | 1 | 3.7 | 0.14 | 0.5 |
+| test_mode | 5 | 18.5 | 1 | 18.5 |
+| vmin | 1 | 34.7 | 0.15 | 5.2 |
+| weak_read | 5 | 5.8 | 1 | 5.8 |
+| write_margin | 150 | 44.7 | 0.40 | 17.8 |
+| all | 479 | 215 | | 107 |
 
-The planted fault reran address_walk in 347 s, and the unit tests and the sizing tables took about a minute. The whole of `.ci/run` took 3,677 s (61 minutes) of wall time.
+"Before" is the table of the last full CI run (commit 0011b29, `python3 doc/ci_times.py build/signoff/sram16x16/spec`). Unchanged benches keep their times. The ratio of macro_pattern is the mean of tt and ss, that of power and standby is taken at tt, and that of write_margin is the core-minutes of the 30 samples at ss. For vmin, the before time is three supplies of the before macro_pattern run at tt, because the last CI run simulated 1.4, 1.3 and 1.2 V. The estimate is 107 core-minutes. column_read now also prints how far tbl, ref and rbl go past the rails, which adds measures but no simulation.
 
-## Against the aim
+## Two cores
 
-CI used about 220 core-minutes, over the 200 that the plan allows, and 61 minutes of wall time against the 30-minute aim. It stays inside the 120-minute limit on this machine. On a 2-core machine the same work would take about 110 minutes, which leaves almost no room.
+On a 2-core machine CI should run `signoff run` with `-j 2`. At most two macro runs are then side by side, about 5.4 GB, well inside 24 GB. Scheduling the runs above longest first on two cores gives about 53 minutes of wall time for the benches.
 
-Most of the wall time is vmin. It runs its supplies one after another, because a whole-macro ngspice run holds about 3 GB and the first full sign-off ran out of memory with vmin's supplies side by side. All other benches had finished after 39 minutes. In this run vmin also stopped at 1.2 V on an error in its own figure code (a write wordline that did not fall inside its cycle left wbl_hold undefined), so 1.1 V was never simulated. vmin now counts bit errors alone and stops at the first failing supply.
-
-Each macro run spends about 6 minutes expanding the netlist before its transient starts, because ngspice's expansion of the kit's device subcircuits grows with the square of the device count. Ten macro-sized runs (five pattern corners, vmin's supplies, power and standby) carry about an hour of that overhead between them.
-
-## Timed macro run at ss
-
-One macro_pattern run at ss, 1.5 V, -40 C took 888 s of wall time (`signoff sim signoff/sram16x16.toml macro_pattern --corner ss`, 2026-12-25, beside a tt run on the same machine), of which about 6 minutes is netlist expansion.
+After the next full CI run, `python3 doc/ci_times.py build/signoff/sram16x16/spec` prints the bench table and the wall time of `-j 2` (`--cores N` for another count), ready to replace the tables above.

@@ -16,7 +16,7 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 ## Read path
 
-**tbl overshoot.** When rwl_replica rises, the channel charge of the 5 um rwl devices lifts tbl about 0.35 V above the supply for a moment, and rbl and ref by less (column_read at ss, doc/read_ss.png). It delays the sae trigger a little and is inside the access time. It is not changed yet.
+**Bitline excursions past the rails.** When rwl_replica rises, the channel charge of the two enabled 5 um rwl devices lifts tbl above the supply for a moment, and pushes it below ground when rwl_replica falls. rbl and ref move by less. column_read prints the extremes over its three reads (tbl_high_mv, tbl_low_mv and the same for ref and rbl, in mV past vdd and vss). On the extracted pair at 1.5 V, tbl reaches 358 mV over vdd and 119 mV under vss at ff, and 365 and 86 mV at fs; rbl reaches 159 and 161 mV over vdd and stays above vss, and ref 113 and 107 mV over vdd (`signoff sim signoff/sram16x16.toml column_read --corner ff` and `--corner fs`, 2026-12-25). At ss the swing is 287 mV over and 333 mV under. The junction of the precharge PMOS drain and its reverse channel are then forward biased. A DC run of that PMOS (1/0.15 um) and a read-stack NMOS (0.42/5 um) with their drains held past the rails (ff, 85 C, 1.5 V) gave 0.95 uA back into vdd at 0.36 V, 21 nA at 0.16 V and 0.03 nA for each NMOS at 0.12 V under vss. The 0.95 uA flows for under half a nanosecond, under 2% of the 30 fC that tbl moves in a read, and pulls tbl back towards the rail, so it does not matter at these figures and nothing was changed. The kit models include these junctions, so the access figures already carry them.
 
 **Bitlines discharged before sae could act.** With both read-stack devices at 0.42/0.15 um, a cell holding 0 drew about 100 uA at tt, 1.5 V, and rbl fell at about 6 V/ns. By the time tbl had crossed the sae inverter's threshold and sae had risen, rbl was at 0.02 V and ref at 0.31 V. Both inputs of the NMOS pair were below threshold, so the latch did not resolve until the clock fell and precharge lifted its inputs. The pattern at tt still passed, because dout is sampled at the end of the cycle, but the access time for a 0 was 12.2 ns (column_read, tt, 1.5 V). The rwl device of the read stack became 5 um long, which brings the read current to 6.8 uA at ss and 12.4 uA at ff, and the row pitch estimate grew from 3.0 to 6.5 um to hold it. The access time is now 6.7 ns at ss, with 301 mV between ref and rbl at sae for a 0. We tried four tbl stacks instead of two as well: the access time at ss fell to 6.0 ns, but the margin at ff fell to 67 mV for a 0, so two stacks were kept.
 
@@ -32,13 +32,15 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 ## Test mode
 
-**test_ref 01 passes a leaky 1 cell.** Code 01 should make a 1 cell whose read stack passes 0.44 of a 0 cell's current read 0. It does not, at any corner: rbl stays 42 to 155 mV above ref at sae. When rwl rises, the long rwl device charges the node between the two read devices to about 0.86 V (tt), and the nearly-off qb device needs about 1 ns of the 1.8 ns window to empty it, so the leaky cell moves rbl only 0.15 as far as a nominal 0. Not fixed yet. Either code 01 turns on about two stacks instead of six, or the weakness is restated as discharge within the read window. Neither has been run.
+**test_ref 01 passed a leaky 1 cell.** Code 01 must make a 1 cell whose read stack passes 0.4375 of a 0 cell's current read 0. With six ref stacks it did not, at any corner (rbl stayed 42 to 155 mV above ref at sae). When rwl rises, the long rwl device charges the node between the two read devices to about 0.86 V (tt), and the nearly-off qb device needs about 1 ns of the 1.8 ns window to empty it, so the leaky cell moved rbl only 0.15 as far as a nominal 0. Code 01 now turns on two ref stacks and one of tbl's two stacks (en_b = test_ref1 | !test_ref0), so sae fires 0.8 to 1.7 ns later and ref falls at 0.125 of a 0 cell's rate. The leaky cell reads 0 at every corner (doc/test_mode.md).
 
-**test_wa passes a weak cell at sf.** wal sits at 0.61 V at sf, about the threshold of the cold, slow assist NMOS, so vga still rises to 0.46 V and a cell with 50 mV of write-1 margin flips in about 2.5 ns of the fill step. Not fixed yet. Raising vwa by about 100 mV in wa_bias is the change to try, and it must be checked against the nominal write 1 at ss.
+**test_wa passed a weak cell at sf.** The wa_bias diode copied the assist device (2/0.15 um) at about 1 uA, so wal sat at 0.61 V at sf, about the threshold of the cold assist NMOS. vga still rose to 0.46 V and a cell with 50 mV of write-1 margin flipped in about 2.5 ns of the fill step. The load is now 0.42/1 um and the diode 0.42/2 um, run at a high current density, which gives vwa of 0.89 V at sf up to 1.44 V at fs. A nominal cell still writes 1 with the assist held at vwa at every corner.
 
-**wal settles slowly.** wal needs about 9 ns to reach vwa after test_wa_q rises (tt, 1.8 V), so a write in the same cycle is not screened. doc/test_mode.md tells the tester to set test_wa at least one cycle before the first write.
+**wal settled slowly.** With the old divider wal needed about 30 ns at ss to reach 90% of vwa, more than a cycle. The new divider settles in about 12 ns at ss, and the tester still sets test_wa one cycle before the first screened write.
 
-**Test-mode bench.** Cells holding 1 settled at 0 in the DC table at ss until vga was put at vdd. Currents near the leakage floor were not monotonic at ss, so points below 1% of the nominal current are dropped. Measure names clashed with the nodes rbl1 and dout1 and now carry a read_ prefix.
+**test_wa and the last cell of a word.** The sixteen cells of a word share vga. Once the others have flipped, vga falls and the last cell fights the assist alone. In a scratch run at ss (the write_margin word with test_wa set and a 9.5 ns fill step) a cell whose access threshold was 5 mV above the rest of its word stayed 0 (10 mV with the old bias). Runs with identical cells do not show it, and no mismatch run of test_wa has been made, so the screen may fail good cells at ss. It stands in signoff/pending.
+
+**Test-mode bench.** Cells holding 1 settled at 0 in the DC table at ss until vga was put at vdd. Currents near the leakage floor were not monotonic at ss, so points below 1% of the nominal current are dropped. Measure names clashed with the nodes rbl1 and dout1 and now carry a read_ prefix. The bench broke with a TypeError when the write_margin search began to return the searched supplies with its margins, and now reads the margin by name.
 
 ## Control
 
@@ -58,6 +60,12 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Write margin without visible mismatch at ff.** With a 9.4 mV search grid every ff sample gave the same 581.2 mV, so the spread was not measured. The grid is now 2.3 mV.
 
+**Registers undecided without an operating point.** When the macro decks first started their transient with `uic`, the control registers powered up at 1, so the first clock edge began a write (go rose to 1.8 V, fill to 0.5 V) before they had loaded the idle inputs. Every register's master and slave nodes now get an `.ic` that holds 0, and benches/make_decks.py writes them with the rest of the idle state.
+
+**Standby not settled after a `uic` start.** After 220 ns the array current was 6% high at tt and 40% high at ss, because the stack and junction nodes charge by leakage alone. The standby deck now runs 20 us in 20 ns steps and prints drift_pct over its last two 2 us windows (0.005% at tt, 0.04% at ss).
+
+**A 1 read in column 0 collapsed at the latch.** With the schematic of the column pair, which carries no wire load, the kickback of the latch's input pair pulled column 0's rbl from 1.90 V to 1.09 V at sae, below ref at 1.15 V, and the tt pattern gave 0 or 1 bit errors depending on the solver and the start. The configuration now simulates the extracted pair, whose rbl carries its 15.9 fF of wire, and the pattern gives 0 bit errors at tt and ss (`signoff sim -j 1 signoff/sram16x16.toml macro_pattern --corner tt` and `--corner ss`, 2026-12-25).
+
 ## Benches and tools
 
 **Kit cells missing in command benches.** A command bench's netlist holds only the cells named in its `cell` list, so kit cells used inside control failed with "unknown subckt". Every kit cell that a command bench needs is listed.
@@ -67,3 +75,23 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 **Slow transients.** A `.tran` print step also limits the largest time step, so a 10 ps step made a 75 ns run take 3.6 minutes. The benches set a step of 50 to 200 ps.
 
 **Netlist expansion grows with the square of the device count.** ngspice took 0.4, 2.1 and 40.5 s to expand 100, 400 and 1600 kit nfets, and about 6 minutes for the whole macro before its transient starts. Benches are kept small where they can be, and the cost is counted in doc/ci-times.md.
+
+## Layout
+
+Checks on build/gds/column_pair.gds from layout/column_pair.py, run with `signoff run signoff/column_pair.toml --only drc,lvs,pex` on 2026-12-25. While drawing, each block was first checked alone against its own netlist in a scratch copy of the repository.
+
+**Array ends read as PMOS.** The cells share their vss, rbl and wbl contacts with the mirrored neighbour, so the contact diffusion runs 0.145 um past the cell edge. At the two ends of the array no neighbour covers that overhang with nsdm, and Magic took it for p-diffusion (licon.1, poly.7 and LU.3 errors on the first and last row). The cell's nsdm now reaches 0.27 um past both shared edges.
+
+**Pads next to a shared edge.** Poly contacts within 0.4 um of a shared edge clashed with their mirror image: npc boxes 0.06 um apart, and in the replica row li pads 0.15 um apart, because a pad whose li runs along y is 0.33 um tall. The npc of such pads is drawn up to the edge so that the two copies merge, and their li runs along x.
+
+**Implant boxes per device.** nsdm drawn 0.125 um around each diffusion left gaps under 0.38 um between neighbours. Implants are drawn as one region for each group of devices.
+
+**Wells of the array and the write driver.** The array's nwell column ends at the bottom cell edge and the write driver's nwell started 0.5 um below it, under the 1.27 um spacing. They are joined by a bridge that keeps 0.34 um from the n-diffusion of the bottom row.
+
+**Replica supplies through the substrate.** LVS stopped with "reaches the rest of its net only through the well or substrate" for the replica's enable gates: the replica's vss rails touched the column's only through taps, and its vdd only through the well. An m1 strap now joins the vss rails at every shared vss edge, and an m3 strap joins the two vdd lines.
+
+**Via pads on narrow pitches.** Via2 pads, 0.37 um wide, on the enable gates' met2 stubs 0.415 um apart broke the met2 spacing, and 0.33 um via pads on 0.3 um met3 tracks left notches. The stub pads run along y and the tracks are 0.33 um wide, at a 0.65 um pitch.
+
+**Replica revision.** After the replica's enables were regrouped (two stacks always on, six on en_b, and the second tbl stack on en_b), LVS failed on en_b until the two tables in the script were edited. The tbl stack's enable stub had to reach the en_b line on the ref side, so it now runs 0.5 um higher than the ref stack's stub and takes the nearest line of its net.
+
+**ref too light for the drawn column.** The MIM plate (9.6 by 9.6 um) was sized for 40 um column lines at 0.2 fF/um, 8 fF each. The drawn column is 90 um tall, and its extraction gives 15.9 fF of wire on rbl, 27.7 fF on ref and 12.9 fF on tbl. On the extracted pair, ref came to about eleven times rbl instead of sixteen, so ref fell too fast. A 0 read only 99.2 mV under ref at ff (row sense_margin_0, at least 100 mV), and the read at ss took 7.49 ns against 5.87 ns on the schematic (`signoff sim signoff/sram16x16.toml column_read --corner ff` and `--corner ss` with the pair's layout key, 2026-12-25). The plate is now 9.6 by 15 um, and the wire estimates of the undrawn columns and the schematic replica take the extracted figures (spice/generate.py, LINE_FF). The 0 read at ff is then 165.3 mV under ref and the 1 read 193.5 mV over it, and the ss read takes 7.37 ns.

@@ -1,29 +1,35 @@
 # Test mode
 
-The test mode lets a production tester find cells that still pass a normal read or write but have little to spare. Two pins do it. test_ref[1:0] changes how fast ref falls during a read, so the latches compare rbl with a higher or lower threshold. test_wa keeps each word's write-assist device partly on during the fill step of a write, so a write 1 gets harder. Both pins are registered at the rising edge of clk like every other input, and 00 with test_wa low is the normal mode.
+The test mode lets a production tester find cells that still pass a normal read or write but have little to spare. Two pins do it. test_ref[1:0] changes how fast ref falls during a read, so the latches compare rbl with a higher or lower threshold. test_wa keeps the written word's write-assist device on during the fill step of a write, so a write 1 gets harder. Both pins are registered at the rising edge of clk like every other input, and 00 with test_wa low is the normal mode.
 
 ## Read reference steps
 
 During a read, ref is discharged by replica read stacks under rwl_replica. ref carries sixteen times the load of rbl, so one stack moves ref at 1/16 of the rate at which a 0 cell moves rbl. The code turns on a number of stacks and so sets ref's rate as a fraction of a 0 cell's:
 
-| test_ref | Stacks on | ref rate | Catches | Must read wrong |
-|---|---|---|---|---|
-| 00 | 8 | 0.5 | normal read | |
-| 01 | 6 | 0.375 | leaky 1 cells | a 1 cell whose read stack passes 0.4375 I0 reads 0 |
-| 10 | 10 | 0.625 | slow 0 cells | a 0 cell with a read current of 0.5625 I0 reads 1 |
-| 11 | 13 | 0.8125 | slower 0 cells | a 0 cell with a read current of 0.71875 I0 reads 1 |
+| test_ref | Stacks on | ref rate | sae | Catches | Must read wrong |
+|---|---|---|---|---|---|
+| 00 | 8 | 0.5 | normal | normal read | |
+| 01 | 2 | 0.125 | late, tbl at half rate | leaky 1 cells | a 1 cell whose read stack passes 0.4375 I0 reads 0 |
+| 10 | 10 | 0.625 | normal | slow 0 cells | a 0 cell with a read current of 0.5625 I0 reads 1 |
+| 11 | 13 | 0.8125 | normal | slower 0 cells | a 0 cell with a read current of 0.71875 I0 reads 1 |
 
 I0 is the read current of a nominal 0 cell at the same corner and supply, taken as the DC current of its read stack with rwl and rbl at vdd (10.7 uA at tt and 1.8 V). A code above 0.5 makes ref fall faster, so a 0 cell must pull rbl down faster to still read 0. A code below 0.5 keeps ref nearer vdd, so a 1 cell whose rbl sags reads 0.
 
-Each stated fraction sits halfway between the code's rate and the next rate towards 0.5. For example, a 0 cell at 0.56 I0 passes the normal read and must fail under 10, and a 0 cell at 0.72 I0 passes 10 and must fail under 11. The remaining half step is left for things that move the effective threshold, mainly ref's load ratio (17.3 times rbl at ss, 15.0 at ff) and the latch offset. Cells between a stated fraction and the code's own rate may go either way.
+The stacks are grouped by enable. Two ref stacks are always on, six are on en_b (test_ref1 or not test_ref0, so low only under 01), two on en_c (test_ref1) and three on en_d (both bits). tbl has one stack always on and one on en_b.
+
+For 10 and 11, the stated fraction sits halfway between the code's rate and the next rate towards 0.5. For example, a 0 cell at 0.56 I0 passes the normal read and must fail under 10, and a 0 cell at 0.72 I0 passes 10 and must fail under 11. The remaining half step is left for things that move the effective threshold, mainly ref's load ratio, which follows the MIM's corner, and the latch offset. Cells between a stated fraction and the code's own rate may go either way.
+
+Code 01 cannot work from the stack count alone. A leaky 1 cell moves rbl much less during a read than its DC current suggests. When rwl rises, the channel of the long rwl device charges the node between the two read devices, and a leaky qb device, which is nearly off, needs about a nanosecond to empty it before its current reaches rbl. Six stacks with the normal sae would let a cell at 0.4375 I0 read 1 at every corner. So 01 turns off one of tbl's two stacks as well. tbl then falls at half its rate, sae fires 0.8 to 1.7 ns later than in the other codes, and the leaky cell has the time to pull rbl below ref, which falls at only 0.125 of a 0 cell's rate. A nominal 1 loses only leakage in the longer window. The fraction 0.4375 is kept, halfway between 0.375 and 0.5, because it states the weakness and not the circuit.
 
 ## Write assist step
 
-In a normal write, the fill step turns the word's assist device off, so vga floats and every cell goes to 1 through its access device with almost no fight from inverter 2. With test_wa set, wa_bias drives wal to vwa (about 0.66 V at tt), the assist gate sits at wal while wwl is high, and the assist device holds vga down. A cell with a slow access device then cannot pull q over inverter 1's trip point in time and keeps its 0.
+In a normal write, the fill step turns the word's assist device off, so vga floats and every cell goes to 1 through its access device with almost no fight from inverter 2. wa_bias is idle then, with its load off and its clamp holding wal at vss. With test_wa set, wa_bias drives wal to vwa, the assist gate sits at wal while wwl is high, and the assist device holds vga down. A cell with a slow access device then cannot pull q over inverter 1's trip point in time and keeps its 0.
 
 test_wa must fail a cell whose write-1 margin is below 50 mV, the specification's write-1 limit. The margin is the one the write_margin bench measures (wordline underdrive with a 6 ns fill step).
 
-Note that wal settles slowly. After test_wa_q rises, wal needs about 9 ns to reach vwa (tt, 1.8 V), so a write in the first cycle with test_wa set is not screened. The tester must set test_wa at least one cycle before the first write of a pattern and hold it for the whole pattern. test_wa has no effect on reads.
+vwa comes from a PMOS load (0.42/1 um) on a diode-connected NMOS (0.42/2 um). The diode is narrow and long, so it runs at a high current density and vwa stands well above the assist's threshold at every corner, from 0.89 V at sf to 1.44 V at fs. The divider draws 3 to 13 uA while test_wa is set. A diode that copies the assist device at a few microamperes is not enough. It only mirrors its current into the assist, and at sf the cell's short NMOS devices are about 30% stronger than at ss while the PMOS load is not. vwa then sits at the assist's threshold (0.61 V), vga floats up to about 0.46 V, and a 50 mV cell writes. A nominal cell still writes 1 against a grounded vga at every corner, so a high vwa does not stop a nominal write. We checked that on the write_margin bench's word with wal held at vdd and all sixteen bits written 1 over 0 (every corner, 2026-12-25), where the cells flipped within 6.0 ns at ss and 0.7 ns at sf.
+
+Note that wal settles slowly. The divider's few microamperes charge it, and it needs up to about 12 ns to reach 90% of vwa (ss, a transient of wa_bias alone with the assist gates and the wire of wal as load, 2026-12-25), so a write in the first cycle with test_wa set is not screened. The tester must set test_wa at least one cycle before the first write of a pattern and hold it for the whole pattern. test_wa has no effect on reads.
 
 ## Testbench
 
@@ -46,7 +52,7 @@ A weakened cell is a bench copy of the bitcell (bitcell_weak), made at run time 
 - For a read fraction, a DC run tabulates the read current against the offset (5 mV steps on the rwl device, 10 mV on the qb device), and the bench interpolates the offset that gives the fraction of I0. A slow 0 gets the offset on its rwl device. A leaky 1 gets a negative offset on the device gated by qb, so it conducts with qb at 0.
 - For test_wa the bench first runs the write_margin bench's search at the corner, takes the worst write-1 margin of the nominal word, and raises the access device's threshold by that margin less 50 mV. The offset on one cell's access device is that cell's own wordline underdrive.
 
-The bench prints each offset (shift_ref01_mv and so on), write1_margin_mv, read_current_ua, rbl minus ref at sae for each read (ref01_nominal_mv and so on, positive reads 1), and q of the written cells (wa_nominal_mv is the lowest of the fifteen nominal cells).
+The bench prints each offset (shift_ref01_mv and so on), write1_margin_mv, read_current_ua, rbl minus ref at sae for each read (ref01_nominal_mv and so on, positive reads 1), the time from the clock edge to sae for each read (ref01_nominal_sae_ns and so on), q of the written cells (wa_nominal_mv is the lowest of the fifteen nominal cells) and wal at the write's clock edge (vwa_mv).
 
 ## Read margin of a 4 sigma weak cell
 
@@ -64,17 +70,17 @@ For comparison, the weak_read bench can also put the threshold sum of both devic
 
 Schematic, nominal process at each corner, no mismatch samples.
 
-test_mode at each corner's own supply:
+test_mode at each corner's own supply, with the ref plate and line loads that match the extracted column pair (`signoff sim -j 1 signoff/sram16x16.toml test_mode --corner CORNER`, each corner, 2026-12-25):
 
-| Corner | vdd (V) | I0 (uA) | 01 nominal / leaky | 10 nominal / weak | 11 nominal / weak | test_wa q nominal / weak (mV) | test_mode_misses |
-|---|---|---|---|---|---|---|---|
-| ss | 1.5 | 6.78 | 262.4 / 72.5 | -251.1 / 110.4 | -151.4 / 90.6 | 1500 / 0 | 1 |
-| tt | 1.8 | 10.69 | 204.3 / 129.4 | -191.0 / 121.6 | -112.0 / 96.6 | 1800 / 0 | 1 |
-| ff | 1.95 | 12.44 | 176.6 / 147.3 | -112.2 / 146.6 | -46.1 / 118.6 | 1950 / 0 | 1 |
-| sf | 1.5 | 9.02 | 294.3 / 41.6 | -233.2 / 142.7 | -131.9 / 120.5 | 1500 / 1500 | 2 |
-| fs | 1.95 | 10.07 | 168.1 / 154.9 | -145.4 / 113.4 | -73.4 / 95.8 | 1950 / 0 | 1 |
+| Corner | vdd (V) | I0 (uA) | 01 nominal / leaky | 10 nominal / weak | 11 nominal / weak | sae under 01 / 10 (ns) | test_wa q nominal / weak (mV) | vwa (mV) | test_mode_misses |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 1.5 | 6.78 | 132.5 / -258.4 | -220.3 / 79.6 | -130.5 / 69.9 | 8.32 / 6.28 | 1500 / 0 | 1007 | 0 |
+| tt | 1.8 | 10.69 | 107.7 / -148.3 | -134.3 / 101.3 | -76.9 / 91.8 | 4.47 / 3.37 | 1800 / 0 | 1249 | 0 |
+| ff | 1.95 | 12.44 | 116.6 / -122.9 | -89.5 / 137.9 | -34.6 / 125.9 | 3.79 / 2.81 | 1950 / 0 | 1366 | 0 |
+| sf | 1.5 | 9.02 | 148.9 / -274.7 | -177.0 / 121.1 | -103.3 / 108.0 | 6.79 / 5.25 | 1500 / 0 | 892 | 0 |
+| fs | 1.95 | 10.07 | 108.9 / -105.2 | -137.9 / 95.7 | -65.3 / 85.7 | 4.36 / 3.24 | 1950 / 0 | 1439 | 0 |
 
-The read columns give rbl minus ref at sae in mV, so a positive value reads 1. The leaky 1 must come out negative, the nominal 0 negative and the weak 0 positive. The offsets that the bench sized were:
+The read columns give rbl minus ref at sae in mV, so a positive value reads 1. The leaky 1 must come out negative, the nominal 0 negative and the weak 0 positive. All eight cases behave as required at every corner. The sae column gives the time from the clock edge to sae for the nominal cell's read. The offsets that the bench sized were:
 
 | Corner | qb offset, leaky 1 (mV) | rwl offset, 0.5625 I0 (mV) | rwl offset, 0.71875 I0 (mV) | write-1 margin (mV) | access offset (mV) |
 |---|---|---|---|---|---|
@@ -84,22 +90,22 @@ The read columns give rbl minus ref at sae in mV, so a positive value reads 1. T
 | sf | -755.4 | 252.6 | 155.2 | 344.5 | 294.5 |
 | fs | -906.9 | 400.9 | 248.2 | 752.5 | 702.5 |
 
-weak_read at 1.5 V:
+The regrouping and the new wa_bias leave the normal read as it was, because 00 keeps the same eight ref stacks and both tbl stacks. write_margin at ss (`--samples 0`, same date) gave wm1_mv 194.5 and wm0_mv 203.9. wa_bias is idle in a normal write, and wm1_mv equals the write-1 margin in the test_mode runs above.
+
+weak_read at 1.5 V (`signoff sim -j 1 signoff/sram16x16.toml weak_read --corner CORNER`, each corner, 2026-12-25):
 
 | Corner | Cell offset (mV) | Replica offsets (mV) | weak0_mv | sense1_mv |
 |---|---|---|---|---|
-| ss | 16.1 | -5.6 / 5.7 | 288.2 | 327.0 |
-| tt | 15.5 | -5.4 / 5.5 | 216.8 | 253.7 |
-| ff | 15.2 | -5.3 / 5.4 | 149.9 | 201.9 |
-| sf | 15.3 | -5.4 / 5.4 | 256.3 | 343.2 |
-| fs | 15.8 | -5.6 / 5.6 | 171.1 | 193.7 |
+| ss | 16.1 | -5.6 / 5.7 | 252.9 | 285.2 |
+| tt | 15.5 | -5.4 / 5.5 | 182.4 | 225.0 |
+| ff | 15.2 | -5.3 / 5.4 | 133.7 | 192.1 |
+| sf | 15.3 | -5.4 / 5.4 | 222.6 | 289.4 |
+| fs | 15.8 | -5.6 / 5.6 | 147.8 | 185.7 |
 
-Both rows are met at every corner, and both reads came out right. With the threshold sum instead (--combine threshold, 222 mV on the cell and 79 mV on the replica) the weak 0 reads 1 at ss (weak0_mv is -77.0, sense1_mv 275.2). We take the current sum as the 4 sigma cell, for the reason given above.
+Both rows are met at every corner, and both reads came out right. In a run before the ref plate grew, the threshold sum instead (--combine threshold, 222 mV on the cell and 79 mV on the replica) made the weak 0 read 1 at ss (weak0_mv is -77.0, sense1_mv 275.2). We take the current sum as the 4 sigma cell, for the reason given above.
 
-## Known misses
+## Closest passes
 
-test_ref 01 misses its leaky 1 at every corner. A 1 cell whose read stack passes 0.4375 I0 at DC moves rbl much less than that during a read, and it still reads 1 (by 41.6 mV at sf up to 154.9 mV at fs). When rwl rises, the channel of the long rwl device pulls the node between the two read devices up to about 0.86 V (tt, 1.8 V). A leaky qb device, which is nearly off, needs about a nanosecond of the 1.8 ns window to bring that node back down, and only then does its DC current flow. At tt the leaky cell took 84 mV off rbl by sae, 0.15 of a nominal 0's 574 mV, while ref fell 214 mV. To screen this cell, 01 would need about two stacks (0.125) rather than six. Restating the leaky-1 weakness as discharge within the read window instead of DC current is the other way out, and it is a choice about the screen rather than the circuit.
+The closest pass is the nominal 0 under 11 at ff, which leads ref by only 34.6 mV. Under 10 and 11 the weak 0 at ss is 79.6 and 69.9 mV above ref. Under 01, the leaky 1 at fs is 105.2 mV below ref and the nominal 1 at tt 107.7 mV above it.
 
-test_wa misses its weak cell at sf. There, wal sits at 0.612 V, which is about the threshold of the cold, slow assist NMOS, so vga still floats up to 0.46 V in the fill step. The weak cell then flips in about 2.5 ns, well inside a fill step of about 10 ns (nominal cells flip in 0.5 ns). We would raise vwa by about 100 mV, for example by running the wa_bias diode at a higher current density (a shorter load PMOS), and then rerun test_mode at every corner, because a higher vwa also makes the nominal write 1 harder at ss. That change has not been simulated.
-
-The closest pass is the nominal 0 under 11 at ff, which leads ref by only 46.1 mV.
+The write under test_wa is a race at ss. All sixteen cells of the word fight the assist together, and once the nominal cells have flipped, vga falls and the last cell fights a grounded vga alone. A cell whose access threshold is only 5 mV above the rest of its word then stays 0 (the write_margin bench's word with test_wa set and a 9.5 ns fill step, ss, 2026-12-25). Schematic runs with identical nominal cells do not show this, and it has not been run with mismatch samples, so the case stands in signoff/pending.
