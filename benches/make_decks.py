@@ -131,20 +131,21 @@ def probes():
     return names
 
 
-def read_path_state(core="xsram.xcore", tbl="xsram.tbl"):
-    """.ic of the read path as the operating point leaves it: bitlines precharged, latches reset, dout high.
+def read_path_state(core="xsram.xcore", tbl="xsram.tbl", dout=1):
+    """.ic of the read path as the operating point leaves it: bitlines precharged, latches reset, dout held.
 
     A start from 0 V would hold sae high until tbl is precharged, and the latches
     would fire on bitlines near 0 V and leave their hold latches undecided.
     """
+    held, other = ("{vdd}", "0") if dout else ("0", "{vdd}")
     lines = [f".ic v({tbl})={{vdd}} v({core}.ref)={{vdd}}"]
     for bit in range(pattern.BITS):
         if bit == 0:
             rbl, latch = f"{core}.xpair.rbl", f"{core}.xpair.xsense_"
         else:
             rbl, latch = f"{core}.xcolumn{bit}.rbl", f"{core}.xcolumn{bit}.xsense."
-        high = " ".join(f"v({latch}{node})={{vdd}}" for node in ("s_n", "r_n", "fp", "fn", "q"))
-        lines.append(f".ic v({rbl})={{vdd}} {high} v({latch}qb)=0 v(dout{bit})={{vdd}}")
+        reset = " ".join(f"v({latch}{node})={{vdd}}" for node in ("s_n", "r_n", "fp", "fn"))
+        lines.append(f".ic v({rbl})={{vdd}} {reset} v({latch}q)={held} v({latch}qb)={other} v(dout{bit})={held}")
     return lines
 
 
@@ -439,7 +440,9 @@ def standby_deck():
         lines.append(f"x{pin} 0 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__buf_1")
     lines += [""] + outputs_loaded()
     lines += ["", "* start without an operating point"]
-    lines += initial_state(0, "xcore") + read_path_state("xcore", "tbl") + [""]
+    # The hold latches keep dout at 0, their leakier state (3.74 against 2.30 uA for
+    # the whole core at ff, 85 C), and cells holding 0 leak more than cells holding 1.
+    lines += initial_state(0, "xcore") + read_path_state("xcore", "tbl", dout=0) + [""]
     early, late = STANDBY_NS - 2 * STANDBY_WINDOW_NS, STANDBY_NS - STANDBY_WINDOW_NS
     lines += [
         ".save i(vdd) v(vdd)",

@@ -9,7 +9,9 @@ current of its read stack with rwl and rbl at vdd. Each setting must reject:
   test_ref 10 (0.625): a 0 cell with a read current of 0.5625 I0 must read 1.
   test_ref 11 (0.8125): a 0 cell with 0.71875 I0 must read 1.
   test_wa: a cell with 50 mV of write-1 margin (wordline underdrive, as the
-      write_margin bench takes it) must stay 0 when 1 is written over 0.
+      write_margin bench takes it) must stay 0 when 1 is written over 0, and
+      a good cell whose access device is 3 sigma slower than its fifteen
+      word-mates must still go to 1.
 
 A code faster than the normal 0.5 catches slow 0 cells and a slower one catches
 leaky 1 cells. The slow-0 fractions sit halfway between the code's rate and the
@@ -22,7 +24,8 @@ table of the read current against the offset, on the rwl device for a slow 0
 and on the qb device for a leaky 1. For test_wa the access device gets the
 nominal word's write-1 margin less 50 mV, which the write_margin bench
 measures at the corner first. The nominal cells must read or write right and
-every weakened one wrong.
+every weakened one wrong. The slow good cell gets 3 sigma of the kit's mismatch
+term for the access device.
 
 With --weak-read the bench reads a 0 from a cell whose read current is 4 sigma
 low and a 1 from a nominal cell, with the replica's eight ref stacks 4 sigma
@@ -56,6 +59,7 @@ LEAKY1 = 10
 SLOW0_10 = 15
 SLOW0_11 = 3
 WEAK_WRITE = 12
+SLOW_WRITE = 7
 
 # rows of the weak-read column, as in column_read
 WEAK0 = make_decks.ZERO_WORD
@@ -196,14 +200,20 @@ class Table:
         return self.shift(QB_GRID, self.qb, fraction)
 
 
-def kit_sigmas():
-    """Threshold sigmas of the two read devices from the kit files that the header includes."""
+def kit_texts():
+    """The corner header and the .spice files it includes."""
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     texts = [header]
     for match in re.finditer(r"(?mi)^\.include\s+(\S+)", header):
         path = pathlib.Path(match.group(1).strip("\"'"))
         if path.suffix == ".spice" and path.exists():
             texts.append(path.read_text())
+    return texts
+
+
+def kit_sigmas():
+    """Threshold sigmas of the two read devices from the kit files that the header includes."""
+    texts = kit_texts()
     models = [text for text in texts if "sky130_fd_pr__nfet_01v8 " in text and ".subckt" in text]
     if not models:
         raise test_mode.WeaknessError("the header includes no nfet_01v8 model")
@@ -214,6 +224,22 @@ def kit_sigmas():
     factor = test_mode.kit_parameter(texts, "mismatch_factor")
     cell = (ROOT / "spice/bitcell.spice").read_text()
     return [test_mode.nfet_sigma(sw_mm_vth0, *device_size(cell, name), factor) for name in ("xr1", "xr2")]
+
+
+def access_sigma():
+    """Threshold sigma of the cell's access device (nfet_01v8_lvt) from the kit files."""
+    texts = kit_texts()
+    models = [text for text in texts if "nlowvt_model" in text and ".subckt" in text]
+    if not models:
+        raise test_mode.WeaknessError("the header includes no nfet_01v8_lvt model")
+    for text in models:
+        test_mode.check_lvt_mismatch(text)
+    sw_mm_vth0 = test_mode.kit_parameter(texts, "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt")
+    factor = test_mode.kit_parameter(texts, "mismatch_factor")
+    cell = (ROOT / "spice/bitcell.spice").read_text()
+    if "xa q wwl wbl vss sky130_fd_pr__nfet_01v8_lvt " not in cell:
+        raise test_mode.WeaknessError("the access device is no longer an nfet_01v8_lvt")
+    return test_mode.lvt_sigma(sw_mm_vth0, *device_size(cell, "xa"), factor)
 
 
 # column transient
@@ -303,19 +329,21 @@ def test_mode_run(folder, supply):
         least, _ = margin_bench.margins(simulator, supply)
     write1_mv = least["wm1"]
     access_shift = (write1_mv - test_mode.WRITE1_LIMIT_MV) / 1e3
+    sigma_access = access_sigma()
+    slow_shift = test_mode.SLOW_ACCESS_SIGMAS * sigma_access
 
     weak = {
         LEAKY1: {"dvt_qb": shifts["01"]},
         SLOW0_10: {"dvt_rwl": shifts["10"]},
         SLOW0_11: {"dvt_rwl": shifts["11"]},
         WEAK_WRITE: {"dvt_access": access_shift},
+        SLOW_WRITE: {"dvt_access": slow_shift},
     }
-    column_values = {NOMINAL0: 0, NOMINAL1: 1, LEAKY1: 1, SLOW0_10: 0, SLOW0_11: 0, WEAK_WRITE: 0}
+    column_values = {NOMINAL0: 0, NOMINAL1: 1, LEAKY1: 1, SLOW0_10: 0, SLOW0_11: 0, WEAK_WRITE: 0, SLOW_WRITE: 0}
     values = dict(column_values)
 
-    # One read a cycle after an idle one, then the write. test_wa is held from
-    # the start, as a tester would, because wal needs up to 12 ns to reach vwa
-    # after test_wa is registered and a write in that cycle is not screened.
+    # One read a cycle after an idle one, then the two writes. test_wa is held
+    # from the start, as a tester would, so wal has settled before the first write.
     schedule = [pattern.Access("idle")]
     pins = {"test_ref0": [0], "test_ref1": [0], "test_wa": [1]}
     for _, _, row, code, _ in READS:
@@ -323,22 +351,28 @@ def test_mode_run(folder, supply):
         pins["test_ref0"].append(int(code[1]))
         pins["test_ref1"].append(int(code[0]))
         pins["test_wa"].append(1)
-    schedule.append(pattern.Access("write", WEAK_WRITE, (1 << BITS) - 1))
-    pins["test_ref0"].append(0)
-    pins["test_ref1"].append(0)
-    pins["test_wa"].append(1)
-    write_cycle = len(schedule) - 1
+    writes = {}
+    for row in (WEAK_WRITE, SLOW_WRITE):
+        schedule.append(pattern.Access("write", row, (1 << BITS) - 1))
+        pins["test_ref0"].append(0)
+        pins["test_ref1"].append(0)
+        pins["test_wa"].append(1)
+        writes[row] = len(schedule) - 1
+    write_cycle = writes[WEAK_WRITE]
 
-    lines = column_deck(schedule, pins, weak, column_values, values, {WEAK_WRITE}, None)
+    lines = column_deck(schedule, pins, weak, column_values, values, set(writes), None)
     measures = []
     for cycle in range(1, write_cycle):
         measures += read_measures(cycle)
-    check = pattern.edge_ns(write_cycle + 1) - 0.5
-    cells = ["xcolumn.xcell12"] + [f"xword{WEAK_WRITE}_{column}" for column in range(1, BITS)]
-    for column, cell in enumerate(cells):
-        measures += [f"meas tran written{column} find v({cell}.q) at={check:g}n", f"print written{column}"]
+    saves = ["clk", "vdd", "dout", "sae", "ref", "wal", "xcolumn.rbl"]
+    for row, cycle in writes.items():
+        check = pattern.edge_ns(cycle + 1) - 0.5
+        cells = [f"xcolumn.xcell{row}"] + [f"xword{row}_{column}" for column in range(1, BITS)]
+        for column, cell in enumerate(cells):
+            measures += [f"meas tran written{row}_{column} find v({cell}.q) at={check:g}n",
+                         f"print written{row}_{column}"]
+        saves += [f"{cell}.q" for cell in cells]
     measures += [f"meas tran wal_write find v(wal) at={pattern.edge_ns(write_cycle):g}n", "print wal_write"]
-    saves = ["clk", "vdd", "dout", "sae", "ref", "wal", "xcolumn.rbl"] + [f"{cell}.q" for cell in cells]
     deck = finish(lines, schedule, saves, measures)
     figures = spice.run(spice.deck("test mode on one column", deck), folder, "column")
 
@@ -350,21 +384,26 @@ def test_mode_run(folder, supply):
             cases[name] = (required, test_mode.logic_level(figures[f"read_dout{cycle}"], supply))
             print(f"{name}_mv = {figures[f'sense{cycle}_mv']:.1f}")
             print(f"{name}_sae_ns = {figures[f'sae{cycle}_ns']:.3f}")
-        written = [figures[f"written{column}"] for column in range(BITS)]
+        written = {row: [figures[f"written{row}_{column}"] for column in range(BITS)] for row in writes}
         vwa = figures["wal_write"]
     except KeyError as missing:
         raise spice.SimulationError(f"the column run printed no {missing}") from None
-    others = [test_mode.logic_level(level, supply) for level in written[1:]]
+    others = [test_mode.logic_level(level, supply) for level in written[WEAK_WRITE][1:]]
     cases["wa_nominal"] = (1, None if None in others else min(others))
-    cases["wa_weak"] = (0, test_mode.logic_level(written[0], supply))
-    print(f"wa_nominal_mv = {1e3 * min(written[1:]):.1f}")
-    print(f"wa_weak_mv = {1e3 * written[0]:.1f}")
+    cases["wa_weak"] = (0, test_mode.logic_level(written[WEAK_WRITE][0], supply))
+    cases["wa_slow"] = (1, test_mode.logic_level(written[SLOW_WRITE][0], supply))
+    print(f"wa_nominal_mv = {1e3 * min(written[WEAK_WRITE][1:]):.1f}")
+    print(f"wa_weak_mv = {1e3 * written[WEAK_WRITE][0]:.1f}")
+    print(f"wa_slow_mv = {1e3 * written[SLOW_WRITE][0]:.1f}")
+    print(f"wa_slow_mates_mv = {1e3 * min(written[SLOW_WRITE][1:]):.1f}")
     print(f"vwa_mv = {1e3 * vwa:.1f}")
 
     for code in ("01", "10", "11"):
         print(f"shift_ref{code}_mv = {1e3 * shifts[code]:.1f}")
     print(f"write1_margin_mv = {write1_mv:.1f}")
     print(f"shift_wa_mv = {1e3 * access_shift:.1f}")
+    print(f"sigma_access_mv = {1e3 * sigma_access:.2f}")
+    print(f"shift_slow_mv = {1e3 * slow_shift:.1f}")
     print(f"read_current_ua = {1e6 * table.nominal:.3f}")
     missed = test_mode.misses(cases)
     for name in missed:

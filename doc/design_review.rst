@@ -53,12 +53,12 @@ The plan was read against the specification by reviewers who had no part in it, 
      - write_margin (wm0_mv, wm1_mv), every corner, 30 samples.
    * - No transistor bench runs the margin test mode, so a wa_bias that never powers up, a vwa at the wrong level or swapped test_ref codes go unseen.
      - high
-     - doc/test_mode.md states the weakness that each setting must reject, and test_mode reads and writes a nominal and a weakened cell under every setting at every corner. The first cut missed two cases: 01 passed its leaky 1 cell at every corner, and test_wa passed its weak cell at sf. 01 now runs two ref stacks and one of tbl's two stacks, so sae comes later and the leaky cell has time to move rbl, and wa_bias runs its diode at a high current density so vwa holds the assist on at sf.
+     - doc/test_mode.md states the weakness that each setting must reject, and test_mode reads and writes a nominal and a weakened cell under every setting at every corner. The first cut missed two cases: 01 passed its leaky 1 cell at every corner, and test_wa passed its weak cell at sf. 01 now runs two ref stacks and one of tbl's two stacks, so sae comes later and the leaky cell has time to move rbl, and wa_bias now sets vwa with a follower that holds the assist on at sf (see the row on the test_wa race below).
      - test_mode (test_mode_misses, row test_mode, 0 at every corner).
-   * - The test_wa write is a race at ss. Once the other cells of a word have flipped, vga falls and the last cell fights the assist alone, so a cell 5 mV slower than the rest of its word fails the screen although its write-1 margin is large.
-     - medium
-     - None yet. It has been seen on one scratch run with a single shifted cell and has not been run with mismatch samples, so it is listed in signoff/pending.
-     - A scratch run of the write_margin word with test_wa set at ss. No bench in CI.
+   * - The test_wa write is a race at ss. Once the other cells of a word have flipped, vga falls and the last cell fights the assist alone, so with vwa at 1.0 V a cell 5 mV slower than its word-mates failed the screen although its write-1 margin is large.
+     - high
+     - wa_bias lifts wal with a copy of the access device as a source follower, so vwa sits in the narrow window at ss (0.67 V) and higher at sf (0.79 V), where the 50 mV cell needs it. The screen at ss also needs a fill step of about 8 ns, and control gives 9.3 ns.
+     - test_mode, whose ninth case writes a good cell 3 sigma slow on its access device among nominal word-mates through the real control (row test_mode at every corner).
    * - Before the corners were closed, no block had run at the crossings of the ranges (fast and hot at 1.5 V, fast and cold at 1.95 V, slow devices against passives at their low corner, fast devices against passives at their high corner).
      - medium
      - Each block's shortest bench ran once at each crossing from a development copy of the configuration. Every row was met, so no row was added.

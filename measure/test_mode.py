@@ -4,15 +4,27 @@ import math
 import re
 
 # ref stacks turned on by each test_ref code, out of the sixteen that match ref's load
-STACKS = {"00": 8, "01": 6, "10": 10, "11": 13}
+STACKS = {"00": 8, "01": 2, "10": 10, "11": 13}
 REF_LOAD_STACKS = 16
 NORMAL = "00"
+
+# What each code must reject, as a fraction of a nominal 0 cell's read current. 10 and 11
+# sit halfway between their own rate and the next one towards the normal read. 01 runs
+# 2 stacks with a late sae, so its rate says little about what it catches, and its
+# fraction stays halfway between 0.375 and 0.5.
+SCREENS = {"01": ("leaky1", 0.4375), "10": ("slow0", 0.5625), "11": ("slow0", 0.71875)}
 
 # test_wa must fail a cell below the specification's write-1 limit
 WRITE1_LIMIT_MV = 50.0
 
+# the good cell that test_wa must still write is this many sigma slow in its access device
+SLOW_ACCESS_SIGMAS = 3.0
+
 # geometry factors of delvto in the kit's sky130_fd_pr__nfet_01v8 subcircuit
 NFET_DELVTO = "delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}"
+
+# The mismatch term of sky130_fd_pr__nfet_01v8_lvt sits outside its geometry factors
+LVT_MISMATCH = "+sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}"
 
 
 class WeaknessError(ValueError):
@@ -27,23 +39,12 @@ def rate(code):
 
 
 def screen(code):
-    """(kind, fraction) that a test_ref code must reject.
-
-    A code faster than the normal read catches slow 0 cells, a slower one leaky 1
-    cells. The stated fraction sits halfway between the code's rate and the next
-    rate towards the normal read, so each code owns the band that the codes
-    before it let through, and half a step is left for ref's load ratio and the
-    latch offset.
-    """
-    own = rate(code)
-    normal = rate(NORMAL)
+    """(kind, fraction of I0) that a test_ref code must reject."""
     if code == NORMAL:
         raise WeaknessError("the normal read screens nothing")
-    if own > normal:
-        inner = max(rate(other) for other in STACKS if normal <= rate(other) < own)
-        return "slow0", (own + inner) / 2
-    inner = min(rate(other) for other in STACKS if own < rate(other) <= normal)
-    return "leaky1", (own + inner) / 2
+    if code not in SCREENS:
+        raise WeaknessError(f"no test_ref code {code!r}")
+    return SCREENS[code]
 
 
 def kit_parameter(texts, name):
@@ -57,16 +58,25 @@ def kit_parameter(texts, name):
     return found[0]
 
 
+def subcircuit_head(models_text, name):
+    """Text of a kit subcircuit from its .subckt line to its first .model."""
+    match = re.search(rf"(?m)^\.subckt\s+{re.escape(name)}\s", models_text)
+    if not match:
+        raise WeaknessError(f"no {name} subcircuit in the models")
+    end = models_text.find(".model", match.start())
+    return models_text[match.start():end if end >= 0 else len(models_text)]
+
+
 def check_nfet_geometry(models_text):
     """The typed-in geometry factors must be the kit's own."""
-    start = models_text.find(".subckt  sky130_fd_pr__nfet_01v8  ")
-    if start < 0:
-        start = models_text.find(".subckt sky130_fd_pr__nfet_01v8 ")
-    if start < 0:
-        raise WeaknessError("no sky130_fd_pr__nfet_01v8 subcircuit in the models")
-    end = models_text.find(".model", start)
-    if NFET_DELVTO not in models_text[start:end]:
+    if NFET_DELVTO not in subcircuit_head(models_text, "sky130_fd_pr__nfet_01v8"):
         raise WeaknessError("the nfet_01v8 delvto geometry factors differ from the ones typed in")
+
+
+def check_lvt_mismatch(models_text):
+    """The lvt mismatch term must be the plain one that lvt_sigma assumes."""
+    if LVT_MISMATCH not in subcircuit_head(models_text, "sky130_fd_pr__nfet_01v8_lvt"):
+        raise WeaknessError("the nfet_01v8_lvt mismatch term differs from the one typed in")
 
 
 def nfet_sigma(sw_mm_vth0, w, l, mismatch_factor=1.0):
@@ -75,6 +85,13 @@ def nfet_sigma(sw_mm_vth0, w, l, mismatch_factor=1.0):
         raise WeaknessError(f"bad device or kit term: w={w} l={l} sw_mm_vth0={sw_mm_vth0}")
     geometry = (0.008 * 8 / l + 0.992) * (0.035 * 7 / w + 0.965) * (0.001 * 56 / (w * l) + 0.999)
     return sw_mm_vth0 * mismatch_factor / math.sqrt(w * l) * geometry
+
+
+def lvt_sigma(sw_mm_vth0, w, l, mismatch_factor=1.0):
+    """Threshold sigma in V of one sky130_fd_pr__nfet_01v8_lvt, w and l in um."""
+    if not (w > 0 and l > 0 and sw_mm_vth0 > 0 and mismatch_factor > 0):
+        raise WeaknessError(f"bad device or kit term: w={w} l={l} sw_mm_vth0={sw_mm_vth0}")
+    return sw_mm_vth0 * mismatch_factor / math.sqrt(w * l)
 
 
 def current_sigma(slopes, sigmas):

@@ -10,7 +10,8 @@ CASES = pathlib.Path(__file__).parent / "cases"
 
 def test_rates_follow_the_stack_counts():
     assert test_mode.rate("00") == 0.5
-    assert test_mode.rate("01") == 0.375
+    assert test_mode.rate("01") == 0.125
+    assert test_mode.rate("10") == 0.625
     assert test_mode.rate("11") == 0.8125
 
 
@@ -18,6 +19,12 @@ def test_screens_sit_between_neighbouring_codes():
     assert test_mode.screen("01") == ("leaky1", pytest.approx(0.4375))
     assert test_mode.screen("10") == ("slow0", pytest.approx(0.5625))
     assert test_mode.screen("11") == ("slow0", pytest.approx(0.71875))
+
+
+def test_screen_does_not_follow_the_stack_count_of_01():
+    # 01 runs 2 stacks with a late sae, but the cell it must reject is still 0.4375 I0
+    assert test_mode.screen("01")[1] != pytest.approx((test_mode.rate("01") + test_mode.rate("00")) / 2)
+    assert test_mode.screen("01")[1] == pytest.approx((0.375 + 0.5) / 2)
 
 
 def test_screen_refuses_normal_and_unknown_codes():
@@ -63,6 +70,48 @@ def test_geometry_check_catches_a_changed_factor():
     test_mode.check_nfet_geometry(text)
     with pytest.raises(test_mode.WeaknessError):
         test_mode.check_nfet_geometry(text.replace("0.035*7/w", "0.035*8/w"))
+
+
+LVT_MODELS = """
+.subckt  sky130_fd_pr__nfet_01v8_lvt  d g s b  mult=1
+.param  l = 1 w = 1 nf = 1
++ swx_vth = {sw_vth0_sky130_fd_pr__nfet_01v8_lvt+sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc}
+Msky130_fd_pr__nfet_01v8_lvt  d g s b nlowvt_model l = {l} w = {w}
++ delvto = {swx_vth*(0.020*8/l+0.980)*(0.017*7/w+0.983)*(0.0007*56/(w*l)+0.9993)+sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}
+
+.model nlowvt_model.1 nmos
+.ends
+"""
+
+
+def test_lvt_sigma_of_the_access_device():
+    # 5.456 mV um over sqrt(0.15 um2), with no geometry factor
+    assert test_mode.lvt_sigma(5.456e-3, 1.0, 0.15) == pytest.approx(14.09e-3, rel=1e-3)
+    assert test_mode.lvt_sigma(5.456e-3, 1.0, 0.15, 2.0) == pytest.approx(28.17e-3, rel=1e-3)
+    assert test_mode.lvt_sigma(5.456e-3, 4.0, 0.15) == pytest.approx(7.04e-3, rel=1e-3)
+
+
+def test_lvt_sigma_refuses_bad_sizes():
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.lvt_sigma(5.456e-3, 1.0, 0)
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.lvt_sigma(math.nan, 1.0, 0.15)
+
+
+def test_lvt_check_catches_a_changed_mismatch_term():
+    test_mode.check_lvt_mismatch(LVT_MODELS)
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.check_lvt_mismatch(LVT_MODELS.replace("/sqrt(l*w*mult)}", "*(0.02/l+1)/sqrt(l*w*mult)}"))
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.check_lvt_mismatch((CASES / "kit_parameters.spice").read_text())
+
+
+def test_lvt_check_does_not_take_the_nfet_for_the_lvt():
+    text = (CASES / "kit_parameters.spice").read_text() + LVT_MODELS
+    test_mode.check_lvt_mismatch(text)
+    test_mode.check_nfet_geometry(text)
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.check_nfet_geometry(LVT_MODELS)
 
 
 def test_current_sigma_adds_in_quadrature():
@@ -113,6 +162,8 @@ def test_misses_counts_each_wrong_case_in_any_order():
     backwards = dict(reversed(list(cases.items())))
     assert sorted(test_mode.misses(backwards)) == ["ref10_weak", "wa_nominal"]
     assert test_mode.misses({"ref11_weak": (1, 1)}) == []
+    assert test_mode.misses({"wa_weak": (0, 0), "wa_slow": (1, 0)}) == ["wa_slow"]
+    assert test_mode.misses({"wa_slow": (1, 0), "wa_weak": (0, 0)}) == ["wa_slow"]
 
 
 def test_misses_refuses_garbled_cases():
@@ -122,3 +173,30 @@ def test_misses_refuses_garbled_cases():
         test_mode.misses({"ref01_weak": (None, 0)})
     with pytest.raises(test_mode.WeaknessError):
         test_mode.misses({"ref01_weak": (0, 0.4)})
+
+
+def replica_stacks(code):
+    """ref and tbl stacks that conduct under a test_ref code, counted in spice/replica_column.spice."""
+    ref1, ref0 = int(code[0]), int(code[1])
+    levels = {"vdd": 1, "vss": 0, "en_b": ref1 or not ref0, "en_c": ref1, "en_d": ref1 and ref0}
+    lines = (pathlib.Path(__file__).parent.parent / "spice/replica_column.spice").read_text().splitlines()
+    devices = {line.split()[0]: line.split() for line in lines if line.startswith("x")}
+    counts = {"ref": 0, "tbl": 0}
+    for name, tokens in devices.items():
+        for line_name in counts:
+            if name.startswith(f"x{line_name}_rw"):
+                enable = devices[name.replace("_rw", "_en")]
+                if tokens[2] == "rwl_replica" and levels[enable[2]]:
+                    counts[line_name] += 1
+    return counts
+
+
+def test_stack_counts_match_the_replica_netlist():
+    for code, stacks in test_mode.STACKS.items():
+        assert replica_stacks(code)["ref"] == stacks
+
+
+def test_tbl_runs_at_half_rate_under_01_alone():
+    assert replica_stacks("01")["tbl"] == 1
+    for code in ("00", "10", "11"):
+        assert replica_stacks(code)["tbl"] == 2

@@ -65,7 +65,7 @@ Four results need a word.
 - The bit error at tt comes from column 0, not from the start, and the pattern_typical row failed with both decks. Reading a 1 in column 0 fails or passes depending on numerical detail. With the operating point it failed in cycle 5, with the uic start and the default solver it passed, with KLU it failed in cycle 5 again, and with the 1 ns step limit in cycle 7. A run that saved column 0 showed why. When sae fires, the kickback of the latch's input pair pulls rbl of column 0 from 1.90 V to 1.09 V, below ref at 1.15 V, while rbl of column 2 falls only to 1.29 V. The schematic of the drawn column pair carries no wire load, so its rbl lacks the 8 fF that every other column's rbl has, and its sense margin for a 1 collapses at the latch. column_read takes sense1_mv just before sae fires (175 mV at tt with the column pair of commit fe8a973), so its figure does not show the collapse. The configuration now simulates the extracted pair, whose rbl carries 15.9 fF of wire, and the pattern then passed at tt and ss with the new decks (0 bit errors, wl_glitch_mv 16.41 and 6.60, wbl_hold_ns 0.716 and 1.625, same command, 2026-12-25).
 - Power at tt is 0.3% lower with the uic start (0.07% at ss). Traces of the supply current at ss show that the difference sits in the first read (20 fC less in cycle 2) and at the end of the schedule, while the cycles between agree to 0.01%. The read path's stack and tail nodes reach the first read from their start levels rather than their DC levels.
 - wl_glitch_mv at ss is 0.02 mV lower. The wordline peak is taken at the simulator's time points, which differ between the two runs.
-- Standby at ss is 0.2% higher than from the operating point, and still falls by 0.04% in the last 2 us, so it errs on the high side. The row is set at ff, where leakage is larger and settles sooner. No ff run was made.
+- The standby figures above are with every hold latch at dout high. The deck now sets them to 0, their leakier state, which at ff, 85 C gives 3.74 uA against 2.30 uA (the operating point of the old deck had found that state too, 3.75 uA). Standby at ss is 0.2% higher than from the operating point, and still falls by 0.04% in the last 2 us, so it errs on the high side. The row is set at ff, where leakage is larger and settles sooner. No ff run was made.
 
 ## Estimate for a full sign-off
 

@@ -34,13 +34,13 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **test_ref 01 passed a leaky 1 cell.** Code 01 must make a 1 cell whose read stack passes 0.4375 of a 0 cell's current read 0. With six ref stacks it did not, at any corner (rbl stayed 42 to 155 mV above ref at sae). When rwl rises, the long rwl device charges the node between the two read devices to about 0.86 V (tt), and the nearly-off qb device needs about 1 ns of the 1.8 ns window to empty it, so the leaky cell moved rbl only 0.15 as far as a nominal 0. Code 01 now turns on two ref stacks and one of tbl's two stacks (en_b = test_ref1 | !test_ref0), so sae fires 0.8 to 1.7 ns later and ref falls at 0.125 of a 0 cell's rate. The leaky cell reads 0 at every corner (doc/test_mode.md).
 
-**test_wa passed a weak cell at sf.** The wa_bias diode copied the assist device (2/0.15 um) at about 1 uA, so wal sat at 0.61 V at sf, about the threshold of the cold assist NMOS. vga still rose to 0.46 V and a cell with 50 mV of write-1 margin flipped in about 2.5 ns of the fill step. The load is now 0.42/1 um and the diode 0.42/2 um, run at a high current density, which gives vwa of 0.89 V at sf up to 1.44 V at fs. A nominal cell still writes 1 with the assist held at vwa at every corner.
+**test_wa passed a weak cell at sf.** The wa_bias diode copied the assist device (2/0.15 um) at about 1 uA, so wal sat at 0.61 V at sf, about the threshold of the cold assist NMOS. vga still rose to 0.46 V and a cell with 50 mV of write-1 margin flipped in about 2.5 ns of the fill step. A PMOS load of 0.42/1 um on a 0.42/2 um diode, run at a high current density, raised vwa to 0.89 V at sf (1.01 V at ss, 1.44 V at fs) and the 50 mV cell then failed at every corner.
 
-**wal settled slowly.** With the old divider wal needed about 30 ns at ss to reach 90% of vwa, more than a cycle. The new divider settles in about 12 ns at ss, and the tester still sets test_wa one cycle before the first screened write.
+**test_wa then failed good cells at ss.** The sixteen cells of a word share vga, so the last cell to flip fights the assist alone. At ss a nominal cell only just beats a grounded vga, and with vwa at 1.0 V a cell whose access threshold was 5 mV above its word-mates stayed 0 (a scratch run of the write_margin word with test_wa set and a 9.5 ns fill step). The usable window at ss is narrow (about 0.665 to 0.685 V), while sf needs about 0.77 V, because the NMOS devices gain much more than the PMOS load from ss to sf, so a PMOS load on an NMOS diode moves the wrong way (1007 mV at ss, 892 mV at sf). wa_bias now lifts wal with a copy of the access device (LVT 1/0.15 um) as a source follower into a 0.42/6 um NMOS, which gives 673 mV at ss and 785 mV at sf and settles within 1.2 ns. The test_mode bench gained a good cell that is 3 sigma slow on its access device (42.3 mV, from the kit's mismatch term) among nominal word-mates, which must write 1. It writes at every corner and the 50 mV cell still fails. Candidates dropped on DC alone: a copy of the write stack (618 mV at ss, 653 mV at sf, too little spread), a two-stage PMOS bias (0.3 to 0.6 V), a follower into a PMOS sink (nA of current, far too slow) and a follower with a second LVT diode (too low).
 
-**test_wa and the last cell of a word.** The sixteen cells of a word share vga. Once the others have flipped, vga falls and the last cell fights the assist alone. In a scratch run at ss (the write_margin word with test_wa set and a 9.5 ns fill step) a cell whose access threshold was 5 mV above the rest of its word stayed 0 (10 mV with the old bias). Runs with identical cells do not show it, and no mismatch run of test_wa has been made, so the screen may fail good cells at ss. It stands in signoff/pending.
+**test_wa depends on the fill step at ss.** With the follower, the access shift at which the last cell of a word stays 0 at ss is 3 mV with a 6 ns fill step, 40 mV at 8 ns, 84 mV at 9.3 ns and 127 mV at 11 ns. control gives 9.30 ns at ss, so the 3 sigma slow cell writes, but the fill_step row's minimum of 6 ns is not enough for test_wa at ss, where about 8 ns is needed. The screen is also steep in vwa at ss (about 5 mV of shift per mV). Nothing has been run with mismatch samples under test_wa.
 
-**Test-mode bench.** Cells holding 1 settled at 0 in the DC table at ss until vga was put at vdd. Currents near the leakage floor were not monotonic at ss, so points below 1% of the nominal current are dropped. Measure names clashed with the nodes rbl1 and dout1 and now carry a read_ prefix. The bench broke with a TypeError when the write_margin search began to return the searched supplies with its margins, and now reads the margin by name.
+**Test-mode bench.** Cells holding 1 settled at 0 in the DC table at ss until vga was put at vdd. Currents near the leakage floor were not monotonic at ss, so points below 1% of the nominal current are dropped. Measure names clashed with the nodes rbl1 and dout1 and now carry a read_ prefix. The bench broke with a TypeError when the write_margin search began to return how far it searched along with its margins, and now reads the margin by name.
 
 ## Control
 
@@ -63,6 +63,8 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 **Registers undecided without an operating point.** When the macro decks first started their transient with `uic`, the control registers powered up at 1, so the first clock edge began a write (go rose to 1.8 V, fill to 0.5 V) before they had loaded the idle inputs. Every register's master and slave nodes now get an `.ic` that holds 0, and benches/make_decks.py writes them with the rest of the idle state.
 
 **Standby not settled after a `uic` start.** After 220 ns the array current was 6% high at tt and 40% high at ss, because the stack and junction nodes charge by leakage alone. The standby deck now runs 20 us in 20 ns steps and prints drift_pct over its last two 2 us windows (0.005% at tt, 0.04% at ss).
+
+**Standby read low from one latch state.** The first uic standby deck set every hold latch to dout high and gave 2.30 uA at ff, 85 C, against 3.75 uA in the last sign-off. Each hold latch leaks about 90 nA more while it holds 0, and the operating point of the old deck had found that state. With the latches set to 0 the deck gives 3.74 uA, and cells holding 1 give 3.28 uA against 3.74 uA for cells holding 0 (`signoff sim signoff/sram16x16.toml standby --corner ff` on copies of the deck, 2026-12-25). The deck now starts from the leakier state of both.
 
 **A 1 read in column 0 collapsed at the latch.** With the schematic of the column pair, which carries no wire load, the kickback of the latch's input pair pulled column 0's rbl from 1.90 V to 1.09 V at sae, below ref at 1.15 V, and the tt pattern gave 0 or 1 bit errors depending on the solver and the start. The configuration now simulates the extracted pair, whose rbl carries its 15.9 fF of wire, and the pattern gives 0 bit errors at tt and ss (`signoff sim -j 1 signoff/sram16x16.toml macro_pattern --corner tt` and `--corner ss`, 2026-12-25).
 

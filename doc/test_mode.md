@@ -23,13 +23,26 @@ Code 01 cannot work from the stack count alone. A leaky 1 cell moves rbl much le
 
 ## Write assist step
 
-In a normal write, the fill step turns the word's assist device off, so vga floats and every cell goes to 1 through its access device with almost no fight from inverter 2. wa_bias is idle then, with its load off and its clamp holding wal at vss. With test_wa set, wa_bias drives wal to vwa, the assist gate sits at wal while wwl is high, and the assist device holds vga down. A cell with a slow access device then cannot pull q over inverter 1's trip point in time and keeps its 0.
+In a normal write, the fill step turns the word's assist device off, so vga floats and every cell goes to 1 through its access device with almost no fight from inverter 2. wa_bias is idle then, with both of its current paths off and its clamp holding wal at vss. With test_wa set, wa_bias drives wal to vwa, the assist gate sits at wal while wwl is high, and the assist device holds vga down. A cell with a slow access device then cannot pull q over inverter 1's trip point in time and keeps its 0.
 
-test_wa must fail a cell whose write-1 margin is below 50 mV, the specification's write-1 limit. The margin is the one the write_margin bench measures (wordline underdrive with a 6 ns fill step).
+test_wa must fail a cell whose write-1 margin is below 50 mV, the specification's write-1 limit. The margin is the one the write_margin bench measures (wordline underdrive with a 6 ns fill step). It must also write a good cell, and we take a cell whose access device is 3 sigma slow as the weakest good one.
 
-vwa comes from a PMOS load (0.42/1 um) on a diode-connected NMOS (0.42/2 um). The diode is narrow and long, so it runs at a high current density and vwa stands well above the assist's threshold at every corner, from 0.89 V at sf to 1.44 V at fs. The divider draws 3 to 13 uA while test_wa is set. A diode that copies the assist device at a few microamperes is not enough. It only mirrors its current into the assist, and at sf the cell's short NMOS devices are about 30% stronger than at ss while the PMOS load is not. vwa then sits at the assist's threshold (0.61 V), vga floats up to about 0.46 V, and a 50 mV cell writes. A nominal cell still writes 1 against a grounded vga at every corner, so a high vwa does not stop a nominal write. We checked that on the write_margin bench's word with wal held at vdd and all sixteen bits written 1 over 0 (every corner, 2026-12-25), where the cells flipped within 6.0 ns at ss and 0.7 ns at sf.
+The write under test_wa is a race. The sixteen cells of a word share vga, and once the others have flipped, the last cell's inverter 2 is the only current into vga. Whether that cell flips is decided by its own current against the assist. With the assist fully on, vga sits at vss, and at ss a nominal cell only just wins against a grounded vga. A bias that drives the assist hard (the earlier 1.0 V at ss) therefore failed a cell whose access threshold was 5 mV above the rest of its word. At ss vwa must leave the assist weak enough that one cell's current lifts vga, and the window is narrow. With wal held at a fixed level on the write_margin bench's word (9.5 ns fill step, ss, 2026-12-25), the access shift at which the last cell stays 0 falls from 166 mV at a vwa of 0.66 V to 61 mV at 0.68 V and 5 mV at 0.70 V. At sf the cells are much stronger. A nominal cell beats a grounded vga with 122 mV of access shift to spare, and below about 0.77 V the assist lets the 50 mV cell write. vwa must therefore be about 100 mV higher at sf than at ss. From ss to sf the NMOS devices get much stronger (an LVT 1/0.15 device passes 30 times more current at sf with 0.6 V on its gate), while the PMOS devices get weaker.
 
-Note that wal settles slowly. The divider's few microamperes charge it, and it needs up to about 12 ns to reach 90% of vwa (ss, a transient of wa_bias alone with the assist gates and the wire of wal as load, 2026-12-25), so a write in the first cycle with test_wa set is not screened. The tester must set test_wa at least one cycle before the first write of a pattern and hold it for the whole pattern. test_wa has no effect on reads.
+vwa comes from a copy of the access device (LVT, 1/0.15 um) with its gate and drain on test_wa and vdd, which lifts wal as a source follower, against a long NMOS (0.42/6 um) gated by test_wa, which works as a resistor to vss. vwa is the level to which an access device lifts a node against a fixed load, so it rises and falls with the strength of the access devices that the screen judges. A divider of a PMOS load and an NMOS diode moves the wrong way, because at sf its diode gets stronger and its load weaker (the earlier divider gave 1007 mV at ss and 892 mV at sf). The follower gives these levels (a DC run of wa_bias alone at each corner's supply and temperature, 2026-12-25):
+
+| Corner | ss | tt | ff | sf | fs |
+|---|---|---|---|---|---|
+| vwa (mV) | 673 | 1026 | 1257 | 785 | 1130 |
+| Current while test_wa is set (uA) | 5.8 | 9.1 | 10.6 | 7.7 | 8.6 |
+| Access shift at which the last cell stays 0 (mV) | 90 | 278 | 570 | 151 | 307 |
+| 3 sigma slow cell / 50 mV cell (mV) | 42.3 / 144.5 | 42.3 / 634.1 | 42.3 / 937.7 | 42.3 / 294.5 | 42.3 / 702.5 |
+
+The third row was found by bisection on the write_margin bench's word with the real wa_bias, test_wa set, fifteen nominal cells and a 9.5 ns fill step (each corner, 2026-12-25). It must lie between the two figures of the last row, which are the offsets that the test_mode bench puts on its slow good cell and its 50 mV cell. At ss it sits in the middle of that range, but note that it moves by about 5 mV per mV of vwa there, so the follower and the sink must be kept as drawn.
+
+The screen also depends on the length of the fill step, because the last cell flips slowly near its limit. At ss the access shift at which the last cell stays 0 is 3 mV with a 6 ns fill step, 40 mV at 8 ns, 84 mV at 9.3 ns and 127 mV at 11 ns (same word and bias, 2026-12-25). The control's fill step at ss is 9.30 ns (`signoff sim -j 1 signoff/sram16x16.toml control_timing --corner ss`, 2026-12-25). It must stay near that, well above the 6 ns that a normal write needs, or test_wa will fail good cells at ss.
+
+wal reaches 90% of vwa within 1.2 ns of test_wa_q rising at ss and within 0.5 to 1.1 ns at the other corners (a transient of wa_bias with the sixteen row drivers and the wire of wal as load, 2026-12-25). A write in the cycle that registers test_wa has not been simulated, so the tester should still set test_wa at least one cycle before the first write of a pattern and hold it for the whole pattern. test_wa has no effect on reads.
 
 ## Testbench
 
@@ -44,15 +57,17 @@ The test_mode bench runs one column through the real control, decoder, wa_bias a
 | 5 | read word 0 | test_ref 11 | nominal 0 | 0 |
 | 6 | read word 3 | test_ref 11 | 0 cell at 0.71875 I0 | 1 |
 | 7 | write 0xFFFF to word 12 over 0 | test_wa | nominal cells in columns 1 to 15, weak cell in column 0 | 1 for nominal, 0 for weak |
+| 8 | write 0xFFFF to word 7 over 0 | test_wa | nominal cells in columns 1 to 15, 3 sigma slow cell in column 0 | 1 for the slow cell |
 
-Reads are judged from dout 15 ns after the edge and writes from q just before the next edge. A level between 30% and 70% of vdd counts as wrong. test_mode_misses is the number of the eight cases that did not behave as required, and its limit is 0 at every corner.
+Reads are judged from dout 15 ns after the edge and writes from q just before the next edge. A level between 30% and 70% of vdd counts as wrong. test_mode_misses is the number of the nine cases that did not behave as required, and its limit is 0 at every corner.
 
 A weakened cell is a bench copy of the bitcell (bitcell_weak), made at run time from spice/bitcell.spice, with a voltage source in series with the gate of one device. A source of V in series with an NMOS gate lowers the gate drive by exactly V at every bias, which is what a threshold raised by V does, so the source is a threshold shift without touching the kit's model. The offsets are sized at the corner before the transient:
 
 - For a read fraction, a DC run tabulates the read current against the offset (5 mV steps on the rwl device, 10 mV on the qb device), and the bench interpolates the offset that gives the fraction of I0. A slow 0 gets the offset on its rwl device. A leaky 1 gets a negative offset on the device gated by qb, so it conducts with qb at 0.
 - For test_wa the bench first runs the write_margin bench's search at the corner, takes the worst write-1 margin of the nominal word, and raises the access device's threshold by that margin less 50 mV. The offset on one cell's access device is that cell's own wordline underdrive.
+- The slow good cell of cycle 8 gets 3 sigma of the access device's threshold mismatch. The nfet_01v8_lvt subcircuit adds sw_mm_vth0 (5.456 mV um) over the square root of W L to its threshold, outside its geometry factors, which is 14.09 mV for the access device (1/0.15). The bench reads sw_mm_vth0 from the parameter files that the corner header includes, as the weak_read mode does, and stops if the kit's mismatch term has another form. Its fifteen word-mates are nominal, so the slow cell is the last of its word to flip and fights the assist alone.
 
-The bench prints each offset (shift_ref01_mv and so on), write1_margin_mv, read_current_ua, rbl minus ref at sae for each read (ref01_nominal_mv and so on, positive reads 1), the time from the clock edge to sae for each read (ref01_nominal_sae_ns and so on), q of the written cells (wa_nominal_mv is the lowest of the fifteen nominal cells) and wal at the write's clock edge (vwa_mv).
+The bench prints each offset (shift_ref01_mv and so on), write1_margin_mv, read_current_ua, rbl minus ref at sae for each read (ref01_nominal_mv and so on, positive reads 1), the time from the clock edge to sae for each read (ref01_nominal_sae_ns and so on), q of the written cells (wa_nominal_mv is the lowest of the fifteen nominal cells of word 12, wa_weak_mv the weak cell, wa_slow_mv the slow cell and wa_slow_mates_mv the lowest of its word-mates), sigma_access_mv and shift_slow_mv, and wal at the first write's clock edge (vwa_mv).
 
 ## Read margin of a 4 sigma weak cell
 
@@ -72,25 +87,25 @@ Schematic, nominal process at each corner, no mismatch samples.
 
 test_mode at each corner's own supply, with the ref plate and line loads that match the extracted column pair (`signoff sim -j 1 signoff/sram16x16.toml test_mode --corner CORNER`, each corner, 2026-12-25):
 
-| Corner | vdd (V) | I0 (uA) | 01 nominal / leaky | 10 nominal / weak | 11 nominal / weak | sae under 01 / 10 (ns) | test_wa q nominal / weak (mV) | vwa (mV) | test_mode_misses |
+| Corner | vdd (V) | I0 (uA) | 01 nominal / leaky | 10 nominal / weak | 11 nominal / weak | sae under 01 / 10 (ns) | test_wa q nominal / weak / slow (mV) | vwa (mV) | test_mode_misses |
 |---|---|---|---|---|---|---|---|---|---|
-| ss | 1.5 | 6.78 | 132.5 / -258.4 | -220.3 / 79.6 | -130.5 / 69.9 | 8.32 / 6.28 | 1500 / 0 | 1007 | 0 |
-| tt | 1.8 | 10.69 | 107.7 / -148.3 | -134.3 / 101.3 | -76.9 / 91.8 | 4.47 / 3.37 | 1800 / 0 | 1249 | 0 |
-| ff | 1.95 | 12.44 | 116.6 / -122.9 | -89.5 / 137.9 | -34.6 / 125.9 | 3.79 / 2.81 | 1950 / 0 | 1366 | 0 |
-| sf | 1.5 | 9.02 | 148.9 / -274.7 | -177.0 / 121.1 | -103.3 / 108.0 | 6.79 / 5.25 | 1500 / 0 | 892 | 0 |
-| fs | 1.95 | 10.07 | 108.9 / -105.2 | -137.9 / 95.7 | -65.3 / 85.7 | 4.36 / 3.24 | 1950 / 0 | 1439 | 0 |
+| ss | 1.5 | 6.78 | 132.3 / -257.9 | -221.2 / 80.1 | -125.2 / 69.4 | 8.32 / 6.28 | 1500 / 0 / 1500 | 671 | 0 |
+| tt | 1.8 | 10.69 | 105.6 / -149.4 | -139.7 / 96.5 | -81.8 / 87.8 | 4.47 / 3.37 | 1800 / 0 / 1800 | 1026 | 0 |
+| ff | 1.95 | 12.44 | 113.2 / -120.5 | -100.8 / 126.7 | -33.0 / 119.8 | 3.79 / 2.81 | 1950 / 0 / 1950 | 1259 | 0 |
+| sf | 1.5 | 9.02 | 153.4 / -276.0 | -180.3 / 120.0 | -103.8 / 105.3 | 6.77 / 5.25 | 1500 / 0 / 1500 | 785 | 0 |
+| fs | 1.95 | 10.07 | 108.0 / -106.3 | -139.1 / 91.3 | -68.7 / 84.1 | 4.36 / 3.24 | 1950 / 0 / 1950 | 1130 | 0 |
 
-The read columns give rbl minus ref at sae in mV, so a positive value reads 1. The leaky 1 must come out negative, the nominal 0 negative and the weak 0 positive. All eight cases behave as required at every corner. The sae column gives the time from the clock edge to sae for the nominal cell's read. The offsets that the bench sized were:
+The read columns give rbl minus ref at sae in mV, so a positive value reads 1. The leaky 1 must come out negative, the nominal 0 negative and the weak 0 positive. All nine cases behave as required at every corner, and the slow cell's fifteen word-mates went to 1 as well. The sae column gives the time from the clock edge to sae for the nominal cell's read. The offsets that the bench sized were:
 
-| Corner | qb offset, leaky 1 (mV) | rwl offset, 0.5625 I0 (mV) | rwl offset, 0.71875 I0 (mV) | write-1 margin (mV) | access offset (mV) |
-|---|---|---|---|---|---|
-| ss | -928.0 | 237.0 | 145.7 | 194.5 | 144.5 |
-| tt | -831.7 | 348.5 | 215.3 | 684.1 | 634.1 |
-| ff | -743.1 | 416.9 | 258.2 | 987.7 | 937.7 |
-| sf | -755.4 | 252.6 | 155.2 | 344.5 | 294.5 |
-| fs | -906.9 | 400.9 | 248.2 | 752.5 | 702.5 |
+| Corner | qb offset, leaky 1 (mV) | rwl offset, 0.5625 I0 (mV) | rwl offset, 0.71875 I0 (mV) | write-1 margin (mV) | access offset, 50 mV cell (mV) | access offset, slow cell (mV) |
+|---|---|---|---|---|---|---|
+| ss | -928.0 | 237.0 | 145.7 | 194.5 | 144.5 | 42.3 |
+| tt | -831.7 | 348.5 | 215.3 | 684.1 | 634.1 | 42.3 |
+| ff | -743.1 | 416.9 | 258.2 | 987.7 | 937.7 | 42.3 |
+| sf | -755.4 | 252.6 | 155.2 | 344.5 | 294.5 | 42.3 |
+| fs | -906.9 | 400.9 | 248.2 | 752.5 | 702.5 | 42.3 |
 
-The regrouping and the new wa_bias leave the normal read as it was, because 00 keeps the same eight ref stacks and both tbl stacks. write_margin at ss (`--samples 0`, same date) gave wm1_mv 194.5 and wm0_mv 203.9. wa_bias is idle in a normal write, and wm1_mv equals the write-1 margin in the test_mode runs above.
+The read figures differ from earlier runs by a few millivolts because the other columns now carry the cells of word 7 as well. The follower in wa_bias leaves the normal write as it was. write_margin at ss (`signoff sim -j 1 signoff/sram16x16.toml write_margin --corner ss --samples 0`, 2026-12-25) gave wm1_mv 194.5 and wm0_mv 203.9, the same as with the earlier bias. wa_bias is idle in a normal write, and wm1_mv equals the write-1 margin in the test_mode runs above.
 
 weak_read at 1.5 V (`signoff sim -j 1 signoff/sram16x16.toml weak_read --corner CORNER`, each corner, 2026-12-25):
 
@@ -106,6 +121,6 @@ Both rows are met at every corner, and both reads came out right. In a run befor
 
 ## Closest passes
 
-The closest pass is the nominal 0 under 11 at ff, which leads ref by only 34.6 mV. Under 10 and 11 the weak 0 at ss is 79.6 and 69.9 mV above ref. Under 01, the leaky 1 at fs is 105.2 mV below ref and the nominal 1 at tt 107.7 mV above it.
+The closest pass is the nominal 0 under 11 at ff, which leads ref by only 33.0 mV. Under 10 and 11 the weak 0 at ss is 80.1 and 69.4 mV above ref. Under 01, the leaky 1 at fs is 106.3 mV below ref and the nominal 1 at tt 105.6 mV above it.
 
-The write under test_wa is a race at ss. All sixteen cells of the word fight the assist together, and once the nominal cells have flipped, vga falls and the last cell fights a grounded vga alone. A cell whose access threshold is only 5 mV above the rest of its word then stays 0 (the write_margin bench's word with test_wa set and a 9.5 ns fill step, ss, 2026-12-25). Schematic runs with identical nominal cells do not show this, and it has not been run with mismatch samples, so the case stands in signoff/pending.
+The write under test_wa is decided by the last cell of a word, which fights the assist alone once its word-mates have flipped. The 3 sigma slow cell now writes at every corner, but the screen's limit at ss is close to both of its cases. There the last cell stays 0 from an access shift of about 84 mV with the control's 9.3 ns fill step, between the slow cell's 42.3 mV and the 50 mV cell's 144.5 mV, and the limit moves by about 5 mV per mV of vwa and by about 30 mV per ns of fill step (see the write assist section). These are schematic runs at the nominal corners, and test_wa has not been run with mismatch samples.
