@@ -55,7 +55,7 @@ signoff: netlists
 	done
 
 # one bench at one corner, for example: make macro_pattern CORNER=ss
-$(BENCHES): netlists
+$(BENCHES): netlists layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
 clean:

@@ -2,7 +2,7 @@
 
 sram16x16 is a 256-bit synchronous SRAM macro for SKY130, sixteen words of sixteen bits, built for the packet buffer of a low-power radio SoC. It reads and writes at 50 MHz from 1.5 to 1.95 V over -40 to 85 C. The array uses an asymmetric single-ended 8T cell with an isolated read port: a cross-coupled pair written through one access device on a single write bitline, and a two-device read stack that discharges the read bitline. Each word shares a write-assist device under the inverter that drives the write node, and the device turns off while that word is written. Reads are timed by a replica column and sensed by a StrongARM latch in each column against a shared reference bitline. A margin test mode, driven from two pins, steps the replica's strength and holds the write assist partly on, so that marginal cells fail on a production tester.
 
-Every block is a hand-written SPICE netlist on the kit's devices, except the registers and glue of the control block, which are the kit's sky130_fd_sc_hd cells simulated from the kit's SPICE.
+Every block is a hand-written SPICE netlist on the kit's devices, except the registers and glue of the control block, which are the kit's sky130_fd_sc_hd cells simulated from the kit's SPICE. The critical column pair (column 0 with its sixteen cells, precharge, write driver and sense latch, and the replica column beside it) is drawn by layout/column_pair.py, and every bench that holds it simulates its extraction.
 
 ## Block diagram
 
@@ -41,53 +41,74 @@ Every block is a hand-written SPICE netlist on the kit's devices, except the reg
 
 ## Results
 
-Every figure below comes from one sign-off run, `.ci/run` (which runs `signoff run -j 7 signoff/sram16x16.toml`) on a fresh clone at commit 0011b29, on 2026-12-25. The whole macro and every block are simulated as schematics with estimated wire loads. No layout has been drawn yet, so no figure comes from an extracted layout, and the real-number model is not built, so none comes from the model. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone at commit fd472e5 with an empty HOME, on 2026-12-25, which ran `signoff run -j 7` on both configurations. Column 0 and the replica column are simulated from the extraction of their layout (capacitance only) in every bench that holds them, except test_mode and weak_read, which put a bench copy of a weakened cell into a schematic column 0 with the extracted line loads. Every other block is a schematic with estimated wire loads. The real-number model is not built yet, so no figure comes from a model. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| read_access, clock to dout at 1.5 V | at most 8 ns | 6.66 ns | ss | schematic (the extracted column is not drawn yet) |
-| pattern_typical, checkerboard and inverse over words 0, 5, 10, 15 at 50 MHz | 0 errors | 0 | tt | schematic, whole macro |
-| pattern, the same at every corner | 0 errors | 0 at all five | | schematic, whole macro |
-| hold_snm, mean minus 3 sigma at 1.5 V | at least 120 mV | 391 mV | sf | schematic, 30 samples |
-| write_margin_0, wordline underdrive writing 0, mean minus 3 sigma at 1.5 V | at least 80 mV | 142 mV | ss | schematic, 30 samples |
-| write_margin_1, the same writing 1 | at least 50 mV | 132 mV | ss | schematic, 30 samples |
+| read_access, clock to dout at 1.5 V | at most 8 ns | 7.36 ns | ss | extracted column pair, schematic periphery |
+| pattern_typical, checkerboard and inverse over words 0, 5, 10, 15 at 50 MHz | 0 errors | 0 | tt | whole macro, extracted column pair |
+| pattern, the same at every corner | 0 errors | 0 at all five | | whole macro, extracted column pair |
+| hold_snm, mean minus 3 sigma at 1.5 V | at least 120 mV | 390 mV | sf | schematic, 30 samples |
+| write_margin_0, wordline underdrive writing 0, mean minus 3 sigma at 1.5 V | at least 80 mV | 147 mV | ss | schematic, 30 samples |
+| write_margin_1, the same writing 1 | at least 50 mV | 146 mV | ss | schematic, 30 samples |
 | latch_offset, sigma before trim | at most 12 mV | 8.33 mV | fs | schematic, 30 samples |
-| standby, array at 1.95 V, 85 C | at most 4 uA | 3.75 uA | ff | schematic |
-| power, alternating reads and writes at 50 MHz, 1.8 V | at most 500 uW | 316 uW | tt | schematic, whole macro |
-| vmin (stretch), lowest supply with a passing pattern at tt | none | not measured in this run, see below | tt | schematic, whole macro |
+| standby, array at 1.95 V, 85 C | at most 4 uA | 3.75 uA | ff | whole core, extracted column pair |
+| power, alternating reads and writes at 50 MHz, 1.8 V | at most 500 uW | 329 uW | tt | whole macro, extracted column pair |
+| vmin (stretch), lowest supply with a passing pattern at tt | none | 1.2 V (fails at 1.1 V) | tt | whole macro, extracted column pair |
 | model_agreement | at most 15% | not built | | |
 | bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | | not built | | |
+
+read_access at each corner on the extracted pair (signoff/sram16x16.toml; signoff/column_pair.toml simulates the same extraction and agrees to within 0.01 ns):
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| read_access at 1.5 V (ns) | 5.77 | 7.36 | 4.91 | 6.24 | 5.86 | |
 
 The project adds rows of its own, which guard the fixes of the design review:
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| sense_margin_0 and sense_margin_1, ref and rbl apart at sae, nominal cells, 1.5 V | at least 100 mV | 157 mV and 189 mV | ff and fs |
-| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 150 mV and 194 mV | ff and fs |
-| fill_step, data_step | at least 6 ns and 1.2 ns | 9.30 ns and 1.37 ns | ss and ff |
+| sense_margin_0 and sense_margin_1, ref and rbl apart at sae, nominal cells, 1.5 V | at least 100 mV | 168 mV and 192 mV | ff and fs |
+| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 133 mV and 186 mV | ff and fs |
+| fill_step, data_step | at least 6 ns and 1.2 ns | 9.30 ns and 1.36 ns | ss and ff |
 | wbl_hold, wbl_en falling after wwl | at least 0.2 ns | 0.38 ns | ff |
 | address_walk, every address reaches its own row alone | 0 | 0 | tt |
-| test_mode, settings that fail to separate a nominal and a weakened cell | 0 | 2 (1 at the other corners), open | sf |
+| test_mode, the nine cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | |
 
-The pattern runs also print the highest unselected wordline, 26 mV at most (fs), and the least time from wwl falling to wbl falling, 0.53 ns at least (ff).
+The pattern runs also print the highest unselected wordline, 24 mV at most (fs), and the least time from wwl falling to wbl falling, 0.54 ns at least (ff).
 
-vmin was not measured in this run. The pattern passed at 1.4, 1.3 and 1.2 V at tt, and the bench then stopped on an error in its own figure code, because at 1.2 V the first write's wordline does not fall inside its cycle. Counting bit errors alone on the same waveforms gives 0 at all three supplies, so the pattern still passes at 1.2 V although the write runs past the next rising edge. 1.1 V was not simulated. The bench now counts bit errors alone.
+vmin searches from 1.2 V in 0.1 V steps. In this run it simulated two supplies at tt: the pattern passed at 1.2 V and gave 111 bit errors at 1.1 V, so the last passing supply is 1.2 V and the first failing one 1.1 V. Supplies between them were not simulated.
 
-What is not met or not built is listed in signoff/pending and printed by CI: the test-mode row, the drawn column pair, the model, the self-test logic and the three planted faults that wait for them.
+signoff/column_pair.toml ends in SIGNOFF OPEN. Its DRC (KLayout and Magic), LVS, extraction and the layout fault pass, and read_access is met at every corner on the extracted pair, but signoff counts the row as met only on the schematic because the column_read bench also holds the undrawn control, decoder and the other columns' latches. That row stands in signoff/pending with a reason that starts with 'tool:'. What else is not built is listed there too and printed by CI: the model, the self-test logic and the two planted faults that wait for them.
 
 ## Read timing
 
 ![Three reads at ss](doc/read_ss.png)
 
-A read at the slow corner, from `signoff sim signoff/sram16x16.toml column_read --corner ss` (schematic, 1.5 V, -40 C, 2026-12-25). The control raises rwl for word 3, which holds 0, and rwl_replica with it. tbl falls at about twice rbl's rate and fires sae, ref falls at half of rbl's rate, and the latch turns dout to 0 at 6.7 ns after the clock edge. The next read of word 12, which holds 1, leaves rbl high and brings dout back. Note that tbl is lifted above the supply for a moment when rwl_replica rises, by the channel charge of the long read devices.
+A read at the slow corner on the extracted column pair, from the column_read run of the sign-off below (1.5 V, -40 C). The control raises rwl for word 3, which holds 0, and rwl_replica with it. tbl falls and fires sae, ref falls at half of rbl's rate, and the latch turns dout to 0 7.4 ns after the clock edge. The next read of word 12, which holds 1, leaves rbl high and brings dout back. Note that tbl is lifted above the supply for a moment when rwl_replica rises, by the channel charge of the long read devices (doc/failures.md gives the extremes and why they do no harm).
 
-The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies. wa_bias is a ratioed PMOS into a diode-connected NMOS that is powered only while test_wa is high, and the sense latch is a clocked regenerative comparator.
+The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies. wa_bias is a source follower into a long NMOS that is powered only while test_wa is high, and the sense latch is a clocked regenerative comparator.
+
+## Layout
+
+![The drawn column pair](doc/column_pair.png)
+
+`make layout` draws the pair into build/gds/column_pair.gds (`make plots` redraws the picture above from it). The sixteen cells of column 0 are one cell stepped and mirrored at a 5.64 um pitch, with the precharge, write driver and sense latch below them. The latch's input pair is drawn ABBA with a dummy at each end. The replica column stands beside it, its ref and tbl read stacks in the orientation and at the pitch of the cells they copy, with the stack enables and precharge below and the ref MIM capacitor (9.6 by 15 um) over the stacks. signoff/column_pair.toml checks the pair on its own (KLayout's and Magic's DRC, LVS with netgen, capacitance extraction) and judges read_access on its extraction.
+
+| Figure | Value |
+|---|---|
+| Area of the pair (column_pair.area_um2) | 2,069 um2 |
+| Wiring capacitance of the pair (column_pair.wiring_fF) | 307 fF |
+| Bitcell, drawn under the logic rules | 6.10 x 5.64 um, 34.4 um2 |
+| The kit's 6T cell (sky130_fd_bd_sram__sram_sp_cell), drawn under SRAM rules | 1.20 x 1.58 um, 1.90 um2 |
+
+Our 8T cell is about eighteen times the kit's 6T cell. It has two more devices, a 5 um long read device, and it keeps the ordinary logic spacing, where the kit's cell is drawn under the foundry's tighter SRAM rules.
 
 ## Getting started
 
 The machine needs ngspice 45, the sky130A kit under PDK_ROOT and `signoff`, the project's sign-off command. Only `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending.
 
-Two commands do all the set-up on a fresh machine. The first runs the main job, the whole macro writing and reading its pattern at the typical corner (about 15 minutes). The second installs the Python packages and passes the unit tests.
+Two commands do all the set-up on a fresh machine. The first draws the column pair and runs the main job, the whole macro writing and reading its pattern at the typical corner (about 7 minutes). The second installs the Python packages and passes the unit tests.
 
 ```
 make macro_pattern CORNER=tt
@@ -100,9 +121,10 @@ Any bench runs alone at one corner in the same way, for example `make column_rea
 
 | Folder | Contents |
 |---|---|
-| spice/ | One block a file. column, core, sram16x16 and decoder are typed out by spice/generate.py and spice/make_decoder.py. |
+| spice/ | One block a file. column, column_pair, core, sram16x16 and decoder are typed out by spice/generate.py and spice/make_decoder.py. |
+| layout/ | layout/column_pair.py draws the column pair, and layout/plot.py draws doc/column_pair.png from it. |
 | benches/ | ngspice decks and command benches, one for each figure. benches/make_decks.py types out the macro decks. |
 | measure/ | Our own measurements (SNM, bisection, waveform checks) with their tests in tests/. |
 | sizing/ | gm/ID and delay tables from ngspice sweeps of the kit. |
-| signoff/ | The sign-off configuration, the locked limits and the pending list. |
-| doc/ | Design review, design failures, test mode, CI times, and the read waveform (read_ss.png, drawn by doc/plots.py from a column_read run). |
+| signoff/ | The two sign-off configurations (the whole macro, and the drawn column pair), their locked limits and the pending list. signoff/dev/crossings.toml adds the crossings of the operating range and is not run by CI. |
+| doc/ | Design review, design failures, test mode, crossings, CI times, the read waveform (read_ss.png, drawn by doc/plots.py from a column_read run) and the layout picture. |

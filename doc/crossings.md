@@ -9,7 +9,7 @@ The sign-off corners pair slow devices with cold and low supply, and fast device
 | ss_passive_low | ss | 1.5 | -40 | low |
 | ff_passive_high | ff | 1.95 | 85 | high |
 
-Every run below was made on 2026-12-25 with `signoff sim -j 1 signoff/dev/crossings.toml BENCH --corner CORNER`, adding `--samples 30` for the mismatch rows and `--at vdd=1.95` for the second supply of a row that the specification sets at 1.5 V. Each bench holds the block named and the blocks it needs around it, as in CI.
+Every run below was made on 2026-12-25 with `signoff sim signoff/dev/crossings.toml BENCH --corner CORNER`, adding `--samples 30` for the mismatch rows and `--at vdd=1.95` for the second supply of a row that the specification sets at 1.5 V. Each bench holds the block named and the blocks it needs around it, as in CI.
 
 ## Results
 
@@ -37,8 +37,9 @@ Control, decoder and read path, nominal, at the circuit that CI signs off (colum
 | column_read, access at 1.95 V (ns) | | | 2.72 | | 3.20 |
 | column_read, sense0 / sense1 at 1.95 V (mV) | | | 232.6 / 281.5 | | 222.1 / 171.5 |
 | weak_read, weak0 / sense1 at 1.5 V (mV) | at least 100 | 133.7 / 192.1 | 134.3 / 268.0 | 200.5 / 316.0 | 165.8 / 166.2 |
-| test_mode, misses | 0 | 0 | 0 | 0 | 0 |
+| test_mode, misses, at the corner's own supply | 0 | 0 | 0 | 0 | 0 |
+| test_mode, vwa (mV) | | 867 | 1173 | 671 | 1259 |
 
-Every block works at every crossing and every row is met. The thinnest figure is data_step at ff_cold_high, 1.241 ns against 1.2 ns. The delay cells that make the data step are slowest at ss and fastest at ff and cold, where the write still has 41 ps to spare. The ff_passive_high corner, with the MIM at its high end, is where ref is heaviest against rbl, so the 1 read there has less margin than the 0 read, the opposite of ff with the MIM low.
+test_mode ran with the final wa_bias, the source follower, and its nine cases. The other benches hold wa_bias idle or not at all. Every block works at every crossing and every row is met. The thinnest figure is data_step at ff_cold_high, 1.241 ns against 1.2 ns. The delay cells that make the data step are slowest at ss and fastest at ff and cold, where the write still has 41 ps to spare. The ff_passive_high corner, with the MIM at its high end, is where ref is heaviest against rbl, so the 1 read there has less margin than the 0 read, the opposite of ff with the MIM low.
 
 Nothing missed at the crossings, so no case was added as a row of the project's own.
