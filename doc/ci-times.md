@@ -1,6 +1,6 @@
 # CI times
 
-Sign-off of sram16x16 (`signoff run signoff/sram16x16.toml`) makes 479 bench runs. Most of its time goes into the benches that simulate the whole macro (macro_pattern at five corners, power and vmin) or its core (standby). A whole-macro run holds about 2.7 GB. CI must fit a 2-core machine with 24 GB, so all benches together should take at most 120 core-minutes.
+Sign-off of sram16x16 (`signoff run signoff/sram16x16.toml`) makes 479 bench runs. Most of its time goes into the benches that simulate the whole macro (macro_pattern at five corners, power and vmin) or its core (standby). A whole-macro run holds about 2.7 GB. CI must fit a 2-core machine with 24 GB, so these benches together should take at most 120 core-minutes.
 
 ## How the macro runs are kept short
 
@@ -27,6 +27,10 @@ Standby is the exception that needs time to settle. From the uic start its array
 ### Solver
 
 The macro decks use KLU (`.option klu`). At tt it halved the transient of macro_pattern (357 s against 706 s with the default solver, both from the uic start) and gave the same wl_glitch_mv and wbl_hold_ns to five digits. We also tried a 1 ns step limit with the default solver (`.tran 0.2n 360n 0 1n uic`). It took 577 s with the same two figures, so KLU alone was kept and the step limit left at its default.
+
+### Kit flag
+
+Both configurations pass `set skywaterpdk` to ngspice ([spice] init), which skips one of the two slow scans of the kit's model files. On hold_snm and latch_offset at tt (6 samples each) it gave the same figures in 5% and 19% less time, and the sign-off at b05325e gave the same figure for every row as the one before it.
 
 ### vmin
 
@@ -67,28 +71,46 @@ Four results need a word.
 - wl_glitch_mv at ss is 0.02 mV lower. The wordline peak is taken at the simulator's time points, which differ between the two runs.
 - The standby figures above are with every hold latch at dout high. The deck now sets them to 0, their leakier state, which at ff, 85 C gives 3.74 uA against 2.30 uA (the operating point of the old deck had found that state too, 3.75 uA). Standby at ss is 0.2% higher than from the operating point, and still falls by 0.04% in the last 2 us, so it errs on the high side. The row is set at ff, where leakage is larger and settles sooner. No ff run was made.
 
-## Estimate for a full sign-off
+## The last sign-off
 
-| Bench | Runs | Before, core-min | Ratio, new to before | New, core-min |
-|---|---|---|---|---|
-| column_read | 5 | 5.3 | 1 | 5.3 |
-| control_timing | 5 | 3.3 | 1 | 3.3 |
-| decoder_walk | 1 | 5.2 | 1 | 5.2 |
-| hold_snm | 150 | 8.2 | 1 | 8.2 |
-| latch_offset | 150 | 13.0 | 1 | 13.0 |
-| macro_pattern | 5 | 64.9 | 0.33 | 21.4 |
-| power | 1 | 7.4 | 0.32 | 2.4 |
-| standby | 1 | 3.7 | 0.14 | 0.5 |
-| test_mode | 5 | 18.5 | 1 | 18.5 |
-| vmin | 1 | 34.7 | 0.15 | 5.2 |
-| weak_read | 5 | 5.8 | 1 | 5.8 |
-| write_margin | 150 | 44.7 | 0.40 | 17.8 |
-| all | 479 | 215 | | 107 |
+The table below was made by `python3 doc/ci_times.py build/signoff/sram16x16/spec --cores 2` after `.ci/run` on a fresh clone of main at commit b05325e with an empty HOME, on 2026-12-25, on the 8-core machine with 24 GB and nothing else running. signoff ran with seven jobs (`-j 7`). Each run's wall time is taken from the stamps of its run folder, so the sums are core-minutes with seven runs side by side.
 
-"Before" is the table of the last full CI run (commit 0011b29, `python3 doc/ci_times.py build/signoff/sram16x16/spec`). Unchanged benches keep their times. The ratio of macro_pattern is the mean of tt and ss, that of power and standby is taken at tt, and that of write_margin is the core-minutes of the 30 samples at ss. For vmin, the before time is three supplies of the before macro_pattern run at tt, because the last CI run simulated 1.4, 1.3 and 1.2 V. The estimate is 107 core-minutes. column_read now also prints how far tbl, ref and rbl go past the rails, which adds measures but no simulation.
+| Bench | Runs | Longest run, min | Median run, min | Sum, core-min | At commit 0011b29, core-min |
+|---|---|---|---|---|---|
+| column_read | 5 | 2.2 | 1.1 | 6.6 | 5.3 |
+| control_timing | 5 | 0.7 | 0.7 | 3.5 | 3.3 |
+| decoder_walk | 1 | 5.2 | 5.2 | 5.2 | 5.2 |
+| hold_snm | 150 | 0.1 | 0.1 | 8.3 | 8.2 |
+| latch_offset | 150 | 0.1 | 0.1 | 12.4 | 13.0 |
+| macro_pattern | 5 | 6.5 | 5.8 | 29.5 | 64.9 |
+| power | 1 | 3.3 | 3.3 | 3.3 | 7.4 |
+| standby | 1 | 0.5 | 0.5 | 0.5 | 3.7 |
+| test_mode | 5 | 6.0 | 3.8 | 20.3 | 18.5 |
+| vmin | 1 | 8.0 | 8.0 | 8.0 | 34.7 |
+| weak_read | 5 | 1.6 | 1.0 | 5.4 | 5.8 |
+| write_margin | 150 | 0.4 | 0.2 | 28.8 | 44.7 |
+| all | 479 | | | 132 | 215 |
+
+The configuration of the drawn pair, signoff/column_pair.toml, added 6.5 core-minutes (column_read at five corners on the extracted pair, 1.8 minutes at most) and under half a minute of DRC, LVS, extraction and its layout fault. The planted decoder fault reran address_walk in 298 s. The whole of `.ci/run` took 1,786 s (30 minutes) of wall time and 142 minutes of user time, the unit tests and the sizing tables included.
+
+The same run one commit earlier (fd472e5, without the kit flag below) gave 146 core-minutes for these benches and the same figure for every row. The flag took most off the short runs (latch_offset, write_margin and column_read).
+
+## Against the aim
+
+The benches that existed before the column pair was drawn now take 132 core-minutes, against 215 at commit 0011b29 and against the 120 that the budget allows them. The aim is missed by 12 core-minutes. macro_pattern, power, standby and vmin came down from 111 to 41 core-minutes. column_read and test_mode grew, because column_read now simulates the extracted pair with its line loads and test_mode gained its ninth case, the slow good cell under test_wa. The whole of CI is about 146 core-minutes, which leaves about 24 of the 170 for the model and the self-test logic and its flow.
+
+Three more levers were measured on single runs and not adopted, because each moved a figure:
+
+| Lever | Runs | Time | Figures |
+|---|---|---|---|
+| KLU in column_read, control_timing, decoder_walk, test_mode and weak_read | ss, ss, tt, sf and ss, ff | 20% to 35% faster | test_mode at sf identical, but sense0_mv at ss 331.9 against 323.6 mV, t_rwl_ns at ss 2.570 against 2.449 ns, weak0_mv at ff 130.7 against 132.9 mV |
+| A 1 ns step limit in test_mode | ss | | ref01_weak_mv -212.9 against -257.9 mV, sae 0.12 ns earlier |
+| A 1 ns step limit in the macro decks | tt, ss, power at tt | about 10% faster | wbl_hold_ns 0.716 against 0.723 ns, macro_uw 330.1 against 329.1 |
+
+Each was run with `signoff sim -j 1 signoff/sram16x16.toml BENCH --corner CORNER` on a copy of the tree with the change, beside a run without it, on 2026-12-25. The write-margin search still spends 32 probes a sample at ff against 16 at ss, because its cold start (187 mV) was chosen from ss and the margins at ff lie near 600 mV. A start taken from the corner's own nominal margin is the next lever there.
 
 ## Two cores
 
-On a 2-core machine CI should run `signoff run` with `-j 2`. At most two macro runs are then side by side, about 5.4 GB, well inside 24 GB. Scheduling the runs above longest first on two cores gives about 53 minutes of wall time for the benches.
+On a 2-core machine CI runs `signoff run` with `-j 2` (.ci/run takes the number of cores, at most seven). Scheduling the runs of the table longest first on two cores gives 66 minutes for the sram16x16 benches and 69 minutes with the column_read runs of column_pair (`python3 doc/ci_times.py build/signoff/sram16x16/spec build/signoff/column_pair/spec --cores 2`). The set-up, sizing tables and unit tests (2 minutes), the drawn pair's checks (1 minute) and the decoder fault (5 minutes) run alone, which gives about 77 minutes for the whole of CI, inside the 120-minute limit. At most two macro runs are then side by side, about 5.4 GB of the 24 GB. These run times were measured with seven runs side by side on eight cores, so a run alone on a core may well be shorter.
 
-After the next full CI run, `python3 doc/ci_times.py build/signoff/sram16x16/spec` prints the bench table and the wall time of `-j 2` (`--cores N` for another count), ready to replace the tables above.
+`python3 doc/ci_times.py build/signoff/sram16x16/spec` prints the bench table and the wall time of `-j 2` after any sign-off (`--cores N` for another count).

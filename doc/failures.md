@@ -60,6 +60,8 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Write margin without visible mismatch at ff.** With a 9.4 mV search grid every ff sample gave the same 581.2 mV, so the spread was not measured. The grid is now 2.3 mV.
 
+**CI over its budget.** The benches took 215 core-minutes at commit 0011b29 against the 120 allowed them. Starting the macro decks without an operating point, KLU in the macro decks, the one-session vmin search and the shorter write-margin search brought them to 146 core-minutes (.ci/run at fd472e5), and the kit's skywaterpdk flag to 132 (b05325e), with the same figure for every row. KLU in the smaller decks and a 1 ns step limit moved figures by up to 45 mV and were not adopted (doc/ci-times.md). The budget is still missed by 12 core-minutes and stands in signoff/pending.
+
 **Registers undecided without an operating point.** When the macro decks first started their transient with `uic`, the control registers powered up at 1, so the first clock edge began a write (go rose to 1.8 V, fill to 0.5 V) before they had loaded the idle inputs. Every register's master and slave nodes now get an `.ic` that holds 0, and benches/make_decks.py writes them with the rest of the idle state.
 
 **Standby not settled after a `uic` start.** After 220 ns the array current was 6% high at tt and 40% high at ss, because the stack and junction nodes charge by leakage alone. The standby deck now runs 20 us in 20 ns steps and prints drift_pct over its last two 2 us windows (0.005% at tt, 0.04% at ss).
