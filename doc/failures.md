@@ -60,7 +60,13 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Write margin without visible mismatch at ff.** With a 9.4 mV search grid every ff sample gave the same 581.2 mV, so the spread was not measured. The grid is now 2.3 mV.
 
-**CI over its budget.** The benches took 215 core-minutes at commit 0011b29 against the 120 allowed them. Starting the macro decks without an operating point, KLU in the macro decks, the one-session vmin search and the shorter write-margin search brought them to 146 core-minutes (.ci/run at fd472e5), and the kit's skywaterpdk flag to 132 (b05325e), with the same figure for every row. KLU in the smaller decks and a 1 ns step limit moved figures by up to 45 mV and were not adopted (doc/ci-times.md). The budget is still missed by 12 core-minutes and stands in signoff/pending.
+**CI over its budget.** The benches of signoff/sram16x16.toml took 215 core-minutes at commit 0011b29 against the 120 allowed them. Three attempts were recorded, each measured with `python3 doc/ci_times.py build/signoff/sram16x16/spec` after a whole `.ci/run` on a fresh clone (2026-12-25).
+
+1. The macro decks start without an operating point and use KLU, vmin searches its edge in one ngspice session, and the write-margin search skips cases that cannot set a margin: 146 core-minutes (commit fd472e5).
+2. Both configurations pass the kit's skywaterpdk flag: 132 core-minutes (commit b05325e), with the same figure for every row as attempt 1.
+3. KLU in the smaller decks and a 1 ns step limit in test_mode and the macro decks, each measured on single runs beside the unchanged deck: 10% to 35% faster, but they moved sense0_mv by 8 mV, a test_mode read by 45 mV and wbl_hold_ns by 1%, so none was adopted (doc/ci-times.md).
+
+The budget is missed by 12 core-minutes and stands in signoff/pending with the figure of attempt 2.
 
 **Registers undecided without an operating point.** When the macro decks first started their transient with `uic`, the control registers powered up at 1, so the first clock edge began a write (go rose to 1.8 V, fill to 0.5 V) before they had loaded the idle inputs. Every register's master and slave nodes now get an `.ic` that holds 0, and benches/make_decks.py writes them with the rest of the idle state.
 
