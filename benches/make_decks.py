@@ -107,17 +107,29 @@ def macro(schedule):
     return [f"xsram {pins} vdd 0 sram16x16", "vdd vdd 0 {vdd}"]
 
 
+def inner(instance, path):
+    """Name of a node inside a column instance. The drawn pair (xpair) is typed out
+    flat, so the levels inside it join with _ (xcell3.q becomes xcell3_q)."""
+    if instance.split(".")[-1] == "xpair":
+        return f"{instance}.{path.replace('.', '_')}"
+    return f"{instance}.{path}"
+
+
+def column_node(core, bit, path):
+    """A node inside column bit of the core, where column 0 is the drawn pair."""
+    return inner(f"{core}.xpair" if bit == 0 else f"{core}.xcolumn{bit}", path)
+
+
 def initial_state(value, core="xsram.xcore"):
     """Every cell starts at value, because a bistable cell has no defined operating point."""
     lines = []
     for bit in range(pattern.BITS):
         for word in range(pattern.WORDS):
             low, high = ("q", "qb") if value == 0 else ("qb", "q")
-            if bit == 0:
-                cell = f"{core}.xpair.xcell{word}_"
-            else:
-                cell = f"{core}.xcolumn{bit}.xcell{word}."
-            lines.append(f".ic v({cell}{low})=0 v({cell}{high})={{vdd}}")
+            cell = f"xcell{word}"
+            lines.append(
+                f".ic v({column_node(core, bit, f'{cell}.{low}')})=0 v({column_node(core, bit, f'{cell}.{high}')})={{vdd}}"
+            )
     return lines
 
 
@@ -126,8 +138,7 @@ def probes():
     names += [f"dout{bit}" for bit in range(pattern.BITS)]
     names += [f"xsram.xcore.rwl{word}" for word in range(pattern.WORDS)]
     names += [f"xsram.xcore.wwl{word}" for word in range(pattern.WORDS)]
-    names += ["xsram.xcore.xpair.wbl"]
-    names += [f"xsram.xcore.xcolumn{bit}.wbl" for bit in range(1, pattern.BITS)]
+    names += [column_node("xsram.xcore", bit, "wbl") for bit in range(pattern.BITS)]
     return names
 
 
@@ -140,12 +151,10 @@ def read_path_state(core="xsram.xcore", tbl="xsram.tbl", dout=1):
     held, other = ("{vdd}", "0") if dout else ("0", "{vdd}")
     lines = [f".ic v({tbl})={{vdd}} v({core}.ref)={{vdd}}"]
     for bit in range(pattern.BITS):
-        if bit == 0:
-            rbl, latch = f"{core}.xpair.rbl", f"{core}.xpair.xsense_"
-        else:
-            rbl, latch = f"{core}.xcolumn{bit}.rbl", f"{core}.xcolumn{bit}.xsense."
-        reset = " ".join(f"v({latch}{node})={{vdd}}" for node in ("s_n", "r_n", "fp", "fn"))
-        lines.append(f".ic v({rbl})={{vdd}} {reset} v({latch}q)={held} v({latch}qb)={other} v(dout{bit})={held}")
+        rbl = column_node(core, bit, "rbl")
+        latch = {node: column_node(core, bit, f"xsense.{node}") for node in ("s_n", "r_n", "fp", "fn", "q", "qb")}
+        reset = " ".join(f"v({latch[node]})={{vdd}}" for node in ("s_n", "r_n", "fp", "fn"))
+        lines.append(f".ic v({rbl})={{vdd}} {reset} v({latch['q']})={held} v({latch['qb']})={other} v(dout{bit})={held}")
     return lines
 
 
@@ -184,7 +193,7 @@ def idle_state(control="xsram.xcontrol", core="xsram.xcore"):
     nodes = [f"{control}.{node}" for node in CONTROL_HIGH]
     for row in [f"xrow{word}" for word in range(pattern.WORDS)] + ["xdummy"]:
         nodes += [f"{core}.xdecoder.{row}.{node}" for node in ("rwl_b", "wwl_b", "ag")]
-    nodes += [f"{core}.xpair.xwrite_wbl_b"] + [f"{core}.xcolumn{bit}.xwrite.wbl_b" for bit in range(1, pattern.BITS)]
+    nodes += [column_node(core, bit, "xwrite.wbl_b") for bit in range(pattern.BITS)]
     for start in range(0, len(nodes), 6):
         lines.append(".ic " + " ".join(f"v({node})={{vdd}}" for node in nodes[start:start + 6]))
     return lines
@@ -322,10 +331,8 @@ def other_columns(values, written=()):
 
 
 def cell_node(column, row, node):
-    """A node of one cell of the one-column benches; the drawn pair is flat, so its names join with _."""
-    if column == "xpair":
-        return f"xpair.xcell{row}_{node}"
-    return f"{column}.xcell{row}.{node}"
+    """A node of one cell of the one-column benches."""
+    return inner(column, f"xcell{row}.{node}")
 
 
 def cell_contents(column_values, values, column="xcolumn"):

@@ -21,16 +21,9 @@ def figures(path):
     }
 
 
-def check_start(log):
-    """The run starts from .ic alone, so a node name that no longer exists must stop it."""
-    missing = pattern.unset_initial_conditions(pathlib.Path(log).read_text())
-    if missing:
-        raise pattern.WaveformError(f"the start state names nodes that do not exist: {', '.join(missing[:4])}")
-
-
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    check_start(folder / "run.log")
+    pattern.check_initial_conditions((folder / "run.log").read_text())
     for name, value in figures(folder / "waves.txt").items():
         print(f"{name} = {value:.6g}")
 

@@ -127,10 +127,7 @@ def main():
             print(f"at {supply:.2f} V: {errors[supply]} bit errors", file=sys.stderr)
             supply = next_supply(errors)
 
-    log = (folder / "vmin.log").read_text()
-    missing = pattern.unset_initial_conditions(log)
-    if missing:
-        raise spice.SimulationError(f"the start state names nodes that do not exist: {', '.join(missing[:4])}")
+    pattern.check_initial_conditions((folder / "vmin.log").read_text())
 
     lines, finding, known = report(errors)
     print("\n".join(lines))

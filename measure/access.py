@@ -2,7 +2,7 @@
 
 import dataclasses
 
-from spice.generate import LINE_FF
+from spice.generate import LINE_FF, replica_wires
 
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 10.0
@@ -143,8 +143,7 @@ def replica_loads():
         "* replica column, normal read",
         "xreplica rwl_replica pre_n 0 0 ref tbl vdd 0 replica_column",
         "cw_rwl_replica rwl_replica 0 22.8f",
-        f"cw_replica_ref ref 0 {LINE_FF['ref']:g}f",
-        f"cw_replica_tbl tbl 0 {LINE_FF['tbl']:g}f",
+        *replica_wires("0"),
         "",
         "* sae: sixteen latch tails",
         mos("xsae_tail", "0", "sae", "0", "n", 3.0, count=BITS),

@@ -65,6 +65,13 @@ def unset_initial_conditions(log):
     return UNSET.findall(log)
 
 
+def check_initial_conditions(log):
+    """A run that starts from .ic alone must stop when ngspice ignored one on a missing node."""
+    missing = unset_initial_conditions(log)
+    if missing:
+        raise WaveformError(f"the start state names nodes that do not exist: {', '.join(missing[:4])}")
+
+
 # the waveform reader and its error are shared with the other benches
 WaveformError = waves.WaveError
 read_table = waves.read_table

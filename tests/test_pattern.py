@@ -124,3 +124,10 @@ def test_unset_initial_conditions_are_found():
     )
     assert pattern.unset_initial_conditions(log) == ["xsram.xcore.xpair.xcell3_q"]
     assert pattern.unset_initial_conditions("Doing analysis at TEMP = 27.000000\n") == []
+
+
+def test_missing_initial_condition_stops_the_run():
+    log = "Warning: IC on non-existent node - xsram.xcore.xpair.xcell3_q, ignored\n"
+    with pytest.raises(pattern.WaveformError, match="xcell3_q"):
+        pattern.check_initial_conditions(log)
+    pattern.check_initial_conditions("Doing analysis at TEMP = 27.000000\n")
