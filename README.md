@@ -41,7 +41,7 @@ Every block is a hand-written SPICE netlist on the kit's devices, except the reg
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone at commit b05325e with an empty HOME, on 2026-12-25, which ran `signoff run -j 7` on both configurations. Column 0 and the replica column are simulated from the extraction of their layout (capacitance only) in every bench that holds them, except test_mode and weak_read, which put a bench copy of a weakened cell into a schematic column 0 with the extracted line loads. Every other block is a schematic with estimated wire loads. The real-number model is not built yet, so no figure comes from a model. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone at commit 33774cb with an empty HOME, on 2026-12-25 (the run at b05325e gave the same figures), which ran `signoff run -j 7` on both configurations. Column 0 and the replica column are simulated from the extraction of their layout (capacitance only) in every bench that holds them, except test_mode and weak_read, which put a bench copy of a weakened cell into a schematic column 0 with the extracted line loads. Every other block is a schematic with estimated wire loads. The real-number model is not built yet, so no figure comes from a model. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
@@ -79,7 +79,7 @@ The pattern runs also print the highest unselected wordline, 24 mV at most (fs),
 
 vmin searches from 1.2 V in 0.1 V steps. In this run it simulated two supplies at tt: the pattern passed at 1.2 V and gave 111 bit errors at 1.1 V, so the last passing supply is 1.2 V and the first failing one 1.1 V. Supplies between them were not simulated.
 
-signoff/column_pair.toml ends in SIGNOFF OPEN. Its DRC (KLayout and Magic), LVS and extraction pass, its layout fault (tests/faults/mim_plate_open.patch, the MIM's top plate left off ref) is caught by LVS, and read_access is met at every corner on the extracted pair, but signoff counts the row as met only on the schematic because the column_read bench also holds the undrawn control, decoder and the other columns' latches. That row stands in signoff/pending with a reason that starts with 'tool:'. What else is not built is listed there too and printed by CI: the model, the self-test logic and the two planted faults that wait for them. So is CI's own budget: this run took 30 minutes on eight cores, but its benches took 132 core-minutes against the 120 allowed them (doc/ci-times.md).
+signoff/column_pair.toml ends in SIGNOFF OPEN. Its DRC (KLayout and Magic), LVS and extraction pass, its layout fault (tests/faults/mim_plate_open.patch, the MIM's top plate left off ref) is caught by LVS, and read_access is met at every corner on the extracted pair, but signoff counts the row as met only on the schematic because the column_read bench also holds the undrawn control, decoder and the other columns' latches. That row stands in signoff/pending with a reason that starts with 'tool:'. What else is not built is listed there too and printed by CI: the model, the self-test logic and the two planted faults that wait for them. So is CI's own budget: this run took 32 minutes on eight cores, but its benches took 143 core-minutes (132 in the run before) against the 120 allowed them (doc/ci-times.md).
 
 ## Read timing
 

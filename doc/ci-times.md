@@ -73,31 +73,31 @@ Four results need a word.
 
 ## The last sign-off
 
-The table below was made by `python3 doc/ci_times.py build/signoff/sram16x16/spec --cores 2` after `.ci/run` on a fresh clone of main at commit b05325e with an empty HOME, on 2026-12-25, on the 8-core machine with 24 GB and nothing else running. signoff ran with seven jobs (`-j 7`). Each run's wall time is taken from the stamps of its run folder, so the sums are core-minutes with seven runs side by side.
+The table below was made by `python3 doc/ci_times.py build/signoff/sram16x16/spec --cores 2` after `.ci/run` on a fresh clone of main at commit 33774cb with an empty HOME, on 2026-12-25, on the 8-core machine with 24 GB and nothing else running. signoff ran with seven jobs (`-j 7`). Each run's wall time is taken from the stamps of its run folder, so the sums are core-minutes with seven runs side by side. The run at commit b05325e, whose decks are the same byte for byte, is given beside it, and so is the last run before this work.
 
-| Bench | Runs | Longest run, min | Median run, min | Sum, core-min | At commit 0011b29, core-min |
-|---|---|---|---|---|---|
-| column_read | 5 | 2.2 | 1.1 | 6.6 | 5.3 |
-| control_timing | 5 | 0.7 | 0.7 | 3.5 | 3.3 |
-| decoder_walk | 1 | 5.2 | 5.2 | 5.2 | 5.2 |
-| hold_snm | 150 | 0.1 | 0.1 | 8.3 | 8.2 |
-| latch_offset | 150 | 0.1 | 0.1 | 12.4 | 13.0 |
-| macro_pattern | 5 | 6.5 | 5.8 | 29.5 | 64.9 |
-| power | 1 | 3.3 | 3.3 | 3.3 | 7.4 |
-| standby | 1 | 0.5 | 0.5 | 0.5 | 3.7 |
-| test_mode | 5 | 6.0 | 3.8 | 20.3 | 18.5 |
-| vmin | 1 | 8.0 | 8.0 | 8.0 | 34.7 |
-| weak_read | 5 | 1.6 | 1.0 | 5.4 | 5.8 |
-| write_margin | 150 | 0.4 | 0.2 | 28.8 | 44.7 |
-| all | 479 | | | 132 | 215 |
+| Bench | Runs | Longest run, min | Median run, min | Sum, core-min | At b05325e, core-min | At 0011b29, core-min |
+|---|---|---|---|---|---|---|
+| column_read | 5 | 2.5 | 1.3 | 8.0 | 6.6 | 5.3 |
+| control_timing | 5 | 0.9 | 0.7 | 3.7 | 3.5 | 3.3 |
+| decoder_walk | 1 | 5.9 | 5.9 | 5.9 | 5.2 | 5.2 |
+| hold_snm | 150 | 0.1 | 0.1 | 9.2 | 8.3 | 8.2 |
+| latch_offset | 150 | 0.1 | 0.1 | 13.0 | 12.4 | 13.0 |
+| macro_pattern | 5 | 7.0 | 6.2 | 32.0 | 29.5 | 64.9 |
+| power | 1 | 3.6 | 3.6 | 3.6 | 3.3 | 7.4 |
+| standby | 1 | 0.6 | 0.6 | 0.6 | 0.5 | 3.7 |
+| test_mode | 5 | 6.9 | 4.5 | 24.0 | 20.3 | 18.5 |
+| vmin | 1 | 8.7 | 8.7 | 8.7 | 8.0 | 34.7 |
+| weak_read | 5 | 1.8 | 1.1 | 6.0 | 5.4 | 5.8 |
+| write_margin | 150 | 0.4 | 0.2 | 28.2 | 28.8 | 44.7 |
+| all | 479 | | | 143 | 132 | 215 |
 
-The configuration of the drawn pair, signoff/column_pair.toml, added 6.5 core-minutes (column_read at five corners on the extracted pair, 1.8 minutes at most) and under half a minute of DRC, LVS, extraction and its layout fault. The planted decoder fault reran address_walk in 298 s. The whole of `.ci/run` took 1,786 s (30 minutes) of wall time and 142 minutes of user time, the unit tests and the sizing tables included.
+The two runs of the same decks differ by 8%, and almost every bench was slower in the second one, so the machine, not the benches, sets that spread. Both gave the same figure for every row. The configuration of the drawn pair, signoff/column_pair.toml, added 6.5 core-minutes (column_read at five corners on the extracted pair, 1.8 minutes at most) and under half a minute of DRC, LVS, extraction and its layout fault. The planted decoder fault reran address_walk in 341 s. The whole of `.ci/run` took 1,948 s (32 minutes) of wall time and 154 minutes of user time, the unit tests and the sizing tables included.
 
-The same run one commit earlier (fd472e5, without the kit flag below) gave 146 core-minutes for these benches and the same figure for every row. The flag took most off the short runs (latch_offset, write_margin and column_read).
+The run at fd472e5, one commit before the kit flag below, gave 146 core-minutes for these benches and the same figure for every row.
 
 ## Against the aim
 
-The benches that existed before the column pair was drawn now take 132 core-minutes, against 215 at commit 0011b29 and against the 120 that the budget allows them. The aim is missed by 12 core-minutes. macro_pattern, power, standby and vmin came down from 111 to 41 core-minutes. column_read and test_mode grew, because column_read now simulates the extracted pair with its line loads and test_mode gained its ninth case, the slow good cell under test_wa. The whole of CI is about 146 core-minutes, which leaves about 24 of the 170 for the model and the self-test logic and its flow.
+The benches that existed before the column pair was drawn now take 132 to 143 core-minutes, against 215 at commit 0011b29 and against the 120 that the budget allows them. The aim is missed by 12 to 23 core-minutes. macro_pattern, power, standby and vmin came down from 111 to 41 to 45 core-minutes. column_read and test_mode grew, because column_read now simulates the extracted pair with its line loads and test_mode gained its ninth case, the slow good cell under test_wa. The whole of CI is about 155 to 160 core-minutes, which leaves 10 to 15 of the 170 for the model and the self-test logic and its flow, too little for them without further cuts.
 
 Three more levers were measured on single runs and not adopted, because each moved a figure:
 
@@ -111,6 +111,6 @@ Each was run with `signoff sim -j 1 signoff/sram16x16.toml BENCH --corner CORNER
 
 ## Two cores
 
-On a 2-core machine CI runs `signoff run` with `-j 2` (.ci/run takes the number of cores, at most seven). Scheduling the runs of the table longest first on two cores gives 66 minutes for the sram16x16 benches and 69 minutes with the column_read runs of column_pair (`python3 doc/ci_times.py build/signoff/sram16x16/spec build/signoff/column_pair/spec --cores 2`). The set-up, sizing tables and unit tests (2 minutes), the drawn pair's checks (1 minute) and the decoder fault (5 minutes) run alone, which gives about 77 minutes for the whole of CI, inside the 120-minute limit. At most two macro runs are then side by side, about 5.4 GB of the 24 GB. These run times were measured with seven runs side by side on eight cores, so a run alone on a core may well be shorter.
+On a 2-core machine CI runs `signoff run` with `-j 2` (.ci/run takes the number of cores, at most seven). Scheduling the runs of the table longest first on two cores gives 71 minutes for the sram16x16 benches and 75 minutes with the column_read runs of column_pair (`python3 doc/ci_times.py build/signoff/sram16x16/spec build/signoff/column_pair/spec --cores 2`). The set-up, sizing tables and unit tests (2 minutes), the drawn pair's checks (1 minute) and the decoder fault (6 minutes) run alone, which gives about 84 minutes for the whole of CI, inside the 120-minute limit. At most two macro runs are then side by side, about 5.4 GB of the 24 GB. These run times were measured with seven runs side by side on eight cores, so a run alone on a core may well be shorter.
 
 `python3 doc/ci_times.py build/signoff/sram16x16/spec` prints the bench table and the wall time of `-j 2` after any sign-off (`--cores N` for another count).
