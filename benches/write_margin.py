@@ -62,6 +62,21 @@ COLD_GUESS = 80
 COLD_STRIDE = 8
 WARM_STRIDE = 2
 
+# Known corners start from their own usual edge instead, with the case that
+# most often set both margins there searched first. At ff the margins lie near
+# 600 mV, three times those at ss, and 0001_over_0000 set wm0 and wm1 in all
+# 30 samples of the sign-off at commit 33774cb. The median edges below are from
+# that run. They only move where the search starts, so the figures are those
+# of a full search at any start.
+CORNER_START = {
+    "tt": ("5555_over_0000", 438),
+    "ss": ("5555_over_0000", 182),
+    "ff": ("0001_over_0000", 588),
+    "sf": ("5555_over_0000", 342),
+    "fs": ("5555_over_0000", 372),
+}
+CORNER_STRIDE = 4
+
 # KLU takes about a third off the time of a probe, with the same levels.
 # noinit keeps the node table of every operating point out of the log.
 SHARED = """
@@ -201,7 +216,13 @@ class Simulator:
         return write_margin.word_written(levels, data, self.supply)
 
 
-def margins(simulator, supply):
+def nearest_index(supply, steps, millivolts):
+    """Grid index whose setting lies nearest millivolts below supply."""
+    return min(range(2 ** steps + 1), key=lambda index: abs(
+        1000 * (supply - write_margin.grid_setting(supply, LOWEST_VWL, steps, index)) - millivolts))
+
+
+def margins(simulator, supply, corner=None):
     """Margin in mV of each figure of CASES, and of every case that was searched."""
     steps = math.ceil(math.log2(1000 * (supply - LOWEST_VWL) / RESOLUTION_MV))
     cases = {name: (before, data) for group in CASES.values() for name, before, data in group}
@@ -221,15 +242,22 @@ def margins(simulator, supply):
     def probe(name, index):
         return passes(name, write_margin.grid_setting(supply, LOWEST_VWL, steps, index))
 
+    order, cold_guess, cold_stride = ORDER, COLD_GUESS, COLD_STRIDE
+    if corner in CORNER_START:
+        first, usual_mv = CORNER_START[corner]
+        order = [first] + [name for name in ORDER if name != first]
+        cold_guess = nearest_index(supply, steps, usual_mv)
+        cold_stride = CORNER_STRIDE
+
     def search(name, guess):
-        start, stride = (COLD_GUESS, COLD_STRIDE) if guess is None else (guess, WARM_STRIDE)
+        start, stride = (cold_guess, cold_stride) if guess is None else (guess, WARM_STRIDE)
         return write_margin.last_passing_near(
             lambda vwl: passes(name, vwl), supply, LOWEST_VWL, steps, start, stride)[1]
 
     def millivolts(index):
         return 1000 * (supply - write_margin.grid_setting(supply, LOWEST_VWL, steps, index))
 
-    least, found = write_margin.least_edges(ORDER, groups, search, probe)
+    least, found = write_margin.least_edges(order, groups, search, probe)
     return ({figure: millivolts(index) for figure, index in least.items()},
             {name: millivolts(index) for name, index in found.items()})
 
@@ -244,7 +272,7 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     with write_margin.Session(folder) as session:
         simulator = Simulator(session, supply, Timing(options.tfill, options.tdata))
-        figures, searched = margins(simulator, supply)
+        figures, searched = margins(simulator, supply, os.environ.get("SIGNOFF_CORNER"))
 
     for name, value in searched.items():
         print(f"write_margin: {name} searched, {value:.1f} mV", file=sys.stderr)

@@ -350,3 +350,35 @@ def test_margins_match_a_full_search_of_every_case():
         assert figures[figure] == full
     assert figures["wm0"] == pytest.approx(350, abs=2.5) and figures["wm1"] == pytest.approx(300, abs=2.5)
     assert "fffe_over_0000" not in searched
+
+
+def test_corner_start_gives_the_same_margins_in_fewer_probes():
+    # edges near those of ff, where 0001_over_0000 sets both margins
+    edges_mv = {"0001_over_0000": 590, "5555_over_0000": 625, "fffe_over_0000": 610,
+                "ffff_over_fffe": 700, "fffe_over_ffff": 680, "aaaa_over_ffff": 720}
+    cases = {name: (before, data) for group in bench.CASES.values() for name, before, data in group}
+
+    class Fake:
+        def __init__(self):
+            self.probes = 0
+
+        def passes(self, before, data, vwl):
+            self.probes += 1
+            name = next(name for name, case in cases.items() if case == (before, data))
+            return 1000 * (SUPPLY - vwl) <= edges_mv[name]
+
+    cold, started = Fake(), Fake()
+    assert bench.margins(cold, SUPPLY)[0] == bench.margins(started, SUPPLY, "ff")[0]
+    assert started.probes < cold.probes
+    # an unknown corner takes the cold start
+    other = Fake()
+    assert bench.margins(other, SUPPLY, "nocorner")[0] == bench.margins(Fake(), SUPPLY)[0]
+    assert other.probes == cold.probes
+
+
+def test_nearest_index_lands_on_the_grid_point_nearest_the_margin():
+    steps = math.ceil(math.log2(1000 * (SUPPLY - bench.LOWEST_VWL) / bench.RESOLUTION_MV))
+    for target in (182, 588):
+        index = bench.nearest_index(SUPPLY, steps, target)
+        setting = write_margin.grid_setting(SUPPLY, bench.LOWEST_VWL, steps, index)
+        assert abs(1000 * (SUPPLY - setting) - target) <= 1.2

@@ -1,0 +1,4 @@
+// does not compile: the port list is never closed
+module bist_broken (
+    input logic clk
+endmodule

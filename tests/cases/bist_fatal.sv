@@ -1,0 +1,4 @@
+// stops with $fatal before printing any figure
+module bist_fatal;
+    initial $fatal(1, "stopped");
+endmodule
