@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's read waveform from a column_read run folder."""
+"""Draws the datasheet's read waveform and mismatch histograms from sign-off run folders."""
 
 import pathlib
+import re
 import sys
 
 import matplotlib
@@ -37,7 +38,52 @@ def read_plot(folder, output, title):
     figure.savefig(output, dpi=90)
 
 
+CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+
+
+def sample_figures(bench_folder, name):
+    """{corner: [value of each sample]} from the command.log of every sample run of a bench."""
+    values = {}
+    for run in sorted(bench_folder.iterdir()):
+        match = re.match(r"([a-z]+)_.*sample_(\d+)$", run.name)
+        if not match:
+            continue
+        found = re.findall(rf"^{re.escape(name)} = (\S+)$", (run / "command.log").read_text(), re.M)
+        if len(found) != 1:
+            raise ValueError(f"{run}: {len(found)} values of {name}")
+        values.setdefault(match.group(1), []).append(float(found[0]))
+    if not values:
+        raise ValueError(f"no sample runs in {bench_folder}")
+    return values
+
+
+def histograms(spec_folder, output, title):
+    panels = [
+        ("write_margin", "wm0_mv", "write 0 margin (mV)", 80),
+        ("write_margin", "wm1_mv", "write 1 margin (mV)", 50),
+        ("latch_offset", "offset_mv", "latch input offset (mV)", None),
+    ]
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.2))
+    for axis, (bench, name, label, limit) in zip(axes, panels):
+        values = sample_figures(spec_folder / bench, name)
+        for corner in CORNERS:
+            if corner in values:
+                axis.hist(values[corner], bins=12, histtype="step", linewidth=1.4, label=f"{corner} ({len(values[corner])})")
+        if limit is not None:
+            axis.axvline(limit, color="r", linestyle="--", linewidth=1, label="limit on mean - 3 sigma")
+        axis.set_xlabel(label)
+        axis.set_ylabel("samples")
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=6)
+    axes[0].set_title(title, fontsize=8, loc="left")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
+    if sys.argv[1] == "histograms":
+        histograms(pathlib.Path(sys.argv[2]), pathlib.Path(sys.argv[3]), sys.argv[4] if len(sys.argv) > 4 else "")
+        return
     folder = pathlib.Path(sys.argv[1])
     read_plot(folder, pathlib.Path(sys.argv[2]), sys.argv[3] if len(sys.argv) > 3 else "")
 
