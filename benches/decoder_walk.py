@@ -44,9 +44,11 @@ def row_lines():
     return lines
 
 
+# KLU: the walk's figures are counts of rows and a wordline peak, and it is the
+# longest run of the control benches (and is run again under the decoder fault).
 def netlist(accesses):
     saved = ["clk", "vdd"] + CONTROLS + walk.line_names()
-    return access.bench_netlist(ROOT, accesses, row_lines(), saved, 500, access.edge_ns(len(accesses)))
+    return access.bench_netlist(ROOT, accesses, row_lines(), saved, 500, access.edge_ns(len(accesses)), klu=True)
 
 
 def windows(time_ns, clock, vdd, count):

@@ -151,10 +151,10 @@ def replica_loads():
     ]
 
 
-def bench_netlist(root, accesses, rows, saved, step_ps, stop_ns):
+def bench_netlist(root, accesses, rows, saved, step_ps, stop_ns, klu=False):
     """Control and decoder with their loads and drivers, run and written out as waves.txt."""
     names = " ".join(f"v({name})" for name in saved)
-    lines = [".option num_threads=1", ".option method=gear", ""]
+    lines = [".option num_threads=1", ".option method=gear"] + ([".option klu"] if klu else []) + [""]
     lines += control_and_decoder(root)
     lines += [""] + drivers(accesses)
     lines += [""] + rows
