@@ -13,12 +13,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 BENCHES = {
     "bench": {
-        "sources": ["rtl/march_bist.sv", "model/sram16x16.sv", "benches/bist_bench.sv"],
+        "sources": ["rtl/clock_gate.sv", "rtl/march_bist.sv", "model/sram16x16.sv", "benches/bist_bench.sv"],
         "top": "bist_bench",
         "figure": "failures",
     },
     "reset": {
-        "sources": ["rtl/march_bist.sv", "benches/bist_reset.sv"],
+        "sources": ["rtl/clock_gate.sv", "rtl/march_bist.sv", "benches/bist_reset.sv"],
         "top": "bist_reset",
         "figure": "unknown_outputs",
     },

@@ -121,6 +121,11 @@ module bist_bench;
         if (cycle > BENCH_LIMIT) $fatal(1, "bench ran past %0d cycles", BENCH_LIMIT);
     end
 
+    // edges that pass the engine's clock gate
+    int gated_edges = 0;
+
+    always @(posedge engine.gated_clk) gated_edges++;
+
     march_bist engine (
         .clk, .rst_n, .start,
         .func_ce, .func_we, .func_a, .func_d,
@@ -180,6 +185,116 @@ module bist_bench;
         verdict(name, mismatches != 0 || read_back !== data,
                 $sformatf("%0d of 64 cycles with a pin apart from the port, word %0d read back %h, wrote %h",
                           mismatches, word, read_back, data));
+    endtask
+
+    // Engine idle for a long stretch: the status holds, the pins follow the port and no edge
+    // passes the clock gate. start stays as the caller left it.
+    task automatic watch_idle(input int length, output string detail, output bit wrong);
+        logic [26:0] status;
+        int changes = 0;
+        int mismatches = 0;
+        int edges;
+
+        @(posedge clk) #1;
+        status = {busy, done, pass, fail, fail_addr, fail_element, fail_bits};
+        edges = gated_edges;
+        for (int i = 0; i < length; i++) begin
+            @(negedge clk) random_port();
+            @(posedge clk) #1;
+            if ({busy, done, pass, fail, fail_addr, fail_element, fail_bits} !== status) changes++;
+            if ({mem_ce, mem_we, mem_a, mem_d} !== {func_ce, func_we, func_a, func_d}) mismatches++;
+        end
+        edges = gated_edges - edges;
+        idle_port();
+        wrong = changes != 0 || mismatches != 0 || edges != 0 || busy !== 1'b0;
+        detail = $sformatf("start %b for %0d cycles: %0d with the status changed, %0d with a pin apart from the port, %0d gated clock edges",
+                           start, length, changes, mismatches, edges);
+    endtask
+
+    task automatic long_idle(input string name, input int length);
+        string detail;
+        bit wrong;
+
+        watch_idle(length, detail, wrong);
+        verdict(name, wrong, detail);
+    endtask
+
+    // A good run with start left high, then a long idle with start still high, then start
+    // released, which takes one gated edge to record.
+    task automatic idle_start_held(input string name, input int length);
+        int cycles = 0;
+        int edges;
+        bit wrong;
+        string detail;
+
+        @(negedge clk) start = 1'b1;
+        @(posedge clk) #1;
+        while (done !== 1'b1 && cycles < DONE_LIMIT) begin
+            @(negedge clk) random_port();
+            @(posedge clk) #1;
+            cycles++;
+        end
+        idle_port();
+        watch_idle(length, detail, wrong);
+        detail = {$sformatf("done %b pass %b after %0d cycles, ", done, pass, cycles), detail};
+        if (cycles != RUN_CYCLES || pass !== 1'b1) wrong = 1;
+
+        edges = gated_edges;
+        @(negedge clk) start = 1'b0;
+        repeat (4) @(posedge clk) #1;
+        edges = gated_edges - edges;
+        detail = {detail, $sformatf(", %0d gated edges after start fell", edges)};
+        if (edges != 1 || busy !== 1'b0 || pass !== 1'b1) wrong = 1;
+
+        verdict(name, wrong, detail);
+    endtask
+
+    // Reset asserted in the middle of a run with start high, and released with start still high:
+    // the test runs once more from the first edge after the release.
+    task automatic start_through_reset(input string name);
+        int cycles = 0;
+        int restarts = 0;
+        bit wrong = 0;
+        logic [26:0] in_reset;
+        string detail;
+
+        @(negedge clk);
+        {kind, victim, aggressor, bit_index} = {NONE, 4'd0, 4'd0, 4'd0};
+        clear = 1'b1;
+        @(negedge clk) begin
+            clear = 1'b0;
+            start = 1'b1;
+        end
+        repeat (40) @(posedge clk);
+        @(negedge clk) rst_n = 1'b0;
+        #1 in_reset = {busy, done, pass, fail, fail_addr, fail_element, fail_bits};
+        repeat (5) @(negedge clk) random_port();
+        rst_n = 1'b1;
+
+        @(posedge clk) #1;
+        while (done !== 1'b1 && cycles < DONE_LIMIT) begin
+            @(negedge clk) random_port();
+            @(posedge clk) #1;
+            cycles++;
+        end
+        if (done !== 1'b1) begin
+            wrong = 1;
+            detail = $sformatf("done did not come within %0d cycles", DONE_LIMIT);
+        end else begin
+            for (int i = 0; i < 20; i++) begin
+                @(posedge clk) #1;
+                if (busy !== 1'b0 || done !== 1'b1) restarts++;
+            end
+            detail = $sformatf("fail %b pass %b after %0d cycles, %0d cycles busy or not done with start held",
+                               fail, pass, cycles, restarts);
+            if (fail !== 1'b0 || pass !== 1'b1 || cycles != RUN_CYCLES || restarts != 0) wrong = 1;
+        end
+        detail = {detail, $sformatf(", status %h in reset", in_reset)};
+        if (in_reset !== '0) wrong = 1;
+        idle_port();
+        @(negedge clk) start = 1'b0;
+
+        verdict(name, wrong, detail);
     endtask
 
     // One full run. Start is sampled high at edge 0, and done must be high after edge RUN_CYCLES.
@@ -279,6 +394,13 @@ module bist_bench;
         run_case("good_after_fail", NONE, 0, 0, 0, 0, 0);
         run_case("good_start_held", NONE, 0, 0, 0, 0, 1);
         run_case("stuck_0_start_held", STUCK_0, 10, 0, 6, 1, 1);
+
+        // clock gate
+        long_idle("idle_start_low", 300);
+        run_case("good_after_idle", NONE, 0, 0, 0, 0, 0);
+        idle_start_held("idle_start_high", 300);
+        run_case("stuck_1_after_idle", STUCK_1, 7, 0, 3, 1, 0);
+        start_through_reset("good_start_through_reset");
 
         passthrough("port_after_runs", 4'd10, 16'hc3a5);
 

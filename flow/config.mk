@@ -4,7 +4,7 @@ export DESIGN_NICKNAME = march_bist
 export PLATFORM = sky130hd
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(BIST_ROOT)/rtl/march_bist.sv
+export VERILOG_FILES = $(BIST_ROOT)/rtl/march_bist.sv $(BIST_ROOT)/rtl/clock_gate.sv
 export SDC_FILE = $(BIST_SDC)
 
 # corners

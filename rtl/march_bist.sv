@@ -3,7 +3,8 @@
 // sixteen words, one operation a clock, with words of all zeros and all ones. Each read is
 // compared at the next rising edge, once dout has settled. done rises 161 clocks after the edge
 // that samples start, with pass or fail, the word and element of the first miscompare and the
-// mask of every bit that miscompared.
+// mask of every bit that miscompared. While the engine is idle its registers' clock is gated off,
+// and only the gate's latch watches start.
 // rst_n is an asynchronous active-low reset and must be released synchronously to clk.
 
 module march_bist (
@@ -62,6 +63,10 @@ module march_bist (
     logic [2:0]  next_element;
     logic [15:0] mismatch;
 
+    // clock gate
+    logic        clock_enable;
+    logic        gated_clk;
+
     // start_seen resets low, so a start held high through reset runs the test once after it
     assign launch       = start && !start_seen && !busy;
     assign op_read      = element != 3'd0 && !second;
@@ -71,8 +76,15 @@ module march_bist (
     assign next_element = element + 3'd1;
     assign mismatch     = check ? mem_dout ^ {16{check_one}} : 16'h0000;
 
+    // While idle every register holds, so a clock edge is needed only where start_seen would
+    // change, which includes the launch. busy covers the last read's compare, one cycle after
+    // active falls.
+    assign clock_enable = busy || start != start_seen;
+
+    clock_gate gate (.clk, .enable(clock_enable), .gated_clk);
+
     // sequencer
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             start_seen <= 1'b0;
             busy       <= 1'b0;
@@ -114,7 +126,7 @@ module march_bist (
     end
 
     // compare and first failure
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             check         <= 1'b0;
             check_one     <= 1'b0;

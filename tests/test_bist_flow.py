@@ -74,6 +74,13 @@ def test_idle_power_in_microwatts():
     assert bist_report.idle_power_uw(case("idle.rpt")) == pytest.approx(148.2372, abs=1e-3)
 
 
+def test_idle_power_behind_the_clock_gate():
+    text = case("idle_gated.rpt")
+    assert bist_report.idle_power_uw(text) == pytest.approx(1.32695, abs=1e-4)
+    with pytest.raises(ReportError, match="power"):
+        bist_report.idle_power_uw(text[: text.index("== power")])
+
+
 def test_missing_or_garbled_total_fails():
     text = case("idle.rpt")
     for bad in (text.replace("Total  ", "Sum    "), text.replace("1.482372e-04", "1.48x372e-04"),
