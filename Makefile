@@ -9,7 +9,7 @@ GENERATED = spice/column.spice spice/column_pair.spice spice/core.spice spice/sr
 	benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/standby.sp
 
 BENCHES = hold_snm write_margin latch_offset column_read macro_pattern standby power vmin \
-	decoder_walk control_timing test_mode weak_read
+	decoder_walk control_timing test_mode weak_read model_access
 
 .PHONY: all netlists sizing layout plots setup test signoff clean $(BENCHES)
 
@@ -60,3 +60,12 @@ $(BENCHES): netlists layout
 
 clean:
 	rm -rf build
+
+# real-number model sweeps, outside CI: doc/shmoo.csv and doc/shmoo.png, doc/test_mode_sweep.csv
+.PHONY: shmoo test_mode_sweep
+
+shmoo: netlists layout
+	$(PYTHON) model/sweeps.py shmoo -j 2
+
+test_mode_sweep: netlists layout
+	$(PYTHON) model/sweeps.py test_mode -j 2

@@ -1,0 +1,138 @@
+# Real-number model
+
+model/sram16x16.sv is a SystemVerilog model of the macro with the same pins as the transistor netlist. It stores the sixteen words as bits and works out each read from the read path's physics, with the bitline, ref and tbl voltages held as `real` values. The self-test bench runs over it in Icarus, and the model_access bench checks its access time against the transistor column read at every corner. Its default parameters are the block figures of tt at 1.5 V, so it runs at 50 MHz without a parameter file.
+
+## Behaviour at the pins
+
+| Case | Behaviour |
+|---|---|
+| Rising clk | ce, we, a, d and the test pins are registered |
+| ce low | nothing happens, dout holds |
+| we = 1 | d is written into word a at the edge |
+| we = 0 | dout takes word a one access time after the edge, each bit at its own latch delay, then holds |
+| Power-up | dout is 16'hffff (the hold latches power up at 1), every word is 0 |
+
+A write takes no time in the model, so a write's own timing (the fill and data steps) is not modelled and the shmoo below judges reads only.
+
+## Read equations
+
+Times are from the rising clock edge, in ns, currents in uA and capacitances in fF, so a current over a capacitance is a slope in V/ns. Each line is kicked above vdd by the channel charge of its rising wordline (V_KICK), and from T_START after its wordline's 50% point it falls in a straight line at its stack current over its capacitance.
+
+sae fires when tbl has fallen from its kick to vdd/2, one buffer delay later:
+
+    t_sae = T_RWL_REPLICA + T_START_TBL + (V_KICK_TBL + vdd/2) * C_TBL / I_TBL + T_SAE
+
+At that moment ref and the read bitline stand at
+
+    v_ref = vdd + V_KICK_REF - I_REF(code) / C_REF * (t_sae - T_RWL_REPLICA - T_START_REF)
+    v_rbl = vdd + V_KICK_RBL - f * I_CELL / C_RBL * (t_sae - T_RWL - T_START_RBL)       (cell holding 0)
+    v_rbl = vdd + V_KICK_RBL1 - I_LEAK / C_RBL * (t_sae - T_RWL - T_START_RBL)          (cell holding 1)
+
+where f is the cell's read current as a fraction of nominal (1 for a nominal cell). The latch goes the way of dV = v_rbl - v_ref, right or wrong, and dout changes at
+
+    t_dout = t_sae + T_LATCH + TAU_LATCH * ln(DV_LATCH / |dV|)
+
+with T_LATCH and TAU_LATCH taken separately for a rising and a falling dout. |dV| is floored at 0.1 mV.
+
+For example, with the defaults (tt, 1.5 V), tbl falls at 13.05 / 20.72 = 0.63 V/ns from 0.35 V above vdd, so it reaches 0.75 V 1.81 + 0.49 + 1.10 / 0.63 = 4.04 ns after the edge and sae fires at 4.82 ns. ref has then fallen at 0.122 V/ns for 2.44 ns to 1.30 V, and a 0 cell's rbl at 0.264 V/ns for 2.41 ns to 1.02 V. dV is -0.28 V and dout falls 0.86 + 0.036 ln(0.1 / 0.28) = 0.82 ns later, at 5.64 ns.
+
+The precharge starts T_PRECHARGE after the clock falls. If sae has not fired by then, tbl is pulled back up, sae never fires and dout keeps its last value. This is what fails a read at a short period with a 50% duty clock.
+
+## Parameters
+
+The last column comes from the tt run of the agreement table below, and the model's defaults are these figures.
+
+| Parameter | Meaning | Block run | tt, 1.5 V |
+|---|---|---|---|
+| T_RWL_NS | clock edge to the read row's rwl at 50% | control and decoder | 1.760 ns |
+| T_RWL_REPLICA_NS | clock edge to rwl_replica at 50% | control and decoder | 1.811 ns |
+| T_SAE_NS | tbl at vdd/2 to sae at vdd/2 | control and decoder | 0.783 ns |
+| T_PRECHARGE_NS | clock fall to pre_n fall | control and decoder | 1.222 ns |
+| I_CELL_UA | read stack of a cell holding 0, rbl and rwl at vdd | DC | 6.527 uA |
+| I_LEAK_UA | read stack of a cell holding 1 | DC | 3.7 pA |
+| I_REF00_UA to I_REF11_UA | replica ref stacks at each test_ref code | DC | 52.22, 13.05, 65.27, 84.85 uA |
+| I_TBL_UA, I_TBL01_UA | replica tbl stacks, both or one (code 01) | DC | 13.05, 6.53 uA |
+| C_RBL_FF, C_REF_FF, C_TBL_FF | line capacitance, stack current over falling slope | column pair and DC | 24.70, 429.0, 20.72 fF |
+| V_KICK_RBL_V, V_KICK_REF_V, V_KICK_TBL_V | peak above vdd after the wordline rises | column pair | 0.153, 0.097, 0.349 V |
+| T_START_RBL_NS, T_START_REF_NS, T_START_TBL_NS | wordline at 50% to the start of the straight fall | column pair | 0.652, 0.571, 0.486 ns |
+| V_KICK_RBL1_V | rbl above vdd at sae over a cell holding 1 | column pair | 0.050 V |
+| T_LATCH_RISE_NS, TAU_LATCH_RISE_NS | sae to dout rising, at 100 mV, and its log slope | sense latch | 0.701, 0.048 ns |
+| T_LATCH_FALL_NS, TAU_LATCH_FALL_NS | the same for dout falling | sense latch | 0.858, 0.036 ns |
+| W1_MARGIN_MV, WA_SCREEN_MV | default write-1 margin of a cell, and the test_wa screen | README, doc/test_mode.md | 146, 50 mV |
+
+The kicks of the column pair's block run agree with the excursions that column_read prints on the whole read path (rbl 147, ref 96 and tbl 347 mV above vdd at tt), which is a useful check that the block is loaded as in the macro.
+
+## Weak cells and the test mode
+
+Each cell has three variables, indexed by 16 * word + bit, which a testbench sets by hierarchical name:
+
+| Variable | Default | Meaning |
+|---|---|---|
+| read_fraction | 1.0 | read current of a 0 cell as a fraction of I_CELL_UA |
+| leak_ua | I_LEAK_UA | read current of a 1 cell |
+| write1_margin_mv | W1_MARGIN_MV | write-1 margin |
+
+For example, `dut.read_fraction[16 * 3 + 5] = 0.65;` makes bit 5 of word 3 a slow 0 cell. test_ref1 and test_ref0 pick I_REF, and code 01 also takes I_TBL01, so sae comes later. A slow 0 cell whose rbl stays above ref reads 1, and a leaky 1 cell whose rbl falls below ref reads 0. A write of 1 over 0 fails when the cell's write-1 margin is not positive, and under test_wa when it is below WA_SCREEN_MV. That is all the write assist does in the model.
+
+Note that a leaky 1 cell's current is taken to start with a 0 cell's (T_START_RBL). In the transistors it starts about a nanosecond later, because the nearly-off qb device must first empty the node between the read devices (doc/test_mode.md), so the model reads leaky 1 cells as 0 somewhat earlier than the circuit does.
+
+## The model_access bench
+
+benches/model_access.py runs at the corner that signoff gives, at 1.5 V:
+
+1. One ngspice run with the DC currents (a cell holding 0 and one holding 1, each held by its access device, and the schematic replica column at each code, all on one swept line) and the sense latch alone. The latch's inputs come through the latch_offset bench's 30 kOhm and bitline loads, sae through kit inverters with fifteen more latches' load, and dout drives a buf_1 and 18 fF. It fires at 30 and 250 mV of either sign, and the log law is fitted to the difference seen at sae.
+2. The control and decoder with their loads (as in control_timing) for one read of word 3.
+3. The extracted column pair alone, its rows driven by row drivers from kit buffers, ref shared with the other fifteen columns' latches, tbl loaded by copies of the control's first sae stage and sae held low. It reads word 3 (0), then word 12 (1).
+4. The model in Icarus (model/read_bench.sv) reads word 12, word 3 and word 12 again as column_read does. The parameters go in as a generated include, sram16x16_params.svh in $SIGNOFF_DIR, which the bench splices into the model's parameter list.
+5. The column_read deck, typed out by benches/make_decks.py, on the same cell netlist.
+
+The control block and the column pair run apart, because together their operating point took ten times as long at sf. No model parameter comes from the column read. The bench prints model_ns, transistor_ns and error_pct with every parameter. With MODEL_PARAMETERS_ONLY=1 in its environment it stops after writing model_parameters.json, which the sweeps below use.
+
+## Agreement with the transistor read
+
+`signoff sim -j 1 --out DIR signoff/sram16x16.toml model_access --corner C`, 1.5 V, 2026-12-25, on the shared 8-core machine:
+
+| Corner | model_ns | transistor_ns | error_pct | Wall time |
+|---|---|---|---|---|
+| tt | 5.643 | 5.767 | 2.15 | 92 s |
+| ss | 7.220 | 7.362 | 1.93 | 122 s |
+| ff | 4.805 | 4.907 | 2.07 | 111 s |
+| sf | 6.085 | 6.238 | 2.45 | 161 s |
+| fs | 5.742 | 5.860 | 2.01 | 96 s |
+
+model_ns and transistor_ns are the worse of the two reads, which is the read of the 0 (word 3) at every corner. The block runs took 27 to 45 s of each, and the column read the rest. The wall times were taken with a second job on the other core. The model is about 2% fast at every corner. At tt the column read fires sae 4.84 ns after the edge and the model 4.82 ns, but the transistor latch then takes 0.93 ns to dout against the model's 0.82 ns, so most of what is left lies in the latch stage (in the macro it has 16 latches on sae and ref and a bitline driven by a cell, where the latch block has resistor-driven inputs).
+
+## Supply shmoo
+
+`python3 model/sweeps.py shmoo -j 1` (what `make shmoo` runs with two jobs), 2026-12-25, writes doc/shmoo.csv, and doc/shmoo.py draws doc/shmoo.png from it. At each corner and supply the bench's block runs give the parameters (the bench with MODEL_PARAMETERS_ONLY=1, through `signoff sim ... --at vdd=...`), and the model then runs two writes and four reads of alternating data (model/shmoo_bench.sv) at each period from 4 to 20 ns in 0.5 ns steps, with a 50% duty clock. A period passes when every read gives its word just before the next rising edge. Writes take no time in the model, so they always pass.
+
+![Shmoo of the model at tt and ss](shmoo.png)
+
+| vdd (V) | tt access (ns) | tt shortest period (ns) | ss access (ns) | ss shortest period (ns) |
+|---|---|---|---|---|
+| 1.3 | 8.555 | 11 | | |
+| 1.4 | 6.787 | 9 | | |
+| 1.5 | 5.643 | 7.5 | 7.220 | 9 |
+| 1.6 | 4.830 | 6.5 | 5.837 | 7.5 |
+| 1.7 | 4.220 | 5.5 | 4.909 | 6.5 |
+| 1.8 | 3.779 | 5 | 4.263 | 5.5 |
+| 1.95 | 3.294 | 4.5 | 3.553 | 4.5 |
+
+The shortest period is set by the clock's high phase, not by the access time. sae must fire before the precharge starts, T_PRECHARGE after the clock falls, so the period must be at least twice (t_sae - T_PRECHARGE). At ss, 1.3 and 1.4 V no parameters were found, because the sense latch block did not turn dout within its 2.6 ns evaluation window at 30 mV of input (ss, -40 C). These supplies are below the specified range and are drawn grey.
+
+## Test-mode sweep
+
+`python3 model/sweeps.py test_mode -j 1` (what `make test_mode_sweep` runs with two jobs), 2026-12-25, writes doc/test_mode_sweep.csv. It takes the block parameters at tt and ss at 1.5 V and reads, under each test_ref code, 128 cells holding 0 with read currents from 0.2 to 0.99 of nominal (steps of 0.00625) and 128 cells holding 1 whose read stacks leak from 0 to 0.635 of a nominal cell's current (steps of 0.005), in model/test_mode_bench.sv. The script checks that the wrong reads lie on one side of one edge for each code, so each code is summed up by its edge:
+
+| Corner | test_ref | 0 cells that read 1 (read current of I0) | 1 cells that read 0 (leak of I0) | Required (doc/test_mode.md) |
+|---|---|---|---|---|
+| tt | 00 | 0.550 and below | 0.395 and above | nominal cells read right |
+| tt | 01 | none | 0.075 and above | 1 cell at 0.4375 reads 0 |
+| tt | 10 | 0.669 and below | 0.515 and above | 0 cell at 0.5625 reads 1 |
+| tt | 11 | 0.844 and below | none up to 0.635 | 0 cell at 0.71875 reads 1 |
+| ss | 00 | 0.500 and below | 0.395 and above | nominal cells read right |
+| ss | 01 | none | 0.085 and above | 1 cell at 0.4375 reads 0 |
+| ss | 10 | 0.606 and below | 0.505 and above | 0 cell at 0.5625 reads 1 |
+| ss | 11 | 0.769 and below | none up to 0.635 | 0 cell at 0.71875 reads 1 |
+
+In the model every code catches its stated weak cell and passes nominal cells at both corners. A 0 cell at 0.5625 of I0 still reads right in a normal read, at tt by a small step (the edges are 0.550 at tt and 0.500 at ss). The 01 edge at 0.075 is much lower than the transistor circuit's, because the model starts a leaky cell's current with a 0 cell's, without the nanosecond that the circuit needs to empty the node between the read devices. The model therefore overstates how many leaky 1 cells code 01 catches.
