@@ -229,7 +229,8 @@ def transient_deck(lines, waves, table):
 
 def latch_deck(supply):
     """DC read currents, then the latch's transient."""
-    sweep = (round(0.3 * supply, 3), round(supply + 0.2, 3), 0.05)
+    # down to 0.05 V, because a slow sae lets rbl fall far below vdd/2 before it fires
+    sweep = (0.05, round(supply + 0.2, 3), 0.05)
     lines = control_options() + current_block() + [""] + latch_block(supply)
     saves = [f"v({name})" for name in LATCH_WAVES] + [f"i(vdc_{name})" for name in CURRENTS]
     lines += [
