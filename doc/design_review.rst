@@ -63,6 +63,10 @@ The plan was read against the specification by reviewers who had no part in it, 
      - high
      - wa_bias lifts wal with a copy of the access device as a source follower, so vwa sits in the narrow window at ss (0.67 V) and higher at sf (0.79 V), where the 50 mV cell needs it. The screen at ss also needs a fill step of about 8 ns, and control gives 9.3 ns.
      - test_mode, whose ninth case writes a good cell 3 sigma slow on its access device among nominal word-mates through the real control (row test_mode at every corner).
+   * - The self-test engine sits beside the macro and is idle nearly all the time, but its 45 registers were clocked in every cycle, which took 148 uW at tt and 50 MHz, against the 500 uW power row that is taken with the self-test idle (the macro itself takes 329 uW).
+     - medium
+     - The engine runs on a latch-based clock gate (the kit's integrated clock gate in synthesis), enabled while busy and for one cycle when start changes. Idle, only the gate's CLK pin switches, and the engine takes 1.3 uW.
+     - bist_flow (idle_power_uw, with bist_setup_slack, bist_hold_slack and bist_route on the gated clock), bist_bench (idle stretches in which no edge may pass the gate, start held through reset).
    * - Before the corners were closed, no block had run at the crossings of the ranges (fast and hot at 1.5 V, fast and cold at 1.95 V, slow devices against passives at their low corner, fast devices against passives at their high corner).
      - medium
      - Each block's shortest bench ran once at each crossing from a development copy of the configuration. Every row was met, so no row was added.
