@@ -7,50 +7,24 @@ import subprocess
 
 import numpy
 
-from measure import spice
+from measure import spice, waves
 
 MODEL = pathlib.Path(__file__).resolve().parent.parent / "model" / "sram16x16.sv"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
-class ModelError(ValueError):
-    pass
+# the model's errors are the waveform readers' own, so one except clause takes both
+ModelError = waves.WaveError
 
 
 # ngspice tables
 
 def read_table(path):
-    """Columns of a wrdata file (wr_singlescale, wr_vecnames) by lower-case name; the scale comes first."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ModelError(f"no table {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise ModelError(f"{path} holds no table")
-    names = [name.lower() for name in lines[0].split()]
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise ModelError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise ModelError(f"{path}:{number}: {error}") from None
-    data = numpy.array(rows)
-    if not numpy.all(numpy.isfinite(data)):
-        raise ModelError(f"{path} holds a value that is not finite")
-    if numpy.any(numpy.diff(data[:, 0]) <= 0):
-        raise ModelError(f"{path}: the scale does not increase")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    """Columns of a wrdata table by lower-case name; the scale comes first."""
+    return waves.read_table(path, scale=None)
 
 
-def column(table, name):
-    key = name.lower()
-    for candidate in (key, f"v({key})", f"i({key})"):
-        if candidate in table:
-            return table[candidate]
-    raise ModelError(f"no column {name}")
+column = waves.column
 
 
 def scale(table):
@@ -59,18 +33,7 @@ def scale(table):
 
 def crossing(time, values, level, rising, after=-math.inf, before=math.inf):
     """First time in (after, before) at which values cross level in the given direction, interpolated."""
-    time = numpy.asarray(time, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    above = values > level
-    edges = numpy.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    for index in edges:
-        v0, v1 = values[index], values[index + 1]
-        t0, t1 = time[index], time[index + 1]
-        moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-        if after < moment < before:
-            return float(moment)
-    direction = "rising" if rising else "falling"
-    raise ModelError(f"no {direction} crossing of {level:g} between {after:g} and {before:g}")
+    return waves.crossing(time, values, level, rising, after, before)
 
 
 def sample(time, values, moment):
@@ -80,13 +43,7 @@ def sample(time, values, moment):
     return float(numpy.interp(moment, time, values))
 
 
-def peak(time, values, after, before):
-    """Highest value in [after, before]."""
-    time = numpy.asarray(time, dtype=float)
-    inside = (time >= after) & (time <= before)
-    if not numpy.any(inside):
-        raise ModelError(f"no samples between {after:g} and {before:g}")
-    return float(numpy.asarray(values, dtype=float)[inside].max())
+peak = waves.peak
 
 
 # read-path quantities

@@ -10,12 +10,15 @@ class WaveError(ValueError):
     pass
 
 
-def read_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+def read_table(path, scale="time"):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name.
+
+    The scale (time, or the swept source of a DC run) is the first column and must increase.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise WaveError(f"no waveform file {path}")
-    lines = path.read_text().splitlines()
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3:
         raise WaveError(f"{path} holds no waveform")
     names = [name.lower() for name in lines[0].split()]
@@ -32,16 +35,16 @@ def read_table(path):
     if not numpy.all(numpy.isfinite(data)):
         raise WaveError(f"{path} holds a value that is not finite")
     table = {name: data[:, index] for index, name in enumerate(names)}
-    if "time" not in table:
-        raise WaveError(f"{path} has no time column")
-    if numpy.any(numpy.diff(table["time"]) <= 0):
-        raise WaveError(f"{path}: time does not increase")
+    if scale is not None and scale not in table:
+        raise WaveError(f"{path} has no {scale} column")
+    if numpy.any(numpy.diff(data[:, 0]) <= 0):
+        raise WaveError(f"{path}: the scale does not increase")
     return table
 
 
 def column(table, name):
     key = name.lower()
-    for candidate in (key, f"v({key})"):
+    for candidate in (key, f"v({key})", f"i({key})"):
         if candidate in table:
             return table[candidate]
     raise WaveError(f"no waveform {name}")

@@ -228,19 +228,22 @@ def edges(time_ns, start_high, crossings, high=1.5):
     return numpy.interp(time_ns, points_t, points_v)
 
 
-def test_control_figures():
-    bench = load_bench()
+def control_table(precharge_edges):
     time_ns = numpy.arange(0, 25, 0.01)
-    table = {
+    return {
         "time": time_ns * 1e-9,
         "clk": edges(time_ns, False, [10.0, 20.0]),
         "rwl3": edges(time_ns, False, [11.76]),
         "rwl_replica": edges(time_ns, False, [11.81]),
         "tbl": edges(time_ns, True, [13.5]),
         "sae": edges(time_ns, False, [14.3]),
-        "pre_n": edges(time_ns, False, [11.0, 21.2]),
+        "pre_n": edges(time_ns, False, precharge_edges),
     }
-    figures = bench.control_figures(table, 1.5)
+
+
+def test_control_figures():
+    bench = load_bench()
+    figures = bench.control_figures(control_table([11.0, 21.2]), 1.5)
     assert figures["T_RWL_NS"] == pytest.approx(1.76, abs=1e-6)
     assert figures["T_RWL_REPLICA_NS"] == pytest.approx(1.81, abs=1e-6)
     assert figures["T_SAE_NS"] == pytest.approx(0.8, abs=1e-6)
@@ -249,16 +252,7 @@ def test_control_figures():
 
 def test_control_figures_refuse_missing_edge():
     bench = load_bench()
-    time_ns = numpy.arange(0, 25, 0.01)
-    table = {
-        "time": time_ns * 1e-9,
-        "clk": edges(time_ns, False, [10.0, 20.0]),
-        "rwl3": edges(time_ns, False, [11.76]),
-        "rwl_replica": edges(time_ns, False, [11.81]),
-        "tbl": edges(time_ns, True, [13.5]),
-        "sae": edges(time_ns, False, [14.3]),
-        "pre_n": edges(time_ns, False, [11.0]),
-    }
+    table = control_table([11.0])
     with pytest.raises(model.ModelError):
         bench.control_figures(table, 1.5)
 
