@@ -9,7 +9,7 @@ GENERATED = spice/column.spice spice/column_pair.spice spice/core.spice spice/sr
 	benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/standby.sp
 
 BENCHES = hold_snm write_margin latch_offset column_read macro_pattern standby power vmin \
-	decoder_walk control_timing test_mode weak_read model_access
+	decoder_walk control_timing test_mode weak_read model_access bist_bench bist_reset bist_flow
 
 .PHONY: all netlists sizing layout plots setup test signoff clean $(BENCHES)
 

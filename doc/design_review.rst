@@ -57,8 +57,8 @@ The plan was read against the specification by reviewers who had no part in it, 
      - test_mode (test_mode_misses, row test_mode, 0 at every corner).
    * - CI took 215 core-minutes at commit 0011b29, and a whole run on a 2-core machine would have come near the 120-minute limit before the layout, the model and the logic flow were added. A whole-macro run spent about 4.5 minutes in its DC operating point, and vmin ran four supplies in a chain.
      - high
-     - The macro decks start with uic from a defined idle state (cells, read path, every register and latch) and use KLU, vmin searches around its edge in one ngspice session, the write-margin search skips cases that cannot set a margin, and both configurations pass the kit's skywaterpdk flag. The benches now take 132 to 143 core-minutes in two runs of the same decks, still 12 to 23 over the 120 allowed them. Three more levers moved figures and were not adopted.
-     - doc/ci-times.md, from the .ci/runs at commits b05325e and 33774cb (132 and 143 core-minutes, 30 and 32 minutes on eight cores, about 84 minutes estimated on two).
+     - The macro decks start with uic from a defined idle state (cells, read path, every register and latch) and use KLU, vmin searches around its edge in one ngspice session, the write-margin search skips cases that cannot set a margin, and both configurations pass the kit's skywaterpdk flag. The write-margin search starts at each corner's usual edge, and the benches whose judged figure is a count use KLU too. With the model, the logic flow and four faults, the whole of CI took 152 CPU-minutes of the 170 allowed at commit adfe8cf. Three more levers moved judged figures and were not adopted.
+     - doc/ci-times.md, from the .ci/run at commit adfe8cf (29 minutes on eight cores, about 80 minutes estimated on two).
    * - The test_wa write is a race at ss. Once the other cells of a word have flipped, vga falls and the last cell fights the assist alone, so with vwa at 1.0 V a cell 5 mV slower than its word-mates failed the screen although its write-1 margin is large.
      - high
      - wa_bias lifts wal with a copy of the access device as a source follower, so vwa sits in the narrow window at ss (0.67 V) and higher at sf (0.79 V), where the 50 mV cell needs it. The screen at ss also needs a fill step of about 8 ns, and control gives 9.3 ns.

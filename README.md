@@ -1,16 +1,24 @@
 # sram16x16
 
-sram16x16 is a 256-bit synchronous SRAM macro for SKY130, sixteen words of sixteen bits, built for the packet buffer of a low-power radio SoC. It reads and writes at 50 MHz from 1.5 to 1.95 V over -40 to 85 C. The array uses an asymmetric single-ended 8T cell with an isolated read port: a cross-coupled pair written through one access device on a single write bitline, and a two-device read stack that discharges the read bitline. Each word shares a write-assist device under the inverter that drives the write node, and the device turns off while that word is written. Reads are timed by a replica column and sensed by a StrongARM latch in each column against a shared reference bitline. A margin test mode, driven from two pins, steps the replica's strength and holds the write assist partly on, so that marginal cells fail on a production tester.
+sram16x16 is a 256-bit synchronous SRAM macro for SKY130, sixteen words of sixteen bits, built for the packet buffer of a low-power radio SoC. It reads and writes at 50 MHz from 1.5 to 1.95 V over -40 to 85 C. The array uses an asymmetric single-ended 8T cell with an isolated read port: a cross-coupled pair written through one access device on a single write bitline, and a two-device read stack that discharges the read bitline. Each word shares a write-assist device under the inverter that drives the write node, and the device turns off while that word is written. Reads are timed by a replica column and sensed by a StrongARM latch in each column against a shared reference bitline. A margin test mode, driven from two pins, steps the replica's strength and holds the write assist partly on, so that marginal cells fail on a production tester. A March C- self-test engine (rtl/march_bist.sv) and a real-number SystemVerilog model (model/sram16x16.sv) come with the macro.
+
+doc/datasheet.md describes the macro for an SoC integrator: pins, timing, operating range, the test mode and the self-test engine, every result with its source, and the main curves.
 
 Every block is a hand-written SPICE netlist on the kit's devices, except the registers and glue of the control block, which are the kit's sky130_fd_sc_hd cells simulated from the kit's SPICE. The critical column pair (column 0 with its sixteen cells, precharge, write driver and sense latch, and the replica column beside it) is drawn by layout/column_pair.py, and every bench that holds it simulates its extraction.
 
 ## Block diagram
 
 ```
-            clk ce we addr din test_ref test_wa
-                 |
-          +------v------+   aq, dq, test_ref_q, test_wa_q
-          |   control   |----------------------+
+     functional port      start, rst_n           done, pass, fail    dout[15:0]
+     ce we a d                 |                       ^             from below
+  +------v---------------------v-----------------------+----------------v----+
+  |  march_bist: March C- engine, port multiplexer, gated clock              |
+  +------+-------------------------------------------------------------------+
+         | ce we a d          test_ref test_wa (tester)
+  - - - -|- - - - - - - - - - - - - |- - - - - - - - - - - - - - - - - - - - - sram16x16
+         v                          v
+          +-------------+   aq, dq, test_ref_q, test_wa_q
+   clk -->|   control   |----------------------+
           +--+--+--+--+-+                      |
      pre_n   |  |  |  | ren, wen        +------v-------+
              |  |  |  +---------------->|   decoder    |  16 x (rwl, wwl, vga)
@@ -25,23 +33,11 @@ Every block is a hand-written SPICE netlist on the kit's devices, except the reg
                    wa_bias --> wal                                       | dout[15:0]
 ```
 
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| clk | input | The rising edge registers every input and starts an access. Reads use the high phase, and the read bitlines are precharged in the low phase. |
-| ce | input | Access enable. With ce low the cycle does nothing. |
-| we | input | 1 writes din to addr, 0 reads addr. |
-| a3..a0 | input | Word address. |
-| d15..d0 | input | Write data. |
-| dout15..dout0 | output | Read data, held until the next read. |
-| test_ref1, test_ref0 | input | Replica strength step. 00 is the normal read. |
-| test_wa | input | Holds the write assist partly on during writes. 0 in normal use. |
-| vdd, vss | supply | 1.5 to 1.95 V. |
+The engine is logic for the SoC's standard-cell area. It takes over the macro's input pins while it runs and reads dout[15:0] back. model/sram16x16.sv models the macro below the dashed line, with the same pins.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone at commit 33774cb with an empty HOME, on 2026-12-25 (the run at b05325e gave the same figures), which ran `signoff run -j 7` on both configurations. Column 0 and the replica column are simulated from the extraction of their layout (capacitance only) in every bench that holds them, except test_mode and weak_read, which put a bench copy of a weakened cell into a schematic column 0 with the extracted line loads. Every other block is a schematic with estimated wire loads. The real-number model is not built yet, so no figure comes from a model. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit adfe8cf with an empty HOME, on 2026-12-25, which ran `signoff run -j 7` on both configurations. signoff/sram16x16.toml ended in SIGNOFF PASS. Column 0 and the replica column are simulated from the extraction of their layout (capacitance only) in every bench that holds them, except test_mode and weak_read, which put a bench copy of a weakened cell into a schematic column 0 with the extracted line loads. Every other block is a schematic with estimated wire loads. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner. doc/datasheet.md has the same table with the figures at each corner.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
@@ -53,16 +49,20 @@ Every figure below comes from one run of `.ci/run` on a fresh clone at commit 33
 | write_margin_1, the same writing 1 | at least 50 mV | 146 mV | ss | schematic, 30 samples |
 | latch_offset, sigma before trim | at most 12 mV | 8.33 mV | fs | schematic, 30 samples |
 | standby, array at 1.95 V, 85 C | at most 4 uA | 3.75 uA | ff | whole core, extracted column pair |
-| power, alternating reads and writes at 50 MHz, 1.8 V | at most 500 uW | 329 uW | tt | whole macro, extracted column pair |
+| power, alternating reads and writes at 50 MHz, 1.8 V, self-test idle | at most 500 uW | 329 uW, and 330 uW with the engine's 1.3 uW idle | tt | whole macro, extracted column pair; engine from the flow's power report |
 | vmin (stretch), lowest supply with a passing pattern at tt | none | 1.2 V (fails at 1.1 V) | tt | whole macro, extracted column pair |
-| model_agreement | at most 15% | not built | | |
-| bist_bench, bist_reset, bist_setup_slack, bist_hold_slack, bist_route | | not built | | |
+| model_agreement, model access against the transistor read at 1.5 V | at most 15% | 2.45% | sf | model against the extracted column pair |
+| bist_bench, wrong verdicts of the March C- bench over the model | 0 | 0 of 32 | | Icarus |
+| bist_reset, output bits unknown after reset | 0 | 0 | | Icarus |
+| bist_setup_slack and bist_hold_slack, slow and fast Liberty, 5% derate | at least 0 ns | 3.97 ns and 0.142 ns | slow and fast | routed engine, OpenSTA |
+| bist_route, violations after detailed routing | 0 | 0 | | OpenROAD |
 
-read_access at each corner on the extracted pair (signoff/sram16x16.toml; signoff/column_pair.toml simulates the same extraction and agrees to within 0.01 ns):
+read_access at each corner on the extracted pair, and the model's access time from block simulations at the same corner (signoff/column_pair.toml simulates the same extraction and agrees to within 0.01 ns):
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
 | read_access at 1.5 V (ns) | 5.77 | 7.36 | 4.91 | 6.24 | 5.86 |
+| the model at 1.5 V (ns) | 5.64 | 7.22 | 4.81 | 6.09 | 5.74 |
 
 The project adds rows of its own, which guard the fixes of the design review:
 
@@ -79,11 +79,27 @@ The pattern runs also print the highest unselected wordline, 24 mV at most (fs),
 
 vmin searches from 1.2 V in 0.1 V steps. In this run it simulated two supplies at tt: the pattern passed at 1.2 V and gave 111 bit errors at 1.1 V, so the last passing supply is 1.2 V and the first failing one 1.1 V. Supplies between them were not simulated.
 
-signoff/column_pair.toml ends in SIGNOFF OPEN. Its DRC (KLayout and Magic), LVS and extraction pass, its layout fault (tests/faults/mim_plate_open.patch, the MIM's top plate left off ref) is caught by LVS, and read_access is met at every corner on the extracted pair, but signoff counts the row as met only on the schematic because the column_read bench also holds the undrawn control, decoder and the other columns' latches. That row stands in signoff/pending with a reason that starts with 'tool:'. What else is not built is listed there too and printed by CI: the model, the self-test logic and the two planted faults that wait for them. So is CI's own budget: this run took 32 minutes on eight cores, but its benches took 143 core-minutes (132 in the run before) against the 120 allowed them (doc/ci-times.md).
+The four planted faults were caught: the aliased predecoder by address_walk, the sae driver typed as inv_1 by read_access (13.1 ns at ss), the March element run upward by bist_bench, and the MIM plate left off ref by the column pair's LVS.
+
+signoff/column_pair.toml ends in SIGNOFF OPEN. Its DRC (KLayout and Magic), LVS, extraction and layout fault pass, and read_access is met at every corner on the extracted pair, but signoff counts the row as met only on the schematic because the column_read bench also holds the undrawn control, decoder and the other columns' latches. That row stands in signoff/pending with a reason that starts with 'tool:', and CI prints it. The whole run took 29 minutes on eight cores and 152 CPU-minutes, under the 170 core-minutes that CI may take (doc/ci-times.md).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | The rising edge registers every input and starts an access. Reads use the high phase, and the read bitlines are precharged in the low phase. |
+| ce | input | Access enable. With ce low the cycle does nothing. |
+| we | input | 1 writes din to addr, 0 reads addr. |
+| a3..a0 | input | Word address. |
+| d15..d0 | input | Write data. |
+| dout15..dout0 | output | Read data, held until the next read. |
+| test_ref1, test_ref0 | input | Replica strength step. 00 is the normal read. |
+| test_wa | input | Holds the write assist partly on during writes. 0 in normal use. |
+| vdd, vss | supply | 1.5 to 1.95 V. |
 
 ## Read timing
 
-![Three reads at ss](doc/read_ss.png)
+![Two reads at ss](doc/read_ss.png)
 
 A read at the slow corner on the extracted column pair, from the column_read run of the sign-off above (1.5 V, -40 C). The control raises rwl for word 3, which holds 0, and rwl_replica with it. tbl falls and fires sae, ref falls at half of rbl's rate, and the latch turns dout to 0 7.4 ns after the clock edge. The next read of word 12, which holds 1, leaves rbl high and brings dout back. Note that tbl is lifted above the supply for a moment when rwl_replica rises, by the channel charge of the long read devices (doc/failures.md gives the extremes and why they do no harm).
 
@@ -106,7 +122,7 @@ Our 8T cell is about eighteen times the kit's 6T cell. It has two more devices, 
 
 ## Getting started
 
-The machine needs ngspice 45, the sky130A kit under PDK_ROOT and `signoff`, the project's sign-off command. Only `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending.
+The machine needs ngspice 45, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenROAD-flow-scripts under FLOW_HOME, the sky130A kit under PDK_ROOT and `signoff`, the project's sign-off command. Only `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failure is on the pending list in signoff/pending.
 
 Two commands do all the set-up on a fresh machine. The first draws the column pair and runs the main job, the whole macro writing and reading its pattern at the typical corner (about 7 minutes). The second installs the Python packages and passes the unit tests.
 
@@ -115,7 +131,9 @@ make macro_pattern CORNER=tt
 make test
 ```
 
-Any bench runs alone at one corner in the same way, for example `make column_read CORNER=ss`, or with mismatch samples, `make latch_offset CORNER=ff SAMPLES=30`. `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing.
+Any bench runs alone at one corner in the same way, for example `make column_read CORNER=ss`, or with mismatch samples, `make latch_offset CORNER=ff SAMPLES=30`. The logic benches need no corner: `make bist_bench`, `make bist_reset` and `make bist_flow` (the engine through the OpenROAD flow, about 2 minutes). `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing.
+
+Records too long for CI are make targets whose results are committed: `make shmoo` (doc/shmoo.png, the model over supply and clock period at tt and ss) and `make test_mode_sweep` (doc/test_mode_sweep.csv, the model's screen of weak cells). doc/standby_split.py and doc/access_supply.py draw the datasheet's standby and access curves from their own runs.
 
 ## Files
 
@@ -127,4 +145,7 @@ Any bench runs alone at one corner in the same way, for example `make column_rea
 | measure/ | Our own measurements (SNM, bisection, waveform checks) with their tests in tests/. |
 | sizing/ | gm/ID and delay tables from ngspice sweeps of the kit. |
 | signoff/ | The two sign-off configurations (the whole macro, and the drawn column pair), their locked limits and the pending list. signoff/dev/crossings.toml adds the crossings of the operating range and is not run by CI. |
-| doc/ | Design review, design failures, test mode, crossings, CI times, the read waveform (read_ss.png, drawn by doc/plots.py from a column_read run) and the layout picture. |
+| model/ | The real-number model of the macro, its testbenches, and model/sweeps.py for the shmoo and the test-mode sweep. |
+| rtl/ | The March C- self-test engine and its clock gate. |
+| flow/ | flow/bist.sh takes the engine through the kit's OpenROAD flow on sky130hd and reports slack, route violations and idle power. |
+| doc/ | The datasheet, the model, design review, design failures, test mode, crossings, CI times, and the plots with the scripts that draw them. |

@@ -1,0 +1,191 @@
+# sram16x16 datasheet
+
+sram16x16 is a synchronous single-port SRAM macro for SKY130 that stores sixteen words of sixteen bits. It reads and writes at 50 MHz from 1.5 V to 1.95 V over -40 C to 85 C, and draws under 4 uA in standby at the fast corner. It is built for the packet buffer of a low-power radio SoC. A March C- self-test engine and a margin test mode let a production tester find weak cells, and a real-number SystemVerilog model stands in for the macro in SoC simulation.
+
+The array uses an asymmetric single-ended 8T cell. A cross-coupled pair is written through one access device on a single write bitline (wbl), and a two-device read stack discharges the read bitline (rbl), so a read never disturbs the stored value. Each word shares a write-assist device under the inverter that drives the write node, and the device turns off while that word is written. Reads are timed by a replica column and sensed by a StrongARM latch in each column, against a reference bitline (ref) that the replica column discharges at half a cell's rate. The README has the block diagram.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | The rising edge registers every input and starts an access. |
+| ce | input | Access enable. With ce low the cycle does nothing. |
+| we | input | 1 writes d15..d0 to the addressed word, 0 reads it. |
+| a3..a0 | input | Word address. |
+| d15..d0 | input | Write data. |
+| dout15..dout0 | output | Read data. It changes only after a read and holds until the next one. |
+| test_ref1, test_ref0 | input | Read reference step of the test mode, registered like the other inputs. 00 in normal use. |
+| test_wa | input | Write-assist step of the test mode. 0 in normal use. |
+| vdd, vss | supply | 1.5 V to 1.95 V. |
+
+dout powers up at 1 in every bit and the stored words are undefined at power-up.
+
+## Timing
+
+Every input is registered at the rising edge of clk. A read uses the high phase and the read bitlines are precharged in the low phase. A write takes two steps after the edge, a fill step that writes 1 into every cell of the word and a data step that writes the 0 bits, and it may run into the low phase. It ends before the next rising edge.
+
+```
+            edge k                         edge k+1
+clk     ____/''''''''''''''''\_____________/''''''''
+a, we,  ==X=====valid=====X=========================   inputs held 5 ns before and 15 ns after the edge
+ce, d
+read:
+rwl     _______/''''''\_____________________________
+dout    ==============X=========new word============   valid at most 8 ns after edge k
+write:
+wwl     _______/'''''''''''''''''''''''\____________
+fill    _______/'''''''''''''''''''\________________   fill step, then data step
+```
+
+| Figure | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| Read access, clock to dout at 1.5 V (ns) | at most 8 | 5.77 | 7.36 | 4.91 | 6.24 | 5.86 |
+| Clock to read wordline (ns) | | 1.24 | 2.45 | 0.94 | 2.10 | 1.07 |
+| Fill step, wwl rise to fill fall (ns) | at least 6 | 9.65 | 9.30 | 9.72 | 9.53 | 9.67 |
+| Data step, fill fall to wwl fall (ns) | at least 1.2 | 1.79 | 3.11 | 1.36 | 3.96 | 1.51 |
+| wbl_en fall after wwl fall (ns) | at least 0.2 | 0.50 | 1.14 | 0.38 | 1.09 | 0.43 |
+| End of write to the next edge at 50 MHz (ns) | above 0 | 6.88 | 3.98 | 7.58 | 3.28 | 7.31 |
+
+Read access is taken on the extracted column pair at 1.5 V in every corner, the other figures at each corner's own supply (ss and sf at 1.5 V and -40 C, ff and fs at 1.95 V and 85 C, tt at 1.8 V and 27 C). The benches drive every input through a kit buffer 5 ns before the edge and hold it for 15 ns, so shorter setup and hold times were not simulated. The input registers are the kit's sky130_fd_sc_hd__dfxtp cells behind the macro's own clock buffers, which delay clk to them by 0.20 ns at ff and 0.75 ns at ss.
+
+## Operating range
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.5 V to 1.95 V |
+| Temperature | -40 C to 85 C |
+| Clock | up to 50 MHz, 50% duty |
+| Process corners simulated | tt, ss, ff, sf, fs, with 30 mismatch samples where matching matters |
+
+The lowest supply at which the checkerboard pattern still passes at tt and 50 MHz is 1.2 V (it fails at 1.1 V). This is a stretch figure and is not guaranteed.
+
+## Test mode
+
+The test mode lets a tester fail cells that still pass a normal read or write but have little margin. doc/test_mode.md explains the circuits. The tester sets the test pins, runs a March test (the self-test engine below, or its own), and keeps the pins for the whole run:
+
+| test_ref1, test_ref0 | test_wa | Fails |
+|---|---|---|
+| 0 0 | 0 | normal operation |
+| 0 1 | 0 | a 1 cell whose read stack leaks more than 0.4375 of a nominal 0 cell's read current |
+| 1 0 | 0 | a 0 cell with less than 0.5625 of the nominal read current |
+| 1 1 | 0 | a 0 cell with less than 0.71875 of the nominal read current |
+| 0 0 | 1 | a cell whose write-1 margin is below 50 mV |
+
+The test_mode bench checks each setting at every corner on one column in transistors, with the real control, decoder, wa_bias and replica column, and its nine cases passed at all five corners. The model's sweep of weak cells (doc/model.md) gives the whole screening curve.
+
+## Self-test engine
+
+rtl/march_bist.sv runs March C- over all sixteen words, {up w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; up r0} with words of all zeros and all ones, one operation a clock at the macro's clock. It sits between the SoC and the macro and passes the functional port through while it is idle.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | The macro's clock. |
+| rst_n | input | Asynchronous active-low reset. Release it synchronously to clk. |
+| start | input | A rising edge starts a run. A start held high through reset runs once after reset. |
+| func_ce, func_we, func_a, func_d | input | The functional port, passed to the macro while the engine is idle. |
+| mem_ce, mem_we, mem_a, mem_d | output | To the macro's ce, we, a3..a0 and d15..d0. |
+| mem_dout | input | From the macro's dout15..dout0. |
+| busy | output | High while a run owns the macro. |
+| done | output | Rises 161 clocks after the edge that samples start and stays high until the next start. |
+| pass, fail | output | The verdict, valid with done. fail rises at the first miscompare. |
+| fail_addr, fail_element | output | The word and March element of the first miscompare. |
+| fail_bits | output | Every bit that miscompared in the run. |
+
+The test pins of the macro are driven by the tester, not by the engine, so a tester runs the engine once in each test-mode setting. The engine's 45 registers run on a latch-based clock gate (rtl/clock_gate.sv, the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis), which passes clock edges only while a run is busy and in the cycle that start changes. Idle, it takes 1.3 uW at tt and 50 MHz, against 148 uW before the gate. flow/bist.sh takes the engine through the kit's OpenROAD flow on sky130hd onto a die of 77 by 77 um with 3,591 um2 of cells, and times it at the slow (ss, -40 C, 1.44 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. Its input and output delays assume the macro's 8 ns access and a 1 ns setup and hold at the macro's input registers.
+
+## Results
+
+Every figure in this table comes from one run of `.ci/run` on a fresh clone of commit adfe8cf with an empty HOME, on 2026-12-25, which ran `signoff run -j 7 signoff/sram16x16.toml` (SIGNOFF PASS) and `signoff run -j 7 signoff/column_pair.toml`. The figure is the worst over the corners that the row names, and the rows with samples take 30 fixed-seed mismatch samples at each corner. "Extracted" means that column 0 and the replica column are simulated from the capacitance extraction of their layout, with every other block a schematic with estimated wire loads.
+
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| read_access, clock to dout at 1.5 V | at most 8 ns | 7.36 ns | ss | transistors, extracted |
+| pattern_typical, checkerboard and inverse over words 0, 5, 10, 15 at 50 MHz | 0 bit errors | 0 | tt | whole macro in transistors, extracted |
+| pattern, the same at every corner | 0 bit errors | 0 at all five | | whole macro in transistors, extracted |
+| hold_snm, mean minus 3 sigma at 1.5 V | at least 120 mV | 390 mV | sf | schematic, 30 samples |
+| write_margin_0, wordline underdrive writing 0, mean minus 3 sigma at 1.5 V | at least 80 mV | 147 mV | ss | schematic, 30 samples |
+| write_margin_1, the same writing 1 | at least 50 mV | 146 mV | ss | schematic, 30 samples |
+| latch_offset, sigma before trim | at most 12 mV | 8.33 mV | fs | schematic, 30 samples |
+| standby, array at 1.95 V, 85 C | at most 4 uA | 3.75 uA | ff | whole core in transistors, extracted |
+| power, alternating reads and writes at 50 MHz, 1.8 V, self-test idle | at most 500 uW | 329 uW for the macro, 330 uW with the idle engine | tt | macro in transistors, extracted; engine from the flow's power report |
+| vmin (stretch), lowest supply with a passing pattern at tt | none | 1.2 V (fails at 1.1 V) | tt | whole macro in transistors, extracted |
+| model_agreement, model access against the transistor read at 1.5 V | at most 15% | 2.45% | sf | model against transistors, extracted |
+| bist_bench, wrong verdicts of the March C- bench over the model | 0 | 0 of 32 | | Icarus, model |
+| bist_reset, output bits unknown after reset | 0 | 0 | | Icarus, RTL |
+| bist_setup_slack, slow and fast Liberty, 5% derate | at least 0 ns | 3.97 ns | slow | routed engine, OpenSTA |
+| bist_hold_slack, the same | at least 0 ns | 0.142 ns | fast | routed engine, OpenSTA |
+| bist_route, violations after detailed routing | 0 | 0 | | OpenROAD |
+
+The engine's idle power is 1.3 uW at tt and 50 MHz (flow/bist.sh, report_power with the engine idle and its clock gated), and the macro's 329.1 uW is judged alone on its transistors.
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| read_access on transistors at 1.5 V (ns) | 5.77 | 7.36 | 4.91 | 6.24 | 5.86 |
+| the model at 1.5 V (ns) | 5.64 | 7.22 | 4.81 | 6.09 | 5.74 |
+| model_agreement (%) | 2.15 | 1.93 | 2.07 | 2.45 | 2.01 |
+| highest unselected wordline in the pattern (mV) | 16.4 | 6.6 | 20.9 | 6.6 | 24.0 |
+| least time from wwl falling to wbl falling in the pattern (ns) | 0.72 | 1.62 | 0.54 | 1.53 | 0.61 |
+
+The project's own rows guard the fixes of its design review (doc/design_review.rst):
+
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| sense_margin_0 and sense_margin_1, ref and rbl apart at sae, nominal cells, 1.5 V | at least 100 mV | 168 mV and 192 mV | ff and fs | transistors, extracted |
+| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 133 mV and 186 mV | ff and fs | transistors, schematic column 0 |
+| fill_step and data_step | at least 6 ns and 1.2 ns | 9.30 ns and 1.36 ns | ss and ff | schematic control and decoder |
+| wbl_hold, wbl_en falling after wwl | at least 0.2 ns | 0.38 ns | ff | schematic control and decoder |
+| address_walk, rows other than the addressed one that move | 0 | 0 | tt | schematic control and decoder |
+| test_mode, cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | | transistors, schematic column 0 |
+
+Four planted faults are caught in the same run: the high predecoder wired to the low address bits (address_walk), the last sae driver typed as inv_1 (read_access, 13.1 ns at ss), the MIM's top plate left off ref in the layout (LVS of the column pair), and one March element run upward (bist_bench, 2 wrong verdicts). Under the sae fault the model reads in 9.56 ns at ss instead of 7.22 ns, in a separate run of model_access on a patched copy.
+
+## Curves
+
+Each plot is drawn by the script named under it from the run named there. The runs were made on 2026-12-25.
+
+### Read waveform
+
+![Reads at ss](read_ss.png)
+
+Two reads at ss (1.5 V, -40 C) on the extracted column pair, from the column_read run of the sign-off above. Word 3 holds 0 and word 12 holds 1. rwl and rwl_replica rise together, tbl falls at twice a 0 cell's rate and fires sae, ref falls at half a 0 cell's rate, and the latch turns dout to 0 7.36 ns after the clock edge. The read of word 12 leaves rbl high and brings dout back to 1. Drawn by `python3 doc/plots.py build/signoff/sram16x16/spec/column_read/ss_vdd_1.5 doc/read_ss.png` after that sign-off.
+
+### Access time against supply
+
+![Access against supply](access_supply.png)
+
+Clock to dout at tt and ss from 1.5 V to 1.95 V, on transistors with the extracted pair and in the real-number model with parameters from block simulations at the same corner and supply (doc/access_supply.csv). The model is 2% to 3.2% fast at every point. The gap sits in the latch stage, which the model fires with a sharp sae (0.82 ns in the model against 0.93 ns on transistors at tt). Drawn by `python3 doc/access_supply.py`, which runs `signoff sim signoff/sram16x16.toml model_access --corner tt --at vdd=1.5,1.65,1.8,1.95` and the same at ss.
+
+### Write margin and latch offset
+
+![Mismatch histograms](mismatch.png)
+
+The write-0 and write-1 margins and the latch's input offset of the 30 mismatch samples at each corner, from the sign-off above. The rows judge the mean minus 3 sigma of each margin (at least 80 mV and 50 mV) and the sigma of the offset (at most 12 mV). Sample n uses the same seed at every corner, so the corners' histograms share their shape. Drawn by `python3 doc/plots.py histograms build/signoff/sram16x16/spec doc/mismatch.png` after that sign-off.
+
+### Standby current
+
+![Standby against temperature](standby_ff.png)
+
+Array standby at ff and 1.95 V from -40 C to 85 C, with every cell holding 0 and every output latch at 0, its leakier state (doc/standby_ff.csv). The whole-core figure is the standby bench, run with `signoff sim signoff/sram16x16.toml standby --corner ff --at temp=-40,0,27,55,85`. The split comes from one word of the array with each group on its own supply, simulated with the same corner header. At 85 C the sixteen sense latches take 2.14 uA, because their cross-coupled PMOS pair is LVT for a fast decision, the cells 0.59 uA, and the decoder, replica column and wa_bias about 1.01 uA. Row drivers, write drivers and the read ports take under 3 nA together. The 0.25 uA of margin to the 4 uA row is therefore best bought back in the latches, for example with a standard-threshold PMOS pair, should the leakage of a later corner grow. Drawn by `python3 doc/standby_split.py`.
+
+### Shmoo
+
+![Shmoo](shmoo.png)
+
+The real-number model over supply and clock period at tt and ss, with a 50% duty clock (doc/shmoo.csv, `make shmoo`, doc/model.md). A read passes when its latch decides right and dout is valid before the next edge. At 1.5 V the shortest passing period is 7.5 ns at tt and 9 ns at ss, set by the high phase of the clock: sae must fire before the precharge starts at the falling edge. The model does not model the write's timing, so the shmoo judges reads alone. The block runs at ss gave no parameters at 1.3 V and 1.4 V (grey), below the specified range.
+
+### Layout
+
+![Column pair](column_pair.png)
+
+The drawn column pair, column 0 and the replica column, from build/gds/column_pair.gds (`make plots`). The README gives its figures.
+
+
+## What was not simulated
+
+- Setup and hold times of the macro's inputs shorter than the benches' 5 ns and 15 ns.
+- The write path in the real-number model. A write takes no time there, and the shmoo judges reads only.
+- Noise. ngspice's devices are silent in transient, and no noise estimate was made for the latch, whose decision is limited by its offset (8.3 mV sigma at worst).
+- The model's read of a leaky 1 cell. The model starts its current at once, while the circuit needs about a nanosecond to empty the node between the read devices, so the model fails leaky 1 cells under code 01 from 0.075 of I0, far below the circuit (doc/model.md).
+- The engine's routed layout in DRC and LVS. The flow writes it, and signoff's checks of the engine are its bench, its reset test, its slack and its route violations.
+- The engine's timing with corner parasitics. Both corners take the flow's one extraction, and the 5% derate covers the wires.
+
