@@ -18,7 +18,7 @@ The array uses an asymmetric single-ended 8T cell. A cross-coupled pair is writt
 | test_wa | input | Write-assist step of the test mode. 0 in normal use. |
 | vdd, vss | supply | 1.5 V to 1.95 V. |
 
-dout powers up at 1 in every bit and the stored words are undefined at power-up.
+The contents of the cells and of dout are undefined at power-up. The model starts with every word at 0 and dout at 1 in every bit.
 
 ## Timing
 
@@ -46,7 +46,7 @@ fill    _______/'''''''''''''''''''\________________   fill step, then data step
 | wbl_en fall after wwl fall (ns) | at least 0.2 | 0.50 | 1.14 | 0.38 | 1.09 | 0.43 |
 | End of write to the next edge at 50 MHz (ns) | above 0 | 6.88 | 3.98 | 7.58 | 3.28 | 7.31 |
 
-Read access is taken on the extracted column pair at 1.5 V in every corner, the other figures at each corner's own supply (ss and sf at 1.5 V and -40 C, ff and fs at 1.95 V and 85 C, tt at 1.8 V and 27 C). The benches drive every input through a kit buffer 5 ns before the edge and hold it for 15 ns, so shorter setup and hold times were not simulated. The input registers are the kit's sky130_fd_sc_hd__dfxtp cells behind the macro's own clock buffers, which delay clk to them by 0.20 ns at ff and 0.75 ns at ss.
+Read access is taken on the extracted column pair at 1.5 V in every corner, the other figures at each corner's own supply (ss and sf at 1.5 V and -40 C, ff and fs at 1.95 V and 85 C, tt at 1.8 V and 27 C). The benches drive every input through a kit buffer 5 ns before the edge and hold it for 15 ns, so shorter setup and hold times were not simulated. The input registers are the kit's sky130_fd_sc_hd__dfxtp cells behind the macro's own clock buffers, which delay clk to them by about 0.2 ns at the kit's fast Liberty corner and 0.75 ns at its slow one (OpenSTA on a copy of the buffers and registers), and the engine's flow holds the macro's inputs 1 ns past the edge for that reason.
 
 ## Operating range
 
