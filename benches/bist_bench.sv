@@ -166,6 +166,20 @@ module bist_bench;
 
     // Engine idle: every macro pin follows the functional port, and a word written
     // through the port reads back through the model.
+    // clocks until done, at most DONE_LIMIT, with the functional port at random; start is
+    // released at the first falling edge unless hold_start
+    task automatic wait_done(input bit hold_start, output int cycles);
+        cycles = 0;
+        while (done !== 1'b1 && cycles < DONE_LIMIT) begin
+            @(negedge clk) begin
+                random_port();
+                if (!hold_start) start = 1'b0;
+            end
+            @(posedge clk) #1;
+            cycles++;
+        end
+    endtask
+
     task automatic passthrough(input string name, input logic [3:0] word, input logic [15:0] data);
         int mismatches = 0;
         logic [15:0] read_back;
@@ -229,11 +243,7 @@ module bist_bench;
 
         @(negedge clk) start = 1'b1;
         @(posedge clk) #1;
-        while (done !== 1'b1 && cycles < DONE_LIMIT) begin
-            @(negedge clk) random_port();
-            @(posedge clk) #1;
-            cycles++;
-        end
+        wait_done(1'b1, cycles);
         idle_port();
         watch_idle(length, detail, wrong);
         detail = {$sformatf("done %b pass %b after %0d cycles, ", done, pass, cycles), detail};
@@ -272,11 +282,7 @@ module bist_bench;
         rst_n = 1'b1;
 
         @(posedge clk) #1;
-        while (done !== 1'b1 && cycles < DONE_LIMIT) begin
-            @(negedge clk) random_port();
-            @(posedge clk) #1;
-            cycles++;
-        end
+        wait_done(1'b1, cycles);
         if (done !== 1'b1) begin
             wrong = 1;
             detail = $sformatf("done did not come within %0d cycles", DONE_LIMIT);
@@ -314,14 +320,7 @@ module bist_bench;
 
         start = 1'b1;
         @(posedge clk) #1;
-        while (done !== 1'b1 && cycles < DONE_LIMIT) begin
-            @(negedge clk) begin
-                random_port();
-                if (!hold_start) start = 1'b0;
-            end
-            @(posedge clk) #1;
-            cycles++;
-        end
+        wait_done(hold_start, cycles);
         idle_port();
 
         if (done !== 1'b1) begin

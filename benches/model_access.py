@@ -367,7 +367,7 @@ def latch_figures(table, supply):
 
 
 def parameters(folder, supply):
-    """Simulate the blocks in one ngspice run and return the model's parameters and the shown figures."""
+    """Simulate the blocks in three ngspice runs and return the model's parameters and the shown figures."""
     spice.run(spice.deck("model_access: read currents and sense latch", latch_deck(supply)), folder, "latch")
     # Control and pair run apart: together, at sf, their operating point took
     # ten times as long as the two alone.
