@@ -105,7 +105,7 @@ The table below was made by `python3 doc/ci_times.py build/signoff/sram16x16/spe
 | write_margin | 150 | 0.2 | 0.1 | 19.2 | 28.2 |
 | all | 492 | | | 142 | 150 |
 
-The three planted faults of signoff/sram16x16.toml took 268 s of wall time side by side: the predecoder fault reran address_walk at tt (4.4 minutes), the sae driver fault reran read_access at five corners (6.7 core-minutes), and the engine's fault reran bist_bench in seconds (`python3 doc/ci_times.py build/signoff/sram16x16/faults/sae_driver_small/run/spec build/signoff/sram16x16/faults/predecode_aliased/run/spec`). The drawn pair's DRC, LVS, extraction and layout fault took under 10 s. The whole of `.ci/run` took 1,754 s (29 minutes) of wall time and 152 minutes of user time (4.4 of system time), the set-up, sizing tables and unit tests included.
+The three planted faults of signoff/sram16x16.toml took 268 s of wall time side by side: the predecoder fault reran address_walk at tt (4.4 minutes), the sae driver fault reran read_access at five corners (6.7 core-minutes), and the engine's fault reran bist_bench in seconds (`python3 doc/ci_times.py build/signoff/sram16x16/faults/sae_driver_small/run/spec build/signoff/sram16x16/faults/predecode_aliased/run/spec`). The drawn pair's DRC, LVS, extraction and layout fault took under 10 s. The whole of `.ci/run` took 1,754 s (29 minutes) of wall time and 152 minutes of user time (4.4 of system time), the set-up, sizing tables and unit tests included. A second `.ci/run` on a fresh clone of commit 284654b, whose only changes to what CI runs are in the engine's testbench, gave the same figure for every row, 1,703 s of wall time, 149 minutes of user time and 4.3 of system time, 140 core-minutes of benches and 70 minutes for them on two cores (2026-12-25).
 
 ## Against the budget
 
