@@ -202,6 +202,7 @@ def idle_state(control="xsram.xcontrol", core="xsram.xcore"):
 def common(title, schedule):
     lines = [title, HEADER]
     lines += [
+        ".include $ROOT/spice/control.spice",
         ".include $ROOT/spice/decoder.spice",
         ".include $ROOT/spice/column.spice",
         ".include $ROOT/spice/core.spice",
@@ -350,6 +351,18 @@ def cell_contents(column_values, values, column="xcolumn"):
     return lines
 
 
+# Blocks around the drawn pair in the column read. A configuration that lists one
+# of them as a cell drops the deck's copy, and one that lists only the pair
+# simulates these schematics as the bench's own surroundings.
+SURROUNDINGS = [
+    f".include $ROOT/spice/{block}.spice"
+    for block in (
+        "bitcell", "precharge", "write_driver", "sense_latch", "replica_column",
+        "row_driver", "wa_bias", "control", "decoder",
+    )
+]
+
+
 def column_read_deck():
     """One column read through the real control, decoder and replica, with fifteen more latches on ref."""
     schedule = [
@@ -362,7 +375,7 @@ def column_read_deck():
     lines = [
         "column read: access time and sense margins on one column",
         HEADER,
-        ".include $ROOT/spice/decoder.spice",
+        *SURROUNDINGS,
         ".option num_threads=1",
         ".option method=gear",
         "",
