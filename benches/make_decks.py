@@ -158,23 +158,25 @@ def read_path_state(core="xsram.xcore", tbl="xsram.tbl", dout=1):
     return lines
 
 
+# Inner nodes of the kit cells are named as in their extracted layout, which drops
+# the bare SPICE's trailing #.
 # Nodes of the control block that start at vdd in the idle state (clock low,
 # done register in reset, no access). From 0 V the delay cells of the data
 # step hold wen high for about 0.5 ns, long enough to write the word that the
 # address registers happen to power up on, so their slow inner nodes start
 # where they settle. The wbl_en timing cells hold 0, as every write leaves them.
 CONTROL_HIGH = [
-    "xclk1.a_27_47#", "xclk2.a_110_47#", "xdclk.a_75_212#",
-    "xdone.a_27_47#", "xdone.a_1283_21#", "done_b",
-    "xrph.a_59_75#", "xpre.a_27_47#",
-    "xrenl.a_209_311#", "xrenl.a_109_93#", "xren.a_27_47#",
+    "xclk1.a_27_47", "xclk2.a_110_47", "xdclk.a_75_212",
+    "xdone.a_27_47", "xdone.a_1283_21", "done_b",
+    "xrph.a_59_75", "xpre.a_27_47",
+    "xrenl.a_209_311", "xrenl.a_109_93", "xren.a_27_47",
     "sae_mid",
-    "xfill.a_59_75#", "xfillb.a_27_47#",
-    "xdly1.a_49_47#", "xdly1.a_391_47#", "xdly2.a_49_47#", "xdly2.a_391_47#",
-    "xdly3.a_27_47#", "xdly3.a_390_47#", "xdly4.a_27_47#", "xdly4.a_390_47#",
-    "xwenl.a_68_297#", "xwenl.a_150_297#", "xwen.a_27_47#",
-    "xwhold.a_27_47#", "xwhold.a_299_93#",
-    "xwbll.a_68_297#", "xwbll.a_150_297#", "xwbl.a_27_47#",
+    "xfill.a_59_75", "xfillb.a_27_47",
+    "xdly1.a_49_47", "xdly1.a_391_47", "xdly2.a_49_47", "xdly2.a_391_47",
+    "xdly3.a_27_47", "xdly3.a_390_47", "xdly4.a_27_47", "xdly4.a_390_47",
+    "xwenl.a_68_297", "xwenl.a_150_297", "xwen.a_27_47",
+    "xwhold.a_27_47", "xwhold.a_299_93",
+    "xwbll.a_68_297", "xwbll.a_150_297", "xwbl.a_27_47",
 ] + [f"{driver}.{node}" for driver in ("xgo", "xgoload1", "xgoload2", "xgoload3", "xwrow") for node in ("rwl_b", "wwl_b", "ag")]
 CONTROL_HIGH += [f"xwcell{word}.qb" for word in range(pattern.WORDS)]
 
@@ -183,7 +185,7 @@ CONTROL_HIGH += [f"xwcell{word}.qb" for word in range(pattern.WORDS)]
 # write (ce_q and we_q at 1) before they have loaded the idle inputs.
 REGISTERS = [f"xra{bit}" for bit in range(4)] + ["xrce", "xrwe"] + [f"xrd{bit}" for bit in range(pattern.BITS)]
 REGISTERS += ["xrtr0", "xrtr1", "xrtwa"]
-REGISTER_HIGH = ["a_27_47#", "a_381_47#", "a_466_413#", "a_1059_315#"]
+REGISTER_HIGH = ["a_27_47", "a_381_47", "a_466_413", "a_1059_315"]
 CONTROL_HIGH += [f"{register}.{node}" for register in REGISTERS for node in REGISTER_HIGH]
 
 
