@@ -22,9 +22,9 @@ LOADED_ROWS = (5, 10)
 STOP_NS = access.edge_ns(READ_CYCLE) + 9
 
 SAVED = [
-    "clk", "vdd", "aq0", "ren", "wen", "pre_n", "sae", "fill", "wbl_en", "tbl", "rwl_replica",
-    "rwl5", "wwl5", "rwl10", "wwl10", "xcontrol.go",
-    "xdecoder.sel_low1", "xdecoder.sel_high1", "xdecoder.sel_low2", "xdecoder.sel_high2",
+    "clk", "vdd", "ren", "wen", "pre_n", "sae", "fill", "wbl_en", "tbl", "rwl_replica",
+    "rwl5", "wwl5", "rwl10", "wwl10",
+    "sel_low1", "sel_high1", "sel_low2", "sel_high2",
 ]
 
 
@@ -62,19 +62,19 @@ def figures(table):
     rwl_rise = edge("rwl10", True, read_edge)
     tbl_fall = edge("tbl", False, read_edge)
     sae_rise = edge("sae", True, read_edge)
-    aq_edge = edge("aq0", False, read_edge)
 
-    # Word 5 selects line 1 of each predecoder and word 10 line 2.
+    # Word 5 selects line 1 of each predecoder and word 10 line 2. The latches
+    # open once the write is over, and the selects settle before the read edge.
     ren_rise = edge("ren", True, read_edge)
     selects_settled = max(
-        edge("xdecoder.sel_low1", False, read_edge),
-        edge("xdecoder.sel_high1", False, read_edge),
-        edge("xdecoder.sel_low2", True, read_edge),
-        edge("xdecoder.sel_high2", True, read_edge),
+        edge("sel_low1", False, wwl_fall),
+        edge("sel_high1", False, wwl_fall),
+        edge("sel_low2", True, wwl_fall),
+        edge("sel_high2", True, wwl_fall),
     )
 
     return {
-        "t_aq_ns": aq_edge - read_edge,
+        "select_lead_ns": read_edge - selects_settled,
         "t_rwl_ns": rwl_rise - read_edge,
         "decode_margin_ns": ren_rise - selects_settled,
         "t_sae_after_tbl_ns": sae_rise - tbl_fall,

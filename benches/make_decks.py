@@ -158,35 +158,33 @@ def read_path_state(core="xsram.xcore", tbl="xsram.tbl", dout=1):
     return lines
 
 
-# Inner nodes of the kit cells are named as in their extracted layout, which drops
-# the bare SPICE's trailing #.
-# Nodes of the control block that start at vdd in the idle state (clock low,
-# done register in reset, no access). From 0 V the delay cells of the data
-# step hold wen high for about 0.5 ns, long enough to write the word that the
-# address registers happen to power up on, so their slow inner nodes start
-# where they settle. The wbl_en timing cells hold 0, as every write leaves them.
+# Nodes of the control block that start at vdd in the idle state (clock low, no
+# access). Inner nodes of the kit cells are named as in their extracted layout,
+# which drops the bare SPICE's trailing #. Each write leaves the data-step replica
+# holding 0, and the replica wwl path and its cells idle.
 CONTROL_HIGH = [
-    "xclk1.a_27_47", "xclk2.a_110_47", "xdclk.a_75_212",
-    "xdone.a_27_47", "xdone.a_1283_21", "done_b",
-    "xrph.a_59_75", "xpre.a_27_47",
-    "xrenl.a_209_311", "xrenl.a_109_93", "xren.a_27_47",
-    "sae_mid",
-    "xfill.a_59_75", "xfillb.a_27_47",
-    "xdly1.a_49_47", "xdly1.a_391_47", "xdly2.a_49_47", "xdly2.a_391_47",
-    "xdly3.a_27_47", "xdly3.a_390_47", "xdly4.a_27_47", "xdly4.a_390_47",
-    "xwenl.a_68_297", "xwenl.a_150_297", "xwen.a_27_47",
-    "xwhold.a_27_47", "xwhold.a_299_93",
-    "xwbll.a_68_297", "xwbll.a_150_297", "xwbl.a_27_47",
-] + [f"{driver}.{node}" for driver in ("xgo", "xgoload1", "xgoload2", "xgoload3", "xwrow") for node in ("rwl_b", "wwl_b", "ag")]
-CONTROL_HIGH += [f"xwcell{word}.qb" for word in range(pattern.WORDS)]
+    "xclkf.a_110_47", "xclk1.a_27_47", "xclk2.a_110_47", "clk_n", "sae_mid",
+    "xwen.a_27_47", "fill_over", "xfillb.a_27_47", "write_reset_b",
+    "xwhold.a_27_47", "xwhold.a_299_93", "xwbll.a_68_297", "xwbl.a_27_47",
+    "rep_qb", "rep_zero", "rep_zero_late",
+] + [f"{driver}.{node}" for driver in ("xwrow", "xreprow") for node in ("rwl_b", "wwl_b", "ag")]
+CONTROL_HIGH += [f"xwcell{word}.qb" for word in range(pattern.WORDS - 1)]
 
 # Every register starts holding 0 with its clock low and its input low. Left
-# to themselves they power up at 1, and the first clock edge then fires a
-# write (ce_q and we_q at 1) before they have loaded the idle inputs.
-REGISTERS = [f"xra{bit}" for bit in range(4)] + ["xrce", "xrwe"] + [f"xrd{bit}" for bit in range(pattern.BITS)]
-REGISTERS += ["xrtr0", "xrtr1", "xrtwa"]
-REGISTER_HIGH = ["a_27_47", "a_381_47", "a_466_413", "a_1059_315"]
-CONTROL_HIGH += [f"{register}.{node}" for register in REGISTERS for node in REGISTER_HIGH]
+# to themselves they power up at 1, and the first clock edge then fires a write
+# before they have loaded the idle inputs. The input latches are transparent
+# while the clock is low and need no start level.
+REGISTER_HIGH = {
+    "dfxtp_1": ["a_27_47", "a_381_47", "a_466_413", "a_1059_315"],
+    "dfrtp_1": ["a_27_47", "a_448_47", "a_543_47", "a_1283_21"],
+}
+REGISTERS = {
+    "dfxtp_1": [f"xrd{bit}" for bit in range(pattern.BITS)],
+    "dfrtp_1": ["xrwrite"],
+}
+CONTROL_HIGH += [
+    f"{register}.{node}" for kind, names in REGISTERS.items() for register in names for node in REGISTER_HIGH[kind]
+]
 
 
 def idle_state(control="xsram.xcontrol", core="xsram.xcore"):
@@ -273,7 +271,7 @@ def power_deck(schedule):
 
 ROWS = [f"{kind}{word}" for kind in ("rwl", "wwl", "vga") for word in range(pattern.WORDS)]
 CONTROL_INPUTS = ["clk", "ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(pattern.BITS)]
-CONTROL_OUTPUTS = [f"aq{bit}" for bit in range(4)] + [f"dq{bit}" for bit in range(pattern.BITS)] + [
+CONTROL_OUTPUTS = generate.selects() + [f"dq{bit}" for bit in range(pattern.BITS)] + [
     "test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en",
 ]
 REPLICA = "xreplica rwl_replica pre_n test_ref_q0 test_ref_q1 ref tbl vdd 0 replica_column"
@@ -291,7 +289,7 @@ def one_column(column_cell="column", replica=(REPLICA,)):
     lines = [
         "vdd vdd 0 {vdd}",
         f"xcontrol {' '.join(CONTROL_INPUTS)} {' '.join(STILL)} tbl {' '.join(CONTROL_OUTPUTS)} vdd 0 control",
-        f"xdecoder aq0 aq1 aq2 aq3 ren wen wal {' '.join(ROWS)} rwl_replica vdd 0 decoder",
+        f"xdecoder {' '.join(generate.selects())} ren wen wal {' '.join(ROWS)} rwl_replica vdd 0 decoder",
         "xassist test_wa_q wal vdd 0 wa_bias",
     ]
     if column_cell == "column_pair":
@@ -412,6 +410,14 @@ def column_read_deck():
         "let sense0_mv = (ref0 - rbl0) * 1e3",
         "let sense1_mv = (rbl1 - ref1) * 1e3",
         "print access0_ns access1_ns access_ns sense0_mv sense1_mv",
+        "* stages of the read of 0, each from the previous one's 50% point",
+        f"meas tran row0 when v(rwl{ZERO_WORD})=$&half rise=1 td={zero_edge:g}n",
+        f"meas tran timing0 when v(tbl)=$&half fall=1 td={zero_edge:g}n",
+        "let stage_rwl_ns = (row0 - clock0) * 1e9",
+        "let stage_tbl_ns = (timing0 - row0) * 1e9",
+        "let stage_sae_ns = (sense0 - timing0) * 1e9",
+        "let stage_dout_ns = (data0 - sense0) * 1e9",
+        "print stage_rwl_ns stage_tbl_ns stage_sae_ns stage_dout_ns",
         "* excursions past the rails over the three reads, in mV above vdd and below vss",
         "let supply = v(vdd)[0]",
     ]
@@ -439,7 +445,7 @@ def column_read_deck():
 def standby_deck():
     """Array, decoder and replica idle on their own supply, every input held low by a kit buffer."""
     core = (
-        [f"aq{bit}" for bit in range(4)] + [f"dq{bit}" for bit in range(pattern.BITS)]
+        generate.selects() + [f"dq{bit}" for bit in range(pattern.BITS)]
         + ["test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en", "tbl"]
         + [f"dout{bit}" for bit in range(pattern.BITS)]
     )

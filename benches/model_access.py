@@ -49,8 +49,7 @@ TBL_LOW = 0.5
 def control_block():
     """Control and decoder with their loads, read of word 3, as the control_timing bench drives them."""
     schedule = [access.Access("read", ZERO_WORD)]
-    # control comes with the cell netlist, so only the decoder and replica are included
-    lines = [line for line in access.control_and_decoder(ROOT) if not line.endswith("/spice/control.spice")]
+    lines = access.control_and_decoder(ROOT)
     lines += [""] + access.drivers(schedule)
     lines += ["", "* row lines with wire, and a row of cells on word 3"]
     for word in range(access.WORDS):
@@ -392,6 +391,14 @@ def transistor_read(folder):
     text = make_decks.column_read_deck()
     title, body = text.split("\n", 1)
     body = re.sub(r"\$ROOT\b", str(ROOT), body)
+
+    # The deck reads the blocks around the pair itself. Those that come with the
+    # cell netlist are dropped, as signoff drops them from a plain deck.
+    listed = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    body = "\n".join(
+        line for line in body.splitlines()
+        if not (line.startswith(".include") and pathlib.Path(line.split()[1]).stem in listed)
+    )
     figures = spice.run(spice.deck(title, body), folder, "column_read")
     return model.transistor_access(figures), figures
 

@@ -12,16 +12,17 @@ WORDS = 16
 BITS = 16
 
 ADDRESS_PINS = [f"a{bit}" for bit in range(4)]
+SELECTS = [f"sel_low{line}" for line in range(4)] + [f"sel_high{line}" for line in range(4)]
 DATA_PINS = [f"d{bit}" for bit in range(BITS)]
 INPUT_PINS = ["ce", "we"] + ADDRESS_PINS + DATA_PINS + ["test_ref0", "test_ref1", "test_wa"]
 
 CONTROL_PORTS = (
     ["clk", "ce", "we"] + ADDRESS_PINS + DATA_PINS + ["test_ref0", "test_ref1", "test_wa", "tbl"]
-    + [f"aq{bit}" for bit in range(4)] + [f"dq{bit}" for bit in range(BITS)]
+    + SELECTS + [f"dq{bit}" for bit in range(BITS)]
     + ["test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en", "vdd", "vss"]
 )
 DECODER_PORTS = (
-    [f"aq{bit}" for bit in range(4)] + ["ren", "wen", "wal"]
+    SELECTS + ["ren", "wen", "wal"]
     + [f"rwl{word}" for word in range(WORDS)] + [f"wwl{word}" for word in range(WORDS)]
     + [f"vga{word}" for word in range(WORDS)] + ["rwl_replica", "vdd", "vss"]
 )

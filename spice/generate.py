@@ -129,9 +129,13 @@ def column_pair():
     return "\n".join(lines)
 
 
+def selects():
+    return buses("sel_low", 4) + buses("sel_high", 4)
+
+
 def core_ports():
     return (
-        buses("aq", 4)
+        selects()
         + buses("dq", BITS)
         + ["test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en", "tbl"]
         + buses("dout", BITS)
@@ -144,7 +148,7 @@ def core():
     lines = [HEADER, f".subckt core {' '.join(core_ports())}", ""]
     lines += [
         "* rows",
-        f"xdecoder {' '.join(buses('aq', 4))} ren wen wal {' '.join(rows)} rwl_replica vdd vss decoder",
+        f"xdecoder {' '.join(selects())} ren wen wal {' '.join(rows)} rwl_replica vdd vss decoder",
         "xassist test_wa_q wal vdd vss wa_bias",
         "",
         "* column 0 and the replica column, drawn",
@@ -179,7 +183,7 @@ def top_ports():
 
 
 def control_outputs():
-    return buses("aq", 4) + buses("dq", BITS) + [
+    return selects() + buses("dq", BITS) + [
         "test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en",
     ]
 

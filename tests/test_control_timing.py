@@ -36,16 +36,15 @@ def synthetic_table():
     time_ns = numpy.arange(0, 56, 0.01)
     columns = {
         "v(clk)": signal(time_ns, False, [10, 20, 30, 40, 50]),
-        "v(aq0)": signal(time_ns, True, [50.9]),
         "v(wwl5)": signal(time_ns, False, [31.5, 44.0]),
         "v(fill)": signal(time_ns, False, [31.4, 40.5]),
         "v(wbl_en)": signal(time_ns, False, [31.45, 44.4]),
         "v(rwl10)": signal(time_ns, False, [52.2, 53.8]),
         "v(ren)": signal(time_ns, False, [51.9, 53.4]),
-        "v(xdecoder.sel_low1)": signal(time_ns, False, [31.0, 51.3]),
-        "v(xdecoder.sel_high1)": signal(time_ns, False, [31.0, 51.4]),
-        "v(xdecoder.sel_low2)": signal(time_ns, False, [51.5]),
-        "v(xdecoder.sel_high2)": signal(time_ns, False, [51.35]),
+        "v(sel_low1)": signal(time_ns, False, [26.0, 47.0]),
+        "v(sel_high1)": signal(time_ns, False, [26.0, 47.1]),
+        "v(sel_low2)": signal(time_ns, False, [47.2]),
+        "v(sel_high2)": signal(time_ns, False, [47.05]),
         "v(tbl)": signal(time_ns, True, [52.6]),
         "v(sae)": signal(time_ns, False, [53.0]),
     }
@@ -57,9 +56,9 @@ def synthetic_table():
 def test_figures_from_known_edges():
     figures = load_bench().figures(synthetic_table())
     expected = {
-        "t_aq_ns": 0.9,
+        "select_lead_ns": 2.8,
         "t_rwl_ns": 2.2,
-        "decode_margin_ns": 0.4,
+        "decode_margin_ns": 4.7,
         "t_sae_after_tbl_ns": 0.4,
         "fill_ns": 9.0,
         "data_ns": 3.5,
@@ -79,7 +78,7 @@ def test_wbl_en_falling_first_gives_a_negative_hold():
 def test_late_select_sets_the_decode_margin():
     table = synthetic_table()
     time_ns = table["time"] * 1e9
-    table["v(xdecoder.sel_high1)"] = signal(time_ns, False, [31.0, 52.1])
+    table["v(sel_high1)"] = signal(time_ns, False, [26.0, 52.1])
     assert load_bench().figures(table)["decode_margin_ns"] == pytest.approx(-0.2, abs=2e-3)
 
 
