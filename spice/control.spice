@@ -93,7 +93,8 @@ cw_wen wen vss 8f
 * The fill ends at the falling edge in normal use. With test_wa set it ends a fixed
 * chain after the write starts, so the screen does not move with the tester's clock.
 * Each half of the chain is cleared by write_go, so it is empty before the next write.
-xtf1 write_go vss vss vdd vdd test_fill1 sky130_fd_sc_hd__clkdlybuf4s50_1  $ 1.3 ns a cell at ss, 0.4 ns at ff
+xtfs write_go test_wa_q vss vss vdd vdd test_fill0 sky130_fd_sc_hd__and2_1  $ idle in normal use
+xtf1 test_fill0 vss vss vdd vdd test_fill1 sky130_fd_sc_hd__clkdlybuf4s50_1  $ 1.3 ns a cell at ss, 0.4 ns at ff
 xtf2 test_fill1 vss vss vdd vdd test_fill2 sky130_fd_sc_hd__clkdlybuf4s50_1
 xtf3 test_fill2 vss vss vdd vdd test_fill3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xtfa test_fill3 write_go vss vss vdd vdd test_fill_half sky130_fd_sc_hd__and2_1

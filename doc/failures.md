@@ -52,6 +52,16 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Decode-done recovery.** No failure was seen, but the decode-done register's reset was released at the same moment as its clock edge. The reset now comes from the first clock buffer, so it is released earlier.
 
+**Read access missed once the kit's cells carried their layout.** With the kit's standard cells simulated from their extracted layout in both configurations, column_read at ss gave 8.32 ns against 8 ns (`signoff sim signoff/sram16x16.toml column_read --corner ss`, and the same on signoff/column_pair.toml, 2026-12-25). clk to rwl took 3.41 ns, because the read wordline waited for two clock buffers, the decode-done register, copies of the predecode gate and of the row driver, and2, and3b and buf_8. The address is now decoded in the low phase and held in latches from the rising edge, and the clock gates the read wordline through one and3_4. clk to rwl fell to 1.53 ns and the read to 6.40 ns at ss. Doubling the rwl pull-up of the row driver to 12 um brought the read to 6.09 ns.
+
+**ren through a nor2_4.** A first cut kept edge-triggered registers for the selects and a read register whose Q_N went with sae into a nor2_4. The flops took 0.9 to 1.0 ns from clk_fast at ss, and the nor2_4's series PMOS raised ren in 0.73 ns into the seventeen row gates, so the read still took 7.72 ns at ss. The latches and the and3_4 replaced them.
+
+**Write ended 0.44 ns before the next edge at sf.** With the kit's cells from layout, the chain of delay cells that timed the data step took 5.89 ns at sf. The data step now ends once a replica cell in the control, written 1 in the fill step and 0 in the data step by its own write driver, has flipped, and a dlygate4sd3 later. control_timing gives a data step of 4.13 ns at sf and 3.30 ns at ss, and the write ends 3.29 and 3.89 ns before the next edge (`signoff sim signoff/sram16x16.toml control_timing --corner sf` and `--corner ss`, 2026-12-25).
+
+**Selects searched after the read edge.** control_timing looked for the select edges after the read's clock edge and stopped with "no falling crossing", because the latched selects now settle before the edge. It searches from the fall of the write's wordline and prints how long before the edge they settled (select_lead_ns).
+
+**test_wa wrote its weak cell at ss.** With the test-mode fill step timed by seven clkdlybuf4s50 cells, the fill lasted 10.36 ns at ss and the data step after it 3.5 ns, during which wbl stays high for a 1 and the assist stays partly on. The 50 mV cell had 13.9 ns and flipped just as its wordline fell, so test_mode missed one case at ss (`signoff sim signoff/sram16x16.toml test_mode --corner ss`, 2026-12-25). The old control gave 9.30 ns of fill and 3.11 ns of data step. With six cells the weak cell stays 0 and the 3 sigma slow cell writes.
+
 ## Sign-off runs
 
 **Out of memory.** A whole-macro ngspice run holds about 3 GB. In the first full sign-off, five macro_pattern runs, power, standby and vmin's five supplies side by side ran at once on a 24 GB machine, and the kernel killed the sf pattern run and the standby run. vmin now runs its supplies one after another, and CI runs signoff with seven jobs at most.
