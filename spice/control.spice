@@ -141,7 +141,7 @@ xrepn2 rep_q rep_qb rep_vga vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 a
 xrepp2 rep_q rep_qb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrepa rep_q wwl_replica rep_wbl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrepz rep_qb vss vss vdd vdd rep_zero sky130_fd_sc_hd__buf_1
-xrepd rep_zero vss vss vdd vdd rep_zero_late sky130_fd_sc_hd__dlygate4sd3_1  $ keeps the data step at 1.2 ns or more at ff
+xrepd rep_zero vss vss vdd vdd rep_zero_late sky130_fd_sc_hd__clkdlybuf4s50_1  $ keeps the data step at 1.2 ns or more at ff; dlygate4sd3 took 3.7 ns at 1.2 V
 * Reset only while wwl_replica is up, so the pulse ends once the write is over.
 xwrst fill_over rep_zero_late wwl_replica vss vss vdd vdd write_reset_b sky130_fd_sc_hd__nand3_1
 
