@@ -7,7 +7,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from measure import pattern  # noqa: E402
+from measure import access, pattern  # noqa: E402
 from spice import generate  # noqa: E402
 
 EDGE_NS = 0.2
@@ -437,46 +437,54 @@ def column_read_deck():
 
 
 def standby_deck():
-    """Array, decoder and replica idle on their own supply, every input held low by a kit buffer."""
-    core = (
-        [f"aq{bit}" for bit in range(4)] + [f"dq{bit}" for bit in range(pattern.BITS)]
-        + ["test_ref_q0", "test_ref_q1", "test_wa_q", "ren", "wen", "pre_n", "sae", "fill", "wbl_en", "tbl"]
-        + [f"dout{bit}" for bit in range(pattern.BITS)]
-    )
-    held = core[:-1 - pattern.BITS]
+    """The whole macro idle with the clock held low, the core and the control each on its own supply."""
+    core = generate.core_ports()[:-2]
+    control = {name: name for name in access.CONTROL_PORTS}
+    control["vdd"], control["vss"] = "vdd_control", "0"
+    pins = [name for name in access.CONTROL_PORTS if name in access.INPUT_PINS]
     lines = [
-        "standby: array current with wordlines low and read bitlines precharged, after settling",
+        "standby: core and control current with the clock low, wordlines low and read bitlines precharged",
         HEADER,
+        ".include $ROOT/spice/control.spice",
         ".include $ROOT/spice/decoder.spice",
         ".include $ROOT/spice/column.spice",
         ".include $ROOT/spice/core.spice",
         *OPTIONS,
         "",
         "vdd vdd 0 {vdd}",
+        "vcontrol vdd_control 0 {vdd}",
         f"xcore {' '.join(core)} vdd 0 core",
+        "xcontrol " + " ".join(control[name] for name in access.CONTROL_PORTS) + " control",
         "",
-        "* the idle levels of the control block, from kit buffers on their own supply",
+        "* pins held low by kit buffers on their own supply",
         "vdrive vdrive 0 {vdd}",
+        "xclk 0 0 0 vdrive vdrive clk sky130_fd_sc_hd__clkbuf_4",
     ]
-    for pin in held:
+    for pin in pins:
         lines.append(f"x{pin} 0 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__buf_1")
     lines += [""] + outputs_loaded()
     lines += ["", "* start without an operating point"]
     # The hold latches keep dout at 0, their leakier state (3.74 against 2.30 uA for
     # the whole core at ff, 85 C), and cells holding 0 leak more than cells holding 1.
-    lines += initial_state(0, "xcore") + read_path_state("xcore", "tbl", dout=0) + [""]
+    lines += initial_state(0, "xcore") + read_path_state("xcore", "tbl", dout=0)
+    lines += idle_state("xcontrol", "xcore") + [""]
     early, late = STANDBY_NS - 2 * STANDBY_WINDOW_NS, STANDBY_NS - STANDBY_WINDOW_NS
     lines += [
-        ".save i(vdd) v(vdd)",
+        ".save i(vdd) i(vcontrol) v(vdd)",
         f".tran {STANDBY_STEP_NS:g}n {STANDBY_NS:g}n 0 {STANDBY_MAX_STEP_NS:g}n uic",
         ".control",
         "run",
         "rusage all",
         f"meas tran array avg i(vdd) from={late:g}n to={STANDBY_NS:g}n",
         f"meas tran before avg i(vdd) from={early:g}n to={late:g}n",
+        f"meas tran control avg i(vcontrol) from={late:g}n to={STANDBY_NS:g}n",
+        f"meas tran control_before avg i(vcontrol) from={early:g}n to={late:g}n",
         "let idd_ua = -array * 1e6",
+        "let control_idd_ua = -control * 1e6",
+        "let macro_idd_ua = idd_ua + control_idd_ua",
         "let drift_pct = (before - array) / array * 100",
-        "print idd_ua drift_pct",
+        "let macro_drift_pct = (before + control_before - array - control) / (array + control) * 100",
+        "print idd_ua control_idd_ua macro_idd_ua drift_pct macro_drift_pct",
         ".endc",
         ".end",
         "",
