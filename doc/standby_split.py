@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Standby current against temperature at ff, whole core and its split, for the datasheet."""
+"""Standby current at ff against temperature, and where it is dissipated, device by device."""
 
 import argparse
+import collections
+import concurrent.futures
 import csv
+import os
 import pathlib
 import re
 import subprocess
@@ -14,53 +17,23 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from measure import spice  # noqa: E402
-
 TEMPS = [-40, 0, 27, 55, 85]
-WORDS = 16
-BITS = 16
+PARAMS = ("id", "vds", "vbs", "ibd", "ibs")
+FIGURES = ("idd_ua", "control_idd_ua", "macro_idd_ua")
+PRINTS_PER_LINE = 5
 
-# One word of the array with each group on its own supply: sixteen cells
-# holding 0 (the standby deck's contents), their read ports through the
-# precharge devices that hold rbl, the word's row driver and sixteen write
-# drivers, and the sixteen sense latches with their output latches at dout = 0
-# (ref sits on the read ports' supply, where its precharge holds it). Every
-# control input sits at its idle level, as in the standby deck,
-# which also starts from .ic levels and settles for 20 us.
-WORD = """
-.option num_threads=1
-vcells cells 0 {{vdd}}
-vports ports 0 {{vdd}}
-vrow row 0 {{vdd}}
-vwrite write 0 {{vdd}}
-vlatch latch 0 {{vdd}}
-xrow 0 0 0 0 0 row rwl wwl vga row 0 row_driver
-{bits}
-.control
-tran 20n 20u uic
-meas tran cells avg i(vcells) from=18u to=20u
-meas tran ports avg i(vports) from=18u to=20u
-meas tran row avg i(vrow) from=18u to=20u
-meas tran write avg i(vwrite) from=18u to=20u
-meas tran latch avg i(vlatch) from=18u to=20u
-meas tran q_high max v(xcell0.q) from=18u to=20u
-let cells_ua = -cells * 1e6
-let ports_ua = -ports * 1e6
-let row_ua = -row * 1e6
-let write_ua = -write * 1e6
-let latch_ua = -latch * 1e6
-print cells_ua ports_ua row_ua write_ua latch_ua q_high
-.endc
-"""
-
-BIT = """xcell{i} wbl{i} rbl{i} wwl rwl vga cells 0 bitcell
-xprecharge{i} 0 rbl{i} ports precharge
-xwrite{i} 0 0 0 wbl{i} write 0 write_driver
-.ic v(xcell{i}.q)=0 v(xcell{i}.qb)={{vdd}}
-xsense{i} rbl{i} ports 0 dout{i} latch 0 sense_latch
-.ic v(xsense{i}.s_n)={{vdd}} v(xsense{i}.r_n)={{vdd}} v(xsense{i}.q)=0 v(xsense{i}.qb)={{vdd}} v(dout{i})=0"""
+# groups of the plot and of the CSV, first match wins
+GROUPS = [
+    ("latch dout buffers", lambda label: label.startswith("column xsense.xbuf")),
+    ("latch hold stages", lambda label: re.match(r"column xsense\.x(q|set|rst)", label) is not None),
+    ("latch comparators", lambda label: label.startswith("column xsense.")),
+    ("cells", lambda label: label.startswith("column xcell.")),
+    ("column periphery", lambda label: label.startswith("column ")),
+    ("row drivers", lambda label: re.match(r"decoder x(row|dummy)\.", label) is not None),
+    ("predecoders", lambda label: label.startswith("decoder ")),
+    ("replica column and wa_bias", lambda label: label.split()[0] in ("replica_column", "wa_bias")),
+    ("control", lambda label: label.startswith("control ")),
+]
 
 
 class SplitError(RuntimeError):
@@ -78,37 +51,272 @@ def figure(text, name):
         raise SplitError(f"{name} = {values[-1]} is not a number") from None
 
 
-def header(deck_text):
-    """The corner lines that signoff put at the top of a deck, through its supply parameter."""
-    lines = []
-    for line in deck_text.splitlines():
-        lines.append(line)
-        if line.startswith(".param vdd="):
-            return "\n".join(lines)
-    raise SplitError("the deck has no .param vdd line")
+def statements(text):
+    """Netlist statements with continuations joined and comments dropped, lower case as ngspice reads them."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise SplitError("a continuation line opens the netlist")
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [line.lower().split() for line in joined]
 
 
-def split(core_ua, word):
-    """Whole-array figures from one word's currents; what the four groups leave is 'other'."""
-    groups = {
-        "cells": WORDS * word["cells_ua"],
-        "read_ports": WORDS * word["ports_ua"],
-        "row_drivers": WORDS * word["row_ua"],
-        "write_drivers": word["write_ua"],
-        "sense_latches": word["latch_ua"],
-    }
-    # A group may return a trace of current through a node that it shares with
-    # another (rbl and ref), but never more than 1 nA or 1% of the core.
-    for name, value in groups.items():
-        if value < -max(0.001, 0.01 * core_ua):
-            raise SplitError(f"{name} draws {value:.4g} uA, below zero")
-    groups["other"] = core_ua - sum(groups.values())
-    return groups
+def parse(texts):
+    """Subcircuits by name (ports, instance lines) and the top-level instance lines of a deck."""
+    subckts, top, current = {}, [], None
+    for text in texts:
+        in_control = False
+        for tokens in statements(text):
+            word = tokens[0]
+            if word == ".control":
+                in_control = True
+            elif word == ".endc":
+                in_control = False
+            elif in_control:
+                continue
+            elif word == ".subckt":
+                current = tokens[1]
+                subckts[current] = ([token for token in tokens[2:] if "=" not in token], [])
+            elif word == ".ends":
+                current = None
+            elif word.startswith("x"):
+                (subckts[current][1] if current else top).append(tokens)
+    return subckts, top
 
 
-def core_runs(out, temps):
-    folder = out / "core"
-    command = ["signoff", "sim", "-j", "3", "--out", str(folder), "signoff/sram16x16.toml", "standby",
+def instance(tokens):
+    """Name, nets, subcircuit and parameters of an x line."""
+    plain = [token for token in tokens if "=" not in token]
+    values = dict(token.split("=", 1) for token in tokens if "=" in token)
+    return plain[0], plain[1:-1], plain[-1], values
+
+
+def is_mosfet(name):
+    return name.startswith("sky130_fd_pr__") and ("fet_" in name)
+
+
+def flatten(subckts, top, roots):
+    """Every kit MOSFET under the named top-level instances, as (path, model, nets, values, cell).
+
+    cell is the path and name of the kit standard cell that holds the device, or None.
+    """
+    devices = []
+
+    def walk(tokens, path, mapping, cell):
+        name, nets, model, values = instance(tokens)
+        nets = [mapping.get(net, ".".join(path + [net])) for net in nets]
+        here = path + [name]
+        if is_mosfet(model):
+            devices.append((here, model, nets, values, cell))
+            return
+        if model.startswith("sky130_fd_pr__cap_"):
+            return
+        if model not in subckts:
+            raise SplitError(f"{'.'.join(here)}: no subcircuit {model}")
+        ports, body = subckts[model]
+        if len(ports) != len(nets):
+            raise SplitError(f"{'.'.join(here)}: {model} has {len(ports)} ports, not {len(nets)}")
+        inner = dict(zip(ports, nets))
+        if cell is None and model.startswith("sky130_fd_sc_"):
+            cell = (".".join(here), model)
+        for line in body:
+            walk(line, here, inner, cell)
+
+    found = set()
+    for tokens in top:
+        if tokens[0] in roots:
+            found.add(tokens[0])
+            walk(tokens, [], {}, None)
+    missing = set(roots) - found
+    if missing:
+        raise SplitError(f"no instance {', '.join(sorted(missing))} in the deck")
+    return devices
+
+
+def vector(path, model):
+    return f"@m.{'.'.join(path)}.m{model}"
+
+
+def pair_names(schematic_text, subckts):
+    """Schematic names of the extracted pair's devices.
+
+    A device is matched on model, size, gate and channel nets. The extraction splits
+    wide devices into fingers and names the inner nets of stacks on its own, so a
+    device left over takes the first schematic device of its model and gate whose
+    channel nets hold its named ones. Drawn dummies stay unnamed.
+    """
+    if "column_pair" not in subckts:
+        return {}
+    schematic = parse([schematic_text])[0]["column_pair"][1]
+    pool, every = collections.defaultdict(list), []
+    for tokens in schematic:
+        name, nets, model, values = instance(tokens)
+        if not is_mosfet(model):
+            continue
+        pool[key(nets, model, values)].append(name)
+        every.append((name, model, nets[1], {nets[0], nets[2]}))
+    names, left = {}, []
+    for tokens in subckts["column_pair"][1]:
+        name, nets, model, values = instance(tokens)
+        if not is_mosfet(model):
+            continue
+        matches = pool.get(key(nets, model, values))
+        if matches:
+            names[name] = matches.pop(0)
+        else:
+            left.append((name, model, nets))
+    for name, model, nets in left:
+        named = {net for net in (nets[0], nets[2]) if not net.startswith("net_")}
+        if set(nets[:3]) <= {"vss", "0"}:
+            continue
+        for candidate, other_model, gate, channel in every:
+            if other_model == model and gate == nets[1] and named <= channel:
+                names[name] = candidate
+                break
+    return names
+
+
+def key(nets, model, values):
+    drain, gate, source = nets[:3]
+    return model, gate, frozenset((drain, source)), float(values["w"]), float(values["l"])
+
+
+def label(path, model, cell, names):
+    """The device's block and its name in the block, with array indices dropped from instance names.
+
+    A kit standard cell counts as one device.
+    """
+    if cell is not None:
+        cell_path, cell_name = cell
+        tokens = cell_path.split(".")
+        inside = [re.sub(r"\d+", "", token) for token in tokens[1:]]
+        name = " ".join(filter(None, [".".join(inside), f"({cell_name.replace('sky130_fd_sc_hd__', '')})"]))
+        return block_of(tokens), name
+    if len(path) > 2 and path[1] == "xpair":
+        schematic = names.get(path[2])
+        if schematic is None:
+            return "column", f"drawn device {path[2]} ({model.replace('sky130_fd_pr__', '')})"
+        parts = re.split(r"_(?=x)", schematic)
+        block = "replica_column" if parts[0] == "xreplica" else "column"
+        if block == "replica_column":
+            parts = parts[1:]
+        return block, ".".join([re.sub(r"\d+", "", part) for part in parts[:-1]] + [parts[-1]])
+    inside = [re.sub(r"\d+", "", token) for token in path[2:-1]] + [path[-1]]
+    if path[0] == "xcontrol":
+        inside = [re.sub(r"\d+", "", token) for token in path[1:-1]] + [path[-1]]
+    return block_of(path), ".".join(inside)
+
+
+def owner(path, cell, names):
+    """What counts as one device: a kit cell, a schematic device (all its drawn fingers) or an instance."""
+    if cell is not None:
+        return cell[0]
+    if len(path) > 2 and path[1] == "xpair" and path[2] in names:
+        return "xpair." + names[path[2]]
+    return ".".join(path)
+
+
+def block_of(path):
+    if path[0] == "xcontrol":
+        return "control"
+    if len(path) > 1 and path[1].startswith("xcolumn"):
+        return "column"
+    return {"xdecoder": "decoder", "xassist": "wa_bias"}.get(path[1] if len(path) > 1 else "", path[0])
+
+
+def power(values):
+    """Power a device takes, in W: channel and both junctions. Every term is passive in standby."""
+    vbd = values["vbs"] - values["vds"]
+    return abs(values["vds"] * values["id"]) + abs(vbd * values["ibd"]) + abs(values["vbs"] * values["ibs"])
+
+
+def supply(deck):
+    match = re.search(r"^\.param vdd=(\S+)\s*$", deck, re.M)
+    if not match:
+        raise SplitError("the deck has no .param vdd line")
+    return float(match.group(1))
+
+
+def device_deck(deck, devices):
+    """The bench's deck with every device's parameters printed at the end of the transient."""
+    queries = [f"{vector(path, model)}[{param}]" for path, model, *_ in devices for param in PARAMS]
+    prints = [
+        "print " + " ".join(queries[start:start + PRINTS_PER_LINE])
+        for start in range(0, len(queries), PRINTS_PER_LINE)
+    ]
+    lines = deck.splitlines()
+    try:
+        end = lines.index(".endc")
+    except ValueError:
+        raise SplitError("the deck has no .control block") from None
+    return "\n".join(lines[:end] + prints + lines[end:]) + "\n"
+
+
+def read_values(text, devices):
+    """Each device's parameters from the printed lines; a device that printed nothing fails."""
+    printed = {}
+    for match in re.finditer(r"^(@m\.\S+)\[(\w+)\]\s*=\s*(\S+)\s*$", text, re.M):
+        try:
+            printed[(match.group(1), match.group(2))] = float(match.group(3))
+        except ValueError:
+            raise SplitError(f"{match.group(1)}[{match.group(2)}] = {match.group(3)} is not a number") from None
+    values = []
+    for path, model, *_ in devices:
+        name = vector(path, model)
+        try:
+            values.append({param: printed[(name, param)] for param in PARAMS})
+        except KeyError as missing:
+            raise SplitError(f"{name} printed no {missing.args[0][1]}") from None
+    return values
+
+
+def split(devices, values, vdd, names):
+    """Current at vdd that each device dissipates, in uA, summed by block and device name."""
+    table = {}
+    for (path, model, nets, _, cell), value in zip(devices, values):
+        block, name = label(path, model, cell, names)
+        row = table.setdefault((block, name), {"ua": 0.0, "owners": set(), "top": None})
+        share = power(value) / vdd * 1e6
+        row["ua"] += share
+        row["owners"].add(owner(path, cell, names))
+        if row["top"] is None or share > row["top"][0]:
+            row["top"] = (share, abs(value["vds"]), abs(value["id"]) * 1e9)
+    return table
+
+
+def check_closure(table, supplies, tolerance=0.01, floor_ua=0.002):
+    """The devices of each supply must account for its current, within 1% or 2 nA.
+
+    The floor is there for ngspice's gmin, which no device reports. It carries 1.1 to
+    1.7 nA a supply at every temperature, which is most of the core at -40 C.
+    """
+    for blocks, measured in supplies:
+        total = sum(row["ua"] for (block, _), row in table.items() if block in blocks)
+        if abs(total - measured) > max(floor_ua, tolerance * abs(measured)):
+            raise SplitError(f"devices of {', '.join(sorted(blocks))} dissipate {total:.4g} uA, "
+                             f"the supply gives {measured:.4g} uA")
+
+
+def grouped(table):
+    sums = {name: 0.0 for name, _ in GROUPS}
+    for (block, name), row in table.items():
+        text = f"{block} {name}"
+        group = next((group for group, test in GROUPS if test(text)), None)
+        if group is None:
+            raise SplitError(f"{text} belongs to no group")
+        sums[group] += row["ua"]
+    return sums
+
+
+def bench_runs(out, temps):
+    folder = out / "bench"
+    command = ["signoff", "sim", "-j", "2", "--out", str(folder), "signoff/sram16x16.toml", "standby",
                "--corner", "ff", "--at", "temp=" + ",".join(str(temp) for temp in temps)]
     print(" ".join(command))
     subprocess.run(command, cwd=ROOT, check=True)
@@ -119,41 +327,61 @@ def core_runs(out, temps):
         if len(matches) != 1:
             raise SplitError(f"{len(matches)} standby run folders for {temp} C")
         runs[temp] = matches[0]
-    return runs
+    return folder, runs
 
 
-def word_run(run, out, temp):
-    deck = header((run / "run.sp").read_text())
-    deck += f"\n.include {run / 'cells.spice'}\n"
-    deck += WORD.format(bits="\n".join(BIT.format(i=i) for i in range(BITS)))
-    folder = out / f"word_{temp}"
-    text = f"* standby split, one word, ff, {temp} C\n{deck}\n.end\n"
-    names = ("cells_ua", "ports_ua", "row_ua", "write_ua", "latch_ua", "q_high")
-    figures = spice.run(text, folder, "word")
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise SplitError(f"the word run at {temp} C printed no {', '.join(missing)}")
-    if figures["q_high"] > 0.1:
-        raise SplitError(f"cell 0 does not hold 0 at {temp} C (q = {figures['q_high']:.3f} V)")
-    return figures
+def device_run(spinit, run, out, temp):
+    deck = (run / "run.sp").read_text()
+    subckts, top = parse([deck, (run / "cells.spice").read_text()])
+    devices = flatten(subckts, top, ["xcore", "xcontrol"])
+    names = pair_names((ROOT / "spice" / "column_pair.spice").read_text(), subckts)
+    folder = out / f"devices_{temp}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("cells.spice",):
+        (folder / name).write_text((run / name).read_text())
+    (folder / "run.sp").write_text(device_deck(deck, devices))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(spinit)))
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0 or re.search(r"(?im)^\s*error\b", output):
+        raise SplitError(f"ngspice failed on {folder / 'run.sp'}")
+    vdd = supply(deck)
+    figures = {name: figure(output, name) for name in FIGURES}
+    table = split(devices, read_values(output, devices), vdd, names)
+    check_closure(table, [({"column", "replica_column", "decoder", "wa_bias"}, figures["idd_ua"]),
+                          ({"control"}, figures["control_idd_ua"])])
+    return figures, table
+
+
+def write_devices(table, path, temp):
+    total = sum(row["ua"] for row in table.values())
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# generated by doc/standby_split.py; each device's dissipation over vdd, ff, 1.95 V, {temp} C\n")
+        writer = csv.writer(handle)
+        writer.writerow(["block", "device", "count", "ua", "share_pct", "largest_ua", "largest_vds_v", "largest_id_na"])
+        for (block, name), row in sorted(table.items(), key=lambda item: -item[1]["ua"]):
+            share, vds, current = row["top"]
+            writer.writerow([block, name, len(row["owners"]), f"{row['ua']:.4f}", f"{100 * row['ua'] / total:.2f}",
+                             f"{share:.5f}", f"{vds:.3f}", f"{current:.4f}"])
 
 
 def plot(rows, output):
     temps = [row["temp"] for row in rows]
-    names = ["cells", "read_ports", "row_drivers", "write_drivers", "sense_latches", "other"]
-    labels = ["cells", "read ports", "row drivers", "write drivers", "sense latches", "decoder, replica, wa_bias"]
+    names = [name for name, _ in GROUPS]
     figure_, (linear, logarithmic) = plt.subplots(1, 2, figsize=(9, 3.4))
-    linear.stackplot(temps, [[max(row[name], 0.0) for row in rows] for name in names], labels=labels, alpha=0.85)
+    linear.stackplot(temps, [[row[name] for row in rows] for name in names], labels=names, alpha=0.85)
     for axis in (linear, logarithmic):
-        axis.plot(temps, [row["core_ua"] for row in rows], "k.-", label="whole core (standby bench)")
+        axis.plot(temps, [row["macro_ua"] for row in rows], "k.-", label="macro (standby bench)")
+        axis.plot(temps, [row["core_ua"] for row in rows], "k.:", label="core alone (the row's figure)")
         axis.axhline(4.0, color="r", linestyle="--", linewidth=1, label="limit, 4 uA")
         axis.set_xlabel("temperature (C)")
         axis.set_ylabel("standby current (uA)")
         axis.grid(alpha=0.3, which="both")
     logarithmic.set_yscale("log")
-    linear.legend(fontsize=7, loc="upper left")
-    linear.set_title("ff, 1.95 V: split by block", fontsize=9)
-    logarithmic.set_title("ff, 1.95 V: whole core", fontsize=9)
+    linear.legend(fontsize=6, loc="upper left")
+    linear.set_title("ff, 1.95 V: split by device group", fontsize=9)
+    logarithmic.set_title("ff, 1.95 V: macro and core", fontsize=9)
     figure_.tight_layout()
     figure_.savefig(output, dpi=90)
 
@@ -163,6 +391,7 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "standby_split"))
     parser.add_argument("--plot-only", action="store_true", help="redraw the PNG from the CSV")
     parser.add_argument("--csv", default=str(ROOT / "doc" / "standby_ff.csv"))
+    parser.add_argument("--devices", default=str(ROOT / "doc" / "standby_devices.csv"))
     parser.add_argument("--png", default=str(ROOT / "doc" / "standby_ff.png"))
     options = parser.parse_args()
     out = pathlib.Path(options.out)
@@ -173,15 +402,25 @@ def main():
         plot(rows, options.png)
         return 0
 
-    runs = core_runs(out, TEMPS)
+    folder, runs = bench_runs(out, TEMPS)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {temp: pool.submit(device_run, folder / "spice", runs[temp], out, temp) for temp in TEMPS}
+        results = {temp: job.result() for temp, job in jobs.items()}
+
     rows = []
     for temp in TEMPS:
-        core_ua = figure((runs[temp] / "run.log").read_text(), "idd_ua")
-        word = word_run(runs[temp], out, temp)
-        rows.append({"temp": temp, "core_ua": core_ua, **split(core_ua, word)})
+        bench = (runs[temp] / "run.log").read_text()
+        figures, table = results[temp]
+        for name in FIGURES:
+            if abs(figure(bench, name) - figures[name]) > 1e-4 * abs(figure(bench, name)):
+                raise SplitError(f"the device run at {temp} C gave {name} {figures[name]:.5g} "
+                                 f"against the bench's {figure(bench, name):.5g}")
+        rows.append({"temp": temp, "macro_ua": figures["macro_idd_ua"], "core_ua": figures["idd_ua"],
+                     "control_ua": figures["control_idd_ua"], **grouped(table)})
+    write_devices(results[TEMPS[-1]][1], options.devices, TEMPS[-1])
 
     with open(options.csv, "w", newline="") as handle:
-        handle.write("# generated by doc/standby_split.py; standby bench and one-word split at ff, 1.95 V\n")
+        handle.write("# generated by doc/standby_split.py; standby bench and its split by device group at ff, 1.95 V\n")
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
         for row in rows:
@@ -197,6 +436,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SplitError, spice.SimulationError, subprocess.CalledProcessError, OSError) as error:
+    except (SplitError, subprocess.CalledProcessError, OSError) as error:
         print(f"standby_split: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,6 @@
 # sram16x16 datasheet
 
-sram16x16 is a synchronous single-port SRAM macro for SKY130 that stores sixteen words of sixteen bits. It reads and writes at 50 MHz from 1.5 V to 1.95 V over -40 C to 85 C, and draws under 4 uA in standby at the fast corner. It is built for the packet buffer of a low-power radio SoC. A March C- self-test engine and a margin test mode let a production tester find weak cells, and a real-number SystemVerilog model stands in for the macro in SoC simulation.
+sram16x16 is a synchronous single-port SRAM macro for SKY130 that stores sixteen words of sixteen bits. It reads and writes at 50 MHz from 1.5 V to 1.95 V over -40 C to 85 C, and in standby at the fast corner and 85 C its core draws 3.75 uA and the whole macro 4.03 uA. It is built for the packet buffer of a low-power radio SoC. A March C- self-test engine and a margin test mode let a production tester find weak cells, and a real-number SystemVerilog model stands in for the macro in SoC simulation.
 
 The array uses an asymmetric single-ended 8T cell. A cross-coupled pair is written through one access device on a single write bitline (wbl), and a two-device read stack discharges the read bitline (rbl), so a read never disturbs the stored value. Each word shares a write-assist device under the inverter that drives the write node, and the device turns off while that word is written. Reads are timed by a replica column and sensed by a StrongARM latch in each column, against a reference bitline (ref) that the replica column discharges at half a cell's rate. The README has the block diagram.
 
@@ -165,7 +165,23 @@ The write-0 and write-1 margins and the latch's input offset of the 30 mismatch 
 
 ![Standby against temperature](standby_ff.png)
 
-Array standby at ff and 1.95 V from -40 C to 85 C, with every cell holding 0 and every output latch at 0, its leakier state (doc/standby_ff.csv). The whole-core figure is the standby bench, run with `signoff sim signoff/sram16x16.toml standby --corner ff --at temp=-40,0,27,55,85`. The split comes from one word of the array with each group on its own supply, simulated with the same corner header. At 85 C the sixteen sense latches take 2.14 uA, because their cross-coupled PMOS pair is LVT for a fast decision, the cells 0.59 uA, and the decoder, replica column and wa_bias about 1.01 uA. Row drivers, write drivers and the read ports take under 3 nA together. The 0.25 uA of margin to the 4 uA row is therefore best bought back in the latches, for example with a standard-threshold PMOS pair, should the leakage of a later corner grow. Drawn by `python3 doc/standby_split.py`.
+Standby at ff and 1.95 V from -40 C to 85 C, with the clock held low, every register holding 0, every cell holding 0 and every output latch at 0, the leakier state of both (doc/standby_ff.csv). The standby bench holds the whole macro, with the control on a supply of its own. The row judges idd_ua, the core alone, and the bench prints the control's current as control_idd_ua and their sum as macro_idd_ua. The curves come from `signoff sim signoff/sram16x16.toml standby --corner ff --at temp=-40,0,27,55,85` on 2026-12-25, with the extracted column pair and the kit cells from their extracted layout. At 85 C the core drew 3.75 uA and the control 0.28 uA, 4.03 uA for the macro.
+
+The split is by device. doc/standby_split.py reruns each deck of that run and prints the drain current, junction currents and voltages of every MOSFET at the end of the transient. Each device is charged with the power it dissipates over the supply voltage, so a stack shares its current by the voltage that each device holds, and the charges add up to the two supply currents. The script fails if they miss by more than 1% or 2 nA (ngspice's gmin carries 1 to 2 nA that no device reports). doc/standby_devices.csv lists every device at 85 C, and the largest are:
+
+| Device | Block | Count | Each (nA) | All (uA) |
+|---|---|---|---|---|
+| xbufp, dout buffer PMOS, 2.0/0.15 regular VT | sense_latch | 16 | 90 | 1.44 |
+| xdsel_low1p to 3p and xdsel_high1p to 3p, predecode line driver PMOS, 4/0.15 | decoder | 6 | 138 | 0.83 |
+| xn1, inverter-1 NMOS, 1.5/0.15 LVT | bitcell | 256 | 2.3 | 0.58 |
+| xqpb, hold-latch PMOS on qb, 0.84/0.15 | sense_latch | 16 | 35 | 0.56 |
+| xpsel_low0a, 0b and xpsel_high0a, 0b, predecode NAND PMOS, 1/0.15 | decoder | 4 | 49 | 0.20 |
+| xpip, sel_done driver PMOS, 4/0.15 | control | 1 | 138 | 0.14 |
+| xsetp and xrstp, isolation inverter PMOS, 0.42/0.15 | sense_latch | 32 | 3.6 | 0.11 |
+| xsaep, first sae stage PMOS, 2/0.15 | control | 1 | 90 | 0.09 |
+| xn1 of the sixteen wbl_en replica cells | control | 16 | 2.3 | 0.04 |
+
+Every other device takes 0.03 uA together, the kit cells of the control 0.013 uA of it. Each device above is off with the full supply across it: the predecoder lines and sel_done sit low for address 0, and dout, q and the cells' q sit at 0. The StrongARM stage itself leaks almost nothing. s_n, r_n, fp and fn sit at vdd, so the cross-coupled PMOS have no voltage across them, and the tail holds 1.56 V with its gate at 0 V and draws 0.13 nA. An earlier version of this section put 2.14 uA into the latches' cross-coupled PMOS. That was the current of the whole latch supply, and it flows in the output stages. Drawn by `python3 doc/standby_split.py`.
 
 ### Shmoo
 
