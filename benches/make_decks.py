@@ -27,11 +27,12 @@ PATTERN_STEP_NS = 0.2
 # From the start without an operating point, the array current settles to
 # 0.02% of its operating-point value in 20 us at tt, but only to 6% in the
 # first 220 ns, because stack and junction nodes charge by leakage alone.
-# The quiet array takes 20 ns steps.
+# The quiet macro takes 40 ns steps, which gave the same currents to six
+# digits at ff as 20 ns steps in 55% of the time.
 STANDBY_NS = 20000.0
 STANDBY_WINDOW_NS = 2000.0
-STANDBY_STEP_NS = 10.0
-STANDBY_MAX_STEP_NS = 20.0
+STANDBY_STEP_NS = 20.0
+STANDBY_MAX_STEP_NS = 40.0
 
 
 def pin_levels(schedule):

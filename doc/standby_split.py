@@ -290,11 +290,11 @@ def split(devices, values, vdd, names):
     return table
 
 
-def check_closure(table, supplies, tolerance=0.01, floor_ua=0.002):
-    """The devices of each supply must account for its current, within 1% or 2 nA.
+def check_closure(table, supplies, tolerance=0.01, floor_ua=0.003):
+    """The devices of each supply must account for its current, within 1% or 3 nA.
 
-    The floor is there for ngspice's gmin, which no device reports. It carries 1.1 to
-    1.7 nA a supply at every temperature, which is most of the core at -40 C.
+    The floor is there for ngspice's gmin, which no device reports. It carried 1.1 to
+    1.7 nA a supply at ff from -40 C to 85 C and 2.2 nA in the core at ss, 85 C.
     """
     for blocks, measured in supplies:
         total = sum(row["ua"] for (block, _), row in table.items() if block in blocks)

@@ -125,12 +125,12 @@ def test_closure_fails_when_the_devices_miss_the_supply_current():
         standby_split.check_closure(table, [({"column", "decoder"}, 3.0)])
     with pytest.raises(standby_split.SplitError):
         standby_split.check_closure(table, [({"control"}, 0.4)])
-    # a small supply may miss by 2 nA, not by 3
-    standby_split.check_closure(table, [({"control"}, 0.2015)])
+    # a small supply may miss by 3 nA, not by 4
+    standby_split.check_closure(table, [({"control"}, 0.2025)])
     with pytest.raises(standby_split.SplitError):
-        standby_split.check_closure(table, [({"control"}, 0.203)])
+        standby_split.check_closure(table, [({"control"}, 0.204)])
     with pytest.raises(standby_split.SplitError):
-        standby_split.check_closure(table, [({"control"}, 0.197)])
+        standby_split.check_closure(table, [({"control"}, 0.196)])
 
 
 def test_labels_of_the_drawn_pair_and_the_columns():

@@ -22,7 +22,11 @@ The registers need their own levels. Left to themselves they power up at 1 in a 
 
 An `.ic` that names a node which no longer exists is ignored by ngspice with a warning (`IC on non-existent node`). benches/pattern_check.py and benches/vmin.py fail the run on that warning, so a renamed net can't leave part of the macro undefined. The drawn column pair keeps the net names of its schematic (xcell3_q, xsense_q, xwrite_wbl_b), and only those names are used on xpair.
 
-Standby is the exception that needs time to settle. From the uic start its array current reaches the operating-point value only after several microseconds, because stack and junction nodes charge by leakage alone (6% high after 220 ns at tt, 40% at ss). The standby deck holds the core's inputs at their idle levels with kit buffers, leaves the control block out and runs 20 us in 20 ns steps. It prints drift_pct, the change between the last two 2 us windows, which was 0.005% at tt and 0.04% at ss.
+Standby is the exception that needs time to settle. From the uic start its array current reaches the operating-point value only after several microseconds, because stack and junction nodes charge by leakage alone (6% high after 220 ns at tt, 40% at ss). The standby deck holds the whole macro with the clock low, the control on a supply of its own and the control's idle state from benches/make_decks.py, and runs 20 us in 40 ns steps. It prints drift_pct, the change of the core's current between the last two 2 us windows, which was 0.005% at tt and 0.04% at ss with 20 ns steps.
+
+### Standby with the control
+
+Adding the control to the standby deck took the run from 33 to 48 s of ngspice time at ff (`rusage all`: expansion 6.9 and 9.8 s, transient 26.1 and 37.9 s). Steps of up to 40 ns instead of 20 ns bring it back to 28 s (expansion 7.5 s, transient 19.7 s), and gave the same figures at ff to six digits (idd_ua 3.74788 and 3.747878 uA, macro_idd_ua 4.0271 uA in both) and at ss to 0.01% (idd_ua 0.076662 and 0.076656 uA, drift_pct 0.030% in both). Each was run with `signoff sim -j 1 signoff/sram16x16.toml standby --corner CORNER` on 2026-12-25, two runs side by side, and `signoff sim` took 38 s of wall time against 36 s for the deck without the control. The bench's cost in CI stays near 0.6 core-minutes.
 
 ### Solver
 

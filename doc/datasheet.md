@@ -167,7 +167,7 @@ The write-0 and write-1 margins and the latch's input offset of the 30 mismatch 
 
 Standby at ff and 1.95 V from -40 C to 85 C, with the clock held low, every register holding 0, every cell holding 0 and every output latch at 0, the leakier state of both (doc/standby_ff.csv). The standby bench holds the whole macro, with the control on a supply of its own. The row judges idd_ua, the core alone, and the bench prints the control's current as control_idd_ua and their sum as macro_idd_ua. The curves come from `signoff sim signoff/sram16x16.toml standby --corner ff --at temp=-40,0,27,55,85` on 2026-12-25, with the extracted column pair and the kit cells from their extracted layout. At 85 C the core drew 3.75 uA and the control 0.28 uA, 4.03 uA for the macro.
 
-The split is by device. doc/standby_split.py reruns each deck of that run and prints the drain current, junction currents and voltages of every MOSFET at the end of the transient. Each device is charged with the power it dissipates over the supply voltage, so a stack shares its current by the voltage that each device holds, and the charges add up to the two supply currents. The script fails if they miss by more than 1% or 2 nA (ngspice's gmin carries 1 to 2 nA that no device reports). doc/standby_devices.csv lists every device at 85 C, and the largest are:
+The split is by device. doc/standby_split.py reruns each deck of that run and prints the drain current, junction currents and voltages of every MOSFET at the end of the transient. Each device is charged with the power it dissipates over the supply voltage, so a stack shares its current by the voltage that each device holds, and the charges add up to the two supply currents. The script fails if they miss by more than 1% or 3 nA (ngspice's gmin carries 1 to 2 nA that no device reports). doc/standby_devices.csv lists every device at 85 C, and the largest are:
 
 | Device | Block | Count | Each (nA) | All (uA) |
 |---|---|---|---|---|

@@ -78,7 +78,7 @@ A later run of the same decks (commit 33774cb) took 143 core-minutes, so runs of
 
 **Standby split by block.** The first split of the standby current ran one word of the array with each group on its own supply, and put 2.14 of the core's 3.75 uA at ff, 85 C into the sense latches, which the datasheet then blamed on their LVT cross-coupled PMOS. Those devices hold no voltage in standby, because s_n, r_n, fp and fn all sit at vdd. doc/standby_split.py now charges every MOSFET of the standby deck with the power that it dissipates, and the latches' current sits in the dout buffer PMOS (1.44 uA) and the hold stages (0.67 uA).
 
-**Device split short at -40 C.** The first run of the device split missed the core's 7.7 nA at -40 C by 1.6 nA and stopped. The gap is ngspice's gmin, which no device reports, and it is 1.1 to 1.7 nA a supply at every temperature. The check now allows 2 nA or 1%, whichever is larger.
+**Device split short at -40 C.** The first run of the device split missed the core's 7.7 nA at -40 C by 1.6 nA and stopped. The gap is ngspice's gmin, which no device reports, and it is 1.1 to 1.7 nA a supply at every temperature at ff and 2.2 nA in the core at ss. The check now allows 3 nA or 1%, whichever is larger.
 
 **A 1 read in column 0 collapsed at the latch.** With the schematic of the column pair, which carries no wire load, the kickback of the latch's input pair pulled column 0's rbl from 1.90 V to 1.09 V at sae, below ref at 1.15 V, and the tt pattern gave 0 or 1 bit errors depending on the solver and the start. The configuration now simulates the extracted pair, whose rbl carries its 15.9 fF of wire, and the pattern gives 0 bit errors at tt and ss (`signoff sim -j 1 signoff/sram16x16.toml macro_pattern --corner tt` and `--corner ss`, 2026-12-25).
 
