@@ -80,6 +80,8 @@ A later run of the same decks (commit 33774cb) took 143 core-minutes, so runs of
 
 **Device split short at -40 C.** The first run of the device split missed the core's 7.7 nA at -40 C by 1.6 nA and stopped. The gap is ngspice's gmin, which no device reports, and it is 1.1 to 1.7 nA a supply at every temperature at ff and 2.2 nA in the core at ss. The check now allows 3 nA or 1%, whichever is larger.
 
+**Control standby at ss.** With the control in the standby deck, the control drew 3.0 uA at ss, 1.95 V, 85 C against 0.28 uA at ff (`signoff sim signoff/sram16x16.toml standby --corner ss`, 2026-12-25). The device split puts 2.99 uA of it in the two dlygate4sd3_1 cells of the data step, 1.5 uA in each one's pfet_01v8_hvt of 0.42/0.5 um, which is off with its gate at vdd. That is the bin whose BSIM4 parameters the kit gets wrong at ss (the HVT PMOS bins note above), and signoff runs with model checks off. The standby row is judged at ff alone, so it is not affected, but a standby figure at ss is not to be trusted while the control holds dlygate4sd3.
+
 **A 1 read in column 0 collapsed at the latch.** With the schematic of the column pair, which carries no wire load, the kickback of the latch's input pair pulled column 0's rbl from 1.90 V to 1.09 V at sae, below ref at 1.15 V, and the tt pattern gave 0 or 1 bit errors depending on the solver and the start. The configuration now simulates the extracted pair, whose rbl carries its 15.9 fF of wire, and the pattern gives 0 bit errors at tt and ss (`signoff sim -j 1 signoff/sram16x16.toml macro_pattern --corner tt` and `--corner ss`, 2026-12-25).
 
 ## Model and self-test logic
