@@ -51,7 +51,9 @@ xqbna qb set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xqbnb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dout buffer
-* 2.0/1.0 gives a 0.17 ns 20-80 % rise into 20 fF at ss 1.5 V
-xbufp dout qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The PMOS is HVT because it holds the full supply whenever dout is low, and a
+* regular-VT 2.0/0.15 leaked 90 nA a column in standby at ff, 85 C.
+* 2.8 wide keeps sae to dout within 0.05 ns of the regular device at ss 1.5 V.
+xbufp dout qb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18
 xbufn dout qb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sense_latch

@@ -1,6 +1,6 @@
 # sram16x16 datasheet
 
-sram16x16 is a synchronous single-port SRAM macro for SKY130 that stores sixteen words of sixteen bits. It reads and writes at 50 MHz from 1.5 V to 1.95 V over -40 C to 85 C, and in standby at the fast corner and 85 C its core draws 3.75 uA and the whole macro 4.03 uA. It is built for the packet buffer of a low-power radio SoC. A March C- self-test engine and a margin test mode let a production tester find weak cells, and a real-number SystemVerilog model stands in for the macro in SoC simulation.
+sram16x16 is a synchronous single-port SRAM macro for SKY130 that stores sixteen words of sixteen bits. It reads and writes at 50 MHz from 1.5 V to 1.95 V over -40 C to 85 C, and draws 2.7 uA in standby at the fast corner and 85 C, control included. It is built for the packet buffer of a low-power radio SoC. A March C- self-test engine and a margin test mode let a production tester find weak cells, and a real-number SystemVerilog model stands in for the macro in SoC simulation.
 
 The array uses an asymmetric single-ended 8T cell. A cross-coupled pair is written through one access device on a single write bitline (wbl), and a two-device read stack discharges the read bitline (rbl), so a read never disturbs the stored value. Each word shares a write-assist device under the inverter that drives the write node, and the device turns off while that word is written. Reads are timed by a replica column and sensed by a StrongARM latch in each column, against a reference bitline (ref) that the replica column discharges at half a cell's rate. The README has the block diagram.
 
@@ -137,6 +137,8 @@ The project's own rows guard the fixes of its design review (doc/design_review.r
 | address_walk, rows other than the addressed one that move | 0 | 0 | tt | schematic control and decoder |
 | test_mode, cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | | transistors, schematic column 0 |
 
+The standby bench also prints the whole macro's standby, control included, which the project's row macro_standby judges against the same 4 uA at ff, 1.95 V and 85 C. It was 4.03 uA before the dout buffer of the sense latch became HVT and 2.68 uA after it, with the extracted pair still holding the old buffer (Standby current below). The row has not yet been through a sign-off run.
+
 Four planted faults are caught in the same run: the high predecoder wired to the low address bits (address_walk), the last sae driver typed as inv_1 (read_access, 13.1 ns at ss), the MIM's top plate left off ref in the layout (LVS of the column pair), and one March element run upward (bist_bench, 2 wrong verdicts). Under the sae fault the model reads in 9.56 ns at ss instead of 7.22 ns, in a separate run of model_access on a patched copy.
 
 ## Curves
@@ -165,7 +167,7 @@ The write-0 and write-1 margins and the latch's input offset of the 30 mismatch 
 
 ![Standby against temperature](standby_ff.png)
 
-Standby at ff and 1.95 V from -40 C to 85 C, with the clock held low, every register holding 0, every cell holding 0 and every output latch at 0, the leakier state of both (doc/standby_ff.csv). The standby bench holds the whole macro, with the control on a supply of its own. The row judges idd_ua, the core alone, and the bench prints the control's current as control_idd_ua and their sum as macro_idd_ua. The curves come from `signoff sim signoff/sram16x16.toml standby --corner ff --at temp=-40,0,27,55,85` on 2026-12-25, with the extracted column pair and the kit cells from their extracted layout. At 85 C the core drew 3.75 uA and the control 0.28 uA, 4.03 uA for the macro.
+Standby at ff and 1.95 V from -40 C to 85 C, with the clock held low, every register holding 0, every cell holding 0 and every output latch at 0, the leakier state of both (doc/standby_ff.csv). The standby bench holds the whole macro, with the control on a supply of its own. The row judges idd_ua, the core alone, and the bench prints the control's current as control_idd_ua and their sum as macro_idd_ua. The curves come from `signoff sim signoff/sram16x16.toml standby --corner ff --at temp=-40,0,27,55,85` on 2026-12-25, with the extracted column pair and the kit cells from their extracted layout, before the dout buffer of the sense latch became HVT (below). At 85 C the core drew 3.75 uA and the control 0.28 uA, 4.03 uA for the macro.
 
 The split is by device. doc/standby_split.py reruns each deck of that run and prints the drain current, junction currents and voltages of every MOSFET at the end of the transient. Each device is charged with the power it dissipates over the supply voltage, so a stack shares its current by the voltage that each device holds, and the charges add up to the two supply currents. The script fails if they miss by more than 1% or 3 nA (ngspice's gmin carries 1 to 2 nA that no device reports). doc/standby_devices.csv lists every device at 85 C, and the largest are:
 
@@ -182,6 +184,10 @@ The split is by device. doc/standby_split.py reruns each deck of that run and pr
 | xn1 of the sixteen wbl_en replica cells | control | 16 | 2.3 | 0.04 |
 
 Every other device takes 0.03 uA together, the kit cells of the control 0.013 uA of it. Each device above is off with the full supply across it: the predecoder lines and sel_done sit low for address 0, and dout, q and the cells' q sit at 0. The StrongARM stage itself leaks almost nothing. s_n, r_n, fp and fn sit at vdd, so the cross-coupled PMOS have no voltage across them, and the tail holds 1.56 V with its gate at 0 V and draws 0.13 nA. An earlier version of this section put 2.14 uA into the latches' cross-coupled PMOS. That was the current of the whole latch supply, and it flows in the output stages. Drawn by `python3 doc/standby_split.py`.
+
+The dout buffer's PMOS is now an HVT device of 2.8/0.15 um, in place of the regular-VT 2.0/0.15 um one, and leaks 0.02 nA instead of 90 nA. The drawn column pair still holds the old buffer until its layout is redrawn, and until then no bench that holds the extracted pair can run, because the pair's extraction no longer matches its schematic. We therefore reran the standby deck of the run above by hand (ff, 1.95 V, 85 C, 2026-12-25) with the new latch in columns 1 to 15 and the old one in the extracted pair. The core drew 2.40 uA and the macro 2.68 uA. The pair's old buffer took 0.10 uA of that, so the redrawn macro should draw about 2.58 uA.
+
+The wider HVT device is slower to pull dout up and loads qb more. The latch's delay from sae to dout, taken on column 1 with dout loaded as in the macro (a kit buffer and 18 fF) in a hand rerun of the column_read deck at ss, went from 0.992 to 1.020 ns for a 0 and from 0.712 to 0.747 ns for a 1. The latch_offset bench's own delay figure grew by 0.012 to 0.047 ns over its 30 samples at ss and by 0.008 to 0.018 ns at ff, and the offset did not move (sigma 6.46 mV at ss and 8.00 mV at ff, before and after, `signoff sim signoff/sram16x16.toml latch_offset --corner ss --samples 30`).
 
 ### Shmoo
 
