@@ -465,8 +465,9 @@ def standby_deck():
         lines.append(f"x{pin} 0 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__buf_1")
     lines += [""] + outputs_loaded()
     lines += ["", "* start without an operating point"]
-    # The hold latches keep dout at 0, their leakier state (3.74 against 2.30 uA for
-    # the whole core at ff, 85 C), and cells holding 0 leak more than cells holding 1.
+    # The hold latches keep dout at 0, and cells holding 0 leak more than cells
+    # holding 1. With a regular-VT dout buffer, dout at 0 gave 3.74 against 2.30 uA
+    # for the core at ff, 85 C. With the HVT buffer the two states leak alike.
     lines += initial_state(0, "xcore") + read_path_state("xcore", "tbl", dout=0)
     lines += idle_state("xcontrol", "xcore") + [""]
     early, late = STANDBY_NS - 2 * STANDBY_WINDOW_NS, STANDBY_NS - STANDBY_WINDOW_NS

@@ -185,7 +185,7 @@ The split is by device. doc/standby_split.py reruns each deck of that run and pr
 
 Every other device takes 0.03 uA together, the kit cells of the control 0.013 uA of it. Each device above is off with the full supply across it: the predecoder lines and sel_done sit low for address 0, and dout, q and the cells' q sit at 0. The StrongARM stage itself leaks almost nothing. s_n, r_n, fp and fn sit at vdd, so the cross-coupled PMOS have no voltage across them, and the tail holds 1.56 V with its gate at 0 V and draws 0.13 nA. An earlier version of this section put 2.14 uA into the latches' cross-coupled PMOS. That was the current of the whole latch supply, and it flows in the output stages. Drawn by `python3 doc/standby_split.py`.
 
-The dout buffer's PMOS is now an HVT device of 2.8/0.15 um, in place of the regular-VT 2.0/0.15 um one, and leaks 0.02 nA instead of 90 nA. The drawn column pair still holds the old buffer until its layout is redrawn, and until then no bench that holds the extracted pair can run, because the pair's extraction no longer matches its schematic. We therefore reran the standby deck of the run above by hand (ff, 1.95 V, 85 C, 2026-12-25) with the new latch in columns 1 to 15 and the old one in the extracted pair. The core drew 2.40 uA and the macro 2.68 uA. The pair's old buffer took 0.10 uA of that, so the redrawn macro should draw about 2.58 uA.
+The dout buffer's PMOS is now an HVT device of 2.8/0.15 um, in place of the regular-VT 2.0/0.15 um one, and leaks 0.02 nA instead of 90 nA. The drawn column pair still holds the old buffer until its layout is redrawn, and until then no bench that holds the extracted pair can run, because the pair's extraction no longer matches its schematic. We therefore reran the standby deck of the run above by hand (ff, 1.95 V, 85 C, 2026-12-25) with the new latch in columns 1 to 15 and the old one in the extracted pair. The core drew 2.40 uA and the macro 2.68 uA. The pair's old buffer took 0.10 uA of that, so the redrawn macro should draw about 2.58 uA. The two states of the output latches now leak alike: with every dout at 1 the core drew 2.30 uA in the same hand rerun, against 3.74 and 2.30 uA for dout at 0 and 1 with the old buffer.
 
 The wider HVT device is slower to pull dout up and loads qb more. The latch's delay from sae to dout, taken on column 1 with dout loaded as in the macro (a kit buffer and 18 fF) in a hand rerun of the column_read deck at ss, went from 0.992 to 1.020 ns for a 0 and from 0.712 to 0.747 ns for a 1. The latch_offset bench's own delay figure grew by 0.012 to 0.047 ns over its 30 samples at ss and by 0.008 to 0.018 ns at ff, and the offset did not move (sigma 6.46 mV at ss and 8.00 mV at ff, before and after, `signoff sim signoff/sram16x16.toml latch_offset --corner ss --samples 30`).
 
