@@ -83,3 +83,31 @@ The plan was read against the specification by reviewers who had no part in it, 
      - high
      - layout/column_pair.py draws one column and the replica column, and the pair is simulated from its extraction in both configurations. The extraction gave 15.9 fF on rbl and 27.7 fF on ref, and ref came to only eleven times rbl, so a 0 read at ff was 99 mV under ref. The MIM plate grew from 9.6 by 9.6 to 9.6 by 15 um, and the undrawn columns and the schematic replica now carry the extracted line loads.
      - column_pair configuration (drc, lvs, pex, read_access on the extracted pair at every corner, the layout fault). column_read in signoff/sram16x16.toml (rows read_access, sense_margin_0 and sense_margin_1).
+   * - read_access passed only while the kit's standard cells were simulated from their bare SPICE. With the cells from their extracted layout, the read at ss took 8.32 ns against 8 ns, 3.41 ns of it from clk to rwl through the decode-done path.
+     - high
+     - Both configurations simulate every kit cell from its extracted layout, and signoff/column_pair.toml lists the pair alone with the rest of the read as the deck's own surroundings. The address is decoded in the low phase and held in latches from the rising edge, the clock gates the read wordline through one gate, and the row driver's rwl pull-up is 12 um.
+     - column_read in both configurations (row read_access at every corner, and stage_rwl_ns, stage_tbl_ns, stage_sae_ns and stage_dout_ns for the split). control_timing (select_lead_ns, decode_margin_ns). macro_pattern (wl_glitch_mv).
+   * - With the kit's cells from their layout, the chain of delay cells after the fill step made the data step 5.89 ns at sf, and the write ended 0.44 ns before the next edge, which the address latches of the next access need.
+     - high
+     - The data step ends once a replica cell in the control, written 1 and then 0 by its own write driver, has flipped, and a clkdlybuf4s50 later. The input latches stay closed until wbl_en has fallen.
+     - control_timing (write_end_ns, the project's row write_end of at least 2 ns, and data_ns at every corner). macro_pattern at every corner.
+   * - The sense margins were taken at the moment sae crossed vdd/2, before the input pair's kickback takes 20 to 30% of the difference.
+     - high
+     - The margins are searched with a bench offset source in series with a latch's rbl input until dout flips, on the schematic latches beside the drawn column, and code 11 reads its nominal 0 against 4 sigma of latch offset.
+     - column_read (sense0_mv, sense1_mv), weak_read (weak0_mv, sense1_mv), test_mode (its code 11 case). doc/test_mode.md.
+   * - The drawn latch's input pair was common-centroid in its gates but not in its drains, so fp carried about 1.2 fF more diffusion than fn.
+     - medium
+     - Each side of the pair owns the same drain diffusion in the drawing.
+     - latch_systematic (the drawn latch against the schematic at every corner). The pair's LVS and extraction.
+   * - The standby row covers the array alone, and the datasheet read as if the macro drew under 4 uA. The control's kit cells were thought to leak about 0.5 uA.
+     - medium
+     - The standby bench holds the whole macro, the control on its own supply, and the split of its current is given by device.
+     - standby (idd_ua, control_idd_ua, macro_idd_ua, the project's row macro_standby at ff, 1.95 V, 85 C). doc/standby_split.py.
+   * - The test_wa screen's fill step ended at the falling edge of the clock, so the screen moved with the tester's clock period and duty.
+     - high
+     - With test_wa set, the fill step ends after a chain of six delay cells from the start of the write, cleared by the write itself. In normal use it still ends at the falling edge.
+     - test_mode at every corner, and test_mode at ss at 25 MHz with 60% duty and at 50 MHz with 40% duty (doc/test_mode.md).
+   * - The datasheet said that the benches hold inputs 5 ns before and 15 ns after the edge, but the macro decks change them 10 ns after it.
+     - low
+     - The datasheet states what each bench does and what was not simulated.
+     - doc/datasheet.md.

@@ -30,7 +30,6 @@ GROUPS = [
     ("cells", lambda label: label.startswith("column xcell.")),
     ("column periphery", lambda label: label.startswith("column ")),
     ("row drivers", lambda label: re.match(r"decoder x(row|dummy)\.", label) is not None),
-    ("predecoders", lambda label: label.startswith("decoder ")),
     ("replica column and wa_bias", lambda label: label.split()[0] in ("replica_column", "wa_bias")),
     ("control", lambda label: label.startswith("control ")),
 ]

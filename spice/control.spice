@@ -140,8 +140,14 @@ xrepp1 rep_qb rep_q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.122 a
 xrepn2 rep_q rep_qb rep_vga vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrepp2 rep_q rep_qb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrepa rep_q wwl_replica rep_wbl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Plain buffers keep the data step at 1.2 ns or more at ff. The kit's delay
+* cells slow down far more at low supply (dlygate4sd3 took 3.7 ns and
+* clkdlybuf4s50 2.8 ns at 1.2 V) and pushed the end of a write past the next edge.
 xrepz rep_qb vss vss vdd vdd rep_zero sky130_fd_sc_hd__buf_1
-xrepd rep_zero vss vss vdd vdd rep_zero_late sky130_fd_sc_hd__clkdlybuf4s50_1  $ keeps the data step at 1.2 ns or more at ff; dlygate4sd3 took 3.7 ns at 1.2 V
+xrepd1 rep_zero vss vss vdd vdd rep_zero1 sky130_fd_sc_hd__buf_1
+xrepd2 rep_zero1 vss vss vdd vdd rep_zero2 sky130_fd_sc_hd__buf_1
+xrepd3 rep_zero2 vss vss vdd vdd rep_zero3 sky130_fd_sc_hd__buf_1
+xrepd4 rep_zero3 vss vss vdd vdd rep_zero_late sky130_fd_sc_hd__buf_1
 * Reset only while wwl_replica is up, so the pulse ends once the write is over.
 xwrst fill_over rep_zero_late wwl_replica vss vss vdd vdd write_reset_b sky130_fd_sc_hd__nand3_1
 

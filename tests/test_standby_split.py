@@ -168,15 +168,17 @@ def test_groups_take_every_label_and_fail_on_a_stranger():
              ("column", "xsense.xqpb"): {"ua": 0.5}, ("column", "xsense.xsetp"): {"ua": 0.05},
              ("column", "xcell.xn1"): {"ua": 0.6}, ("column", "xwrite.xdp"): {"ua": 0.01},
              ("decoder", "xrow.xrdp"): {"ua": 0.02}, ("decoder", "xdummy.xrdp"): {"ua": 0.03},
-             ("decoder", "xdsel_low2p"): {"ua": 0.14}, ("wa_bias", "xfo"): {"ua": 0.004},
+             ("wa_bias", "xfo"): {"ua": 0.004},
              ("replica_column", "xenc_p"): {"ua": 0.003}, ("control", "xpip"): {"ua": 0.2}}
     sums = standby_split.grouped(table)
     assert sums == pytest.approx({
         "latch dout buffers": 1.0, "latch hold stages": 0.55, "latch comparators": 0.1, "cells": 0.6,
-        "column periphery": 0.01, "row drivers": 0.05, "predecoders": 0.14,
+        "column periphery": 0.01, "row drivers": 0.05,
         "replica column and wa_bias": 0.007, "control": 0.2})
     with pytest.raises(standby_split.SplitError):
         standby_split.grouped({("xbench", "xp"): {"ua": 1.0}})
+    with pytest.raises(standby_split.SplitError):
+        standby_split.grouped({("decoder", "xdsel_low2p"): {"ua": 0.14}})
 
 
 def test_figure_takes_the_printed_value_and_fails_without_it():
