@@ -414,22 +414,24 @@ def latch_core(pen):
     pen.vwire("met1", 2.90, 9.3, 10.35, 0.32)
     pen.vwire("met2", 5.25, 5.4, 10.9, 0.2)
 
-    # input pair ABBA, dummies at both ends
+    # input pair ABBA on two strips, dummies at both ends
+    # Each strip is drain, gate, tail, gate, drain, so that both sides own two end drains alike. On one
+    # strip the inner pair would share a middle drain and carry half the junction of the outer pair.
     turned.fet(10.1, 0.45, 2.5, [0.35])
-    turned.fet(10.1, 1.64, 2.5, [0.35] * 4)
-    turned.fet(10.1, 4.72, 2.5, [0.35])
-    for x in (1.955, 3.845):
+    turned.fet(10.1, 1.64, 2.5, [0.35] * 2)
+    turned.fet(10.1, 3.46, 2.5, [0.35] * 2)
+    turned.fet(10.1, 5.28, 2.5, [0.35])
+    for x in (1.955, 4.405):
         pen.rect("poly", x - 0.175, 12.6, x + 0.175, 12.875)
         pen.poly_contact(x, 12.875)
         pen.via(x, 12.875, "met2")
-    pen.hwire("met2", 1.13, 3.845, 12.875, 0.28)
-    for x in (2.585, 3.215):
+    pen.hwire("met2", 1.13, 4.405, 12.875, 0.28)
+    for x in (2.585, 3.775):
         pen.rect("poly", x - 0.175, 9.825, x + 0.175, 10.1)
         pen.poly_contact(x, 9.825)
-    pen.rect("npc", 2.4, 9.64, 3.4, 10.01)
     pen.rect("li", 2.42, 9.74, 4.75, 9.91)
     pen.via(4.65, 9.825, "met3")
-    for x, y in ((0.765, 9.825), (5.035, 12.875)):
+    for x, y in ((0.765, 9.825), (5.595, 12.875)):
         pen.rect("poly", x - 0.175, min(y, 10.1), x + 0.175, max(y, 12.6))
         pen.poly_contact(x, y)
     pen.rect("li", 0.35, 9.74, 1.18, 9.91)
@@ -437,17 +439,19 @@ def latch_core(pen):
     pen.rect("li", 0.98, 9.74, 1.18, 10.3)
     pen.via(0.45, 9.825, "met1")
     pen.hwire("met1", 0.15, 0.45, 9.825, 0.26)
-    pen.rect("li", 4.62, 12.79, 5.45, 12.96)
-    pen.rect("li", 4.62, 12.4, 4.82, 12.96)
-    pen.rect("li", 5.25, 12.4, 5.45, 12.96)
-    for x in (1.64, 4.16):
+    pen.rect("li", 5.18, 12.79, 6.01, 12.96)
+    pen.rect("li", 5.18, 12.4, 5.38, 12.96)
+    pen.rect("li", 5.81, 12.4, 6.01, 12.96)
+    for x in (1.64, 4.72):
         pen.via(x, 10.9, "met1")
     pen.hwire("met1", 1.64, 5.25, 10.9, 0.26)
     pen.via(5.25, 10.9, "met2", bottom="met1")
-    pen.via(2.90, 10.35, "met1")
-    for x in (2.27, 3.53):
+    for x in (2.90, 3.46):
+        pen.via(x, 10.35, "met1")
+    pen.hwire("met1", 2.90, 3.46, 10.35, 0.26)
+    for x in (2.27, 4.09):
         pen.via(x, 12.1, "met1")
-    pen.hwire("met1", 2.27, 3.53, 12.1, 0.26)
+    pen.hwire("met1", 2.27, 4.09, 12.1, 0.26)
 
     # tail, two fingers
     turned.fet(13.3, 2.47, 1.5, [0.15, 0.15])
@@ -463,15 +467,15 @@ def latch_core(pen):
     # vss over the tail
     pen.via(2.90, 14.5, "met1")
     pen.vwire("met1", 2.90, 14.5, 15.5, 0.32)
-    pen.via(5.035, 12.875, "met1")
-    pen.vwire("met1", 5.035, 12.875, 15.5, 0.32)
-    pen.hwire("met1", 0.15, 5.035, 15.5, 0.26)
+    pen.via(5.595, 12.875, "met1")
+    pen.vwire("met1", 5.595, 12.875, 15.5, 0.32)
+    pen.hwire("met1", 0.15, 5.595, 15.5, 0.26)
     pen.tap(1.0, 15.5)
     pen.via(1.0, 15.5, "met1")
     pen.via(0.15, 15.5, "met2", bottom="met1")
     pen.via(0.15, 9.825, "met2", bottom="met1")
     pen.rect("nsdm", 0.31, 7.375, 4.55, 9.125)
-    pen.rect("nsdm", 0.18, 9.975, 5.62, 12.725)
+    pen.rect("nsdm", 0.18, 9.975, 6.18, 12.725)
     pen.rect("nsdm", 2.2, 13.175, 3.6, 14.925)
 
 
