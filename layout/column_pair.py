@@ -448,7 +448,11 @@ def latch_core(pen):
     pen.via(5.25, 10.9, "met2", bottom="met1")
     for x in (2.90, 3.46):
         pen.via(x, 10.35, "met1")
-    pen.hwire("met1", 2.90, 3.46, 10.35, 0.26)
+    # fn runs beside sae as far as fp's line to its reset device does, so that the rising sae lifts
+    # both alike. Without it sae coupled 0.53 fF into fp and 0.04 fF into fn.
+    pen.hwire("met1", 2.90, 5.8, 10.35, 0.26)
+    pen.via(5.8, 10.35, "met2", bottom="met1")
+    pen.vwire("met2", 5.8, 7.9, 10.35, 0.2)
     for x in (2.27, 4.09):
         pen.via(x, 12.1, "met1")
     pen.hwire("met1", 2.27, 4.09, 12.1, 0.26)
@@ -461,8 +465,11 @@ def latch_core(pen):
     pen.rect("poly", 2.61, 14.93, 3.8, 15.08)
     pen.poly_contact(3.8, 15.0)
     pen.via(3.8, 15.0, "met3")
-    pen.hwire("met2", 3.8, 5.75, 15.0, 0.28)
-    pen.vwire("met2", 5.75, 4.7, 15.0, 0.2)
+    # sae steps out to x 6.3 above the r_n pad, away from fp's line
+    pen.hwire("met2", 3.8, 6.3, 15.0, 0.28)
+    pen.vwire("met2", 6.3, 7.3, 15.0, 0.2)
+    pen.hwire("met2", 5.75, 6.3, 7.3, 0.2)
+    pen.vwire("met2", 5.75, 4.7, 7.3, 0.2)
 
     # vss over the tail
     pen.via(2.90, 14.5, "met1")
