@@ -5,14 +5,15 @@
 * 3.0/0.15 so that the tail does not starve the pair at ss 1.5 V
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* input pair, two fingers a side for an ABBA layout
+* input pair, two fingers a side, drawn ABBA on two strips
+* Junctions as drawn: each finger owns an end drain and shares its tail contact.
 * 2 x 2.5/0.35 a side, 4.8 mV of pair sigma from the kit's threshold term. gm/ID is
 * only 1.5 to 2.5 /V at the sae common mode (nfet_01v8.csv, VGS 1.3 to 1.6 V), so the
 * threshold term dominates, and L above 0.3 keeps the kit's short-channel factor down.
-xinp1 fp inp tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xinp2 fp inp tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xinn1 fn inn tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xinn2 fn inn tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xinp1 fp inp tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.7125 as=0.35 pd=5.57 ps=2.78
+xinp2 fp inp tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.7125 as=0.35 pd=5.57 ps=2.78
+xinn1 fn inn tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.7125 as=0.35 pd=5.57 ps=2.78
+xinn2 fn inn tail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.35 ad=0.7125 as=0.35 pd=5.57 ps=2.78
 
 * regeneration
 * LVT PMOS at 1.5/0.35, the shortest LVT bin. With regular VT, Vtn + |Vtp| is about
