@@ -69,3 +69,9 @@ shmoo: netlists layout
 
 test_mode_sweep: netlists layout
 	$(PYTHON) model/sweeps.py test_mode -j 2
+
+# systematic offset of the drawn latch at the five corners, outside CI (about 14 core-minutes)
+.PHONY: latch_systematic
+
+latch_systematic: netlists layout
+	signoff sim -j 2 signoff/dev/latch_systematic.toml latch_systematic --corner tt,ss,ff,sf,fs
