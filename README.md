@@ -109,7 +109,7 @@ The macro has no feedback amplifier and no self-biased block, so no stability or
 
 ![The drawn column pair](doc/column_pair.png)
 
-`make layout` draws the pair into build/gds/column_pair.gds (`make plots` redraws the picture above from it). The sixteen cells of column 0 are one cell stepped and mirrored at a 5.64 um pitch, with the precharge, write driver and sense latch below them. The latch's input pair is drawn ABBA with a dummy at each end. The replica column stands beside it, its ref and tbl read stacks in the orientation and at the pitch of the cells they copy, with the stack enables and precharge below and the ref MIM capacitor (9.6 by 15 um) over the stacks. signoff/column_pair.toml checks the pair on its own (KLayout's and Magic's DRC, LVS with netgen, capacitance extraction) and judges read_access on its extraction.
+`make layout` draws the pair into build/gds/column_pair.gds (`make plots` redraws the picture above from it). The sixteen cells of column 0 are one cell stepped and mirrored at a 5.64 um pitch, with the precharge, write driver and sense latch below them. The latch's input pair is drawn ABBA on two strips, each drain, gate, tail, gate, drain, with a dummy at each end, so that both inputs own the same drain junctions. The replica column stands beside it, its ref and tbl read stacks in the orientation and at the pitch of the cells they copy, with the stack enables and precharge below and the ref MIM capacitor (9.6 by 15 um) over the stacks. signoff/column_pair.toml checks the pair on its own (KLayout's and Magic's DRC, LVS with netgen, capacitance extraction) and judges read_access on its extraction.
 
 | Figure | Value |
 |---|---|
@@ -133,7 +133,7 @@ make test
 
 Any bench runs alone at one corner in the same way, for example `make column_read CORNER=ss`, or with mismatch samples, `make latch_offset CORNER=ff SAMPLES=30`. The logic benches need no corner: `make bist_bench`, `make bist_reset` and `make bist_flow` (the engine through the OpenROAD flow, about 2 minutes). `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing.
 
-Records too long for CI are make targets whose results are committed: `make shmoo` (doc/shmoo.png, the model over supply and clock period at tt and ss) and `make test_mode_sweep` (doc/test_mode_sweep.csv, the model's screen of weak cells). doc/standby_split.py and doc/access_supply.py draw the datasheet's standby and access curves from their own runs.
+Records too long for CI are make targets whose results are committed: `make shmoo` (doc/shmoo.png, the model over supply and clock period at tt and ss) and `make test_mode_sweep` (doc/test_mode_sweep.csv, the model's screen of weak cells). `make latch_systematic` gives the drawn latch's systematic offset at the five corners, which doc/datasheet.md records. doc/standby_split.py and doc/access_supply.py draw the datasheet's standby and access curves from their own runs.
 
 ## Files
 

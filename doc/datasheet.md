@@ -179,6 +179,22 @@ The real-number model over supply and clock period at tt and ss, with a 50% duty
 
 The drawn column pair, column 0 and the replica column, from build/gds/column_pair.gds (`make plots`). The README gives its figures.
 
+The sense latch's input pair is drawn ABBA on two mirrored strips, each drain, gate, tail, gate, drain, with a dummy strip at each end. Every input finger owns one end drain (0.7125 um2, 5.57 um in the extraction) and shares its tail contact, as spice/sense_latch.spice gives them.
+
+The latch's systematic offset is its input offset in the extracted pair less that of the same latch in the schematic pair (spice/column_pair.spice) at the same corner. benches/latch_systematic.py drives rbl and ref through 100 ohm each, about 0.2 V below vdd, fires sae through kit inverters with the other fifteen latches' sae load, and searches ref minus rbl for the level at which dout turns over, to 0.05 mV. The offset is ref minus rbl at sae, averaged over the last setting that read 1 and the first that read 0. rbl is brought out as a port of a bench copy of each netlist, and the schematic pair carries the extraction's line loads lumped to ground, so the two pairs differ only inside the latch. Every judged cycle follows one that read 0, because the drawn latch remembers its last result by several millivolts at ss and sf (doc/failures.md).
+
+The figures come from `make latch_systematic`, which runs `signoff sim -j 2 signoff/dev/latch_systematic.toml latch_systematic --corner tt,ss,ff,sf,fs` (2026-12-25, extracted pair with capacitance only against the schematic pair). The last two rows are the same bench on the extractions of the earlier drawings, against today's schematic.
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Extracted pair (mV) | -0.27 | -0.76 | -2.37 | -3.83 | -0.27 |
+| Schematic pair (mV) | -0.76 | -0.27 | -1.05 | -0.51 | -1.05 |
+| Systematic offset, at most 2 mV (mV) | 0.49 | 0.49 | 1.32 | 3.32 | 0.78 |
+| The same, one strip as first drawn (mV) | 37.9 | 23.4 | 45.0 | 23.7 | 50.1 |
+| The same, two strips with fp beside sae (mV) | 20.4 | 12.4 | 26.5 | 15.5 | 24.9 |
+
+The offset is met at four corners and missed at sf, where the regeneration nodes s_n and r_n, which are not drawn alike, take over (doc/failures.md). A negative figure means that ref must sit below rbl for the latch to read them as equal. The bench takes 13.6 core-minutes for the five corners, too much for CI, so it is a make target and not a row.
+
 
 ## What was not simulated
 

@@ -113,3 +113,13 @@ Checks on build/gds/column_pair.gds from layout/column_pair.py, run with `signof
 **Replica revision.** After the replica's enables were regrouped (two stacks always on, six on en_b, and the second tbl stack on en_b), LVS failed on en_b until the two tables in the script were edited. The tbl stack's enable stub had to reach the en_b line on the ref side, so it now runs 0.5 um higher than the ref stack's stub and takes the nearest line of its net.
 
 **ref too light for the drawn column.** The MIM plate (9.6 by 9.6 um) was sized for 40 um column lines at 0.2 fF/um, 8 fF each. The drawn column is 90 um tall, and its extraction gives 15.9 fF of wire on rbl, 27.7 fF on ref and 12.9 fF on tbl. On the extracted pair, ref came to about eleven times rbl instead of sixteen, so ref fell too fast. A 0 read only 99.2 mV under ref at ff (row sense_margin_0, at least 100 mV), and the read at ss took 7.49 ns against 5.87 ns on the schematic (`signoff sim signoff/sram16x16.toml column_read --corner ff` and `--corner ss` with the pair's layout key, 2026-12-25). The plate is now 9.6 by 15 um, and the wire estimates of the undrawn columns and the schematic replica take the extracted figures (spice/generate.py, LINE_FF). The 0 read at ff is then 165.3 mV under ref and the 1 read 193.5 mV over it, and the ss read takes 7.37 ns.
+
+**Latch input pair with unequal drains.** The four input fingers of the sense latch shared one strip, A B B A, so the rbl side (fp) took both end drains (0.71 um2 and 5.57 um each in the extraction) and the ref side (fn) shared the middle one (0.35 um2 and 2.78 um each), about 0.7 fF more junction on fp. The pair is now two mirrored strips, each drain, gate, tail, gate, drain, with the dummy strips outside, and all four drains come out at 0.7125 um2 and 5.57 um. spice/sense_latch.spice takes the drawn junctions (ad 0.7125, as 0.35, pd 5.57, ps 2.78).
+
+**fp routed beside sae.** Equal drains were not enough. The line from fp to its reset device ran 5.5 um beside sae's met2 at 0.3 um, so sae coupled 0.53 fF into fp and 0.04 fF into fn, and fp carried about 0.6 fF more to the supplies. The extracted latch then read ref 21.2 mV below rbl as equal at tt, against 0.8 mV for the schematic. sae now steps out to x 6.3 above the r_n pad, and fn runs in met1 across the pair and in a met2 stub beside sae, which brings the coupling to 0.27 fF on fp and 0.28 fF on fn. The stub's length was set at tt. Figures are from the latch_systematic bench (`make latch_systematic`, 2026-12-25), and the datasheet gives all five corners.
+
+**Offset bench with a floating rbl.** The first latch_systematic deck let a 0 cell discharge rbl and left it floating, with ref on a 1 kohm source. The latch's kick then moved rbl by about 300 mV and ref by 20 mV, the latch decided while the two lines crossed, and 0.1 fF added to fn moved the extracted figure by 8 mV at tt. rbl is now brought out as a port of a bench copy of each netlist, and both lines are driven through 100 ohm. The schematic pair's own offset is then within 1.1 mV of zero at every corner, and the same 0.1 fF moves the figure by 1.6 mV.
+
+**The drawn latch remembers its last result.** In a search at ff on the first drawing, ref minus rbl of -46.04 mV read 0 after a cycle that read 1, and -46.00 mV read 1 after a cycle that read 0. On the final layout at sf the extracted latch gave +4.47 mV when the cycles near the edge followed a 1 and -3.83 mV when each followed a 0, against +0.07 and -0.51 mV for the schematic. The bench now puts a cycle at the failing end before every judged one. The likely path is the hold latch, because the extraction gives s_n 0.14 fF to qb and dout and r_n 0.02 fF. This has not been tested further.
+
+**Systematic offset of 3.3 mV at sf (listed miss).** The row wants under 2 mV at every corner, and sf gives 3.32 mV. The regeneration nodes are not balanced either. sae couples 0.14 fF into s_n and 0.33 fF into r_n, and s_n carries about 0.2 fF more to the supplies. The figure is steep in these. In runs of the bench on copies of the final extraction with one capacitor added (before each judged cycle followed a 0, 2026-12-25), 0.2 fF from sae to s_n moved the extracted offset by -22.5 mV at ff and -9.5 mV at sf, and 0.2 fF from r_n to vss by +8.6 and +3.2 mV. Every stub we tried moves the ff figure about twice as far as the sf one, so no stub on fn, s_n or r_n centres both corners. The fix is to route s_n and r_n, and fp and fn, as mirror images of each other, which needs the reset devices moved beside their own nodes. It has not been done.
