@@ -118,7 +118,7 @@ Checks on build/gds/column_pair.gds from layout/column_pair.py, run with `signof
 
 **fp routed beside sae.** Equal drains were not enough. The line from fp to its reset device ran 5.5 um beside sae's met2 at 0.3 um, so sae coupled 0.53 fF into fp and 0.04 fF into fn, and fp carried about 0.6 fF more to the supplies. The extracted latch then read ref 21.2 mV below rbl as equal at tt, against 0.8 mV for the schematic. sae now steps out to x 6.3 above the r_n pad, and fn runs in met1 across the pair and in a met2 stub beside sae, which brings the coupling to 0.27 fF on fp and 0.28 fF on fn. The stub's length was set at tt. Figures are from the latch_systematic bench (`make latch_systematic`, 2026-12-25), and the datasheet gives all five corners.
 
-**Offset bench with a floating rbl.** The first latch_systematic deck let a 0 cell discharge rbl and left it floating, with ref on a 1 kohm source. The latch's kick then moved rbl by about 300 mV and ref by 20 mV, the latch decided while the two lines crossed, and 0.1 fF added to fn moved the extracted figure by 8 mV at tt. rbl is now brought out as a port of a bench copy of each netlist, and both lines are driven through 100 ohm. The schematic pair's own offset is then within 1.1 mV of zero at every corner, and the same 0.1 fF moves the figure by 1.6 mV.
+**Offset bench with a floating rbl.** The first latch_systematic deck let a 0 cell discharge rbl and left it floating, with ref on a 1 kohm source. The latch's kick then moved rbl by about 300 mV. With the fifteen other latches of the row on ref, ref fell by about 230 mV too, the latch decided while the two lines crossed, and 0.1 fF added to fn moved the extracted figure by 8 mV at tt. rbl is now brought out as a port of a bench copy of each netlist, and both lines are driven through 100 ohm. The schematic pair's own offset is then within 1.1 mV of zero at every corner, and the same 0.1 fF moves the figure by 1.6 mV.
 
 **The drawn latch remembers its last result.** In a search at ff on the first drawing, ref minus rbl of -46.04 mV read 0 after a cycle that read 1, and -46.00 mV read 1 after a cycle that read 0. On the final layout at sf the extracted latch gave +4.47 mV when the cycles near the edge followed a 1 and -3.83 mV when each followed a 0, against +0.07 and -0.51 mV for the schematic. The bench now puts a cycle at the failing end before every judged one. The likely path is the hold latch, because the extraction gives s_n 0.14 fF to qb and dout and r_n 0.02 fF. This has not been tested further.
 
