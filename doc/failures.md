@@ -60,6 +60,8 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Write ended 0.44 ns before the next edge at sf.** With the kit's cells from layout, the chain of delay cells that timed the data step took 5.89 ns at sf. The data step now ends once a replica cell in the control, written 1 in the fill step and 0 in the data step by its own write driver, has flipped, and a dlygate4sd3 later. control_timing gives a data step of 4.13 ns at sf and 3.30 ns at ss, and the write ends 3.29 and 3.89 ns before the next edge (`signoff sim signoff/sram16x16.toml control_timing --corner sf` and `--corner ss`, 2026-12-25).
 
+**vmin rose from 1.2 to 1.3 V.** With the new control the pattern passes at 1.3 V at tt and gives 64 bit errors at 1.2 V, where the old control passed (`signoff sim signoff/sram16x16.toml vmin --corner tt`, 2026-12-25). At 1.2 V the kit cells are about three times slower than at 1.8 V, the write of word 0 ran on until just past the next rising edge, and the input latches, which a write keeps closed until wbl_en falls, never opened for the next address. Every later access then went to word 0. The data step's margin delay was a dlygate4sd3 (3.7 ns at 1.2 V) and then a clkdlybuf4s50 (2.8 ns), and is now four buf_1 (1.1 ns), which still leaves the write past the edge at 1.2 V. vmin is a stretch row and gates nothing, and at 1.5 V the write ends at least 3.5 ns before the edge at every corner. A fill step that ends earlier than the falling edge at low supply would be the next thing to try.
+
 **Selects searched after the read edge.** control_timing looked for the select edges after the read's clock edge and stopped with "no falling crossing", because the latched selects now settle before the edge. It searches from the fall of the write's wordline and prints how long before the edge they settled (select_lead_ns).
 
 **test_wa wrote its weak cell at ss.** With the test-mode fill step timed by seven clkdlybuf4s50 cells, the fill lasted 10.36 ns at ss and the data step after it 3.5 ns, during which wbl stays high for a 1 and the assist stays partly on. The 50 mV cell had 13.9 ns and flipped just as its wordline fell, so test_mode missed one case at ss (`signoff sim signoff/sram16x16.toml test_mode --corner ss`, 2026-12-25). The old control gave 9.30 ns of fill and 3.11 ns of data step. With six cells the weak cell stays 0 and the 3 sigma slow cell writes.
