@@ -53,7 +53,7 @@ def pin_levels(schedule):
 
 
 def pwl(levels):
-    """Inputs change in the middle of the low phase before each rising edge."""
+    """Inputs change half a period before each rising edge, mid low phase with a 50% clock."""
     points = [(0.0, levels[0])]
     for cycle in range(1, len(levels)):
         if levels[cycle] == levels[cycle - 1]:
@@ -68,7 +68,7 @@ def clock(schedule):
     points = ["0 0"]
     for cycle in range(len(schedule) + 1):
         rise = pattern.edge_ns(cycle)
-        fall = rise + pattern.PERIOD_NS / 2
+        fall = rise + pattern.PERIOD_NS * pattern.DUTY
         points.append(f"{rise - EDGE_NS / 2:g}n 0 {rise + EDGE_NS / 2:g}n {{vdd}}")
         points.append(f"{fall - EDGE_NS / 2:g}n {{vdd}} {fall + EDGE_NS / 2:g}n 0")
     return " ".join(points)

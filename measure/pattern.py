@@ -8,6 +8,7 @@ import numpy
 from measure import waves
 
 PERIOD_NS = 20.0
+DUTY = 0.5
 FIRST_EDGE_NS = 20.0
 WORDS = 16
 BITS = 16
