@@ -7,7 +7,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
-from measure import pattern  # noqa: E402
+from measure import pattern, sense_margin  # noqa: E402
 from spice import generate  # noqa: E402
 
 EDGE_NS = 0.2
@@ -311,14 +311,31 @@ def one_column(column_cell="column", replica=(REPLICA,)):
     return lines
 
 
-def other_columns(values, written=()):
+def read_port(column, row):
+    """The rbl device of an unselected cell holding 0, whose inner read node then sits at vss."""
+    text = (HERE.parent / "spice/bitcell.spice").read_text()
+    found = [line for line in text.splitlines() if line.split()[:1] == ["xr2"]]
+    if len(found) != 1 or found[0].split()[1:5] != ["rbl", "rwl", "rs", "vss"]:
+        raise ValueError("the bitcell's rbl device is no longer xr2 rbl rwl rs vss")
+    device = found[0].split("$")[0].split()
+    return " ".join([f"xport{row}_{column}", f"rbl{column}", f"rwl{row}", "0", "0", *device[5:]])
+
+
+def other_columns(values, written=(), probes=()):
     """Fifteen more columns on the rows used: cells, precharge and a latch on ref each.
 
     values maps each row used to the value its cells hold; rows in written get write drivers.
+    The latches of the columns in probes take rbl through a bench offset source, and
+    their rbl also carries the read devices of the other rows, as column 0's does.
     """
     lines = ["* the other fifteen columns on the rows used: cells, precharge and latch on ref"]
     for column in range(1, pattern.BITS):
-        lines.append(f"xsense{column} rbl{column} ref sae dout{column} vdd 0 sense_latch")
+        if column in probes:
+            lines.append(sense_margin.source_line(column))
+            lines.append(f"xsense{column} {sense_margin.probe_node(column)} ref sae dout{column} vdd 0 sense_latch")
+            lines += [read_port(column, row) for row in range(pattern.WORDS) if row not in values]
+        else:
+            lines.append(f"xsense{column} rbl{column} ref sae dout{column} vdd 0 sense_latch")
         lines.append(f"xprecharge{column} pre_n rbl{column} vdd precharge")
         lines.append(f"cw_rbl{column} rbl{column} 0 {generate.LINE_FF['rbl']:g}f")
         for row in values:
@@ -365,17 +382,34 @@ SURROUNDINGS = [
 ]
 
 
-def column_read_deck():
-    """One column read through the real control, decoder and replica, with fifteen more latches on ref."""
+# Latches of the other columns that probe each read of the column read, and its
+# cycles: the reads of column 0 (nominal), then the coarse and the fine search.
+READ_PROBES = sense_margin.Plan(
+    read0=tuple(range(1, 9)), read1=tuple(range(9, 16)), nominal=(2, 3), coarse=(4, 5), fine=(6, 7),
+)
+
+
+def column_read_deck(search=True):
+    """One column read through the real control, decoder and replica, with fifteen more latches on ref.
+
+    Without the search the deck stops after the reads of column 0 and runs the
+    same netlist and stimulus up to there, so access_ns comes out the same.
+    """
     schedule = [
         pattern.Access("idle"),
         pattern.Access("read", ONE_WORD, 1),
         pattern.Access("read", ZERO_WORD, 0),
         pattern.Access("read", ONE_WORD, 1),
     ]
+    reads_end = pattern.stop_ns(schedule)
+    schedule += [pattern.Access("read", ZERO_WORD, 0), pattern.Access("read", ONE_WORD, 1)] * 2
     contents = {ZERO_WORD: 0, ONE_WORD: 1}
+    probes = READ_PROBES.read0 + READ_PROBES.read1
+    title = "column read: access time and sense margins on one column"
+    if not search:
+        title = "column read: access time on one column"
     lines = [
-        "column read: access time and sense margins on one column",
+        title,
         HEADER,
         *SURROUNDINGS,
         ".option num_threads=1",
@@ -383,18 +417,24 @@ def column_read_deck():
         "",
     ]
     lines += one_column("column_pair")
-    lines += [""] + other_columns(contents)
+    lines += [""] + other_columns(contents, probes=probes)
     lines += [""] + stimulus(schedule)[:-len(STILL)]
     for pin in STILL:
         lines.append(f"x{pin} 0 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__buf_1")
     lines += [""] + cell_contents({ONE_WORD: 1}, contents, "xpair")
     zero_edge, one_edge = pattern.edge_ns(2), pattern.edge_ns(3)
+    saves = "v(clk) v(dout) v(sae) v(ref) v(xpair.rbl) v(vdd) v(tbl) v(rwl3) v(rwl12)"
+    if search:
+        saves += " " + " ".join(f"v(dout{column})" for column in probes)
+        saves += f" v(rbl{READ_PROBES.read0[0]}) v(rbl{READ_PROBES.read1[0]})"
     lines += [
         "",
-        ".save v(clk) v(dout) v(sae) v(ref) v(xpair.rbl) v(vdd) v(tbl) v(rwl3) v(rwl12)",
-        f".tran 0.2n {pattern.stop_ns(schedule):g}n",
+        f".save {saves}",
+        f".tran 0.2n {pattern.stop_ns(schedule) if search else reads_end:g}n",
         ".control",
-        "run",
+    ]
+    lines += sense_margin.script(READ_PROBES) if search else ["run"]
+    lines += [
         "let half = v(vdd)[0] / 2",
         f"meas tran clock0 when v(clk)=$&half rise=1 td={zero_edge - 1:g}n",
         f"meas tran clock1 when v(clk)=$&half rise=1 td={one_edge - 1:g}n",
@@ -409,17 +449,18 @@ def column_read_deck():
         "let access0_ns = (data0 - clock0) * 1e9",
         "let access1_ns = (data1 - clock1) * 1e9",
         "let access_ns = (access0_ns + access1_ns) / 2 + abs(access0_ns - access1_ns) / 2",
-        "let sense0_mv = (ref0 - rbl0) * 1e3",
-        "let sense1_mv = (rbl1 - ref1) * 1e3",
-        "print access0_ns access1_ns access_ns sense0_mv sense1_mv",
+        "* column 0 at the moment sae crosses vdd/2, before the latch's kickback",
+        "let sense0_sae_mv = (ref0 - rbl0) * 1e3",
+        "let sense1_sae_mv = (rbl1 - ref1) * 1e3",
+        "print access0_ns access1_ns access_ns sense0_sae_mv sense1_sae_mv",
         "* excursions past the rails over the three reads, in mV above vdd and below vss",
         "let supply = v(vdd)[0]",
     ]
     first_read = pattern.edge_ns(1)
     for net, probe in (("tbl", "v(tbl)"), ("ref", "v(ref)"), ("rbl", "v(xpair.rbl)")):
         lines += [
-            f"meas tran {net}_top max {probe} from={first_read:g}n to={pattern.stop_ns(schedule):g}n",
-            f"meas tran {net}_bottom min {probe} from={first_read:g}n to={pattern.stop_ns(schedule):g}n",
+            f"meas tran {net}_top max {probe} from={first_read:g}n to={reads_end:g}n",
+            f"meas tran {net}_bottom min {probe} from={first_read:g}n to={reads_end:g}n",
             f"let {net}_high_mv = ({net}_top - supply) * 1e3",
             f"let {net}_low_mv = -{net}_bottom * 1e3",
         ]
@@ -429,6 +470,7 @@ def column_read_deck():
         "set wr_vecnames",
         "let rbl = v(xpair.rbl)",
         "wrdata read.txt clk rwl3 rwl12 tbl sae ref rbl dout",
+        "rusage all",
         ".endc",
         ".end",
         "",
@@ -487,6 +529,7 @@ def standby_deck():
 def main():
     (HERE / "standby.sp").write_text(standby_deck())
     (HERE / "column_read.sp").write_text(column_read_deck())
+    (HERE / "column_access.sp").write_text(column_read_deck(search=False))
     (HERE / "macro_pattern.sp").write_text(pattern_deck(pattern.pattern_schedule()))
     (HERE / "power.sp").write_text(power_deck(pattern.power_schedule()))
 

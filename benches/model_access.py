@@ -389,7 +389,7 @@ def parameters(folder, supply):
 
 def transistor_read(folder):
     """The column_read deck, typed out by its own generator, on the cell netlist of this run."""
-    text = make_decks.column_read_deck()
+    text = make_decks.column_read_deck(search=False)
     title, body = text.split("\n", 1)
     body = re.sub(r"\$ROOT\b", str(ROOT), body)
     figures = spice.run(spice.deck(title, body), folder, "column_read")
