@@ -7,9 +7,13 @@ import subprocess
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(
-    r"(?im)^\s*(error|fatal)\b|simulation interrupted|timestep too small|failed!?$"
+    r"(?im)^\s*(error|fatal)\b|timestep too small|failed!?$"
     r"|is not a valid .* line, ignored|unknown subckt"
 )
+# A transient that a deck stops on purpose (stop when ...) reports each stop as an
+# interruption, so only interruptions beyond the deck's own stops count as errors.
+INTERRUPTED = re.compile(r"(?im)simulation interrupted")
+STOPPED = re.compile(r"(?im)condition met: stop")
 
 
 class SimulationError(RuntimeError):
@@ -21,6 +25,10 @@ def deck(title, body):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     return f"* {title}\n.include {header}\n.include {netlist}\n{body.strip()}\n.end\n"
+
+
+def unplanned_stop(output):
+    return len(INTERRUPTED.findall(output)) > len(STOPPED.findall(output))
 
 
 def parse(text):
@@ -50,6 +58,6 @@ def run(text, folder, name="run"):
     )
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or ERROR.search(output):
+    if result.returncode != 0 or ERROR.search(output) or unplanned_stop(output):
         raise SimulationError(f"ngspice failed on {path}; see {name}.log")
     return parse(result.stdout)

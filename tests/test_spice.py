@@ -56,3 +56,31 @@ print current
 def test_invalid_line_is_an_error(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nr1 a 0\nv1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+STOPPED_DECK = """* stopped on purpose
+v1 a 0 pulse(0 1 1n 1n 1n 5n 20n)
+r1 a b 1k
+c1 b 0 1p
+.tran 0.1n 20n
+.control
+stop when time > 5n
+run
+alter v1 dc = 0
+delete all
+resume
+meas tran late find v(b) at=18n
+.endc
+"""
+
+
+def test_run_accepts_the_decks_own_stops(tmp_path):
+    figures = spice.run(STOPPED_DECK + ".end\n", tmp_path)
+    assert figures["late"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_an_interruption_without_a_stop_is_unplanned():
+    planned = "1 : condition met: stop  when time > 5e-09\nrun simulation interrupted\n"
+    assert not spice.unplanned_stop(planned)
+    assert spice.unplanned_stop(planned + "simulation interrupted\n")
+    assert spice.unplanned_stop("run simulation interrupted\n")
