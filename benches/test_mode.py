@@ -44,7 +44,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import make_decks  # noqa: E402
 from benches import write_margin as margin_bench  # noqa: E402
-from measure import pattern, spice, test_mode, write_margin  # noqa: E402
+from measure import pattern, sense_margin, spice, test_mode, write_margin  # noqa: E402
 
 BITS = pattern.BITS
 SIGMAS = 4.0
@@ -61,9 +61,17 @@ SLOW0_11 = 3
 WEAK_WRITE = 12
 SLOW_WRITE = 7
 
+# the column whose latch reads code 11's nominal 0 against 4 sigma of offset
+OFFSET_COLUMN = 1
+
 # rows of the weak-read column, as in column_read
 WEAK0 = make_decks.ZERO_WORD
 ONE = make_decks.ONE_WORD
+
+# latches that probe the weak 0 (their row 3 cell is the weak cell too) and the 1
+WEAK_PROBES = sense_margin.Plan(
+    read0=tuple(range(1, 9)), read1=tuple(range(9, 16)), nominal=(1, 2), coarse=(3, 4), fine=(5, 6),
+)
 
 
 def device_size(text, name):
@@ -252,8 +260,13 @@ def test_pins(levels):
     return lines
 
 
-def column_deck(schedule, pins, weak, column_values, values, written, replica, klu=False):
-    """Deck body of one column through the real control, decoder, wa_bias and replica."""
+def column_deck(schedule, pins, weak, column_values, values, written, replica, klu=False, probes=(), weak_probes=None):
+    """Deck body of one column through the real control, decoder, wa_bias and replica.
+
+    The latches of the columns in probes take rbl through a bench offset source.
+    weak_probes, if given, is (row, settings, columns): that row's cell in each
+    of those columns becomes a bitcell_weak with the settings.
+    """
     lines = [
         f".include {ROOT}/spice/control.spice",
         f".include {ROOT}/spice/decoder.spice",
@@ -274,7 +287,15 @@ def column_deck(schedule, pins, weak, column_values, values, written, replica, k
             f"vref_shift rwl_replica rwl_ref pwl({replica})",
         ]
     lines += make_decks.one_column("column_test", replica_lines)
-    lines += [""] + make_decks.other_columns(values, written)
+    columns = make_decks.other_columns(values, written, probes)
+    if weak_probes is not None:
+        row, settings, weakened = weak_probes
+        for column in weakened:
+            cell = f"xword{row}_{column} 0 rbl{column} wwl{row} rwl{row} vga{row} vdd 0 bitcell"
+            if columns.count(cell) != 1:
+                raise test_mode.WeaknessError(f"no cell {row} in column {column}")
+            columns[columns.index(cell)] = f"{cell}_weak {settings}"
+    lines += [""] + columns
     lines += [""] + make_decks.stimulus(schedule)[:-len(make_decks.STILL)] + test_pins(pins)
     lines += [""] + make_decks.cell_contents(column_values, values)
     return lines
@@ -294,13 +315,13 @@ def read_measures(cycle):
     ]
 
 
-def finish(lines, schedule, saves, measures):
+def finish(lines, schedule, saves, measures, control=("run",)):
     lines += [
         "",
         ".save " + " ".join(f"v({name})" for name in saves),
         f".tran 0.2n {pattern.stop_ns(schedule):g}n",
         ".control",
-        "run",
+        *control,
         "let half = v(vdd)[0] / 2",
     ]
     lines += measures + [".endc"]
@@ -361,13 +382,27 @@ def test_mode_run(folder, supply):
         writes[row] = len(schedule) - 1
     write_cycle = writes[WEAK_WRITE]
 
+    # Column 1 reads the nominal 0 of code 11 beside column 0, with 4 sigma of
+    # latch offset against it in that cycle alone.
+    offset_cycle = 1 + [(setting, cell) for setting, cell, *_ in READS].index(("ref11", "nominal"))
+    latch_sigma = test_mode.latch_sigma_mv(os.environ.get("SIGNOFF_CORNER", "")) / 1e3
+    latch_offset = test_mode.LATCH_SIGMAS * latch_sigma
+
     # KLU: the judged figure is a count of cases, which KLU left unchanged at
     # every corner, and the column run at tt took 121 s instead of 209 s.
-    lines = column_deck(schedule, pins, weak, column_values, values, set(writes), None, klu=True)
+    lines = column_deck(schedule, pins, weak, column_values, values, set(writes), None, klu=True,
+                        probes=(OFFSET_COLUMN,))
+    source = sense_margin.source_line(OFFSET_COLUMN)
+    if lines.count(source) != 1:
+        raise test_mode.WeaknessError(f"no offset source on column {OFFSET_COLUMN}")
+    lines[lines.index(source)] = sense_margin.source_line(
+        OFFSET_COLUMN, sense_margin.held(latch_offset, offset_cycle))
     measures = []
     for cycle in range(1, write_cycle):
         measures += read_measures(cycle)
-    saves = ["clk", "vdd", "dout", "sae", "ref", "wal", "xcolumn.rbl"]
+    offset_at = pattern.edge_ns(offset_cycle) + 15
+    measures += [f"meas tran read_offset find v(dout{OFFSET_COLUMN}) at={offset_at:g}n", "print read_offset"]
+    saves = ["clk", "vdd", "dout", "sae", "ref", "wal", "xcolumn.rbl", f"dout{OFFSET_COLUMN}"]
     for row, cycle in writes.items():
         check = pattern.edge_ns(cycle + 1) - 0.5
         cells = [f"xcolumn.xcell{row}"] + [f"xword{row}_{column}" for column in range(1, BITS)]
@@ -389,6 +424,7 @@ def test_mode_run(folder, supply):
             print(f"{name}_sae_ns = {figures[f'sae{cycle}_ns']:.3f}")
         written = {row: [figures[f"written{row}_{column}"] for column in range(BITS)] for row in writes}
         vwa = figures["wal_write"]
+        cases["ref11_nominal_offset"] = (0, test_mode.logic_level(figures["read_offset"], supply))
     except KeyError as missing:
         raise spice.SimulationError(f"the column run printed no {missing}") from None
     others = [test_mode.logic_level(level, supply) for level in written[WEAK_WRITE][1:]]
@@ -400,6 +436,9 @@ def test_mode_run(folder, supply):
     print(f"wa_slow_mv = {1e3 * written[SLOW_WRITE][0]:.1f}")
     print(f"wa_slow_mates_mv = {1e3 * min(written[SLOW_WRITE][1:]):.1f}")
     print(f"vwa_mv = {1e3 * vwa:.1f}")
+    print(f"latch_sigma_mv = {1e3 * latch_sigma:.2f}")
+    print(f"ref11_offset_mv = {1e3 * latch_offset:.1f}")
+    print(f"ref11_offset_dout_mv = {1e3 * figures['read_offset']:.1f}")
 
     for code in ("01", "10", "11"):
         print(f"shift_ref{code}_mv = {1e3 * shifts[code]:.1f}")
@@ -432,21 +471,34 @@ def weak_read_run(folder, supply, combine):
         weak = cell_shift / math.sqrt(stacks)
         strong = -weak
 
-    schedule = [pattern.Access("idle"), pattern.Access("read", WEAK0, 0), pattern.Access("read", ONE, 1)]
+    # the reads of column 0, then the coarse and the fine search on the probe latches
+    schedule = [pattern.Access("idle")] + [pattern.Access("read", WEAK0, 0), pattern.Access("read", ONE, 1)] * 3
     pins = {pin: [0] * len(schedule) for pin in make_decks.STILL}
-    swap = pattern.edge_ns(2) - pattern.PERIOD_NS / 2
-    replica = f"0 {strong:.6f} {swap:g}n {strong:.6f} {swap + 0.2:g}n {weak:.6f}"
+    plan = WEAK_PROBES
+    points = [f"0 {strong:.6f}"]
+    for cycle in range(2, len(schedule)):
+        swap = pattern.edge_ns(cycle) - pattern.PERIOD_NS / 2
+        before, after = (strong, weak) if cycle % 2 == 0 else (weak, strong)
+        points.append(f"{swap:g}n {before:.6f} {swap + 0.2:g}n {after:.6f}")
+    replica = " ".join(points)
     lines = column_deck(schedule, pins, {WEAK0: {"dvt_rwl": cell_shift}}, {WEAK0: 0, ONE: 1},
-                        {WEAK0: 0, ONE: 1}, set(), replica)
-    deck = finish(lines, schedule, ["clk", "vdd", "dout", "sae", "ref", "xcolumn.rbl"],
-                  read_measures(1) + read_measures(2))
+                        {WEAK0: 0, ONE: 1}, set(), replica, probes=plan.read0 + plan.read1,
+                        weak_probes=(WEAK0, f"dvt_rwl={cell_shift:.6f}", plan.read0))
+    saves = ["clk", "vdd", "dout", "sae", "ref", "xcolumn.rbl"]
+    saves += [f"dout{column}" for column in plan.read0 + plan.read1]
+    saves += [f"rbl{plan.read0[0]}", f"rbl{plan.read1[0]}"]
+    deck = finish(lines, schedule, saves, read_measures(1) + read_measures(2),
+                  control=sense_margin.script(plan))
+    # a search file left from an earlier run must not stand in for this one
+    (folder / sense_margin.RECORDS).unlink(missing_ok=True)
     figures = spice.run(spice.deck("4 sigma weak read on one column", deck), folder, "column")
     try:
-        weak0 = -figures["sense1_mv"]
-        sense1 = figures["sense2_mv"]
+        weak0_sae = -figures["sense1_mv"]
+        sense1_sae = figures["sense2_mv"]
         levels = [test_mode.logic_level(figures[f"read_dout{cycle}"], supply) for cycle in (1, 2)]
     except KeyError as missing:
         raise spice.SimulationError(f"the column run printed no {missing}") from None
+    found = sense_margin.margins(*sense_margin.read_records(folder / sense_margin.RECORDS))
 
     print(f"sigma_qb_mv = {1e3 * sigma_qb:.2f}")
     print(f"sigma_rwl_mv = {1e3 * sigma_rwl:.2f}")
@@ -455,8 +507,12 @@ def weak_read_run(folder, supply, combine):
     print(f"shift_replica_strong_mv = {1e3 * strong:.1f}")
     print(f"shift_replica_weak_mv = {1e3 * weak:.1f}")
     print(f"read_errors = {(levels[0] != 0) + (levels[1] != 1)}")
-    print(f"weak0_mv = {weak0:.1f}")
-    print(f"sense1_mv = {sense1:.1f}")
+    print(f"weak0_mv = {1e3 * found[0][0]:.1f}")
+    print(f"weak0_wrong_mv = {1e3 * found[0][1]:.1f}")
+    print(f"sense1_mv = {1e3 * found[1][0]:.1f}")
+    print(f"sense1_wrong_mv = {1e3 * found[1][1]:.1f}")
+    print(f"weak0_sae_mv = {weak0_sae:.1f}")
+    print(f"sense1_sae_mv = {sense1_sae:.1f}")
 
 
 def main():
@@ -476,6 +532,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+    except (spice.SimulationError, sense_margin.MarginError, ValueError, KeyError, OSError) as error:
         print(f"test_mode: {error}", file=sys.stderr)
         sys.exit(1)

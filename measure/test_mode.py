@@ -20,6 +20,14 @@ WRITE1_LIMIT_MV = 50.0
 # the good cell that test_wa must still write is this many sigma slow in its access device
 SLOW_ACCESS_SIGMAS = 3.0
 
+# Input offset sigma of the sense latch at each corner, in mV: the latch_offset row's
+# figure from `signoff sim -j 1 signoff/sram16x16.toml latch_offset --corner C --samples 30`
+# (2026-12-25, kit cells from their extracted layout). A corner without a run takes the largest.
+LATCH_SIGMA_MV = {"tt": 7.81, "ss": 6.46, "ff": 8.00, "sf": 6.46, "fs": 7.75}
+
+# code 11 must still read a nominal 0 with this much latch offset against it
+LATCH_SIGMAS = 4.0
+
 # geometry factors of delvto in the kit's sky130_fd_pr__nfet_01v8 subcircuit
 NFET_DELVTO = "delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(w*l)+0.999)}"
 
@@ -45,6 +53,11 @@ def screen(code):
     if code not in SCREENS:
         raise WeaknessError(f"no test_ref code {code!r}")
     return SCREENS[code]
+
+
+def latch_sigma_mv(corner):
+    """Latch offset sigma at a corner; the largest of the table where no run was made."""
+    return LATCH_SIGMA_MV.get(corner, max(LATCH_SIGMA_MV.values()))
 
 
 def kit_parameter(texts, name):
