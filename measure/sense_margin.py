@@ -11,6 +11,9 @@ WINDOW = (0.2, 1.1)
 # the window never gets narrower than this, so a read that is wrong at sae is still bracketed
 LEAST_SPAN_V = 0.05
 RECORDS = "search.txt"
+# offsets ramp in this long after the stop, and hold to the end of any run
+RAMP_DELAY_NS = 0.5
+END_NS = 10000.0
 
 
 class MarginError(ValueError):
@@ -65,17 +68,33 @@ def settle_ns(cycle):
     return pattern.edge_ns(cycle) - pattern.PERIOD_NS / 4
 
 
-def _offset_lines(plan, low, step, count):
-    """Set every probe source of a stage. A positive offset always works against the read."""
+def _offset_lines(plan, low, step, count, stage, start):
+    """Ramp every probe source of a stage to its offset. A positive offset always works against the read.
+
+    The sources are PWLs rewritten at the stop, so each offset rises over 0.2 ns
+    after the stop; a step of a DC source there lost convergence at sf and fs.
+    The coarse value stays in the fine PWL, because the source is still on it at the stop.
+    """
+    ramp = start + RAMP_DELAY_NS
     lines = []
     for read, columns in plan.groups():
         sign = "" if read == 0 else "-"
         for index, column in enumerate(columns):
+            value = f"probe_{stage}_{column}"
+            points = f"{ramp:g}n 0 {ramp + 0.2:g}n $&{value} {END_NS:g}n $&{value}"
+            if stage == "fine":
+                coarse = f"probe_coarse_{column}"
+                points = f"{ramp:g}n $&{coarse} {ramp + 0.2:g}n $&{value} {END_NS:g}n $&{value}"
+                points = f"{plan_coarse_ramp(plan):g}n 0 {plan_coarse_ramp(plan) + 0.2:g}n $&{coarse} " + points
             lines += [
-                f"let probe_x = {sign}({low}{read} + {step}{read} * {index + count[read]})",
-                f"alter vprobe{column} dc = $&probe_x",
+                f"let {value} = {sign}({low}{read} + {step}{read} * {index + count[read]})",
+                f"alter @vprobe{column}[pwl] = [ 0 0 {points} ]",
             ]
     return lines
+
+
+def plan_coarse_ramp(plan):
+    return settle_ns(plan.coarse[0]) + RAMP_DELAY_NS
 
 
 def _level_lines(plan, stage, cycles):
@@ -135,7 +154,7 @@ def script(plan, supply="v(vdd)[0]"):
         ]
     zero = {0: 0, 1: 0}
     lines += ["* coarse grid over the window"]
-    lines += _offset_lines(plan, "probe_low", "probe_step", zero)
+    lines += _offset_lines(plan, "probe_low", "probe_step", zero, "coarse", settle_ns(plan.coarse[0]))
     lines += [
         "delete all",
         f"stop when time > {settle_ns(plan.fine[0]):g}n",
@@ -160,7 +179,7 @@ def script(plan, supply="v(vdd)[0]"):
             f"let probe_base{read} = probe_low{read} + probe_step{read} * (probe_first{read} - 1)",
             f"let probe_fine{read} = probe_step{read} / {len(columns) + 1}",
         ]
-    lines += _offset_lines(plan, "probe_base", "probe_fine", {0: 1, 1: 1})
+    lines += _offset_lines(plan, "probe_base", "probe_fine", {0: 1, 1: 1}, "fine", settle_ns(plan.fine[0]))
     lines += ["delete all", "resume"]
     lines += _level_lines(plan, "fine", plan.fine)
     lines += ['echo "supply $&probe_vdd" > ' + plan.records]

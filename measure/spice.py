@@ -14,6 +14,9 @@ ERROR = re.compile(
 # interruption, so only interruptions beyond the deck's own stops count as errors.
 INTERRUPTED = re.compile(r"(?im)simulation interrupted")
 STOPPED = re.compile(r"(?im)condition met: stop")
+# An operating point that one stepping method misses and a later one finds is sound.
+STEPPING_MISSED = re.compile(r"(?im)^warning: (dynamic gmin|true gmin|source) stepping failed\s*$")
+STEPPING_DONE = re.compile(r"(?im)^note: (true gmin|source) stepping completed\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -25,6 +28,13 @@ def deck(title, body):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     return f"* {title}\n.include {header}\n.include {netlist}\n{body.strip()}\n.end\n"
+
+
+def errors(output):
+    """True when the output shows an error, with operating points that a stepping method found let through."""
+    if STEPPING_DONE.search(output):
+        output = STEPPING_MISSED.sub("", output)
+    return bool(ERROR.search(output)) or unplanned_stop(output)
 
 
 def unplanned_stop(output):
@@ -58,6 +68,6 @@ def run(text, folder, name="run"):
     )
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0 or ERROR.search(output) or unplanned_stop(output):
+    if result.returncode != 0 or errors(output):
         raise SimulationError(f"ngspice failed on {path}; see {name}.log")
     return parse(result.stdout)

@@ -135,3 +135,9 @@ def test_script_finds_a_known_margin_in_ngspice(tmp_path):
     assert found[1][0] < 0.090 < found[1][1]
     assert found[0][1] - found[0][0] < 0.005
     assert found[1][1] - found[1][0] < 0.0105
+
+
+def test_held_offset_covers_one_cycle_only():
+    # cycle 5 has its edge at 120 ns; the offset rises 5 ns before it and falls 5 ns before the next
+    assert sense_margin.held(0.032, 5) == "pwl(0 0 115n 0 115.2n 0.032000 135n 0.032000 135.2n 0)"
+    assert sense_margin.source_line(1, "dc 0") == "vprobe1 probe1 rbl1 dc 0"

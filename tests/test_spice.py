@@ -84,3 +84,13 @@ def test_an_interruption_without_a_stop_is_unplanned():
     assert not spice.unplanned_stop(planned)
     assert spice.unplanned_stop(planned + "simulation interrupted\n")
     assert spice.unplanned_stop("run simulation interrupted\n")
+
+
+def test_an_operating_point_found_by_stepping_is_no_error():
+    found = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n" \
+            "Note: Starting true gmin stepping\nNote: True gmin stepping completed\n"
+    assert not spice.errors(found)
+    lost = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n" \
+           "Warning: source stepping failed\n"
+    assert spice.errors(lost)
+    assert spice.errors(found + " meas tran x find v(a) at=1n failed!\n")
