@@ -25,11 +25,13 @@ and on the qb device for a leaky 1. For test_wa the access device gets the
 nominal word's write-1 margin less 50 mV, which the write_margin bench
 measures at the corner first. The nominal cells must read or write right and
 every weakened one wrong. The slow good cell gets 3 sigma of the kit's mismatch
-term for the access device.
+term for the access device. Beside column 0, column 1's latch reads the nominal 0
+of code 11 with 4 sigma of latch offset against it, and must still read 0.
 
 With --weak-read the bench reads a 0 from a cell whose read current is 4 sigma
 low and a 1 from a nominal cell, with the replica's eight ref stacks 4 sigma
-strong for the 0 and 4 sigma weak for the 1.
+strong for the 0 and 4 sigma weak for the 1. The margins are then searched with
+offset sources on the latches of columns 1 to 15 (measure/sense_margin.py).
 """
 
 import argparse
@@ -484,6 +486,9 @@ def weak_read_run(folder, supply, combine):
     lines = column_deck(schedule, pins, {WEAK0: {"dvt_rwl": cell_shift}}, {WEAK0: 0, ONE: 1},
                         {WEAK0: 0, ONE: 1}, set(), replica, probes=plan.read0 + plan.read1,
                         weak_probes=(WEAK0, f"dvt_rwl={cell_shift:.6f}", plan.read0))
+    # Without these guesses the operating point at sf and fs fell back on source
+    # stepping, which took minutes.
+    lines += [""] + sense_margin.nodesets(plan.read0 + plan.read1)
     saves = ["clk", "vdd", "dout", "sae", "ref", "xcolumn.rbl"]
     saves += [f"dout{column}" for column in plan.read0 + plan.read1]
     saves += [f"rbl{plan.read0[0]}", f"rbl{plan.read1[0]}"]

@@ -29,6 +29,15 @@ def source_line(column, value="dc 0"):
     return f"vprobe{column} {probe_node(column)} rbl{column} {value}"
 
 
+def nodesets(columns):
+    """Starting guesses for the operating point: each probe column precharged and its latch reset."""
+    lines = []
+    for column in columns:
+        nodes = [f"rbl{column}", probe_node(column)] + [f"xsense{column}.{node}" for node in ("s_n", "r_n", "fp", "fn")]
+        lines.append(".nodeset " + " ".join(f"v({node})={{vdd}}" for node in nodes))
+    return lines
+
+
 def held(offset, cycle):
     """PWL value of an offset source that holds offset (V) through one cycle and 0 otherwise."""
     start, stop = settle_ns(cycle), settle_ns(cycle + 1)

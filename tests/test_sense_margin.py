@@ -141,3 +141,10 @@ def test_held_offset_covers_one_cycle_only():
     # cycle 5 has its edge at 120 ns; the offset rises 5 ns before it and falls 5 ns before the next
     assert sense_margin.held(0.032, 5) == "pwl(0 0 115n 0 115.2n 0.032000 135n 0.032000 135.2n 0)"
     assert sense_margin.source_line(1, "dc 0") == "vprobe1 probe1 rbl1 dc 0"
+
+
+def test_nodesets_name_every_probe_column():
+    lines = sense_margin.nodesets((2, 9))
+    assert len(lines) == 2
+    assert lines[0].startswith(".nodeset v(rbl2)={vdd} v(probe2)={vdd} v(xsense2.s_n)={vdd}")
+    assert "v(xsense9.fn)={vdd}" in lines[1]
