@@ -200,3 +200,10 @@ def test_tbl_runs_at_half_rate_under_01_alone():
     assert replica_stacks("01")["tbl"] == 1
     for code in ("00", "10", "11"):
         assert replica_stacks(code)["tbl"] == 2
+
+
+def test_latch_sigma_per_corner_and_the_largest_elsewhere():
+    assert test_mode.latch_sigma_mv("ff") == pytest.approx(8.00)
+    assert test_mode.latch_sigma_mv("ss") == pytest.approx(6.46)
+    assert test_mode.latch_sigma_mv("ff_hot_low") == max(test_mode.LATCH_SIGMA_MV.values())
+    assert set(test_mode.LATCH_SIGMA_MV) == {"tt", "ss", "ff", "sf", "fs"}
