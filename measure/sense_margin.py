@@ -81,8 +81,8 @@ def _offset_lines(plan, low, step, count, stage, start):
     """Ramp every probe source of a stage to its offset. A positive offset always works against the read.
 
     The sources are PWLs rewritten at the stop, so each offset rises over 0.2 ns
-    after the stop; a step of a DC source there lost convergence at sf and fs.
-    The coarse value stays in the fine PWL, because the source is still on it at the stop.
+    after the stop instead of stepping. The coarse value stays in the fine PWL,
+    because the source is still on it at the stop.
     """
     ramp = start + RAMP_DELAY_NS
     lines = []

@@ -68,12 +68,14 @@ The project adds rows of its own, which guard the fixes of the design review:
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| sense_margin_0 and sense_margin_1, ref and rbl apart at sae, nominal cells, 1.5 V | at least 100 mV | 168 mV and 192 mV | ff and fs |
-| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 133 mV and 186 mV | ff and fs |
+| sense_margin_0 and sense_margin_1, the largest offset against the read at a latch's rbl input that still reads right, nominal cells, 1.5 V | at least 100 mV | 190.0 mV and 166.6 mV | ff and fs |
+| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 135.8 mV and 190.2 mV | ff and fs |
 | fill_step, data_step | at least 6 ns and 1.2 ns | 9.30 ns and 1.36 ns | ss and ff |
 | wbl_hold, wbl_en falling after wwl | at least 0.2 ns | 0.38 ns | ff |
 | address_walk, every address reaches its own row alone | 0 | 0 | tt |
 | test_mode, the nine cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | |
+
+The sense_margin and weak_read rows now judge the offset that the latch takes, found with bench offset sources on the latches of columns 1 to 15, and their figures come from single-bench runs after that change (doc/datasheet.md, Sense margins). test_mode has gained a tenth case since the run above, the nominal 0 of code 11 against 4 sigma of latch offset.
 
 The pattern runs also print the highest unselected wordline, 24 mV at most (fs), and the least time from wwl falling to wbl falling, 0.54 ns at least (ff).
 

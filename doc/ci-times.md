@@ -121,6 +121,28 @@ Three more levers were measured on single runs and not adopted, because each mov
 
 Each was run with `signoff sim -j 1 signoff/sram16x16.toml BENCH --corner CORNER` on a copy of the tree with the change, beside a run without it, on 2026-12-25.
 
+## Sense-margin search
+
+The sense-margin search adds four reads to column_read and weak_read after their own reads, and the fifteen probe columns carry 210 more devices (the read devices of the rows that hold no cell in the bench). signoff/column_pair.toml and model_access run the column read without the search (benches/column_access.sp), but with the probe columns. Each run below was made on 2026-12-25 with `signoff sim -j 1 --out DIR signoff/sram16x16.toml BENCH --corner C` (column_pair.toml for its own row), two runs side by side on the shared 8-core machine. "Before" is the tree at commit c864dc9, which already simulates the kit's cells from their extracted layout, run the same way. The times are the wall time of the whole `signoff sim`, in seconds.
+
+| Bench, corner | Before | After | Added |
+|---|---|---|---|
+| column_read, ss | 105.8 | 199.4 | 93.6 |
+| column_read, ff | 68.8 | 158.1 | 89.3 |
+| column_read, tt, sf and fs | | 186.4, 216.2 and 161.2 | |
+| weak_read, ss | 104.5 | 177.3 | 72.8 |
+| weak_read, ff | 90.1 | 173.7 | 83.6 |
+| weak_read, tt, sf and fs | | 176.6, 191.3 and 170.6 | |
+| test_mode, ss | 207.0 | 180.3 | none seen |
+| column_read of column_pair.toml, ss | 105.8 | 125.9 | 20.1 |
+
+`rusage all` in the column read gives the split. At ss the search deck took 189 s, of which 5 s expansion, about 40 s operating point and 144 s transient, and the deck without the search took 116 s with 69 s of transient, so the four search reads take about 75 s of transient at ss. At ff the two decks took 126 and 65 s of analysis (118.9 and 57.5 s of transient).
+
+Scaled to the runs of CI, column_read adds about 90 s a run over five runs (7.5 core-minutes), weak_read about 80 s a run (6.5 core-minutes), and the probe columns in column_pair.toml's five runs and model_access's five column reads up to 20 s a run each (3.4 core-minutes, from the one run at ss). test_mode showed no change beyond the spread of the machine. That is about 14 core-minutes for the search and up to 17 with the probe columns, above the 12 core-minutes that were set aside for it. Two ways to cut it were tried or weighed and not adopted:
+
+- A coarse grid fixed at 4% to 24% of vdd from the start in weak_read, whose own reads judge nothing, saves a pair of reads (about 35 s a run). It gave 141.0 mV for the weak 0 at ff against 135.8 mV from the later cycles, so the figure depends on the cycles in which it is taken, and the later, lower figure was kept.
+- One search stage on a window predicted from the difference at sae (the margins came out at 0.98 to 1.15 times the probe columns' difference at sae) would halve the search, at 9 to 17 mV of resolution instead of 2 to 5 mV.
+
 ## Two cores
 
 On a 2-core machine CI runs `signoff run` with `-j 2` (.ci/run takes the number of cores, at most seven). Scheduling the runs of the table longest first on two cores gives 71 minutes for the benches of both configurations (the command above). The faults take about 6 minutes more on two cores, and the set-up, sizing tables and unit tests (2 minutes) and the drawn pair's checks run alone, which gives about 80 minutes for the whole of CI, inside the 120-minute limit. At most two macro runs are then side by side, about 5.4 GB of the 24 GB. These run times were measured with seven runs side by side on eight cores, so a run alone on a core may well be shorter.

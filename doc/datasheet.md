@@ -130,14 +130,45 @@ The project's own rows guard the fixes of its design review (doc/design_review.r
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| sense_margin_0 and sense_margin_1, ref and rbl apart at sae, nominal cells, 1.5 V | at least 100 mV | 168 mV and 192 mV | ff and fs | transistors, extracted |
-| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 133 mV and 186 mV | ff and fs | transistors, schematic column 0 |
+| sense_margin_0 and sense_margin_1, the largest offset against the read at a latch's rbl input that still reads right, nominal cells, 1.5 V | at least 100 mV | 190.0 mV and 166.6 mV | ff and fs | latches of columns 1 to 15, extracted pair (see Sense margins) |
+| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 135.8 mV and 190.2 mV | ff and fs | latches of columns 1 to 15, schematic column 0 |
 | fill_step and data_step | at least 6 ns and 1.2 ns | 9.30 ns and 1.36 ns | ss and ff | schematic control and decoder |
 | wbl_hold, wbl_en falling after wwl | at least 0.2 ns | 0.38 ns | ff | schematic control and decoder |
 | address_walk, rows other than the addressed one that move | 0 | 0 | tt | schematic control and decoder |
 | test_mode, cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | | transistors, schematic column 0 |
 
 Four planted faults are caught in the same run: the high predecoder wired to the low address bits (address_walk), the last sae driver typed as inv_1 (read_access, 13.1 ns at ss), the MIM's top plate left off ref in the layout (LVS of the column pair), and one March element run upward (bist_bench, 2 wrong verdicts). Under the sae fault the model reads in 9.56 ns at ss instead of 7.22 ns, in a separate run of model_access on a patched copy.
+
+The rows sense_margin and weak_read were redefined after that run, and their figures come from the runs in the next section.
+
+### Sense margins
+
+A sense margin is the largest offset against a read that the latch can take and still read right. A bench voltage source in series with a latch's rbl input makes the latch see rbl plus the offset while a 0 is read, or rbl minus the offset while a 1 is read, and the offset is raised until dout flips. The rows sense_margin_0 and sense_margin_1 (column_read) and weak_read_0 and weak_read_1 (weak_read) judge this offset, at least 100 mV at every corner.
+
+Column 0's rbl lies inside the drawn pair, where no source can be put in series with it, so the figures come from the schematic latches of columns 1 to 15 in the same run. Each of them sits on its own rbl with the cells of the rows read, the read devices of the other fourteen rows, precharge and the extracted line load, and all of them share ref with column 0. Latches 1 to 8 take the read of 0 and latches 9 to 15 the read of 1.
+
+column_read first reads word 12 (1), word 3 (0) and word 12 again with every offset at 0, which gives access_ns as before, and then stops in the low phase. There each probe source is rewritten as a PWL that ramps to its offset within 0.2 ns while sae is low. A coarse pair of reads spreads the offsets from 0.2 to 1.1 times the probe columns' own difference at sae, and a fine pair splits the coarse step in which dout flipped into eight or nine. sense0_mv and sense1_mv are the largest offsets that still read right, and sense0_wrong_mv and sense1_wrong_mv the least that read wrong, 2 to 5 mV higher. Column 0's difference at the moment sae crosses vdd/2, which the rows judged before, is printed as sense0_sae_mv and sense1_sae_mv. weak_read works the same way, with the 4 sigma weak cell in row 3 of columns 0 to 8 (doc/test_mode.md). signoff/column_pair.toml and model_access run the same netlist without the search (benches/column_access.sp) and give the same access_ns to the last digit (8.31738 ns at ss in both configurations).
+
+The figures below are from `signoff sim -j 1 signoff/sram16x16.toml column_read --corner C` and the same with weak_read, at each corner and 1.5 V, on 2026-12-25, column_read at commit 713f239 and weak_read at f16c428. column_read holds the extracted pair, and weak_read a schematic column 0 with the extracted line loads. All figures are in mV.
+
+| Corner | ss | tt | ff | sf | fs |
+|---|---|---|---|---|---|
+| sense_margin_0, nominal 0 | 357.6 | 254.0 | 190.0 | 354.4 | 197.2 |
+| least offset that read the 0 wrong | 362.3 | 257.4 | 192.6 | 358.8 | 200.0 |
+| ref minus rbl at sae, probe columns / column 0 | 329.4 / 345.0 | 237.1 / 242.8 | 182.2 / 179.7 | 310.1 / 320.1 | 197.2 / 198.3 |
+| sense_margin_1, nominal 1 | 257.4 | 215.4 | 195.7 | 309.9 | 166.6 |
+| least offset that read the 1 wrong | 262.2 | 219.4 | 199.1 | 315.2 | 169.7 |
+| rbl minus ref at sae, probe columns / column 0 | 255.8 / 281.3 | 210.2 / 234.0 | 181.0 / 203.4 | 286.6 / 310.8 | 168.7 / 194.0 |
+| weak_read_0, 4 sigma weak 0 | 286.1 | 202.0 | 135.8 | 263.5 | 155.8 |
+| least offset that read the weak 0 wrong | 289.9 | 204.7 | 137.6 | 266.9 | 158.1 |
+| ref minus rbl at sae, column 0 (weak0_sae_mv) | 263.5 | 191.1 | 130.2 | 239.5 | 160.4 |
+| weak_read_1, nominal 1 with the replica 4 sigma weak | 276.9 | 236.8 | 215.3 | 321.2 | 190.2 |
+| least offset that read the 1 wrong | 282.1 | 241.2 | 218.9 | 326.8 | 193.7 |
+| rbl minus ref at sae, column 0 (sense1_sae_mv) | 280.4 | 231.1 | 192.5 | 297.1 | 185.6 |
+
+The latch sees about as much as the difference at sae, and in most reads more. A 0 cell moves rbl at twice ref's rate, so the lines keep moving apart while the input pair integrates, and that makes up for the kickback of the pair. On column 0 the kickback takes the difference down by 18% to 30% within the nanosecond after sae (at ff from 179.7 to 142.7 mV for a 0), but by then the latch has decided. The probe columns see less than column 0 for a 1, by 10 to 26 mV, because column 0's extracted rbl stays higher once rwl rises (1.510 V against 1.488 V at sae at ff), which we take to be the coupling of the drawn wires. For a 0 the two agree within 16 mV. The least margins are the weak 0 at ff, 135.8 mV, and the nominal 1 at fs, 166.6 mV, so every row holds its 100 mV with at least 35 mV to spare, and no change to the latch is needed for these rows.
+
+Two cautions apply to the figures. The search reads come after column 0's reads, and a figure depends a little on the cycles in which it is taken. A variant of weak_read that searched two cycles earlier, with a fixed coarse window, gave 141.0 mV for the weak 0 at ff. The first read of a run also depends on the operating point, which the latches' hold states leave open, so weak0_sae_mv at ff was 138.7 mV in a run without the probe columns' nodesets.
 
 ## Curves
 

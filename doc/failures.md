@@ -30,6 +30,8 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Latch bench sampling.** Sampling dout 1.8 ns after sae caught it mid-swing, and a 200 ps step limit lost decisions. The bench now waits 3.5 ns, raises an error on any undecided level, and limits the step to 50 ps.
 
+**Probe latches on a light rbl.** The first sense-margin search put its offset sources on the fifteen other columns of column_read as they stood, with the cells of the two rows read and nothing else on rbl. Without the read devices of the other fourteen rows, their rbl fell faster than column 0's. At ff a 0 left 239 mV between ref and their rbl at sae, against 175 mV on column 0, and the search gave a read-0 margin of 287 mV. Each probe column now carries the rbl device of every other row, gate on that row's rwl and inner node on vss as in a cell holding 0, and sees 182 mV at sae against column 0's 180 mV (`signoff sim -j 1 signoff/sram16x16.toml column_read --corner ff`, 2026-12-25). The heavier columns kick ref a little later, and access_ns at ff moved from 5.3125 to 5.3205 ns.
+
 ## Test mode
 
 **test_ref 01 passed a leaky 1 cell.** Code 01 must make a 1 cell whose read stack passes 0.4375 of a 0 cell's current read 0. With six ref stacks it did not, at any corner (rbl stayed 42 to 155 mV above ref at sae). When rwl rises, the long rwl device charges the node between the two read devices to about 0.86 V (tt), and the nearly-off qb device needs about 1 ns of the 1.8 ns window to empty it, so the leaky cell moved rbl only 0.15 as far as a nominal 0. Code 01 now turns on two ref stacks and one of tbl's two stacks (en_b = test_ref1 | !test_ref0), so sae fires 0.8 to 1.7 ns later and ref falls at 0.125 of a 0 cell's rate. The leaky cell reads 0 at every corner (doc/test_mode.md).
@@ -39,6 +41,10 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 **test_wa then failed good cells at ss.** The sixteen cells of a word share vga, so the last cell to flip fights the assist alone. At ss a nominal cell only just beats a grounded vga, and with vwa at 1.0 V a cell whose access threshold was 5 mV above its word-mates stayed 0 (a scratch run of the write_margin word with test_wa set and a 9.5 ns fill step). The usable window at ss is narrow (about 0.665 to 0.685 V), while sf needs about 0.77 V, because the NMOS devices gain much more than the PMOS load from ss to sf, so a PMOS load on an NMOS diode moves the wrong way (1007 mV at ss, 892 mV at sf). wa_bias now lifts wal with a copy of the access device (LVT 1/0.15 um) as a source follower into a 0.42/6 um NMOS, which gives 673 mV at ss and 785 mV at sf and settles within 1.2 ns. The test_mode bench gained a good cell that is 3 sigma slow on its access device (42.3 mV, from the kit's mismatch term) among nominal word-mates, which must write 1. It writes at every corner and the 50 mV cell still fails. Candidates dropped on DC alone: a copy of the write stack (618 mV at ss, 653 mV at sf, too little spread), a two-stage PMOS bias (0.3 to 0.6 V), a follower into a PMOS sink (nA of current, far too slow) and a follower with a second LVT diode (too low).
 
 **test_wa depends on the fill step at ss.** With the follower, the access shift at which the last cell of a word stays 0 at ss is 3 mV with a 6 ns fill step, 40 mV at 8 ns, 84 mV at 9.3 ns and 127 mV at 11 ns. control gives 9.30 ns at ss, so the 3 sigma slow cell writes, but the fill_step row's minimum of 6 ns is not enough for test_wa at ss, where about 8 ns is needed. The screen is also steep in vwa at ss (about 5 mV of shift per mV). Nothing has been run with mismatch samples under test_wa.
+
+**test_wa passes the 50 mV cell at ss again.** With the kit's cells simulated from their extracted layout, test_mode at ss wrote the 50 mV cell to 1 (test_mode_misses 1, wa_weak_mv 1499.6), on this tree and on the one before the sense-margin search (c864dc9). control_timing at ss now gives 8.86 ns of fill step and 4.58 ns of data step, against 9.30 and 3.11 ns with the bare SPICE, so wwl stays high about 1 ns longer under the assist. No fix has been made. The screen needs the write's timing at ss settled first, and vwa may then need retuning (doc/test_mode.md).
+
+**Operating point of weak_read.** On the same tree, weak_read at ff stopped with "Dynamic gmin stepping failed" before the sense-margin search was added, because measure/spice.py took the warning for an error although true gmin stepping then found the operating point. A warning of one stepping method now counts only when no later method completes. With the read devices of the other rows on the probe columns, the operating point at sf and fs then fell back on source stepping, which took minutes. Nodesets at the precharged and reset levels of the probe columns bring it back to dynamic gmin stepping. The first read of column 0 depends on the operating point found: at ff weak0_sae_mv was 138.7 mV without the nodesets and 130.2 mV with them, while the searched weak0_mv moved by 1 mV.
 
 **Test-mode bench.** Cells holding 1 settled at 0 in the DC table at ss until vga was put at vdd. Currents near the leakage floor were not monotonic at ss, so points below 1% of the nominal current are dropped. Measure names clashed with the nodes rbl1 and dout1 and now carry a read_ prefix. The bench broke with a TypeError when the write_margin search began to return how far it searched along with its margins, and now reads the margin by name.
 

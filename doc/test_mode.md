@@ -55,11 +55,21 @@ The test_mode bench runs one column through the real control, decoder, wa_bias a
 | 3 | read word 0 | test_ref 10 | nominal 0 | 0 |
 | 4 | read word 15 | test_ref 10 | 0 cell at 0.5625 I0 | 1 |
 | 5 | read word 0 | test_ref 11 | nominal 0 | 0 |
+| 5 | read word 0 | test_ref 11 | nominal 0 in column 1, with 4 sigma of latch offset against it | 0 in dout1 |
 | 6 | read word 3 | test_ref 11 | 0 cell at 0.71875 I0 | 1 |
 | 7 | write 0xFFFF to word 12 over 0 | test_wa | nominal cells in columns 1 to 15, weak cell in column 0 | 1 for nominal, 0 for weak |
 | 8 | write 0xFFFF to word 7 over 0 | test_wa | nominal cells in columns 1 to 15, 3 sigma slow cell in column 0 | 1 for the slow cell |
 
-Reads are judged from dout 15 ns after the edge and writes from q just before the next edge. A level between 30% and 70% of vdd counts as wrong. test_mode_misses is the number of the nine cases that did not behave as required, and its limit is 0 at every corner.
+Reads are judged from dout 15 ns after the edge and writes from q just before the next edge. A level between 30% and 70% of vdd counts as wrong. test_mode_misses is the number of the ten cases that did not behave as required, and its limit is 0 at every corner.
+
+Code 11 puts ref closest to a nominal 0, so its nominal read must also survive the latch's own offset. In cycle 5, column 1's latch takes rbl through a bench voltage source that adds 4 sigma of the latch's input offset against the read, so the latch sees rbl that much higher. The source holds 0 V outside the cycle and changes in the middle of the low phase, while sae is low. Column 1 reads the same nominal 0 of word 0 as column 0, and its rbl carries the read devices of the nine rows that hold no cell in the bench, so its load matches column 0's. The sigma is the latch_offset row's figure at the corner, typed into measure/test_mode.py from 30-sample runs of the present netlists (`signoff sim -j 1 signoff/sram16x16.toml latch_offset --corner C --samples 30`, each corner, 2026-12-25, schematic latch with the kit's cells from their extracted layout):
+
+| Corner | ss | tt | ff | sf | fs |
+|---|---|---|---|---|---|
+| Latch offset sigma (mV) | 6.46 | 7.81 | 8.00 | 6.46 | 7.75 |
+| Offset against the read, 4 sigma (mV) | 25.8 | 31.2 | 32.0 | 25.8 | 31.0 |
+
+The last full sign-off, which simulated the kit's cells from their bare SPICE, gave 8.33 mV at fs. A corner that is not in the table (the crossings of doc/crossings.md) takes the largest sigma, 8.00 mV.
 
 A weakened cell is a bench copy of the bitcell (bitcell_weak), made at run time from spice/bitcell.spice, with a voltage source in series with the gate of one device. A source of V in series with an NMOS gate lowers the gate drive by exactly V at every bias, which is what a threshold raised by V does, so the source is a threshold shift without touching the kit's model. The offsets are sized at the corner before the transient:
 
@@ -67,11 +77,13 @@ A weakened cell is a bench copy of the bitcell (bitcell_weak), made at run time 
 - For test_wa the bench first runs the write_margin bench's search at the corner, takes the worst write-1 margin of the nominal word, and raises the access device's threshold by that margin less 50 mV. The offset on one cell's access device is that cell's own wordline underdrive.
 - The slow good cell of cycle 8 gets 3 sigma of the access device's threshold mismatch. The nfet_01v8_lvt subcircuit adds sw_mm_vth0 (5.456 mV um) over the square root of W L to its threshold, outside its geometry factors, which is 14.09 mV for the access device (1/0.15). The bench reads sw_mm_vth0 from the parameter files that the corner header includes, as the weak_read mode does, and stops if the kit's mismatch term has another form. Its fifteen word-mates are nominal, so the slow cell is the last of its word to flip and fights the assist alone.
 
-The bench prints each offset (shift_ref01_mv and so on), write1_margin_mv, read_current_ua, rbl minus ref at sae for each read (ref01_nominal_mv and so on, positive reads 1), the time from the clock edge to sae for each read (ref01_nominal_sae_ns and so on), q of the written cells (wa_nominal_mv is the lowest of the fifteen nominal cells of word 12, wa_weak_mv the weak cell, wa_slow_mv the slow cell and wa_slow_mates_mv the lowest of its word-mates), sigma_access_mv and shift_slow_mv, and wal at the first write's clock edge (vwa_mv).
+The bench prints each offset (shift_ref01_mv and so on), write1_margin_mv, read_current_ua, rbl minus ref at sae for each read (ref01_nominal_mv and so on, positive reads 1), the time from the clock edge to sae for each read (ref01_nominal_sae_ns and so on), q of the written cells (wa_nominal_mv is the lowest of the fifteen nominal cells of word 12, wa_weak_mv the weak cell, wa_slow_mv the slow cell and wa_slow_mates_mv the lowest of its word-mates), sigma_access_mv and shift_slow_mv, wal at the first write's clock edge (vwa_mv), and for the tenth case latch_sigma_mv, the offset ref11_offset_mv and dout1 15 ns after the edge (ref11_offset_dout_mv).
+
+The read differences at sae are those of column 0 at the moment sae crosses vdd/2. The latch decides a little later, while rbl keeps moving away from ref and the input pair's kickback pulls both lines, so they are a guide and not the margin that the latch sees (see the next section).
 
 ## Read margin of a 4 sigma weak cell
 
-The bench's --weak-read mode (bench weak_read, at 1.5 V) reads a 0 from a cell whose read current is 4 sigma low and then a 1 from a nominal cell. It prints weak0_mv (ref minus rbl at sae for the weak 0) and sense1_mv (rbl minus ref at sae for the 1). Both must be at least 100 mV at every corner.
+The bench's --weak-read mode (bench weak_read, at 1.5 V) reads a 0 from a cell whose read current is 4 sigma low and then a 1 from a nominal cell. Both margins are taken as the latch sees them, in the same way as column_read's sense margins (doc/datasheet.md). After column 0's two reads, the run stops in the low phase and puts a bench voltage source in series with the rbl input of each of the fifteen other latches. Latches 1 to 8, whose row 3 cell is the same weak cell, read the weak 0 against a rising offset, and latches 9 to 15 read the 1 against a falling one. A coarse pair of reads and a fine pair inside the coarse step where dout flipped give weak0_mv and sense1_mv, the largest offsets at which dout still read right. Both must be at least 100 mV at every corner. The least offsets that read wrong are printed as weak0_wrong_mv and sense1_wrong_mv, and column 0's differences at the moment sae crosses vdd/2, the figures of the earlier bench, as weak0_sae_mv and sense1_sae_mv.
 
 The sigma comes from the kit's own mismatch term. The nfet_01v8 subcircuit gives each device a threshold shift of sw_mm_vth0 (3.356 mV um) over the square root of W L, times the geometry factors (0.064/L + 0.992), (0.245/W + 0.965) and (0.056/(W L) + 0.999) with W and L in um. That is 55.4 mV for the qb device (0.42/0.15) and 3.7 mV for the rwl device (0.42/5). The bench reads sw_mm_vth0 from the parameter files that the corner header includes and stops if the kit's geometry factors differ from these.
 
@@ -85,17 +97,21 @@ For comparison, the weak_read bench can also put the threshold sum of both devic
 
 Schematic, nominal process at each corner, no mismatch samples.
 
-test_mode at each corner's own supply, with the ref plate and line loads that match the extracted column pair (`signoff sim -j 1 signoff/sram16x16.toml test_mode --corner CORNER`, each corner, 2026-12-25):
+test_mode at each corner's own supply, with the ref plate and line loads that match the extracted column pair (`signoff sim -j 1 signoff/sram16x16.toml test_mode --corner CORNER`, each corner, 2026-12-25, at commit e552ef8 or later ones, which leave this bench's run as it was, with the kit's cells from their extracted layout):
 
-| Corner | vdd (V) | I0 (uA) | 01 nominal / leaky | 10 nominal / weak | 11 nominal / weak | sae under 01 / 10 (ns) | test_wa q nominal / weak / slow (mV) | vwa (mV) | test_mode_misses |
-|---|---|---|---|---|---|---|---|---|---|
-| ss | 1.5 | 6.78 | 132.3 / -257.9 | -221.2 / 80.1 | -125.2 / 69.4 | 8.32 / 6.28 | 1500 / 0 / 1500 | 671 | 0 |
-| tt | 1.8 | 10.69 | 105.6 / -149.4 | -139.7 / 96.5 | -81.8 / 87.8 | 4.47 / 3.37 | 1800 / 0 / 1800 | 1026 | 0 |
-| ff | 1.95 | 12.44 | 113.2 / -120.5 | -100.8 / 126.7 | -33.0 / 119.8 | 3.79 / 2.81 | 1950 / 0 / 1950 | 1259 | 0 |
-| sf | 1.5 | 9.02 | 153.4 / -276.0 | -180.3 / 120.0 | -103.8 / 105.3 | 6.77 / 5.25 | 1500 / 0 / 1500 | 785 | 0 |
-| fs | 1.95 | 10.07 | 108.0 / -106.3 | -139.1 / 91.3 | -68.7 / 84.1 | 4.36 / 3.24 | 1950 / 0 / 1950 | 1130 | 0 |
+| Corner | vdd (V) | I0 (uA) | 01 nominal / leaky | 10 nominal / weak | 11 nominal / weak | 11 nominal, 4 sigma against, dout1 (mV) | sae under 01 / 10 (ns) | test_wa q nominal / weak / slow (mV) | vwa (mV) | test_mode_misses |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 1.5 | 6.78 | 146.9 / -260.1 | -227.7 / 80.0 | -137.6 / 67.3 | 0.0 | 9.32 / 7.23 | 1500 / 1500 / 1500 | 671 | 1 |
+| tt | 1.8 | 10.69 | 106.3 / -152.8 | -163.1 / 98.3 | -85.3 / 88.4 | 0.0 | 4.91 / 3.80 | 1800 / 0 / 1800 | 1026 | 0 |
+| ff | 1.95 | 12.44 | 116.7 / -125.3 | -119.8 / 130.1 | -43.7 / 121.8 | 0.1 | 4.09 / 3.11 | 1950 / 0 / 1950 | 1259 | 0 |
+| sf | 1.5 | 9.02 | 158.5 / -298.4 | -193.5 / 119.5 | -111.2 / 105.1 | 0.0 | 7.58 / 6.04 | 1500 / 0 / 1500 | 785 | 0 |
+| fs | 1.95 | 10.07 | 98.3 / -110.4 | -140.0 / 93.4 | -73.2 / 86.0 | 0.0 | 4.75 / 3.60 | 1950 / 0 / 1950 | 1130 | 0 |
 
-The read columns give rbl minus ref at sae in mV, so a positive value reads 1. The leaky 1 must come out negative, the nominal 0 negative and the weak 0 positive. All nine cases behave as required at every corner, and the slow cell's fifteen word-mates went to 1 as well. The sae column gives the time from the clock edge to sae for the nominal cell's read. The offsets that the bench sized were:
+The read columns give rbl minus ref at sae in mV, so a positive value reads 1. The leaky 1 must come out negative, the nominal 0 negative and the weak 0 positive. The nominal 0 of code 11 also read 0 at every corner with 4 sigma of latch offset against it. Every read case behaves as required at every corner, and the slow cell's fifteen word-mates went to 1 as well. The sae column gives the time from the clock edge to sae for the nominal cell's read.
+
+The one miss is the 50 mV cell under test_wa at ss, which was written to 1 (wa_weak). It misses in the same way on the tree before the tenth case was added (commit c864dc9, same command), so it comes from the kit's cells, which are now simulated from their extracted layout. The control is slower at ss than in the runs with the bare SPICE: sae comes 7.23 ns after the edge under code 10 against 6.28 ns, and control_timing at ss gives a fill step of 8.86 ns and a data step of 4.58 ns against 9.30 and 3.11 ns (`signoff sim -j 1 signoff/sram16x16.toml control_timing --corner ss`, 2026-12-25). wwl thus stays high about 1 ns longer, with the assist still held at wal, and the race of the last cell is close at ss (see the write assist section), so the weak cell most likely flips in that extra time. This has not been traced further. The miss stays listed until the control's write timing is settled.
+
+The offsets that the bench sized were:
 
 | Corner | qb offset, leaky 1 (mV) | rwl offset, 0.5625 I0 (mV) | rwl offset, 0.71875 I0 (mV) | write-1 margin (mV) | access offset, 50 mV cell (mV) | access offset, slow cell (mV) |
 |---|---|---|---|---|---|---|
@@ -107,20 +123,20 @@ The read columns give rbl minus ref at sae in mV, so a positive value reads 1. T
 
 The read figures differ from earlier runs by a few millivolts because the other columns now carry the cells of word 7 as well. The follower in wa_bias leaves the normal write as it was. write_margin at ss (`signoff sim -j 1 signoff/sram16x16.toml write_margin --corner ss --samples 0`, 2026-12-25) gave wm1_mv 194.5 and wm0_mv 203.9, the same as with the earlier bias. wa_bias is idle in a normal write, and wm1_mv equals the write-1 margin in the test_mode runs above.
 
-weak_read at 1.5 V (`signoff sim -j 1 signoff/sram16x16.toml weak_read --corner CORNER`, each corner, 2026-12-25):
+weak_read at 1.5 V (`signoff sim -j 1 signoff/sram16x16.toml weak_read --corner CORNER`, each corner, 2026-12-25, at commit f16c428). weak0_mv and sense1_mv are the offsets that the probe latches took and still read right, and the last two columns column 0's differences at sae:
 
-| Corner | Cell offset (mV) | Replica offsets (mV) | weak0_mv | sense1_mv |
-|---|---|---|---|---|
-| ss | 16.1 | -5.6 / 5.7 | 252.9 | 285.2 |
-| tt | 15.5 | -5.4 / 5.5 | 182.4 | 225.0 |
-| ff | 15.2 | -5.3 / 5.4 | 133.7 | 192.1 |
-| sf | 15.3 | -5.4 / 5.4 | 222.6 | 289.4 |
-| fs | 15.8 | -5.6 / 5.6 | 147.8 | 185.7 |
+| Corner | Cell offset (mV) | Replica offsets (mV) | weak0_mv | sense1_mv | weak0_sae_mv | sense1_sae_mv |
+|---|---|---|---|---|---|---|
+| ss | 16.1 | -5.6 / 5.7 | 286.1 | 276.9 | 263.5 | 280.4 |
+| tt | 15.5 | -5.4 / 5.5 | 202.0 | 236.8 | 191.1 | 231.1 |
+| ff | 15.2 | -5.3 / 5.4 | 135.8 | 215.3 | 130.2 | 192.5 |
+| sf | 15.3 | -5.4 / 5.4 | 263.5 | 321.2 | 239.5 | 297.1 |
+| fs | 15.8 | -5.6 / 5.6 | 155.8 | 190.2 | 160.4 | 185.6 |
 
-Both rows are met at every corner, and both reads came out right. In a run before the ref plate grew, the threshold sum instead (--combine threshold, 222 mV on the cell and 79 mV on the replica) made the weak 0 read 1 at ss (weak0_mv is -77.0, sense1_mv 275.2). We take the current sum as the 4 sigma cell, for the reason given above.
+Both rows are met at every corner, and both reads came out right. In a run before the ref plate grew, the threshold sum instead (--combine threshold, 222 mV on the cell and 79 mV on the replica) made the weak 0 read 1 at ss (ref minus rbl at sae was -77.0 mV, and rbl minus ref for the 1 275.2 mV). We take the current sum as the 4 sigma cell, for the reason given above.
 
 ## Closest passes
 
-The closest pass is the nominal 0 under 11 at ff, which leads ref by only 33.0 mV. Under 10 and 11 the weak 0 at ss is 80.1 and 69.4 mV above ref. Under 01, the leaky 1 at fs is 106.3 mV below ref and the nominal 1 at tt 105.6 mV above it.
+The closest pass is the nominal 0 under 11 at ff, which leads ref by only 43.7 mV at sae and still reads 0 with 32.0 mV of latch offset against it (4 sigma at ff). Under 10 and 11 the weak 0 at ss is 80.0 and 67.3 mV above ref. Under 01, the leaky 1 at fs is 110.4 mV below ref and the nominal 1 at fs 98.3 mV above it. These are differences at sae. The latch decides a little later, and for the normal read the searched margins come out within a few percent of the difference at sae, or above it (doc/datasheet.md, Sense margins).
 
-The write under test_wa is decided by the last cell of a word, which fights the assist alone once its word-mates have flipped. The 3 sigma slow cell now writes at every corner, but the screen's limit at ss is close to both of its cases. There the last cell stays 0 from an access shift of about 84 mV with the control's 9.3 ns fill step, between the slow cell's 42.3 mV and the 50 mV cell's 144.5 mV, and the limit moves by about 5 mV per mV of vwa and by about 30 mV per ns of fill step (see the write assist section). These are schematic runs at the nominal corners, and test_wa has not been run with mismatch samples.
+The write under test_wa is decided by the last cell of a word, which fights the assist alone once its word-mates have flipped. The 3 sigma slow cell now writes at every corner, but the screen's limit at ss is close to both of its cases. There the last cell stays 0 from an access shift of about 84 mV with the control's 9.3 ns fill step, between the slow cell's 42.3 mV and the 50 mV cell's 144.5 mV, and the limit moves by about 5 mV per mV of vwa and by about 30 mV per ns of fill step (see the write assist section). With the kit's cells from their extracted layout, the 50 mV cell is now written at ss, which is the listed miss of the results above. These are schematic runs at the nominal corners, and test_wa has not been run with mismatch samples.
