@@ -49,8 +49,7 @@ TBL_LOW = 0.5
 def control_block():
     """Control and decoder with their loads, read of word 3, as the control_timing bench drives them."""
     schedule = [access.Access("read", ZERO_WORD)]
-    # control comes with the cell netlist, so only the decoder and replica are included
-    lines = [line for line in access.control_and_decoder(ROOT) if not line.endswith("/spice/control.spice")]
+    lines = list(access.control_and_decoder(ROOT))
     lines += [""] + access.drivers(schedule)
     lines += ["", "* row lines with wire, and a row of cells on word 3"]
     for word in range(access.WORDS):

@@ -86,6 +86,8 @@ A later run of the same decks (commit 33774cb) took 143 core-minutes, so runs of
 
 ## Model and self-test logic
 
+**model_access without the control.** Once the control was no longer a listed cell, model_access's control block, which left out spice/control.spice because the cell netlist used to bring it, stopped with "unknown subckt" at every corner (also on commit c864dc9). It now includes the control itself, and at ff gave model_agreement 1.87% with transistor_ns 5.3205 ns, the column read's own access_ns (`signoff sim -j 1 signoff/sram16x16.toml model_access --corner ff`, 2026-12-25).
+
 **Self-test engine clocked while idle.** The first cut of rtl/march_bist.sv clocked its 45 registers in every cycle. Through the flow (flow/bist.sh, `signoff sim signoff/sram16x16.toml bist_flow --corner tt`, 2026-12-25) it took 148.2 uW at tt and 50 MHz while idle, 91 uW in the registers' clock pins and 57 uW in the clock tree. The macro's own 329 uW and this came to 477 uW against the 500 uW of the power row, which is taken with the self-test idle. The engine now runs on a latch-based clock gate (rtl/clock_gate.sv, the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis) enabled by busy or a change of start, and takes 1.3 uW idle in the same run. bist_bench gained idle stretches of 300 cycles in which no edge may pass the gate.
 
 **model_access under a slow sae.** With the planted sae driver fault (tests/faults/sae_driver_small.patch) at ss, model_access stopped with "the sweep 0.45 to 1.7 does not cover 0.380186 to 1.0547". rbl falls further before a late sae, and the DC sweep of the read currents started at 0.3 vdd. The sweep now starts at 0.05 V. At ss without the fault the figures did not move (model_ns 7.220 ns, error_pct 1.93), and under the fault the model reads in 9.56 ns against 13.09 ns on transistors (`signoff sim signoff/sram16x16.toml model_access --corner ss`, in a patched copy, 2026-12-25). The model's latch block is fired by a sharp sae, so it misses the extra latch delay of a slow sae edge, and model_agreement fails too (27%).
