@@ -138,7 +138,7 @@ The sense-margin search adds four reads to column_read and weak_read after their
 
 `rusage all` in the column read gives the split. At ss the search deck took 189 s, of which 5 s expansion, about 40 s operating point and 144 s transient, and the deck without the search took 116 s with 69 s of transient, so the four search reads take about 75 s of transient at ss. At ff the two decks took 126 and 65 s of analysis (118.9 and 57.5 s of transient).
 
-Scaled to the runs of CI, column_read adds about 90 s a run over five runs (7.5 core-minutes), weak_read about 80 s a run (6.5 core-minutes), and the probe columns in column_pair.toml's five runs and model_access's five column reads up to 20 s a run each (3.4 core-minutes, from the one run at ss). test_mode showed no change beyond the spread of the machine. That is about 14 core-minutes for the search and up to 17 with the probe columns, above the 12 core-minutes that were set aside for it. Two ways to cut it were tried or weighed and not adopted:
+Scaled to the runs of CI, column_read adds about 90 s a run over five runs (7.5 core-minutes), weak_read about 80 s a run (6.5 core-minutes), and the probe columns in column_pair.toml's five runs and model_access's five column reads up to 20 s a run each (3.4 core-minutes, from the one run at ss). test_mode showed no change beyond the spread of the machine. That is about 14 core-minutes for the search and up to 17 with the probe columns. The planted sae driver fault reruns read_access, whose figure is column_read's access_ns, so it runs the search too, at five corners, which adds about another 7.5 core-minutes to the faults. All of it is well above the 12 core-minutes that were set aside for the search. model_access could not be timed before, because it stopped at c864dc9 (doc/failures.md), and took 120 s at ff with the probe columns. Two ways to cut it were tried or weighed and not adopted:
 
 - A coarse grid fixed at 4% to 24% of vdd from the start in weak_read, whose own reads judge nothing, saves a pair of reads (about 35 s a run). It gave 141.0 mV for the weak 0 at ff against 135.8 mV from the later cycles, so the figure depends on the cycles in which it is taken, and the later, lower figure was kept.
 - One search stage on a window predicted from the difference at sae (the margins came out at 0.98 to 1.15 times the probe columns' difference at sae) would halve the search, at 9 to 17 mV of resolution instead of 2 to 5 mV.
