@@ -137,6 +137,6 @@ Both rows are met at every corner, and both reads came out right. In a run befor
 
 ## Closest passes
 
-The closest pass is the nominal 0 under 11 at ff, which leads ref by only 43.7 mV at sae and still reads 0 with 32.0 mV of latch offset against it (4 sigma at ff). Under 10 and 11 the weak 0 at ss is 80.0 and 67.3 mV above ref. Under 01, the leaky 1 at fs is 110.4 mV below ref and the nominal 1 at fs 98.3 mV above it. These are differences at sae. The latch decides a little later, and for the normal read the searched margins come out within a few percent of the difference at sae, or above it (doc/datasheet.md, Sense margins).
+The closest pass is the nominal 0 under 11 at ff, which leads ref by only 43.7 mV at sae and still reads 0 with 32.0 mV of latch offset against it (4 sigma at ff). Copies of that run's column deck with the offset raised, run by hand with ngspice (2026-12-25), read 0 with 40 mV and 1 with 48 and 64 mV, so the case holds between 5 and 6 sigma at ff. Under 10 and 11 the weak 0 at ss is 80.0 and 67.3 mV above ref. Under 01, the leaky 1 at fs is 110.4 mV below ref and the nominal 1 at fs 98.3 mV above it. These are differences at sae. The latch decides a little later, and for the normal read the searched margins come out within a few percent of the difference at sae, or above it (doc/datasheet.md, Sense margins).
 
 The write under test_wa is decided by the last cell of a word, which fights the assist alone once its word-mates have flipped. The 3 sigma slow cell now writes at every corner, but the screen's limit at ss is close to both of its cases. There the last cell stays 0 from an access shift of about 84 mV with the control's 9.3 ns fill step, between the slow cell's 42.3 mV and the 50 mV cell's 144.5 mV, and the limit moves by about 5 mV per mV of vwa and by about 30 mV per ns of fill step (see the write assist section). With the kit's cells from their extracted layout, the 50 mV cell is now written at ss, which is the listed miss of the results above. These are schematic runs at the nominal corners, and test_wa has not been run with mismatch samples.
