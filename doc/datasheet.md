@@ -147,7 +147,7 @@ A sense margin is the largest offset against a read that the latch can take and 
 
 Column 0's rbl lies inside the drawn pair, where no source can be put in series with it, so the figures come from the schematic latches of columns 1 to 15 in the same run. Each of them sits on its own rbl with the cells of the rows read, the read devices of the other fourteen rows, precharge and the extracted line load, and all of them share ref with column 0. Latches 1 to 8 take the read of 0 and latches 9 to 15 the read of 1.
 
-column_read first reads word 12 (1), word 3 (0) and word 12 again with every offset at 0, which gives access_ns as before, and then stops in the low phase. There each probe source is rewritten as a PWL that ramps to its offset within 0.2 ns while sae is low. A coarse pair of reads spreads the offsets from 0.2 to 1.1 times the probe columns' own difference at sae, and a fine pair splits the coarse step in which dout flipped into eight or nine. sense0_mv and sense1_mv are the largest offsets that still read right, and sense0_wrong_mv and sense1_wrong_mv the least that read wrong, 2 to 5 mV higher. Column 0's difference at the moment sae crosses vdd/2, which the rows judged before, is printed as sense0_sae_mv and sense1_sae_mv. weak_read works the same way, with the 4 sigma weak cell in row 3 of columns 0 to 8 (doc/test_mode.md). signoff/column_pair.toml and model_access run the same netlist without the search (benches/column_access.sp) and give the same access_ns to the last digit (8.31738 ns at ss in both configurations).
+column_read first reads word 12 (1), word 3 (0) and word 12 again with every offset at 0, which gives access_ns as before, and then stops in the low phase. There each probe source is rewritten as a PWL that ramps to its offset within 0.2 ns while sae is low. A coarse pair of reads spreads the offsets from 0.2 to 1.1 times the probe columns' own difference at sae, and a fine pair splits the coarse step in which dout flipped into eight or nine. sense0_mv and sense1_mv are the largest offsets that still read right, and sense0_wrong_mv and sense1_wrong_mv the least that read wrong, 2 to 5 mV higher. Column 0's difference at the moment sae crosses vdd/2, which the rows judged before, is printed as sense0_sae_mv and sense1_sae_mv. weak_read works the same way, with the 4 sigma weak cell in row 3 of columns 0 to 8 (doc/test_mode.md). signoff/column_pair.toml and model_access run the same netlist without the search (benches/column_access.sp) and give the same access_ns to the last digit (8.31738 ns at ss in both configurations). That is over the 8 ns of read_access, because the kit's cells are now simulated from their extracted layout (doc/failures.md).
 
 The figures below are from `signoff sim -j 1 signoff/sram16x16.toml column_read --corner C` and the same with weak_read, at each corner and 1.5 V, on 2026-12-25, column_read at commit 713f239 and weak_read at f16c428. column_read holds the extracted pair, and weak_read a schematic column 0 with the extracted line loads. All figures are in mV.
 
@@ -166,7 +166,7 @@ The figures below are from `signoff sim -j 1 signoff/sram16x16.toml column_read 
 | least offset that read the 1 wrong | 282.1 | 241.2 | 218.9 | 326.8 | 193.7 |
 | rbl minus ref at sae, column 0 (sense1_sae_mv) | 280.4 | 231.1 | 192.5 | 297.1 | 185.6 |
 
-The latch sees about as much as the difference at sae, and in most reads more. A 0 cell moves rbl at twice ref's rate, so the lines keep moving apart while the input pair integrates, and that makes up for the kickback of the pair. On column 0 the kickback takes the difference down by 18% to 30% within the nanosecond after sae (at ff from 179.7 to 142.7 mV for a 0), but by then the latch has decided. The probe columns see less than column 0 for a 1, by 10 to 26 mV, because column 0's extracted rbl stays higher once rwl rises (1.510 V against 1.488 V at sae at ff), which we take to be the coupling of the drawn wires. For a 0 the two agree within 16 mV. The least margins are the weak 0 at ff, 135.8 mV, and the nominal 1 at fs, 166.6 mV, so every row holds its 100 mV with at least 35 mV to spare, and no change to the latch is needed for these rows.
+The latch sees about as much as the difference at sae, and in most reads more. For a 0, rbl falls at twice ref's rate, and for a 1, ref keeps falling while rbl stays, so the lines keep moving apart while the input pair integrates, and that makes up for the kickback of the pair. On column 0 the kickback takes the difference down by 18% to 30% within the nanosecond after sae (at ff from 179.7 to 142.7 mV for a 0), and the offsets show that most of that dip comes after the latch has decided. The probe columns see less than column 0 for a 1, by 10 to 26 mV, because column 0's extracted rbl stays higher once rwl rises (1.510 V against 1.488 V at sae at ff), which we take to be the coupling of the drawn wires. For a 0 the two agree within 16 mV. The least margins are the weak 0 at ff, 135.8 mV, and the nominal 1 at fs, 166.6 mV, so every row holds its 100 mV with at least 35 mV to spare, and no change to the latch is needed for these rows.
 
 Two cautions apply to the figures. The search reads come after column 0's reads, and a figure depends a little on the cycles in which it is taken. A variant of weak_read that searched two cycles earlier, with a fixed coarse window, gave 141.0 mV for the weak 0 at ff. The first read of a run also depends on the operating point, which the latches' hold states leave open, so weak0_sae_mv at ff was 138.7 mV in a run without the probe columns' nodesets.
 

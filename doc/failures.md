@@ -18,6 +18,8 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Bitline excursions past the rails.** When rwl_replica rises, the channel charge of the two enabled 5 um rwl devices lifts tbl above the supply for a moment, and pushes it below ground when rwl_replica falls. rbl and ref move by less. column_read prints the extremes over its three reads (tbl_high_mv, tbl_low_mv and the same for ref and rbl, in mV past vdd and vss). On the extracted pair at 1.5 V, tbl reaches 358 mV over vdd and 119 mV under vss at ff, and 365 and 86 mV at fs; rbl reaches 159 and 161 mV over vdd and stays above vss, and ref 113 and 107 mV over vdd (`signoff sim signoff/sram16x16.toml column_read --corner ff` and `--corner fs`, 2026-12-25). At ss the swing is 287 mV over and 333 mV under. The junction of the precharge PMOS drain and its reverse channel are then forward biased. A DC run of that PMOS (1/0.15 um) and a read-stack NMOS (0.42/5 um) with their drains held past the rails (ff, 85 C, 1.5 V) gave 0.95 uA back into vdd at 0.36 V, 21 nA at 0.16 V and 0.03 nA for each NMOS at 0.12 V under vss. The 0.95 uA flows for under half a nanosecond, under 2% of the 30 fC that tbl moves in a read, and pulls tbl back towards the rail, so it does not matter at these figures and nothing was changed. The kit models include these junctions, so the access figures already carry them.
 
+**read_access over its limit at ss.** With the kit's cells simulated from their extracted layout, column_read at ss gives access_ns 8.317 ns against the 8 ns of read_access, on this tree and on commit c864dc9 alike (8.31738 and 8.31771 ns, `signoff sim -j 1 signoff/sram16x16.toml column_read --corner ss`, 2026-12-25). The registers and gates of the control are slower from their layout: control_timing at ss gives 3.24 ns from clk to rwl, against 2.45 ns in the last sign-off (`signoff sim -j 1 signoff/sram16x16.toml control_timing --corner ss`, 2026-12-25). The fix belongs in the control's read path, and none has been made yet.
+
 **Bitlines discharged before sae could act.** With both read-stack devices at 0.42/0.15 um, a cell holding 0 drew about 100 uA at tt, 1.5 V, and rbl fell at about 6 V/ns. By the time tbl had crossed the sae inverter's threshold and sae had risen, rbl was at 0.02 V and ref at 0.31 V. Both inputs of the NMOS pair were below threshold, so the latch did not resolve until the clock fell and precharge lifted its inputs. The pattern at tt still passed, because dout is sampled at the end of the cycle, but the access time for a 0 was 12.2 ns (column_read, tt, 1.5 V). The rwl device of the read stack became 5 um long, which brings the read current to 6.8 uA at ss and 12.4 uA at ff, and the row pitch estimate grew from 3.0 to 6.5 um to hold it. The access time is now 6.7 ns at ss, with 301 mV between ref and rbl at sae for a 0. We tried four tbl stacks instead of two as well: the access time at ss fell to 6.0 ns, but the margin at ff fell to 67 mV for a 0, so two stacks were kept.
 
 **Offset bench with the full ref on one latch.** In the first latch_offset bench one latch carried the whole 270 fF of ref, so its kickback landed on inp alone and every input within 100 mV read as 0. In the macro sixteen latches kick ref together, so per latch ref moves as rbl does. The bench now loads inn with one latch's share of ref.
