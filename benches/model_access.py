@@ -49,7 +49,7 @@ TBL_LOW = 0.5
 def control_block():
     """Control and decoder with their loads, read of word 3, as the control_timing bench drives them."""
     schedule = [access.Access("read", ZERO_WORD)]
-    lines = access.control_and_decoder(ROOT)
+    lines = list(access.control_and_decoder(ROOT))
     lines += [""] + access.drivers(schedule)
     lines += ["", "* row lines with wire, and a row of cells on word 3"]
     for word in range(access.WORDS):
@@ -388,7 +388,7 @@ def parameters(folder, supply):
 
 def transistor_read(folder):
     """The column_read deck, typed out by its own generator, on the cell netlist of this run."""
-    text = make_decks.column_read_deck()
+    text = make_decks.column_read_deck(search=False)
     title, body = text.split("\n", 1)
     body = re.sub(r"\$ROOT\b", str(ROOT), body)
 

@@ -18,6 +18,8 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Bitline excursions past the rails.** When rwl_replica rises, the channel charge of the two enabled 5 um rwl devices lifts tbl above the supply for a moment, and pushes it below ground when rwl_replica falls. rbl and ref move by less. column_read prints the extremes over its three reads (tbl_high_mv, tbl_low_mv and the same for ref and rbl, in mV past vdd and vss). On the extracted pair at 1.5 V, tbl reaches 358 mV over vdd and 119 mV under vss at ff, and 365 and 86 mV at fs; rbl reaches 159 and 161 mV over vdd and stays above vss, and ref 113 and 107 mV over vdd (`signoff sim signoff/sram16x16.toml column_read --corner ff` and `--corner fs`, 2026-12-25). At ss the swing is 287 mV over and 333 mV under. The junction of the precharge PMOS drain and its reverse channel are then forward biased. A DC run of that PMOS (1/0.15 um) and a read-stack NMOS (0.42/5 um) with their drains held past the rails (ff, 85 C, 1.5 V) gave 0.95 uA back into vdd at 0.36 V, 21 nA at 0.16 V and 0.03 nA for each NMOS at 0.12 V under vss. The 0.95 uA flows for under half a nanosecond, under 2% of the 30 fC that tbl moves in a read, and pulls tbl back towards the rail, so it does not matter at these figures and nothing was changed. The kit models include these junctions, so the access figures already carry them.
 
+**read_access over its limit at ss.** With the kit's cells simulated from their extracted layout, column_read at ss gives access_ns 8.317 ns against the 8 ns of read_access, on this tree and on commit c864dc9 alike (8.31738 and 8.31771 ns, `signoff sim -j 1 signoff/sram16x16.toml column_read --corner ss`, 2026-12-25). The registers and gates of the control are slower from their layout: control_timing at ss gives 3.24 ns from clk to rwl, against 2.45 ns in the last sign-off (`signoff sim -j 1 signoff/sram16x16.toml control_timing --corner ss`, 2026-12-25). The fix belongs in the control's read path, and none has been made yet.
+
 **Bitlines discharged before sae could act.** With both read-stack devices at 0.42/0.15 um, a cell holding 0 drew about 100 uA at tt, 1.5 V, and rbl fell at about 6 V/ns. By the time tbl had crossed the sae inverter's threshold and sae had risen, rbl was at 0.02 V and ref at 0.31 V. Both inputs of the NMOS pair were below threshold, so the latch did not resolve until the clock fell and precharge lifted its inputs. The pattern at tt still passed, because dout is sampled at the end of the cycle, but the access time for a 0 was 12.2 ns (column_read, tt, 1.5 V). The rwl device of the read stack became 5 um long, which brings the read current to 6.8 uA at ss and 12.4 uA at ff, and the row pitch estimate grew from 3.0 to 6.5 um to hold it. The access time is now 6.7 ns at ss, with 301 mV between ref and rbl at sae for a 0. We tried four tbl stacks instead of two as well: the access time at ss fell to 6.0 ns, but the margin at ff fell to 67 mV for a 0, so two stacks were kept.
 
 **Offset bench with the full ref on one latch.** In the first latch_offset bench one latch carried the whole 270 fF of ref, so its kickback landed on inp alone and every input within 100 mV read as 0. In the macro sixteen latches kick ref together, so per latch ref moves as rbl does. The bench now loads inn with one latch's share of ref.
@@ -32,6 +34,8 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Latch bench sampling.** Sampling dout 1.8 ns after sae caught it mid-swing, and a 200 ps step limit lost decisions. The bench now waits 3.5 ns, raises an error on any undecided level, and limits the step to 50 ps.
 
+**Probe latches on a light rbl.** The first sense-margin search put its offset sources on the fifteen other columns of column_read as they stood, with the cells of the two rows read and nothing else on rbl. Without the read devices of the other fourteen rows, their rbl fell faster than column 0's. At ff a 0 left 239 mV between ref and their rbl at sae, against 175 mV on column 0, and the search gave a read-0 margin of 287 mV. Each probe column now carries the rbl device of every other row, gate on that row's rwl and inner node on vss as in a cell holding 0, and sees 182 mV at sae against column 0's 180 mV (`signoff sim -j 1 signoff/sram16x16.toml column_read --corner ff`, 2026-12-25). The heavier columns kick ref a little later, and access_ns at ff moved from 5.3125 to 5.3205 ns.
+
 ## Test mode
 
 **test_ref 01 passed a leaky 1 cell.** Code 01 must make a 1 cell whose read stack passes 0.4375 of a 0 cell's current read 0. With six ref stacks it did not, at any corner (rbl stayed 42 to 155 mV above ref at sae). When rwl rises, the long rwl device charges the node between the two read devices to about 0.86 V (tt), and the nearly-off qb device needs about 1 ns of the 1.8 ns window to empty it, so the leaky cell moved rbl only 0.15 as far as a nominal 0. Code 01 now turns on two ref stacks and one of tbl's two stacks (en_b = test_ref1 | !test_ref0), so sae fires 0.8 to 1.7 ns later and ref falls at 0.125 of a 0 cell's rate. The leaky cell reads 0 at every corner (doc/test_mode.md).
@@ -41,6 +45,10 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 **test_wa then failed good cells at ss.** The sixteen cells of a word share vga, so the last cell to flip fights the assist alone. At ss a nominal cell only just beats a grounded vga, and with vwa at 1.0 V a cell whose access threshold was 5 mV above its word-mates stayed 0 (a scratch run of the write_margin word with test_wa set and a 9.5 ns fill step). The usable window at ss is narrow (about 0.665 to 0.685 V), while sf needs about 0.77 V, because the NMOS devices gain much more than the PMOS load from ss to sf, so a PMOS load on an NMOS diode moves the wrong way (1007 mV at ss, 892 mV at sf). wa_bias now lifts wal with a copy of the access device (LVT 1/0.15 um) as a source follower into a 0.42/6 um NMOS, which gives 673 mV at ss and 785 mV at sf and settles within 1.2 ns. The test_mode bench gained a good cell that is 3 sigma slow on its access device (42.3 mV, from the kit's mismatch term) among nominal word-mates, which must write 1. It writes at every corner and the 50 mV cell still fails. Candidates dropped on DC alone: a copy of the write stack (618 mV at ss, 653 mV at sf, too little spread), a two-stage PMOS bias (0.3 to 0.6 V), a follower into a PMOS sink (nA of current, far too slow) and a follower with a second LVT diode (too low).
 
 **test_wa depends on the fill step at ss.** With the follower, the access shift at which the last cell of a word stays 0 at ss is 3 mV with a 6 ns fill step, 40 mV at 8 ns, 84 mV at 9.3 ns and 127 mV at 11 ns. control gives 9.30 ns at ss, so the 3 sigma slow cell writes, but the fill_step row's minimum of 6 ns is not enough for test_wa at ss, where about 8 ns is needed. The screen is also steep in vwa at ss (about 5 mV of shift per mV). Nothing has been run with mismatch samples under test_wa.
+
+**test_wa passes the 50 mV cell at ss again.** With the kit's cells simulated from their extracted layout, test_mode at ss wrote the 50 mV cell to 1 (test_mode_misses 1, wa_weak_mv 1499.6), on this tree and on the one before the sense-margin search (c864dc9). control_timing at ss now gives 8.86 ns of fill step and 4.58 ns of data step, against 9.30 and 3.11 ns with the bare SPICE, so wwl stays high about 1 ns longer under the assist. No fix has been made. The screen needs the write's timing at ss settled first, and vwa may then need retuning (doc/test_mode.md).
+
+**Operating point of weak_read.** On the same tree, weak_read at ff stopped with "Dynamic gmin stepping failed" before the sense-margin search was added, because measure/spice.py took the warning for an error although true gmin stepping then found the operating point. A warning of one stepping method now counts only when no later method completes. With the read devices of the other rows on the probe columns, the operating point at sf and fs then fell back on source stepping, which took minutes. Nodesets at the precharged and reset levels of the probe columns bring it back to dynamic gmin stepping. The first read of column 0 depends on the operating point found: at ff weak0_sae_mv was 138.7 mV without the nodesets and 130.2 mV with them, while the searched weak0_mv moved by 1 mV.
 
 **Test-mode bench.** Cells holding 1 settled at 0 in the DC table at ss until vga was put at vdd. Currents near the leakage floor were not monotonic at ss, so points below 1% of the nominal current are dropped. Measure names clashed with the nodes rbl1 and dout1 and now carry a read_ prefix. The bench broke with a TypeError when the write_margin search began to return how far it searched along with its margins, and now reads the margin by name.
 
@@ -99,6 +107,8 @@ A later run of the same decks (commit 33774cb) took 143 core-minutes, so runs of
 **A 1 read in column 0 collapsed at the latch.** With the schematic of the column pair, which carries no wire load, the kickback of the latch's input pair pulled column 0's rbl from 1.90 V to 1.09 V at sae, below ref at 1.15 V, and the tt pattern gave 0 or 1 bit errors depending on the solver and the start. The configuration now simulates the extracted pair, whose rbl carries its 15.9 fF of wire, and the pattern gives 0 bit errors at tt and ss (`signoff sim -j 1 signoff/sram16x16.toml macro_pattern --corner tt` and `--corner ss`, 2026-12-25).
 
 ## Model and self-test logic
+
+**model_access without the control.** Once the control was no longer a listed cell, model_access's control block, which left out spice/control.spice because the cell netlist used to bring it, stopped with "unknown subckt" at every corner (also on commit c864dc9). It now includes the control itself, and at ff gave model_agreement 1.87% with transistor_ns 5.3205 ns, the column read's own access_ns (`signoff sim -j 1 signoff/sram16x16.toml model_access --corner ff`, 2026-12-25).
 
 **Self-test engine clocked while idle.** The first cut of rtl/march_bist.sv clocked its 45 registers in every cycle. Through the flow (flow/bist.sh, `signoff sim signoff/sram16x16.toml bist_flow --corner tt`, 2026-12-25) it took 148.2 uW at tt and 50 MHz while idle, 91 uW in the registers' clock pins and 57 uW in the clock tree. The macro's own 329 uW and this came to 477 uW against the 500 uW of the power row, which is taken with the self-test idle. The engine now runs on a latch-based clock gate (rtl/clock_gate.sv, the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis) enabled by busy or a change of start, and takes 1.3 uW idle in the same run. bist_bench gained idle stretches of 300 cycles in which no edge may pass the gate.
 
