@@ -75,3 +75,10 @@ test_mode_sweep: netlists layout
 
 latch_systematic: netlists layout
 	signoff sim -j 2 signoff/dev/latch_systematic.toml latch_systematic --corner tt,ss,ff,sf,fs
+
+# the test-mode bench at ss at 25 MHz with 60% duty and at 50 MHz with 40% duty, outside CI
+.PHONY: test_mode_clocks
+
+test_mode_clocks: netlists layout
+	signoff sim -j 2 signoff/dev/test_mode_clocks.toml test_mode_25mhz --corner ss
+	signoff sim -j 2 signoff/dev/test_mode_clocks.toml test_mode_short_high --corner ss

@@ -413,6 +413,18 @@ def test_mode_run(folder, supply):
                          f"print written{row}_{column}"]
         saves += [f"{cell}.q" for cell in cells]
     measures += [f"meas tran wal_write find v(wal) at={pattern.edge_ns(write_cycle):g}n", "print wal_write"]
+
+    # fill and data steps of the first test_wa write
+    edge = pattern.edge_ns(write_cycle)
+    measures += [
+        f"meas tran test_wwl_rise when v(wwl{WEAK_WRITE})=$&half rise=1 td={edge:g}n",
+        f"meas tran test_fill_fall when v(fill)=$&half fall=1 td={edge:g}n",
+        f"meas tran test_wwl_fall when v(wwl{WEAK_WRITE})=$&half fall=1 td={edge:g}n",
+        "let test_fill_ns = (test_fill_fall - test_wwl_rise) * 1e9",
+        "let test_data_ns = (test_wwl_fall - test_fill_fall) * 1e9",
+        "print test_fill_ns test_data_ns",
+    ]
+    saves += ["fill", f"wwl{WEAK_WRITE}"]
     deck = finish(lines, schedule, saves, measures)
     figures = spice.run(spice.deck("test mode on one column", deck), folder, "column")
 
@@ -438,6 +450,8 @@ def test_mode_run(folder, supply):
     print(f"wa_slow_mv = {1e3 * written[SLOW_WRITE][0]:.1f}")
     print(f"wa_slow_mates_mv = {1e3 * min(written[SLOW_WRITE][1:]):.1f}")
     print(f"vwa_mv = {1e3 * vwa:.1f}")
+    print(f"test_fill_ns = {figures['test_fill_ns']:.3f}")
+    print(f"test_data_ns = {figures['test_data_ns']:.3f}")
     print(f"latch_sigma_mv = {1e3 * latch_sigma:.2f}")
     print(f"ref11_offset_mv = {1e3 * latch_offset:.1f}")
     print(f"ref11_offset_dout_mv = {1e3 * figures['read_offset']:.1f}")
@@ -525,7 +539,13 @@ def main():
     parser.add_argument("--weak-read", action="store_true", help="4 sigma weak 0 and nominal 1 instead")
     parser.add_argument("--combine", choices=["current", "threshold"], default="current",
                         help="add the two read devices' sigmas in read current or in threshold")
+    parser.add_argument("--period-ns", type=float, default=pattern.PERIOD_NS, help="clock period of the run")
+    parser.add_argument("--duty", type=float, default=pattern.DUTY, help="high share of the clock period")
     options = parser.parse_args()
+    if not 0.3 <= options.duty <= 0.7 or options.period_ns < pattern.PERIOD_NS:
+        raise ValueError(f"a {options.period_ns} ns clock at {options.duty} duty is outside what the bench drives")
+    pattern.PERIOD_NS = options.period_ns
+    pattern.DUTY = options.duty
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     if options.weak_read:
