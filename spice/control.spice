@@ -100,8 +100,7 @@ xtf3 test_fill2 vss vss vdd vdd test_fill3 sky130_fd_sc_hd__clkdlybuf4s50_1
 xtfa test_fill3 write_go vss vss vdd vdd test_fill_half sky130_fd_sc_hd__and2_1
 xtf4 test_fill_half vss vss vdd vdd test_fill4 sky130_fd_sc_hd__clkdlybuf4s50_1
 xtf5 test_fill4 vss vss vdd vdd test_fill5 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtf6 test_fill5 vss vss vdd vdd test_fill6 sky130_fd_sc_hd__clkdlybuf4s50_1
-xtfb test_fill6 write_go vss vss vdd vdd test_fill_done sky130_fd_sc_hd__and2_1
+xtfb test_fill5 write_go vss vss vdd vdd test_fill_done sky130_fd_sc_hd__and2_1
 xfsel clk_n test_fill_done test_wa_q vss vss vdd vdd fill_over sky130_fd_sc_hd__mux2_1
 xfill fill_over write_go vss vss vdd vdd fill_raw sky130_fd_sc_hd__and2b_1
 xfillb fill_raw vss vss vdd vdd fill sky130_fd_sc_hd__buf_4  $ sixteen write drivers and 105 um
