@@ -72,7 +72,7 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Selects searched after the read edge.** control_timing looked for the select edges after the read's clock edge and stopped with "no falling crossing", because the latched selects now settle before the edge. It searches from the fall of the write's wordline and prints how long before the edge they settled (select_lead_ns).
 
-**test_wa wrote its weak cell at ss.** With the test-mode fill step timed by seven clkdlybuf4s50 cells, the fill lasted 10.36 ns at ss and the data step after it 3.5 ns, during which wbl stays high for a 1 and the assist stays partly on. The 50 mV cell had 13.9 ns and flipped just as its wordline fell, so test_mode missed one case at ss (`signoff sim signoff/sram16x16.toml test_mode --corner ss`, 2026-12-25). The old control gave 9.30 ns of fill and 3.11 ns of data step. With six cells the weak cell stays 0 and the 3 sigma slow cell writes.
+**test_wa wrote its weak cell at ss.** With the test-mode fill step timed by seven clkdlybuf4s50 cells, the fill lasted 10.36 ns at ss and the data step after it 3.5 ns, during which wbl stays high for a 1 and the assist stays partly on. The 50 mV cell had 13.9 ns and flipped just as its wordline fell, so test_mode missed one case at ss (`signoff sim signoff/sram16x16.toml test_mode --corner ss`, 2026-12-25). The old control gave 9.30 ns of fill and 3.11 ns of data step. Six cells passed once, but with an and2 added at the chain's input, so that the chain idles in normal use, the fill was 9.30 ns and the 50 mV cell was still at 534 mV just before the next edge, which the bench counts as wrong. A 25 MHz run showed it settling to 0 later in the cycle. With five cells the fill is 7.93 ns at ss, the weak cell is at 0 and the slow good cell writes at every corner (`signoff sim signoff/sram16x16.toml test_mode --corner CORNER`, 2026-12-25).
 
 ## Sign-off runs
 

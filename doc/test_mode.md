@@ -1,6 +1,6 @@
 # Test mode
 
-The test mode lets a production tester find cells that still pass a normal read or write but have little to spare. Two pins do it. test_ref[1:0] changes how fast ref falls during a read, so the latches compare rbl with a higher or lower threshold. test_wa keeps the written word's write-assist device on during the fill step of a write, so a write 1 gets harder. Both pins are registered at the rising edge of clk like every other input, and 00 with test_wa low is the normal mode.
+The test mode lets a production tester find cells that still pass a normal read or write but have little to spare. Two pins do it. test_ref[1:0] changes how fast ref falls during a read, so the latches compare rbl with a higher or lower threshold. test_wa keeps the written word's write-assist device on during the fill step of a write, so a write 1 gets harder. Both pins are sampled at the rising edge of clk like every other input (they pass through the control's input latches), and 00 with test_wa low is the normal mode.
 
 ## Read reference steps
 
@@ -40,7 +40,7 @@ vwa comes from a copy of the access device (LVT, 1/0.15 um) with its gate and dr
 
 The third row was found by bisection on the write_margin bench's word with the real wa_bias, test_wa set, fifteen nominal cells and a 9.5 ns fill step (each corner, 2026-12-25). It must lie between the two figures of the last row, which are the offsets that the test_mode bench puts on its slow good cell and its 50 mV cell. At ss it sits in the middle of that range, but note that it moves by about 5 mV per mV of vwa there, so the follower and the sink must be kept as drawn.
 
-The screen also depends on the length of the fill step, because the last cell flips slowly near its limit. At ss the access shift at which the last cell stays 0 is 3 mV with a 6 ns fill step, 40 mV at 8 ns, 84 mV at 9.3 ns and 127 mV at 11 ns (same word and bias, 2026-12-25). The control's fill step at ss is 9.30 ns (`signoff sim -j 1 signoff/sram16x16.toml control_timing --corner ss`, 2026-12-25). It must stay near that, well above the 6 ns that a normal write needs, or test_wa will fail good cells at ss.
+The screen also depends on the length of the fill step, because the last cell flips slowly near its limit. At ss the access shift at which the last cell stays 0 is 3 mV with a 6 ns fill step, 40 mV at 8 ns, 84 mV at 9.3 ns and 127 mV at 11 ns (same word and bias, 2026-12-25). In a normal write the fill step ends at the falling edge of clk, which would tie the screen to the tester's clock, and testers often run slower than the part. With test_wa set, the control therefore ends the fill step after a chain of five clkdlybuf4s50 cells from the start of the write, and each half of the chain is cleared by the write itself so that it is empty before the next one. The data step after it keeps wbl high for a 1 with the assist still partly on, so the time that decides the race is the two steps together. The test-mode fill step is 7.9 ns at ss and 7.4 ns at sf, and 2.2 to 3.0 ns at the fast and typical corners, where the window between the slow good cell and the 50 mV cell is several hundred millivolts wide (test_fill_ns and test_data_ns below). The chain first had seven and then six cells: the 50 mV cell then wrote at ss, or was left half flipped at the end of the cycle (doc/failures.md).
 
 wal reaches 90% of vwa within 1.2 ns of test_wa_q rising at ss and within 0.5 to 1.1 ns at the other corners (a transient of wa_bias with the sixteen row drivers and the wire of wal as load, 2026-12-25). A write in the cycle that registers test_wa has not been simulated, so the tester should still set test_wa at least one cycle before the first write of a pattern and hold it for the whole pattern. test_wa has no effect on reads.
 
@@ -60,7 +60,7 @@ The test_mode bench runs one column through the real control, decoder, wa_bias a
 | 7 | write 0xFFFF to word 12 over 0 | test_wa | nominal cells in columns 1 to 15, weak cell in column 0 | 1 for nominal, 0 for weak |
 | 8 | write 0xFFFF to word 7 over 0 | test_wa | nominal cells in columns 1 to 15, 3 sigma slow cell in column 0 | 1 for the slow cell |
 
-Reads are judged from dout 15 ns after the edge and writes from q just before the next edge. A level between 30% and 70% of vdd counts as wrong. test_mode_misses is the number of the ten cases that did not behave as required, and its limit is 0 at every corner.
+Reads are judged from dout 15 ns after the edge and writes from q just before the next edge. The bench also prints the length of the fill and data steps of the first test_wa write (test_fill_ns, from wwl rising to fill falling, and test_data_ns, from fill falling to wwl falling). It takes the clock's period and duty as options (`--period-ns`, `--duty`), which the inputs follow: they change half a period before each rising edge. A level between 30% and 70% of vdd counts as wrong. test_mode_misses is the number of the ten cases that did not behave as required, and its limit is 0 at every corner.
 
 Code 11 puts ref closest to a nominal 0, so its nominal read must also survive the latch's own offset. In cycle 5, column 1's latch takes rbl through a bench voltage source that adds 4 sigma of the latch's input offset against the read, so the latch sees rbl that much higher. The source holds 0 V outside the cycle and changes in the middle of the low phase, while sae is low. Column 1 reads the same nominal 0 of word 0 as column 0, and its rbl carries the read devices of the nine rows that hold no cell in the bench, so its load matches column 0's. The sigma is the latch_offset row's figure at the corner, typed into measure/test_mode.py from 30-sample runs of the present netlists (`signoff sim -j 1 signoff/sram16x16.toml latch_offset --corner C --samples 30`, each corner, 2026-12-25, schematic latch with the kit's cells from their extracted layout):
 
@@ -97,19 +97,21 @@ For comparison, the weak_read bench can also put the threshold sum of both devic
 
 Schematic, nominal process at each corner, no mismatch samples.
 
-test_mode at each corner's own supply, with the ref plate and line loads that match the extracted column pair (`signoff sim -j 1 signoff/sram16x16.toml test_mode --corner CORNER`, each corner, 2026-12-25, at commit e552ef8 or later ones, which leave this bench's run as it was, with the kit's cells from their extracted layout):
+test_mode at each corner's own supply, with the ref plate and line loads that match the extracted column pair and the kit's cells from their extracted layout (`signoff sim signoff/sram16x16.toml test_mode --corner CORNER`, each corner, 2026-12-25, on the control with the five-cell fill chain):
 
-| Corner | vdd (V) | I0 (uA) | 01 nominal / leaky | 10 nominal / weak | 11 nominal / weak | 11 nominal, 4 sigma against, dout1 (mV) | sae under 01 / 10 (ns) | test_wa q nominal / weak / slow (mV) | vwa (mV) | test_mode_misses |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss | 1.5 | 6.78 | 146.9 / -260.1 | -227.7 / 80.0 | -137.6 / 67.3 | 0.0 | 9.32 / 7.23 | 1500 / 1500 / 1500 | 671 | 1 |
-| tt | 1.8 | 10.69 | 106.3 / -152.8 | -163.1 / 98.3 | -85.3 / 88.4 | 0.0 | 4.91 / 3.80 | 1800 / 0 / 1800 | 1026 | 0 |
-| ff | 1.95 | 12.44 | 116.7 / -125.3 | -119.8 / 130.1 | -43.7 / 121.8 | 0.1 | 4.09 / 3.11 | 1950 / 0 / 1950 | 1259 | 0 |
-| sf | 1.5 | 9.02 | 158.5 / -298.4 | -193.5 / 119.5 | -111.2 / 105.1 | 0.0 | 7.58 / 6.04 | 1500 / 0 / 1500 | 785 | 0 |
-| fs | 1.95 | 10.07 | 98.3 / -110.4 | -140.0 / 93.4 | -73.2 / 86.0 | 0.0 | 4.75 / 3.60 | 1950 / 0 / 1950 | 1130 | 0 |
+| Corner | vdd (V) | I0 (uA) | 01 nominal / leaky | 10 nominal / weak | 11 nominal / weak | 11 nominal, 4 sigma against, dout1 (mV) | sae under 01 / 10 (ns) | test_wa fill / data step (ns) | test_wa q nominal / weak / slow (mV) | vwa (mV) | test_mode_misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 1.5 | 6.78 | 146.7 / -263.0 | -245.6 / 55.5 | -155.7 / 48.8 | 0.0 | 7.31 / 5.13 | 7.93 / 3.55 | 1500 / 0 / 1500 | 671 | 0 |
+| tt | 1.8 | 10.69 | 107.0 / -151.6 | -178.6 / 81.7 | -100.4 / 77.2 | 0.0 | 4.05 / 2.86 | 3.00 / 1.62 | 1800 / 0 / 1800 | 1026 | 0 |
+| ff | 1.95 | 12.44 | 110.1 / -124.2 | -133.0 / 112.5 | -55.0 / 104.7 | 0.1 | 3.42 / 2.35 | 2.22 / 1.21 | 1950 / 0 / 1950 | 1259 | 0 |
+| sf | 1.5 | 9.02 | 147.8 / -290.8 | -236.2 / 88.5 | -133.9 / 81.4 | 0.0 | 5.91 / 4.19 | 7.41 / 3.43 | 1500 / 0 / 1500 | 785 | 0 |
+| fs | 1.95 | 10.07 | 107.3 / -110.3 | -135.0 / 83.0 | -68.4 / 76.5 | 0.0 | 3.98 / 2.76 | 2.61 / 1.42 | 1950 / 0 / 1950 | 1130 | 0 |
 
 The read columns give rbl minus ref at sae in mV, so a positive value reads 1. The leaky 1 must come out negative, the nominal 0 negative and the weak 0 positive. The nominal 0 of code 11 also read 0 at every corner with 4 sigma of latch offset against it. Every read case behaves as required at every corner, and the slow cell's fifteen word-mates went to 1 as well. The sae column gives the time from the clock edge to sae for the nominal cell's read.
 
-The one miss is the 50 mV cell under test_wa at ss, which was written to 1 (wa_weak). It misses in the same way on the tree before the tenth case was added (commit c864dc9, same command), so it comes from the kit's cells, which are now simulated from their extracted layout. The control is slower at ss than in the runs with the bare SPICE: sae comes 7.23 ns after the edge under code 10 against 6.28 ns, and control_timing at ss gives a fill step of 8.86 ns and a data step of 4.58 ns against 9.30 and 3.11 ns (`signoff sim -j 1 signoff/sram16x16.toml control_timing --corner ss`, 2026-12-25). wwl thus stays high about 1 ns longer, with the assist still held at wal, and the race of the last cell is close at ss (see the write assist section), so the weak cell most likely flips in that extra time. This has not been traced further. The miss stays listed until the control's write timing is settled.
+All ten cases behave as required at every corner.
+
+The screen does not depend on the tester's clock. `make test_mode_clocks` runs the same bench at ss at the two extremes of the tester's clock, 25 MHz with 60% duty (24 ns high) and 50 MHz with 40% duty (8 ns high), through a development configuration (signoff/dev/test_mode_clocks.toml, 2026-12-25). The test_wa write gave a fill step of 7.96 and 7.94 ns and a data step of 3.58 and 3.56 ns, against 7.93 and 3.55 ns at 50 MHz with 50% duty. The 50 mV cell stayed 0, the slow good cell and every word-mate went to 1, and test_mode_misses was 0 in both runs. Code 01's leaky 1 and code 11's nominal 0 moved by under 3 mV at sae. The test mode is specified from 25 to 50 MHz with 40% to 60% duty, and a clock slower than 25 MHz only stretches the low phase.
 
 The offsets that the bench sized were:
 
@@ -139,4 +141,4 @@ Both rows are met at every corner, and both reads came out right. In a run befor
 
 The closest pass is the nominal 0 under 11 at ff, which leads ref by only 43.7 mV at sae and still reads 0 with 32.0 mV of latch offset against it (4 sigma at ff). Copies of that run's column deck with the offset raised, run by hand with ngspice (2026-12-25), read 0 with 40 mV and 1 with 48 and 64 mV, so the case holds between 5 and 6 sigma at ff. Under 10 and 11 the weak 0 at ss is 80.0 and 67.3 mV above ref. Under 01, the leaky 1 at fs is 110.4 mV below ref and the nominal 1 at fs 98.3 mV above it. These are differences at sae. The latch decides a little later, and for the normal read the searched margins come out within a few percent of the difference at sae, or above it (doc/datasheet.md, Sense margins).
 
-The write under test_wa is decided by the last cell of a word, which fights the assist alone once its word-mates have flipped. The 3 sigma slow cell now writes at every corner, but the screen's limit at ss is close to both of its cases. There the last cell stays 0 from an access shift of about 84 mV with the control's 9.3 ns fill step, between the slow cell's 42.3 mV and the 50 mV cell's 144.5 mV, and the limit moves by about 5 mV per mV of vwa and by about 30 mV per ns of fill step (see the write assist section). With the kit's cells from their extracted layout, the 50 mV cell is now written at ss, which is the listed miss of the results above. These are schematic runs at the nominal corners, and test_wa has not been run with mismatch samples.
+The write under test_wa is decided by the last cell of a word, which fights the assist alone once its word-mates have flipped. The 3 sigma slow cell writes at every corner and the 50 mV cell stays 0, but the screen's limit at ss is close to both of them. It moves by about 5 mV per mV of vwa and by about 30 mV per ns of fill step (see the write assist section), and the fill step now follows the kit's delay cells and not the clock. These are schematic runs at the nominal corners, and test_wa has not been run with mismatch samples.
