@@ -4,7 +4,7 @@ sram16x16 is a 256-bit synchronous SRAM macro for SKY130, sixteen words of sixte
 
 doc/datasheet.md describes the macro for an SoC integrator: pins, timing, operating range, the test mode and the self-test engine, every result with its source, and the main curves.
 
-Every block is a hand-written SPICE netlist on the kit's devices, except the registers and glue of the control block, which are the kit's sky130_fd_sc_hd cells simulated from the kit's SPICE. The critical column pair (column 0 with its sixteen cells, precharge, write driver and sense latch, and the replica column beside it) is drawn by layout/column_pair.py, and every bench that holds it simulates its extraction.
+Every block is a hand-written SPICE netlist on the kit's devices, except the registers and glue of the control block, which are the kit's sky130_fd_sc_hd cells simulated from the extraction of their layout. The critical column pair (column 0 with its sixteen cells, precharge, write driver and sense latch, and the replica column beside it) is drawn by layout/column_pair.py, and every bench that holds it simulates its extraction.
 
 ## Block diagram
 
@@ -17,7 +17,7 @@ Every block is a hand-written SPICE netlist on the kit's devices, except the reg
          | ce we a d          test_ref test_wa (tester)
   - - - -|- - - - - - - - - - - - - |- - - - - - - - - - - - - - - - - - - - - sram16x16
          v                          v
-          +-------------+   aq, dq, test_ref_q, test_wa_q
+          +-------------+   sel_low, sel_high, dq, test_ref_q, test_wa_q
    clk -->|   control   |----------------------+
           +--+--+--+--+-+                      |
      pre_n   |  |  |  | ren, wen        +------v-------+

@@ -8,13 +8,13 @@ The array uses an asymmetric single-ended 8T cell. A cross-coupled pair is writt
 
 | Pin | Direction | Function |
 |---|---|---|
-| clk | input | The rising edge registers every input and starts an access. |
+| clk | input | The rising edge samples every input and starts an access. |
 | ce | input | Access enable. With ce low the cycle does nothing. |
 | we | input | 1 writes d15..d0 to the addressed word, 0 reads it. |
 | a3..a0 | input | Word address. |
 | d15..d0 | input | Write data. |
 | dout15..dout0 | output | Read data. It changes only after a read and holds until the next one. |
-| test_ref1, test_ref0 | input | Read reference step of the test mode, registered like the other inputs. 00 in normal use. |
+| test_ref1, test_ref0 | input | Read reference step of the test mode, sampled like the other inputs. 00 in normal use. |
 | test_wa | input | Write-assist step of the test mode. 0 in normal use. |
 | vdd, vss | supply | 1.5 V to 1.95 V. |
 
@@ -22,19 +22,19 @@ The contents of the cells and of dout are undefined at power-up. The model start
 
 ## Timing
 
-Every input is registered at the rising edge of clk. A read uses the high phase and the read bitlines are precharged in the low phase. A write takes two steps after the edge, a fill step that writes 1 into every cell of the word and a data step that writes the 0 bits, and it may run into the low phase. It ends before the next rising edge.
+Every input is sampled at the rising edge of clk. The address, ce, we and the test pins pass through latches that are open while clk is low, so the address is decoded in the low phase, and the latches close at the rising edge. The write's own register and the data registers are edge-triggered. A read uses the high phase. The clock raises the read wordline through one gate, the replica column fires the sense latches, and dout changes once they have decided and holds until the next read. The read bitlines are precharged in the low phase. A write takes two steps after the edge, a fill step that writes 1 into every cell of the word and a data step that writes the 0 bits. The fill step ends at the falling edge of clk, and the data step ends once a replica cell in the control has been written 0. A write may run into the low phase, and it keeps the input latches closed until it is over, at least 2 ns before the next edge at 50 MHz.
 
 ```
             edge k                         edge k+1
 clk     ____/''''''''''''''''\_____________/''''''''
-a, we,  ==X=====valid=====X=========================   inputs held 5 ns before and 15 ns after the edge
-ce, d
+a, ce,  ==X=====valid=====X====next=====X===========   latches open while clk is low
+we, d
 read:
 rwl     _______/''''''\_____________________________
 dout    ==============X=========new word============   valid at most 8 ns after edge k
 write:
 wwl     _______/'''''''''''''''''''''''\____________
-fill    _______/'''''''''''''''''''\________________   fill step, then data step
+fill    _______/'''''''''''''''''''\________________   fill step to the falling edge, then data step
 ```
 
 | Figure | Limit | tt | ss | ff | sf | fs |
@@ -198,27 +198,22 @@ The write-0 and write-1 margins and the latch's input offset of the 30 mismatch 
 
 ![Standby against temperature](standby_ff.png)
 
-Standby at ff and 1.95 V from -40 C to 85 C, with the clock held low, every register holding 0, every cell holding 0 and every output latch at 0, the leakier state of both (doc/standby_ff.csv). The standby bench holds the whole macro, with the control on a supply of its own. The row judges idd_ua, the core alone, and the bench prints the control's current as control_idd_ua and their sum as macro_idd_ua. The curves come from `signoff sim signoff/sram16x16.toml standby --corner ff --at temp=-40,0,27,55,85` on 2026-12-25, with the extracted column pair and the kit cells from their extracted layout, before the dout buffer of the sense latch became HVT (below). At 85 C the core drew 3.75 uA and the control 0.28 uA, 4.03 uA for the macro.
+Standby at ff and 1.95 V from -40 C to 85 C, with the clock held low, every register holding 0, every cell holding 0 and every output latch at 0, the leakier state of both (doc/standby_ff.csv). The standby bench holds the whole macro, with the control on a supply of its own. The standby row judges idd_ua, the core alone, and the project's row macro_standby judges macro_idd_ua, the core and the control together, against the same 4 uA. The curves come from `python3 doc/standby_split.py`, which runs `signoff sim signoff/sram16x16.toml standby --corner ff --at temp=-40,0,27,55,85` (2026-12-25, kit cells and the column pair from their extracted layout). At 85 C the core drew 2.72 uA and the control 0.14 uA, 2.87 uA for the macro.
 
-The split is by device. doc/standby_split.py reruns each deck of that run and prints the drain current, junction currents and voltages of every MOSFET at the end of the transient. Each device is charged with the power it dissipates over the supply voltage, so a stack shares its current by the voltage that each device holds, and the charges add up to the two supply currents. The script fails if they miss by more than 1% or 3 nA (ngspice's gmin carries 1 to 2 nA that no device reports). doc/standby_devices.csv lists every device at 85 C, and the largest are:
+The split is by device. The script reruns each deck of that run and prints the drain current, junction currents and voltages of every MOSFET at the end of the transient. Each device is charged with the power it dissipates over the supply voltage, so a stack shares its current by the voltage that each device holds, and the charges add up to the two supply currents. The script fails if they miss by more than 1% or 3 nA (ngspice's gmin carries 1 to 2 nA that no device reports). doc/standby_devices.csv lists every device at 85 C, and the largest are:
 
 | Device | Block | Count | Each (nA) | All (uA) |
 |---|---|---|---|---|
 | xbufp, dout buffer PMOS, 2.0/0.15 regular VT | sense_latch | 16 | 90 | 1.44 |
-| xdsel_low1p to 3p and xdsel_high1p to 3p, predecode line driver PMOS, 4/0.15 | decoder | 6 | 138 | 0.83 |
 | xn1, inverter-1 NMOS, 1.5/0.15 LVT | bitcell | 256 | 2.3 | 0.58 |
 | xqpb, hold-latch PMOS on qb, 0.84/0.15 | sense_latch | 16 | 35 | 0.56 |
-| xpsel_low0a, 0b and xpsel_high0a, 0b, predecode NAND PMOS, 1/0.15 | decoder | 4 | 49 | 0.20 |
-| xpip, sel_done driver PMOS, 4/0.15 | control | 1 | 138 | 0.14 |
 | xsetp and xrstp, isolation inverter PMOS, 0.42/0.15 | sense_latch | 32 | 3.6 | 0.11 |
 | xsaep, first sae stage PMOS, 2/0.15 | control | 1 | 90 | 0.09 |
-| xn1 of the sixteen wbl_en replica cells | control | 16 | 2.3 | 0.04 |
+| xn1 of the fifteen wbl_en replica cells | control | 15 | 2.3 | 0.03 |
 
-Every other device takes 0.03 uA together, the kit cells of the control 0.013 uA of it. Each device above is off with the full supply across it: the predecoder lines and sel_done sit low for address 0, and dout, q and the cells' q sit at 0. The StrongARM stage itself leaks almost nothing. s_n, r_n, fp and fn sit at vdd, so the cross-coupled PMOS have no voltage across them, and the tail holds 1.56 V with its gate at 0 V and draws 0.13 nA. An earlier version of this section put 2.14 uA into the latches' cross-coupled PMOS. That was the current of the whole latch supply, and it flows in the output stages. Drawn by `python3 doc/standby_split.py`.
+Every other device takes about 0.03 uA together, and the kit cells of the control about 0.01 uA of it. Each device above is off with the full supply across it: dout, q and the cells' q sit at 0. The StrongARM stage itself leaks almost nothing. s_n, r_n, fp and fn sit at vdd, so the cross-coupled PMOS have no voltage across them, and the tail holds 1.56 V with its gate at 0 V and draws 0.13 nA. An earlier version of this section put 2.14 uA into the latches' cross-coupled PMOS. That was the current of the whole latch supply, and it flows in the output stages.
 
-The dout buffer's PMOS is now an HVT device of 2.8/0.15 um, in place of the regular-VT 2.0/0.15 um one, and leaks 0.02 nA instead of 90 nA. The drawn column pair still holds the old buffer until its layout is redrawn, and until then no bench that holds the extracted pair can run, because the pair's extraction no longer matches its schematic. We therefore reran the standby deck of the run above by hand (ff, 1.95 V, 85 C, 2026-12-25) with the new latch in columns 1 to 15 and the old one in the extracted pair. The core drew 2.40 uA and the macro 2.68 uA. The pair's old buffer took 0.10 uA of that, so the redrawn macro should draw about 2.58 uA. The two states of the output latches now leak alike: with every dout at 1 the core drew 2.30 uA in the same hand rerun, against 3.74 and 2.30 uA for dout at 0 and 1 with the old buffer.
-
-The wider HVT device is slower to pull dout up and loads qb more. The latch's delay from sae to dout, taken on column 1 with dout loaded as in the macro (a kit buffer and 18 fF) in a hand rerun of the column_read deck at ss, went from 0.992 to 1.020 ns for a 0 and from 0.712 to 0.747 ns for a 1. The latch_offset bench's own delay figure grew by 0.012 to 0.047 ns over its 30 samples at ss and by 0.008 to 0.018 ns at ff, and the offset did not move (sigma 6.46 mV at ss and 8.00 mV at ff, before and after, `signoff sim signoff/sram16x16.toml latch_offset --corner ss --samples 30`).
+With the earlier control the macro drew 4.03 uA, because the decoder's predecoders (line drivers of 4/0.15 um PMOS) leaked 1.03 uA. The predecode is now a few kit gates ahead of the control's input latches. Half of what is left sits in the dout buffers. An HVT buffer of 2.8/0.15 um leaks 0.02 nA instead of 90 nA and cut the core's current by 1.35 uA in a hand rerun of the standby deck on the earlier control, with the new buffer in columns 1 to 15. It slows sae to dout by 0.03 ns at ss and needs the drawn pair redrawn, and it was not adopted while the macro stays under 4 uA.
 
 ### Shmoo
 

@@ -30,7 +30,7 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Offset from the cross-coupled NMOS and the reset devices.** An LVT NMOS cross pair, and a regular-VT 2.0/0.3 um pair, each added about 6 mV of offset at ff. A 3.0/0.5 um pair adds 3.9 mV. Minimum-size reset PMOS added 2.8 mV, and 0.6/0.3 um brings every device outside the pairs to 0.77 mV together.
 
-**Macro standby over 4 uA.** With the control in the standby deck the macro drew 4.03 uA at ff, 1.95 V, 85 C, the core 3.75 uA and the control 0.28 uA (`signoff sim signoff/sram16x16.toml standby --corner ff`, 2026-12-25). The largest leak was the dout buffer PMOS of the sixteen latches, regular VT and 2.0/0.15 um, which holds the full supply while dout is low and took 90 nA each. It is now an HVT device of 2.8/0.15 um, which leaks 0.02 nA and keeps sae to dout within 0.05 ns of the old one at ss. A hand rerun of the same deck with the new latch in columns 1 to 15 gave 2.68 uA for the macro.
+**Macro standby over 4 uA.** With the control in the standby deck the macro drew 4.03 uA at ff, 1.95 V, 85 C, the core 3.75 uA and the control 0.28 uA (`signoff sim signoff/sram16x16.toml standby --corner ff`, 2026-12-25, on the earlier control). The largest leaks were the dout buffer PMOS of the sixteen latches (1.44 uA), regular VT and 2.0/0.15 um, which holds the full supply while dout is low, and the decoder's predecode line drivers (1.03 uA). An HVT buffer of 2.8/0.15 um leaked 0.02 nA and kept sae to dout within 0.05 ns of the old one at ss, and a hand rerun with it in columns 1 to 15 gave 2.68 uA for the macro. The new control then moved the predecode into a few kit gates ahead of its input latches, and the macro draws 2.87 uA with the regular-VT buffer (`python3 doc/standby_split.py`, 2026-12-25), so the buffer was left as drawn.
 
 **Latch bench sampling.** Sampling dout 1.8 ns after sae caught it mid-swing, and a 200 ps step limit lost decisions. The bench now waits 3.5 ns, raises an error on any undecided level, and limits the step to 50 ps.
 
@@ -102,7 +102,7 @@ A later run of the same decks (commit 33774cb) took 143 core-minutes, so runs of
 
 **Device split short at -40 C.** The first run of the device split missed the core's 7.7 nA at -40 C by 1.6 nA and stopped. The gap is ngspice's gmin, which no device reports, and it is 1.1 to 1.7 nA a supply at every temperature at ff and 2.2 nA in the core at ss. The check now allows 3 nA or 1%, whichever is larger.
 
-**Control standby at ss.** With the control in the standby deck, the control drew 3.0 uA at ss, 1.95 V, 85 C against 0.28 uA at ff (`signoff sim signoff/sram16x16.toml standby --corner ss`, 2026-12-25). The device split puts 2.99 uA of it in the two dlygate4sd3_1 cells of the data step, 1.5 uA in each one's pfet_01v8_hvt of 0.42/0.5 um, which is off with its gate at vdd. That is the bin whose BSIM4 parameters the kit gets wrong at ss (the HVT PMOS bins note above), and signoff runs with model checks off. The standby row is judged at ff alone, so it is not affected, but a standby figure at ss is not to be trusted while the control holds dlygate4sd3.
+**Control standby at ss.** With the control in the standby deck, the earlier control drew 3.0 uA at ss, 1.95 V, 85 C against 0.28 uA at ff (`signoff sim signoff/sram16x16.toml standby --corner ss`, 2026-12-25). The device split put 2.99 uA of it in the two dlygate4sd3_1 cells of the data step, 1.5 uA in each one's pfet_01v8_hvt of 0.42/0.5 um, which is off with its gate at vdd. That is the bin whose BSIM4 parameters the kit gets wrong at ss (the HVT PMOS bins note above), and signoff runs with model checks off. The standby rows are judged at ff alone. The control now holds no dlygate4sd3.
 
 **A 1 read in column 0 collapsed at the latch.** With the schematic of the column pair, which carries no wire load, the kickback of the latch's input pair pulled column 0's rbl from 1.90 V to 1.09 V at sae, below ref at 1.15 V, and the tt pattern gave 0 or 1 bit errors depending on the solver and the start. The configuration now simulates the extracted pair, whose rbl carries its 15.9 fF of wire, and the pattern gives 0 bit errors at tt and ss (`signoff sim -j 1 signoff/sram16x16.toml macro_pattern --corner tt` and `--corner ss`, 2026-12-25).
 
@@ -141,8 +141,6 @@ Checks on build/gds/column_pair.gds from layout/column_pair.py, run with `signof
 **Via pads on narrow pitches.** Via2 pads, 0.37 um wide, on the enable gates' met2 stubs 0.415 um apart broke the met2 spacing, and 0.33 um via pads on 0.3 um met3 tracks left notches. The stub pads run along y and the tracks are 0.33 um wide, at a 0.65 um pitch.
 
 **Replica revision.** After the replica's enables were regrouped (two stacks always on, six on en_b, and the second tbl stack on en_b), LVS failed on en_b until the two tables in the script were edited. The tbl stack's enable stub had to reach the en_b line on the ref side, so it now runs 0.5 um higher than the ref stack's stub and takes the nearest line of its net.
-
-**Pair names lost after a latch change.** Once the dout buffer of spice/sense_latch.spice became HVT, the standby deck stopped with ".ic syntax error" on xcore.xpair.xcell0_q. The drawn pair still holds the regular-VT buffer, so its extraction no longer matches the regenerated spice/column_pair.spice, and the inner nets come back with Magic's own names (net_1_81_12_63). Every bench that holds the extracted pair fails the same way, and the pair's LVS fails, until layout/column_pair.py draws the new device.
 
 **ref too light for the drawn column.** The MIM plate (9.6 by 9.6 um) was sized for 40 um column lines at 0.2 fF/um, 8 fF each. The drawn column is 90 um tall, and its extraction gives 15.9 fF of wire on rbl, 27.7 fF on ref and 12.9 fF on tbl. On the extracted pair, ref came to about eleven times rbl instead of sixteen, so ref fell too fast. A 0 read only 99.2 mV under ref at ff (row sense_margin_0, at least 100 mV), and the read at ss took 7.49 ns against 5.87 ns on the schematic (`signoff sim signoff/sram16x16.toml column_read --corner ff` and `--corner ss` with the pair's layout key, 2026-12-25). The plate is now 9.6 by 15 um, and the wire estimates of the undrawn columns and the schematic replica take the extracted figures (spice/generate.py, LINE_FF). The 0 read at ff is then 165.3 mV under ref and the 1 read 193.5 mV over it, and the ss read takes 7.37 ns.
 
