@@ -153,3 +153,8 @@ Checks on build/gds/column_pair.gds from layout/column_pair.py, run with `signof
 **The drawn latch remembers its last result.** In a search at ff on the first drawing, ref minus rbl of -46.04 mV read 0 after a cycle that read 1, and -46.00 mV read 1 after a cycle that read 0. On the final layout at sf the extracted latch gave +4.47 mV when the cycles near the edge followed a 1 and -3.83 mV when each followed a 0, against +0.07 and -0.51 mV for the schematic. The bench now puts a cycle at the failing end before every judged one. The likely path is the hold latch, because the extraction gives s_n 0.14 fF to qb and dout and r_n 0.02 fF. This has not been tested further.
 
 **Systematic offset of 3.3 mV at sf (listed miss).** The row wants under 2 mV at every corner, and sf gives 3.32 mV. The regeneration nodes are not balanced either. sae couples 0.14 fF into s_n and 0.33 fF into r_n, and s_n carries about 0.2 fF more to the supplies. The figure is steep in these. In runs of the bench on copies of the final extraction with one capacitor added (before each judged cycle followed a 0, 2026-12-25), 0.2 fF from sae to s_n moved the extracted offset by -22.5 mV at ff and -9.5 mV at sf, and 0.2 fF from r_n to vss by +8.6 and +3.2 mV. Every stub we tried moves the ff figure about twice as far as the sf one, so no stub on fn, s_n or r_n centres both corners. The fix is to route s_n and r_n, and fp and fn, as mirror images of each other, which needs the reset devices moved beside their own nodes. It has not been done.
+
+
+**Reflected latch with the input pair side by side (second drawing, not kept).** In a scratch branch the StrongARM stage was redrawn as its rbl half reflected about the axis of the isolation inverters, with each reset device beside its own node, the cross PMOS across the axis and sae down the axis in met3. sae then coupled 0.227 and 0.225 fF into s_n and r_n. The input pair stayed ABBA on two strips side by side, which a reflection cannot map onto itself because it swaps fp and fn, and fp carried 0.37 fF more to vss than fn. The systematic offset grew to 7.61, 5.37, 9.77, 7.47 and 9.23 mV at tt, ss, ff, sf and fs (`signoff sim -j 2 signoff/dev/latch_systematic.toml latch_systematic --corner tt,ss,ff,sf,fs`, 2026-12-25), because the old skew of sae into r_n had been cancelling fp's extra load.
+
+**Input pair in two stacked strips (third drawing, not kept).** The same reflected latch with the pair as two stacked strips, each fp drain, rbl gate, tail, ref gate, fn drain, gave 0.29, 1.37, 0.44, 3.23 and 0.29 mV (same command, 2026-12-25), so sf was still missed. The two sides' centroids were then 0.63 um apart, where ABBA has them coincide, and the specification asks for a common-centroid pair, so the first drawing above was kept. Runs of the bench at sf on edited copies of that extraction showed that the rest no longer comes from a difference between the sides: replacing every coupling of the latch's nets by the mean of itself and its mirror image moved the extracted figure from -3.74 to -3.64 mV, and moving the couplings of s_n and r_n to the hold latch onto vss did not move it, while removing the 0.765 fF between s_n and r_n brought it to -1.93 mV and removing all wiring on s_n, r_n, fp, fn and tail to -0.42 mV (the schematic gives -0.51 mV). A smaller figure at sf needs less capacitance between s_n and r_n, probably in the cross-coupled devices, where each drain contact faces the other node's gates. After three drawings the figure stays at 3.32 mV at sf on the kept drawing, and signoff/pending lists it.
