@@ -87,33 +87,33 @@ Four results need a word.
 
 ## The last sign-off
 
-The table below was made by `python3 doc/ci_times.py build/signoff/sram16x16/spec build/signoff/column_pair/spec --cores 2` after `.ci/run` on a fresh clone of main at commit adfe8cf with an empty HOME, on 2026-12-25, on the 8-core machine with 24 GB and nothing else running. signoff ran with seven jobs (`-j 7`). Each run's wall time is taken from the stamps of its run folder, so the sums are core-minutes with seven runs side by side. column_read counts both configurations' runs (five each). bist_flow runs the OpenROAD flow with two threads, so its 1.9 minutes take about 3.8 core-minutes. The run at commit 33774cb, before the model, the logic and the levers above, is given beside it.
+The table below was made by `python3 doc/ci_times.py build/signoff/sram16x16/spec build/signoff/column_pair/spec --cores 2` after `.ci/run` on a fresh clone of main at commit 36cc9b4 with an empty HOME, on 2026-12-25, on the 8-core machine with 24 GB and nothing else running. signoff ran with seven jobs (`-j 7`). Each run's wall time is taken from the stamps of its run folder, so the sums are core-minutes with seven runs side by side. column_read counts both configurations' runs (five each, the second without the search). bist_flow runs the OpenROAD flow with two threads, so its 1.8 minutes take about 3.6 core-minutes. The run at commit adfe8cf, the last before the kit's cells were simulated from their layout, is given beside it.
 
-| Bench | Runs | Longest run, min | Median run, min | Sum, core-min | At 33774cb, core-min |
+| Bench | Runs | Longest run, min | Median run, min | Sum, core-min | At adfe8cf, core-min |
 |---|---|---|---|---|---|
-| bist_bench | 1 | 0.0 | 0.0 | 0.0 | |
-| bist_flow | 1 | 1.9 | 1.9 | 1.9 | |
-| bist_reset | 1 | 0.0 | 0.0 | 0.0 | |
-| column_read | 10 | 2.4 | 1.4 | 14.7 | 15.0 |
-| control_timing | 5 | 0.9 | 0.9 | 4.3 | 3.7 |
-| decoder_walk | 1 | 4.7 | 4.7 | 4.7 | 5.9 |
-| hold_snm | 150 | 0.1 | 0.1 | 8.0 | 9.2 |
-| latch_offset | 150 | 0.1 | 0.1 | 13.8 | 13.0 |
-| macro_pattern | 5 | 6.5 | 5.9 | 29.8 | 32.0 |
-| model_access | 5 | 2.7 | 1.7 | 9.2 | |
-| power | 1 | 3.5 | 3.5 | 3.5 | 3.6 |
-| standby | 1 | 0.6 | 0.6 | 0.6 | 0.6 |
-| test_mode | 5 | 4.8 | 3.4 | 17.4 | 24.0 |
-| vmin | 1 | 8.8 | 8.8 | 8.8 | 8.7 |
-| weak_read | 5 | 2.1 | 1.1 | 6.4 | 6.0 |
-| write_margin | 150 | 0.2 | 0.1 | 19.2 | 28.2 |
-| all | 492 | | | 142 | 150 |
+| bist_bench | 1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| bist_flow | 1 | 1.8 | 1.8 | 1.8 | 1.9 |
+| bist_reset | 1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| column_read | 10 | 2.6 | 1.8 | 18.0 | 14.7 |
+| control_timing | 5 | 0.9 | 0.9 | 4.3 | 4.3 |
+| decoder_walk | 1 | 4.2 | 4.2 | 4.2 | 4.7 |
+| hold_snm | 150 | 0.1 | 0.0 | 7.1 | 8.0 |
+| latch_offset | 150 | 0.1 | 0.1 | 12.5 | 13.8 |
+| macro_pattern | 5 | 5.0 | 4.9 | 24.1 | 29.8 |
+| model_access | 5 | 2.2 | 1.7 | 9.1 | 9.2 |
+| power | 1 | 3.2 | 3.2 | 3.2 | 3.5 |
+| standby | 1 | 0.5 | 0.5 | 0.5 | 0.6 |
+| test_mode | 5 | 3.0 | 2.5 | 13.3 | 17.4 |
+| vmin | 1 | 8.0 | 8.0 | 8.0 | 8.8 |
+| weak_read | 5 | 2.6 | 2.0 | 10.7 | 6.4 |
+| write_margin | 150 | 0.2 | 0.1 | 17.6 | 19.2 |
+| all | 492 | | | 134 | 142 |
 
-The three planted faults of signoff/sram16x16.toml took 268 s of wall time side by side: the predecoder fault reran address_walk at tt (4.4 minutes), the sae driver fault reran read_access at five corners (6.7 core-minutes), and the engine's fault reran bist_bench in seconds (`python3 doc/ci_times.py build/signoff/sram16x16/faults/sae_driver_small/run/spec build/signoff/sram16x16/faults/predecode_aliased/run/spec`). The drawn pair's DRC, LVS, extraction and layout fault took under 10 s. The whole of `.ci/run` took 1,754 s (29 minutes) of wall time and 152 minutes of user time (4.4 of system time), the set-up, sizing tables and unit tests included. A second `.ci/run` on a fresh clone of commit 284654b, whose only changes to what CI runs are in the engine's testbench, gave the same figure for every row, 1,703 s of wall time, 149 minutes of user time and 4.3 of system time, 140 core-minutes of benches and 70 minutes for them on two cores (2026-12-25).
+The faults took 224 s of wall time side by side in signoff/sram16x16.toml and 172 s in signoff/column_pair.toml: the predecoder fault reran address_walk at tt (3.5 minutes), the sae driver fault, now in column_pair.toml, reran read_access at five corners without the search (6.3 core-minutes), and the engine's fault reran bist_bench in seconds (`python3 doc/ci_times.py` on the faults' run folders). The drawn pair's DRC, LVS and extraction took under 10 s. The whole of `.ci/run` took 1,790 s (30 minutes) of wall time and 143 minutes of user time (4.4 of system time), the set-up, sizing tables and unit tests included.
 
 ## Against the budget
 
-CI may take 170 core-minutes in all. The run at adfe8cf took 152 CPU-minutes of user time and 4 of system time, with the model, the logic bench, the engine's flow and two more faults added since the run at 33774cb (154 minutes then). The benches that existed at 33774cb took 131 core-minutes here against 150 there, mostly from the write-margin start (9 core-minutes) and KLU in test_mode (7). The earlier budget of 120 core-minutes for the benches alone was a split of the 170 that kept 50 for the model, the logic and the faults. Those now take about 13 core-minutes of benches and 11 of faults, so the split no longer binds and the whole is what is held to the budget.
+CI may take 170 core-minutes in all. The run at 36cc9b4 took 148 CPU-minutes, 143 of user time and 4.4 of system time, against 156 at adfe8cf. The sense-margin search added about 7 core-minutes to column_read and 4 to weak_read (below). The new control is quicker to simulate than the old one, whose decode-done path and delay chains switched on every access: macro_pattern fell by 6 core-minutes and test_mode by 4. The sae driver fault moved to signoff/column_pair.toml, whose column read runs without the search, which kept about 5 core-minutes of search out of the faults.
 
 Three more levers were measured on single runs and not adopted, because each moved a judged figure:
 
@@ -142,13 +142,13 @@ The sense-margin search adds four reads to column_read and weak_read after their
 
 `rusage all` in the column read gives the split. At ss the search deck took 189 s, of which 5 s expansion, about 40 s operating point and 144 s transient, and the deck without the search took 116 s with 69 s of transient, so the four search reads take about 75 s of transient at ss. At ff the two decks took 126 and 65 s of analysis (118.9 and 57.5 s of transient).
 
-Scaled to the runs of CI, column_read adds about 90 s a run over five runs (7.5 core-minutes), weak_read about 80 s a run (6.5 core-minutes), and the probe columns in column_pair.toml's five runs and model_access's five column reads up to 20 s a run each (3.4 core-minutes, from the one run at ss). test_mode showed no change beyond the spread of the machine. That is about 14 core-minutes for the search and up to 17 with the probe columns. The planted sae driver fault reruns read_access, whose figure is column_read's access_ns, so it runs the search too, at five corners, which adds about another 7.5 core-minutes to the faults. All of it is well above the 12 core-minutes that were set aside for the search. model_access could not be timed before, because it stopped at c864dc9 (doc/failures.md), and took 120 s at ff with the probe columns. Two ways to cut it were tried or weighed and not adopted:
+Scaled to the runs of CI, column_read adds about 90 s a run over five runs (7.5 core-minutes), weak_read about 80 s a run (6.5 core-minutes), and the probe columns in column_pair.toml's five runs and model_access's five column reads up to 20 s a run each (3.4 core-minutes, from the one run at ss). test_mode showed no change beyond the spread of the machine. That is about 14 core-minutes for the search and up to 17 with the probe columns. In signoff/sram16x16.toml the planted sae driver fault reran read_access, whose figure is column_read's access_ns, with the search at five corners, about another 7.5 core-minutes. It now sits in signoff/column_pair.toml, whose column read has no search. The whole run at 36cc9b4 (above) measured the search's cost in CI at about 11 core-minutes. model_access could not be timed before, because it stopped at c864dc9 (doc/failures.md), and took 120 s at ff with the probe columns. Two ways to cut it were tried or weighed and not adopted:
 
 - A coarse grid fixed at 4% to 24% of vdd from the start in weak_read, whose own reads judge nothing, saves a pair of reads (about 35 s a run). It gave 141.0 mV for the weak 0 at ff against 135.8 mV from the later cycles, so the figure depends on the cycles in which it is taken, and the later, lower figure was kept.
 - One search stage on a window predicted from the difference at sae (the margins came out at 0.98 to 1.15 times the probe columns' difference at sae) would halve the search, at 9 to 17 mV of resolution instead of 2 to 5 mV.
 
 ## Two cores
 
-On a 2-core machine CI runs `signoff run` with `-j 2` (.ci/run takes the number of cores, at most seven). Scheduling the runs of the table longest first on two cores gives 71 minutes for the benches of both configurations (the command above). The faults take about 6 minutes more on two cores, and the set-up, sizing tables and unit tests (2 minutes) and the drawn pair's checks run alone, which gives about 80 minutes for the whole of CI, inside the 120-minute limit. At most two macro runs are then side by side, about 5.4 GB of the 24 GB. These run times were measured with seven runs side by side on eight cores, so a run alone on a core may well be shorter.
+On a 2-core machine CI runs `signoff run` with `-j 2` (.ci/run takes the number of cores, at most seven). Scheduling the runs of the table longest first on two cores gives 67 minutes for the benches of both configurations (the command above). The faults take about 5 minutes more on two cores, and the set-up, sizing tables and unit tests (2 minutes) and the drawn pair's checks run alone, which gives about 75 minutes for the whole of CI, inside the 120-minute limit. At most two macro runs are then side by side, about 5.4 GB of the 24 GB. These run times were measured with seven runs side by side on eight cores, so a run alone on a core may well be shorter.
 
 `python3 doc/ci_times.py build/signoff/sram16x16/spec` prints the bench table and the wall time of `-j 2` after any sign-off (`--cores N` for another count).

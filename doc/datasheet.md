@@ -54,7 +54,8 @@ Read access is taken on the extracted column pair at 1.5 V in every corner, the 
 |---|---|
 | Supply | 1.5 V to 1.95 V |
 | Temperature | -40 C to 85 C |
-| Clock | up to 50 MHz, 50% duty |
+| Clock | up to 50 MHz, 50% duty in the benches |
+| Clock in the test mode | 25 MHz to 50 MHz, 40% to 60% duty |
 | Process corners simulated | tt, ss, ff, sf, fs, with 30 mismatch samples where matching matters |
 
 The lowest supply at which the checkerboard pattern still passes at tt and 50 MHz is 1.2 V (it fails at 1.1 V). This is a stretch figure and is not guaranteed.
@@ -71,7 +72,7 @@ The test mode lets a tester fail cells that still pass a normal read or write bu
 | 1 1 | 0 | a 0 cell with less than 0.71875 of the nominal read current |
 | 0 0 | 1 | a cell whose write-1 margin is below 50 mV |
 
-The test_mode bench checks each setting at every corner on one column in transistors, with the real control, decoder, wa_bias and replica column, and its nine cases passed at all five corners. The model's sweep of weak cells (doc/model.md) gives the whole screening curve.
+The test_mode bench checks each setting at every corner on one column in transistors, with the real control, decoder, wa_bias and replica column, and its ten cases passed at all five corners. With test_wa set, the fill step of a write ends a fixed chain of delay cells after the write starts and not at the falling edge, so the screen holds for a tester's clock from 25 to 50 MHz with 40% to 60% duty. The bench passed at ss at both ends of that range (doc/test_mode.md). The model's sweep of weak cells (doc/model.md) gives the whole screening curve.
 
 ## Self-test engine
 
@@ -246,7 +247,8 @@ The offset is met at four corners and missed at sf, where the regeneration nodes
 
 ## What was not simulated
 
-- Setup and hold times of the macro's inputs shorter than the benches' 5 ns and 15 ns.
+- Setup and hold times of the macro's inputs shorter than the benches'. The decks of the macro, column_read, weak_read and test_mode change every input half a period before the rising edge (10 ns at 50 MHz), and control_timing, decoder_walk and model_access's control run change them 5 ns before it, so the shortest setup simulated is 5 ns and the shortest hold 10 ns. The input latches close one clkbuf_8 and one or2_4 after the edge at the pin, and the address must settle through one kit gate and the latch before it.
+- Normal writes at a clock duty other than 50%. The fill step ends at the falling edge, so a high phase shorter than about 7 ns at ss would cut it under the 6 ns that the write margin is taken with.
 - The write path in the real-number model. A write takes no time there, and the shmoo judges reads only.
 - Noise. ngspice's devices are silent in transient, and no noise estimate was made for the latch, whose decision is limited by its offset (8.3 mV sigma at worst).
 - The model's read of a leaky 1 cell. The model starts its current at once, while the circuit needs about a nanosecond to empty the node between the read devices, so the model fails leaky 1 cells under code 01 from 0.075 of I0, far below the circuit (doc/model.md).
