@@ -37,59 +37,63 @@ The engine is logic for the SoC's standard-cell area. It takes over the macro's 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit adfe8cf with an empty HOME, on 2026-12-25, which ran `signoff run -j 7` on both configurations. signoff/sram16x16.toml ended in SIGNOFF PASS. Column 0 and the replica column are simulated from the extraction of their layout (capacitance only) in every bench that holds them, except test_mode and weak_read, which put a bench copy of a weakened cell into a schematic column 0 with the extracted line loads. Every other block is a schematic with estimated wire loads. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner. doc/datasheet.md has the same table with the figures at each corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 36cc9b4 with an empty HOME, on 2026-12-25, which ran `signoff run -j 7` on both configurations. Both ended in SIGNOFF PASS. The kit's standard cells are simulated from the extraction of their layout in both configurations, and column 0 and the replica column from the extraction of theirs (capacitance only) in every bench that holds them, except test_mode and weak_read, which put a bench copy of a weakened cell into a schematic column 0 with the extracted line loads. Every other block is a schematic with estimated wire loads. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner. doc/datasheet.md has the same table with the figures at each corner.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| read_access, clock to dout at 1.5 V | at most 8 ns | 7.36 ns | ss | extracted column pair, schematic periphery |
-| pattern_typical, checkerboard and inverse over words 0, 5, 10, 15 at 50 MHz | 0 errors | 0 | tt | whole macro, extracted column pair |
-| pattern, the same at every corner | 0 errors | 0 at all five | | whole macro, extracted column pair |
+| read_access, clock to dout at 1.5 V | at most 8 ns | 6.10 ns | ss | extracted column pair and kit cells, schematic periphery |
+| pattern_typical, checkerboard and inverse over words 0, 5, 10, 15 at 50 MHz | 0 errors | 0 | tt | whole macro, extracted column pair and kit cells |
+| pattern, the same at every corner | 0 errors | 0 at all five | | whole macro, extracted column pair and kit cells |
 | hold_snm, mean minus 3 sigma at 1.5 V | at least 120 mV | 390 mV | sf | schematic, 30 samples |
 | write_margin_0, wordline underdrive writing 0, mean minus 3 sigma at 1.5 V | at least 80 mV | 147 mV | ss | schematic, 30 samples |
 | write_margin_1, the same writing 1 | at least 50 mV | 146 mV | ss | schematic, 30 samples |
-| latch_offset, sigma before trim | at most 12 mV | 8.33 mV | fs | schematic, 30 samples |
-| standby, array at 1.95 V, 85 C | at most 4 uA | 3.75 uA | ff | whole core, extracted column pair |
-| power, alternating reads and writes at 50 MHz, 1.8 V, self-test idle | at most 500 uW | 329 uW, and 330 uW with the engine's 1.3 uW idle | tt | whole macro, extracted column pair; engine from the flow's power report |
-| vmin (stretch), lowest supply with a passing pattern at tt | none | 1.2 V (fails at 1.1 V) | tt | whole macro, extracted column pair |
-| model_agreement, model access against the transistor read at 1.5 V | at most 15% | 2.45% | sf | model against the extracted column pair |
+| latch_offset, sigma before trim | at most 12 mV | 8.00 mV | fs | schematic, 30 samples |
+| standby, array at 1.95 V, 85 C | at most 4 uA | 2.72 uA | ff | whole core, extracted column pair |
+| power, alternating reads and writes at 50 MHz, 1.8 V, self-test idle | at most 500 uW | 371 uW, and 372 uW with the engine's 1.3 uW idle | tt | whole macro, extracted column pair and kit cells; engine from the flow's power report |
+| vmin (stretch), lowest supply with a passing pattern at tt | none | 1.3 V (fails at 1.2 V) | tt | whole macro, extracted column pair and kit cells |
+| model_agreement, model access against the transistor read at 1.5 V | at most 15% | 4.12% | sf | model against the extracted column pair |
 | bist_bench, wrong verdicts of the March C- bench over the model | 0 | 0 of 32 | | Icarus |
 | bist_reset, output bits unknown after reset | 0 | 0 | | Icarus |
 | bist_setup_slack and bist_hold_slack, slow and fast Liberty, 5% derate | at least 0 ns | 3.97 ns and 0.142 ns | slow and fast | routed engine, OpenSTA |
 | bist_route, violations after detailed routing | 0 | 0 | | OpenROAD |
 
-read_access at each corner on the extracted pair, and the model's access time from block simulations at the same corner (signoff/column_pair.toml simulates the same extraction and agrees to within 0.01 ns):
+read_access at each corner on the extracted pair, split into its stages at each stage's 50% point, and the model's access time from block simulations at the same corner (signoff/column_pair.toml simulates the same extraction without the sense-margin search and gives the same access_ns at every corner):
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| read_access at 1.5 V (ns) | 5.77 | 7.36 | 4.91 | 6.24 | 5.86 |
-| the model at 1.5 V (ns) | 5.64 | 7.22 | 4.81 | 6.09 | 5.74 |
+| read_access at 1.5 V (ns) | 4.93 | 6.10 | 4.16 | 5.14 | 5.11 |
+| clk to rwl (ns) | 1.02 | 1.39 | 0.85 | 1.21 | 1.03 |
+| rwl to tbl at half supply (ns) | 2.12 | 2.05 | 2.11 | 1.60 | 2.65 |
+| tbl to sae (ns) | 0.83 | 1.39 | 0.44 | 1.21 | 0.46 |
+| sae to dout (ns) | 0.96 | 1.26 | 0.77 | 1.12 | 0.96 |
+| the model at 1.5 V (ns) | 4.77 | 5.94 | 4.02 | 4.92 | 4.92 |
 
 The project adds rows of its own, which guard the fixes of the design review:
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| sense_margin_0 and sense_margin_1, the largest offset against the read at a latch's rbl input that still reads right, nominal cells, 1.5 V | at least 100 mV | 190.0 mV and 166.6 mV | ff and fs |
-| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 135.8 mV and 190.2 mV | ff and fs |
-| fill_step, data_step | at least 6 ns and 1.2 ns | 9.30 ns and 1.36 ns | ss and ff |
-| wbl_hold, wbl_en falling after wwl | at least 0.2 ns | 0.38 ns | ff |
+| sense_margin_0 and sense_margin_1, the largest offset against the read at a latch's rbl input that still reads right, nominal cells, 1.5 V | at least 100 mV | 197.0 mV and 167.2 mV | ff and fs |
+| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 158.1 mV and 187.2 mV | ff and fs |
+| fill_step, data_step | at least 6 ns and 1.2 ns | 9.14 ns and 1.25 ns | ss and ff |
+| write_end, the write over before the next rising edge at 50 MHz | at least 2 ns | 3.69 ns | ss |
+| wbl_hold, wbl_en falling after wwl | at least 0.2 ns | 0.54 ns | ff |
+| macro_standby, the whole macro with the control at 1.95 V, 85 C | at most 4 uA | 2.87 uA | ff |
 | address_walk, every address reaches its own row alone | 0 | 0 | tt |
-| test_mode, the nine cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | |
+| test_mode, the ten cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | |
 
-The sense_margin and weak_read rows now judge the offset that the latch takes, found with bench offset sources on the latches of columns 1 to 15, and their figures come from single-bench runs after that change (doc/datasheet.md, Sense margins). test_mode has gained a tenth case since the run above, the nominal 0 of code 11 against 4 sigma of latch offset.
+The pattern runs also print the highest unselected wordline, 22 mV at most (fs), and the least time from wwl falling to wbl falling, 0.71 ns at least (ff).
 
-The pattern runs also print the highest unselected wordline, 24 mV at most (fs), and the least time from wwl falling to wbl falling, 0.54 ns at least (ff).
+vmin searches from 1.2 V in 0.1 V steps. In this run it simulated two supplies at tt: the pattern gave 64 bit errors at 1.2 V and passed at 1.3 V, so the last passing supply is 1.3 V and the first failing one 1.2 V. Supplies between them were not simulated. The earlier control passed at 1.2 V, and doc/failures.md says why this one does not.
 
-vmin searches from 1.2 V in 0.1 V steps. In this run it simulated two supplies at tt: the pattern passed at 1.2 V and gave 111 bit errors at 1.1 V, so the last passing supply is 1.2 V and the first failing one 1.1 V. Supplies between them were not simulated.
+The four planted faults were caught: the high predecode gates wired to a1:a0 by address_walk (48 wrong rows), the sae driver typed as inv_1 by the column pair's read_access (9.59 ns at ss), the March element run upward by bist_bench (2 wrong verdicts), and the MIM plate left off ref by the column pair's LVS.
 
-The four planted faults were caught: the aliased predecoder by address_walk, the sae driver typed as inv_1 by read_access (13.1 ns at ss), the March element run upward by bist_bench, and the MIM plate left off ref by the column pair's LVS.
-
-signoff/column_pair.toml ends in SIGNOFF OPEN. Its DRC (KLayout and Magic), LVS, extraction and layout fault pass, and read_access is met at every corner on the extracted pair, but signoff counts the row as met only on the schematic because the column_read bench also holds the undrawn control, decoder and the other columns' latches. That row stands in signoff/pending with a reason that starts with 'tool:', and CI prints it. The whole run took 29 minutes on eight cores and 152 CPU-minutes, under the 170 core-minutes that CI may take (doc/ci-times.md).
+signoff/column_pair.toml lists the drawn pair alone, and its column read holds the control, the decoder and the other columns' latches as the deck's own surroundings, so the row is judged on the extracted pair and the extracted kit cells. Its DRC (KLayout and Magic), LVS and extraction pass. The whole run took 30 minutes on eight cores and 148 CPU-minutes, under the 170 core-minutes that CI may take (doc/ci-times.md). CI prints signoff/pending, which lists two items: the drawn latch's systematic offset at sf (3.32 mV against the 2 mV aimed for, measured outside CI after three drawings) and the whole core's read, which waits for the core to be drawn.
 
 ## Pins
 
 | Pin | Direction | Function |
 |---|---|---|
-| clk | input | The rising edge registers every input and starts an access. Reads use the high phase, and the read bitlines are precharged in the low phase. |
+| clk | input | The rising edge samples every input and starts an access. Reads use the high phase, and the read bitlines are precharged in the low phase. |
 | ce | input | Access enable. With ce low the cycle does nothing. |
 | we | input | 1 writes din to addr, 0 reads addr. |
 | a3..a0 | input | Word address. |
@@ -103,7 +107,7 @@ signoff/column_pair.toml ends in SIGNOFF OPEN. Its DRC (KLayout and Magic), LVS,
 
 ![Two reads at ss](doc/read_ss.png)
 
-A read at the slow corner on the extracted column pair, from the column_read run of the sign-off above (1.5 V, -40 C). The control raises rwl for word 3, which holds 0, and rwl_replica with it. tbl falls and fires sae, ref falls at half of rbl's rate, and the latch turns dout to 0 7.4 ns after the clock edge. The next read of word 12, which holds 1, leaves rbl high and brings dout back. Note that tbl is lifted above the supply for a moment when rwl_replica rises, by the channel charge of the long read devices (doc/failures.md gives the extremes and why they do no harm).
+A read at the slow corner on the extracted column pair, from the column_read run of the sign-off above (1.5 V, -40 C). The control raises rwl for word 3, which holds 0, and rwl_replica with it. tbl falls and fires sae, ref falls at half of rbl's rate, and the latch turns dout to 0 6.1 ns after the clock edge. The next read of word 12, which holds 1, leaves rbl high and brings dout back. Note that tbl is lifted above the supply for a moment when rwl_replica rises, by the channel charge of the long read devices (doc/failures.md gives the extremes and why they do no harm).
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies. wa_bias is a source follower into a long NMOS that is powered only while test_wa is high, and the sense latch is a clocked regenerative comparator.
 
