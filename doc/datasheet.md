@@ -39,14 +39,22 @@ fill    _______/'''''''''''''''''''\________________   fill step to the falling 
 
 | Figure | Limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| Read access, clock to dout at 1.5 V (ns) | at most 8 | 5.77 | 7.36 | 4.91 | 6.24 | 5.86 |
-| Clock to read wordline (ns) | | 1.24 | 2.45 | 0.94 | 2.10 | 1.07 |
-| Fill step, wwl rise to fill fall (ns) | at least 6 | 9.65 | 9.30 | 9.72 | 9.53 | 9.67 |
-| Data step, fill fall to wwl fall (ns) | at least 1.2 | 1.79 | 3.11 | 1.36 | 3.96 | 1.51 |
-| wbl_en fall after wwl fall (ns) | at least 0.2 | 0.50 | 1.14 | 0.38 | 1.09 | 0.43 |
-| End of write to the next edge at 50 MHz (ns) | above 0 | 6.88 | 3.98 | 7.58 | 3.28 | 7.31 |
+| Read access, clock to dout at 1.5 V (ns) | at most 8 | 4.93 | 6.10 | 4.16 | 5.14 | 5.11 |
+| clk to rwl, at 1.5 V (ns) | | 1.02 | 1.39 | 0.85 | 1.21 | 1.03 |
+| rwl to tbl at half supply, at 1.5 V (ns) | | 2.12 | 2.05 | 2.11 | 1.60 | 2.65 |
+| tbl to sae, at 1.5 V (ns) | | 0.83 | 1.39 | 0.44 | 1.21 | 0.46 |
+| sae to dout, at 1.5 V (ns) | | 0.96 | 1.26 | 0.77 | 1.12 | 0.96 |
+| Fill step, wwl rise to fill fall (ns) | at least 6 | 9.61 | 9.14 | 9.70 | 9.23 | 9.69 |
+| Data step, fill fall to wwl fall (ns) | at least 1.2 | 1.66 | 3.51 | 1.25 | 3.35 | 1.43 |
+| wbl_en fall after wwl fall (ns) | at least 0.2 | 0.73 | 1.68 | 0.54 | 1.61 | 0.62 |
+| End of write to the next edge at 50 MHz (ns) | at least 2 | 7.10 | 3.69 | 7.82 | 4.09 | 7.47 |
+| Selects of the next read settled before its edge, after a write (ns) | | 4.30 | 2.11 | 4.46 | 2.56 | 4.38 |
 
-Read access is taken on the extracted column pair at 1.5 V in every corner, the other figures at each corner's own supply (ss and sf at 1.5 V and -40 C, ff and fs at 1.95 V and 85 C, tt at 1.8 V and 27 C). The benches drive every input through a kit buffer 5 ns before the edge and hold it for 15 ns, so shorter setup and hold times were not simulated. The input registers are the kit's sky130_fd_sc_hd__dfxtp cells behind the macro's own clock buffers, which delay clk to them by about 0.2 ns at the kit's fast Liberty corner and 0.75 ns at its slow one (OpenSTA on a copy of the buffers and registers), and the engine's flow holds the macro's inputs 1 ns past the edge for that reason.
+The read figures come from column_read on the extracted column pair at 1.5 V in every corner, each stage from the previous one's 50% point (stage_rwl_ns, stage_tbl_ns, stage_sae_ns and stage_dout_ns, for the read of 0, which is the slower one at every corner). The write figures come from control_timing at each corner's own supply (ss and sf at 1.5 V and -40 C, ff and fs at 1.95 V and 85 C, tt at 1.8 V and 27 C). All are from the sign-off at 36cc9b4 (README). The last row is control_timing's select_lead_ns: a write keeps the input latches closed until wbl_en falls, so the selects of a read that follows a write settle only then, and the write_end row keeps that at least 2 ns before the edge.
+
+The read at ss took 8.32 ns before the control was redesigned, once the kit's cells were simulated from their layout (`signoff sim signoff/column_pair.toml column_read --corner ss` with the pair listed alone, 2026-12-25): 3.41 ns from clk to rwl, 2.23 ns from rwl to tbl, 1.39 ns from tbl to sae and 1.28 ns from sae to dout. The read wordline then waited for the decode-done register and copies of the predecode gate and the row driver. The address is now decoded in the low phase, the clock gates the read wordline, and the row driver's rwl pull-up is twice as wide, which brought clk to rwl to 1.39 ns. The other stages hardly moved.
+
+The benches drive every input through a kit buffer with 0.2 ns edges. The macro decks, column_read, weak_read and test_mode change the inputs half a period before each rising edge, 10 ns at 50 MHz, so each input is set up 10 ns before its edge and held 10 ns after it. control_timing, decoder_walk and model_access's control run change them 5 ns before the edge, a setup of 5 ns and a hold of 15 ns. Shorter setup and hold times were not simulated. The input latches close one clkbuf_8 and one or2_4 after the edge at the clk pin, and the address settles through one kit gate and the latch before the edge. The engine's flow holds the macro's inputs 1 ns past the edge and sets them up 1 ns before it, which was not checked against the latches.
 
 ## Operating range
 
@@ -58,7 +66,7 @@ Read access is taken on the extracted column pair at 1.5 V in every corner, the 
 | Clock in the test mode | 25 MHz to 50 MHz, 40% to 60% duty |
 | Process corners simulated | tt, ss, ff, sf, fs, with 30 mismatch samples where matching matters |
 
-The lowest supply at which the checkerboard pattern still passes at tt and 50 MHz is 1.2 V (it fails at 1.1 V). This is a stretch figure and is not guaranteed.
+The lowest supply at which the checkerboard pattern still passes at tt and 50 MHz is 1.3 V (it fails at 1.2 V). This is a stretch figure and is not guaranteed.
 
 ## Test mode
 
@@ -96,53 +104,51 @@ The test pins of the macro are driven by the tester, not by the engine, so a tes
 
 ## Results
 
-Every figure in this table comes from one run of `.ci/run` on a fresh clone of commit adfe8cf with an empty HOME, on 2026-12-25, which ran `signoff run -j 7 signoff/sram16x16.toml` (SIGNOFF PASS) and `signoff run -j 7 signoff/column_pair.toml`. The figure is the worst over the corners that the row names, and the rows with samples take 30 fixed-seed mismatch samples at each corner. "Extracted" means that column 0 and the replica column are simulated from the capacitance extraction of their layout, with every other block a schematic with estimated wire loads.
+Every figure in this table comes from one run of `.ci/run` on a fresh clone of commit 36cc9b4 with an empty HOME, on 2026-12-25, which ran `signoff run -j 7` on signoff/sram16x16.toml and signoff/column_pair.toml (both SIGNOFF PASS). The figure is the worst over the corners that the row names, and the rows with samples take 30 fixed-seed mismatch samples at each corner. "Extracted" means that column 0 and the replica column are simulated from the capacitance extraction of their layout. The kit's standard cells are simulated from the extraction of theirs in every bench, and every other block is a schematic with estimated wire loads.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| read_access, clock to dout at 1.5 V | at most 8 ns | 7.36 ns | ss | transistors, extracted |
+| read_access, clock to dout at 1.5 V | at most 8 ns | 6.10 ns | ss | transistors, extracted |
 | pattern_typical, checkerboard and inverse over words 0, 5, 10, 15 at 50 MHz | 0 bit errors | 0 | tt | whole macro in transistors, extracted |
 | pattern, the same at every corner | 0 bit errors | 0 at all five | | whole macro in transistors, extracted |
 | hold_snm, mean minus 3 sigma at 1.5 V | at least 120 mV | 390 mV | sf | schematic, 30 samples |
 | write_margin_0, wordline underdrive writing 0, mean minus 3 sigma at 1.5 V | at least 80 mV | 147 mV | ss | schematic, 30 samples |
 | write_margin_1, the same writing 1 | at least 50 mV | 146 mV | ss | schematic, 30 samples |
-| latch_offset, sigma before trim | at most 12 mV | 8.33 mV | fs | schematic, 30 samples |
-| standby, array at 1.95 V, 85 C | at most 4 uA | 3.75 uA | ff | whole core in transistors, extracted |
-| power, alternating reads and writes at 50 MHz, 1.8 V, self-test idle | at most 500 uW | 329 uW for the macro, 330 uW with the idle engine | tt | macro in transistors, extracted; engine from the flow's power report |
-| vmin (stretch), lowest supply with a passing pattern at tt | none | 1.2 V (fails at 1.1 V) | tt | whole macro in transistors, extracted |
-| model_agreement, model access against the transistor read at 1.5 V | at most 15% | 2.45% | sf | model against transistors, extracted |
+| latch_offset, sigma before trim | at most 12 mV | 8.00 mV | fs | schematic, 30 samples |
+| standby, array at 1.95 V, 85 C | at most 4 uA | 2.72 uA | ff | whole core in transistors, extracted |
+| power, alternating reads and writes at 50 MHz, 1.8 V, self-test idle | at most 500 uW | 371 uW for the macro, 372 uW with the idle engine | tt | macro in transistors, extracted; engine from the flow's power report |
+| vmin (stretch), lowest supply with a passing pattern at tt | none | 1.3 V (fails at 1.2 V) | tt | whole macro in transistors, extracted |
+| model_agreement, model access against the transistor read at 1.5 V | at most 15% | 4.12% | sf | model against transistors, extracted |
 | bist_bench, wrong verdicts of the March C- bench over the model | 0 | 0 of 32 | | Icarus, model |
 | bist_reset, output bits unknown after reset | 0 | 0 | | Icarus, RTL |
 | bist_setup_slack, slow and fast Liberty, 5% derate | at least 0 ns | 3.97 ns | slow | routed engine, OpenSTA |
 | bist_hold_slack, the same | at least 0 ns | 0.142 ns | fast | routed engine, OpenSTA |
 | bist_route, violations after detailed routing | 0 | 0 | | OpenROAD |
 
-The engine's idle power is 1.3 uW at tt and 50 MHz (flow/bist.sh, report_power with the engine idle and its clock gated), and the macro's 329.1 uW is judged alone on its transistors.
+The engine's idle power is 1.3 uW at tt and 50 MHz (flow/bist.sh, report_power with the engine idle and its clock gated), and the macro's 370.6 uW is judged alone on its transistors. The macro took 329 uW with the earlier control. The new one switches its input latches, the selects and the replica write of the data step on every cycle.
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| read_access on transistors at 1.5 V (ns) | 5.77 | 7.36 | 4.91 | 6.24 | 5.86 |
-| the model at 1.5 V (ns) | 5.64 | 7.22 | 4.81 | 6.09 | 5.74 |
-| model_agreement (%) | 2.15 | 1.93 | 2.07 | 2.45 | 2.01 |
-| highest unselected wordline in the pattern (mV) | 16.4 | 6.6 | 20.9 | 6.6 | 24.0 |
-| least time from wwl falling to wbl falling in the pattern (ns) | 0.72 | 1.62 | 0.54 | 1.53 | 0.61 |
+| read_access on transistors at 1.5 V (ns) | 4.93 | 6.10 | 4.16 | 5.14 | 5.11 |
+| the model at 1.5 V (ns) | 4.77 | 5.94 | 4.02 | 4.92 | 4.92 |
+| model_agreement (%) | 3.20 | 2.56 | 3.31 | 4.12 | 3.75 |
+| highest unselected wordline in the pattern (mV) | 15.2 | 6.2 | 19.0 | 5.6 | 21.7 |
+| least time from wwl falling to wbl falling in the pattern (ns) | 0.95 | 2.21 | 0.71 | 2.06 | 0.80 |
 
 The project's own rows guard the fixes of its design review (doc/design_review.rst):
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| sense_margin_0 and sense_margin_1, the largest offset against the read at a latch's rbl input that still reads right, nominal cells, 1.5 V | at least 100 mV | 190.0 mV and 166.6 mV | ff and fs | latches of columns 1 to 15, extracted pair (see Sense margins) |
-| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 135.8 mV and 190.2 mV | ff and fs | latches of columns 1 to 15, schematic column 0 |
-| fill_step and data_step | at least 6 ns and 1.2 ns | 9.30 ns and 1.36 ns | ss and ff | schematic control and decoder |
-| wbl_hold, wbl_en falling after wwl | at least 0.2 ns | 0.38 ns | ff | schematic control and decoder |
-| address_walk, rows other than the addressed one that move | 0 | 0 | tt | schematic control and decoder |
+| sense_margin_0 and sense_margin_1, the largest offset against the read at a latch's rbl input that still reads right, nominal cells, 1.5 V | at least 100 mV | 197.0 mV and 167.2 mV | ff and fs | latches of columns 1 to 15, extracted pair (see Sense margins) |
+| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 158.1 mV and 187.2 mV | ff and fs | latches of columns 1 to 15, schematic column 0 |
+| fill_step and data_step | at least 6 ns and 1.2 ns | 9.14 ns and 1.25 ns | ss and ff | schematic control and decoder, extracted kit cells |
+| write_end, the write over before the next rising edge at 50 MHz | at least 2 ns | 3.69 ns | ss | schematic control and decoder, extracted kit cells |
+| wbl_hold, wbl_en falling after wwl | at least 0.2 ns | 0.54 ns | ff | schematic control and decoder, extracted kit cells |
+| macro_standby, the whole macro with the control at 1.95 V, 85 C | at most 4 uA | 2.87 uA | ff | whole macro in transistors, extracted |
+| address_walk, rows other than the addressed one that move | 0 | 0 | tt | schematic control and decoder, extracted kit cells |
 | test_mode, cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | | transistors, schematic column 0 |
 
-The standby bench also prints the whole macro's standby, control included, which the project's row macro_standby judges against the same 4 uA at ff, 1.95 V and 85 C. It was 4.03 uA before the dout buffer of the sense latch became HVT and 2.68 uA after it, with the extracted pair still holding the old buffer (Standby current below). The row has not yet been through a sign-off run.
-
-Four planted faults are caught in the same run: the high predecoder wired to the low address bits (address_walk), the last sae driver typed as inv_1 (read_access, 13.1 ns at ss), the MIM's top plate left off ref in the layout (LVS of the column pair), and one March element run upward (bist_bench, 2 wrong verdicts). Under the sae fault the model reads in 9.56 ns at ss instead of 7.22 ns, in a separate run of model_access on a patched copy.
-
-The rows sense_margin and weak_read were redefined after that run, and their figures come from the runs in the next section.
+Four planted faults are caught in the same run: the high predecode gates wired to the low address bits (address_walk, 48 wrong rows), the last sae driver typed as inv_1 (the column pair's read_access, 9.59 ns at ss), the MIM's top plate left off ref in the layout (LVS of the column pair), and one March element run upward (bist_bench, 2 wrong verdicts). Under the sae fault the model read in 9.56 ns at ss instead of 7.22 ns with the earlier control, in a separate run of model_access on a patched copy, which was not repeated on the new control.
 
 ### Sense margins
 
@@ -150,26 +156,26 @@ A sense margin is the largest offset against a read that the latch can take and 
 
 Column 0's rbl lies inside the drawn pair, where no source can be put in series with it, so the figures come from the schematic latches of columns 1 to 15 in the same run. Each of them sits on its own rbl with the cells of the rows read, the read devices of the other fourteen rows, precharge and the extracted line load, and all of them share ref with column 0. Latches 1 to 8 take the read of 0 and latches 9 to 15 the read of 1.
 
-column_read first reads word 12 (1), word 3 (0) and word 12 again with every offset at 0, which gives access_ns as before, and then stops in the low phase. There each probe source is rewritten as a PWL that ramps to its offset within 0.2 ns while sae is low. A coarse pair of reads spreads the offsets from 0.2 to 1.1 times the probe columns' own difference at sae, and a fine pair splits the coarse step in which dout flipped into eight or nine. sense0_mv and sense1_mv are the largest offsets that still read right, and sense0_wrong_mv and sense1_wrong_mv the least that read wrong, 2 to 5 mV higher. Column 0's difference at the moment sae crosses vdd/2, which the rows judged before, is printed as sense0_sae_mv and sense1_sae_mv. weak_read works the same way, with the 4 sigma weak cell in row 3 of columns 0 to 8 (doc/test_mode.md). signoff/column_pair.toml and model_access run the same netlist without the search (benches/column_access.sp) and give the same access_ns to the last digit (8.31738 ns at ss in both configurations). That is over the 8 ns of read_access, because the kit's cells are now simulated from their extracted layout (doc/failures.md).
+column_read first reads word 12 (1), word 3 (0) and word 12 again with every offset at 0, which gives access_ns as before, and then stops in the low phase. There each probe source is rewritten as a PWL that ramps to its offset within 0.2 ns while sae is low. A coarse pair of reads spreads the offsets from 0.2 to 1.1 times the probe columns' own difference at sae, and a fine pair splits the coarse step in which dout flipped into eight or nine. sense0_mv and sense1_mv are the largest offsets that still read right, and sense0_wrong_mv and sense1_wrong_mv the least that read wrong, 2 to 5 mV higher. Column 0's difference at the moment sae crosses vdd/2, which the rows judged before, is printed as sense0_sae_mv and sense1_sae_mv. weak_read works the same way, with the 4 sigma weak cell in row 3 of columns 0 to 8 (doc/test_mode.md). signoff/column_pair.toml and model_access run the same netlist without the search (benches/column_access.sp) and give the same access_ns to the last digit (6.09595 ns at ss in both configurations in the sign-off at 36cc9b4).
 
-The figures below are from `signoff sim -j 1 signoff/sram16x16.toml column_read --corner C` and the same with weak_read, at each corner and 1.5 V, on 2026-12-25, column_read at commit 713f239 and weak_read at f16c428. column_read holds the extracted pair, and weak_read a schematic column 0 with the extracted line loads. All figures are in mV.
+The figures below are from the column_read and weak_read runs of the sign-off at 36cc9b4 (README), at each corner and 1.5 V. column_read holds the extracted pair, and weak_read a schematic column 0 with the extracted line loads. All figures are in mV.
 
 | Corner | ss | tt | ff | sf | fs |
 |---|---|---|---|---|---|
-| sense_margin_0, nominal 0 | 357.6 | 254.0 | 190.0 | 354.4 | 197.2 |
-| least offset that read the 0 wrong | 362.3 | 257.4 | 192.6 | 358.8 | 200.0 |
-| ref minus rbl at sae, probe columns / column 0 | 329.4 / 345.0 | 237.1 / 242.8 | 182.2 / 179.7 | 310.1 / 320.1 | 197.2 / 198.3 |
-| sense_margin_1, nominal 1 | 257.4 | 215.4 | 195.7 | 309.9 | 166.6 |
-| least offset that read the 1 wrong | 262.2 | 219.4 | 199.1 | 315.2 | 169.7 |
-| rbl minus ref at sae, probe columns / column 0 | 255.8 / 281.3 | 210.2 / 234.0 | 181.0 / 203.4 | 286.6 / 310.8 | 168.7 / 194.0 |
-| weak_read_0, 4 sigma weak 0 | 286.1 | 202.0 | 135.8 | 263.5 | 155.8 |
-| least offset that read the weak 0 wrong | 289.9 | 204.7 | 137.6 | 266.9 | 158.1 |
-| ref minus rbl at sae, column 0 (weak0_sae_mv) | 263.5 | 191.1 | 130.2 | 239.5 | 160.4 |
-| weak_read_1, nominal 1 with the replica 4 sigma weak | 276.9 | 236.8 | 215.3 | 321.2 | 190.2 |
-| least offset that read the 1 wrong | 282.1 | 241.2 | 218.9 | 326.8 | 193.7 |
-| rbl minus ref at sae, column 0 (sense1_sae_mv) | 280.4 | 231.1 | 192.5 | 297.1 | 185.6 |
+| sense_margin_0, nominal 0 | 375.1 | 272.6 | 197.0 | 375.8 | 206.6 |
+| least offset that read the 0 wrong | 380.0 | 276.2 | 199.6 | 380.8 | 209.4 |
+| ref minus rbl at sae, probe columns / column 0 | 345.5 / 360.4 | 251.1 / 254.4 | 181.5 / 178.2 | 346.2 / 354.9 | 192.8 / 192.7 |
+| sense_margin_1, nominal 1 | 258.5 | 217.5 | 193.5 | 308.3 | 167.2 |
+| least offset that read the 1 wrong | 263.3 | 221.3 | 196.9 | 313.9 | 170.2 |
+| rbl minus ref at sae, probe columns / column 0 | 256.9 / 281.4 | 204.7 / 231.2 | 179.0 / 205.6 | 295.4 / 319.9 | 163.1 / 189.5 |
+| weak_read_0, 4 sigma weak 0 | 325.1 | 229.5 | 158.1 | 316.1 | 170.2 |
+| least offset that read the weak 0 wrong | 329.4 | 232.6 | 160.5 | 320.2 | 172.7 |
+| ref minus rbl at sae, column 0 (weak0_sae_mv) | 303.4 | 214.2 | 162.8 | 291.1 | 175.2 |
+| weak_read_1, nominal 1 with the replica 4 sigma weak | 281.8 | 241.9 | 214.5 | 329.5 | 187.2 |
+| least offset that read the 1 wrong | 287.4 | 246.1 | 218.2 | 335.2 | 190.7 |
+| rbl minus ref at sae, column 0 (sense1_sae_mv) | 296.7 | 223.7 | 198.4 | 304.7 | 186.0 |
 
-The latch sees about as much as the difference at sae, and in most reads more. For a 0, rbl falls at twice ref's rate, and for a 1, ref keeps falling while rbl stays, so the lines keep moving apart while the input pair integrates, and that makes up for the kickback of the pair. On column 0 the kickback takes the difference down by 18% to 30% within the nanosecond after sae (at ff from 179.7 to 142.7 mV for a 0), and the offsets show that most of that dip comes after the latch has decided. The probe columns see less than column 0 for a 1, by 10 to 26 mV, because column 0's extracted rbl stays higher once rwl rises (1.510 V against 1.488 V at sae at ff), which we take to be the coupling of the drawn wires. For a 0 the two agree within 16 mV. The least margins are the weak 0 at ff, 135.8 mV, and the nominal 1 at fs, 166.6 mV, so every row holds its 100 mV with at least 35 mV to spare, and no change to the latch is needed for these rows.
+The latch sees about as much as the difference at sae, and in most reads more. For a 0, rbl falls at twice ref's rate, and for a 1, ref keeps falling while rbl stays, so the lines keep moving apart while the input pair integrates, and that makes up for the kickback of the pair. On column 0 the kickback took the difference down by 18% to 30% within the nanosecond after sae (at ff from 179.7 to 142.7 mV for a 0, on the earlier control), and the offsets show that most of that dip comes after the latch has decided. The probe columns see less than column 0 for a 1, by 17 to 27 mV, because column 0's extracted rbl stays higher once rwl rises, which we take to be the coupling of the drawn wires. For a 0 the two agree within 15 mV. The least margins are the weak 0 at ff, 158.1 mV, and the nominal 1 at fs, 167.2 mV, so every row holds its 100 mV with at least 58 mV to spare, and no change to the latch is needed for these rows.
 
 Two cautions apply to the figures. The search reads come after column 0's reads, and a figure depends a little on the cycles in which it is taken. A variant of weak_read that searched two cycles earlier, with a fixed coarse window, gave 141.0 mV for the weak 0 at ff. The first read of a run also depends on the operating point, which the latches' hold states leave open, so weak0_sae_mv at ff was 138.7 mV in a run without the probe columns' nodesets.
 
@@ -181,13 +187,13 @@ Each plot is drawn by the script named under it from the run named there. The ru
 
 ![Reads at ss](read_ss.png)
 
-Two reads at ss (1.5 V, -40 C) on the extracted column pair, from the column_read run of the sign-off above. Word 3 holds 0 and word 12 holds 1. rwl and rwl_replica rise together, tbl falls at twice a 0 cell's rate and fires sae, ref falls at half a 0 cell's rate, and the latch turns dout to 0 7.36 ns after the clock edge. The read of word 12 leaves rbl high and brings dout back to 1. Drawn by `python3 doc/plots.py build/signoff/sram16x16/spec/column_read/ss_vdd_1.5 doc/read_ss.png` after that sign-off.
+Two reads at ss (1.5 V, -40 C) on the extracted column pair, from the column_read run of the sign-off above. Word 3 holds 0 and word 12 holds 1. The clock raises rwl and rwl_replica together, tbl falls at twice a 0 cell's rate and fires sae, ref falls at half a 0 cell's rate, and the latch turns dout to 0 6.10 ns after the clock edge. sae cuts the read wordline, and the clock's falling edge starts the precharge. The read of word 12 leaves rbl high and brings dout back to 1. Drawn by `python3 doc/plots.py build/signoff/sram16x16/spec/column_read/ss_vdd_1.5 doc/read_ss.png` after that sign-off.
 
 ### Access time against supply
 
 ![Access against supply](access_supply.png)
 
-Clock to dout at tt and ss from 1.5 V to 1.95 V, on transistors with the extracted pair and in the real-number model with parameters from block simulations at the same corner and supply (doc/access_supply.csv). The model is 2% to 3.2% fast at every point. The gap sits in the latch stage, which the model fires with a sharp sae (0.82 ns in the model against 0.93 ns on transistors at tt). Drawn by `python3 doc/access_supply.py`, which runs `signoff sim signoff/sram16x16.toml model_access --corner tt --at vdd=1.5,1.65,1.8,1.95` and the same at ss.
+Clock to dout at tt and ss from 1.5 V to 1.95 V, on transistors with the extracted pair and in the real-number model with parameters from block simulations at the same corner and supply (doc/access_supply.csv). The model is 2.6% to 4.8% fast at every point, and the gap grows with the supply. Drawn by `python3 doc/access_supply.py` on 2026-12-25 at commit 36cc9b4, which runs `signoff sim signoff/sram16x16.toml model_access --corner tt --at vdd=1.5,1.65,1.8,1.95` and the same at ss.
 
 ### Write margin and latch offset
 
@@ -250,7 +256,7 @@ The offset is met at four corners and missed at sf, where the regeneration nodes
 - Setup and hold times of the macro's inputs shorter than the benches'. The decks of the macro, column_read, weak_read and test_mode change every input half a period before the rising edge (10 ns at 50 MHz), and control_timing, decoder_walk and model_access's control run change them 5 ns before it, so the shortest setup simulated is 5 ns and the shortest hold 10 ns. The input latches close one clkbuf_8 and one or2_4 after the edge at the pin, and the address must settle through one kit gate and the latch before it.
 - Normal writes at a clock duty other than 50%. The fill step ends at the falling edge, so a high phase shorter than about 7 ns at ss would cut it under the 6 ns that the write margin is taken with.
 - The write path in the real-number model. A write takes no time there, and the shmoo judges reads only.
-- Noise. ngspice's devices are silent in transient, and no noise estimate was made for the latch, whose decision is limited by its offset (8.3 mV sigma at worst).
+- Noise. ngspice's devices are silent in transient, and no noise estimate was made for the latch, whose decision is limited by its offset (8.0 mV sigma at worst).
 - The model's read of a leaky 1 cell. The model starts its current at once, while the circuit needs about a nanosecond to empty the node between the read devices, so the model fails leaky 1 cells under code 01 from 0.075 of I0, far below the circuit (doc/model.md).
 - The engine's routed layout in DRC and LVS. The flow writes it, and signoff's checks of the engine are its bench, its reset test, its slack and its route violations.
 - The engine's timing with corner parasitics. Both corners take the flow's one extraction, and the 5% derate covers the wires.
