@@ -167,7 +167,7 @@ CONTROL_HIGH = [
     "xclkf.a_110_47", "xclk1.a_27_47", "xclk2.a_110_47", "clk_n", "sae_mid",
     "xwen.a_27_47", "fill_over", "xfillb.a_27_47", "write_reset_b",
     "xwhold.a_27_47", "xwhold.a_299_93", "xwbll.a_68_297", "xwbl.a_27_47",
-    "rep_qb", "rep_zero", "rep_zero1", "rep_zero2", "rep_zero3", "rep_zero_late",
+    "rep_qb", "rep_zero", "rep_zero1", "rep_zero2", "rep_zero3", "rep_zero4", "rep_zero_late",
 ] + [f"{driver}.{node}" for driver in ("xwrow", "xreprow") for node in ("rwl_b", "wwl_b", "ag")]
 CONTROL_HIGH += [f"xwcell{word}.qb" for word in range(pattern.WORDS - 1)]
 

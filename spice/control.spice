@@ -146,7 +146,8 @@ xrepz rep_qb vss vss vdd vdd rep_zero sky130_fd_sc_hd__buf_1
 xrepd1 rep_zero vss vss vdd vdd rep_zero1 sky130_fd_sc_hd__buf_1
 xrepd2 rep_zero1 vss vss vdd vdd rep_zero2 sky130_fd_sc_hd__buf_1
 xrepd3 rep_zero2 vss vss vdd vdd rep_zero3 sky130_fd_sc_hd__buf_1
-xrepd4 rep_zero3 vss vss vdd vdd rep_zero_late sky130_fd_sc_hd__buf_1
+xrepd4 rep_zero3 vss vss vdd vdd rep_zero4 sky130_fd_sc_hd__buf_1
+xrepd5 rep_zero4 vss vss vdd vdd rep_zero_late sky130_fd_sc_hd__buf_1
 * Reset only while wwl_replica is up, so the pulse ends once the write is over.
 xwrst fill_over rep_zero_late wwl_replica vss vss vdd vdd write_reset_b sky130_fd_sc_hd__nand3_1
 
