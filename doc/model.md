@@ -6,7 +6,7 @@ model/sram16x16.sv is a SystemVerilog model of the macro with the same pins as t
 
 | Case | Behaviour |
 |---|---|
-| Rising clk | ce, we, a, d and the test pins are registered |
+| Rising clk | ce, we, a, d and the test pins are sampled |
 | ce low | nothing happens, dout holds |
 | we = 1 | d is written into word a at the edge |
 | we = 0 | dout takes word a one access time after the edge, each bit at its own latch delay, then holds |
@@ -40,24 +40,24 @@ The precharge starts T_PRECHARGE after the clock falls. If sae has not fired by 
 
 ## Parameters
 
-The last column comes from the tt run of the agreement table below, and the model's defaults are these figures.
+The last column comes from the tt run of the agreement table below. The model's defaults are the figures of an earlier run, on the control before its redesign, and every bench run replaces them with its own block runs.
 
 | Parameter | Meaning | Block run | tt, 1.5 V |
 |---|---|---|---|
-| T_RWL_NS | clock edge to the read row's rwl at 50% | control and decoder | 1.760 ns |
-| T_RWL_REPLICA_NS | clock edge to rwl_replica at 50% | control and decoder | 1.811 ns |
-| T_SAE_NS | tbl at vdd/2 to sae at vdd/2 | control and decoder | 0.783 ns |
-| T_PRECHARGE_NS | clock fall to pre_n fall | control and decoder | 1.222 ns |
+| T_RWL_NS | clock edge to the read row's rwl at 50% | control and decoder | 0.972 ns |
+| T_RWL_REPLICA_NS | clock edge to rwl_replica at 50% | control and decoder | 0.998 ns |
+| T_SAE_NS | tbl at vdd/2 to sae at vdd/2 | control and decoder | 0.855 ns |
+| T_PRECHARGE_NS | clock fall to pre_n fall | control and decoder | 0.500 ns |
 | I_CELL_UA | read stack of a cell holding 0, rbl and rwl at vdd | DC | 6.527 uA |
 | I_LEAK_UA | read stack of a cell holding 1 | DC | 3.7 pA |
 | I_REF00_UA to I_REF11_UA | replica ref stacks at each test_ref code | DC | 52.22, 13.05, 65.27, 84.85 uA |
 | I_TBL_UA, I_TBL01_UA | replica tbl stacks, both or one (code 01) | DC | 13.05, 6.53 uA |
-| C_RBL_FF, C_REF_FF, C_TBL_FF | line capacitance, stack current over falling slope | column pair and DC | 24.70, 429.0, 20.72 fF |
-| V_KICK_RBL_V, V_KICK_REF_V, V_KICK_TBL_V | peak above vdd after the wordline rises | column pair | 0.153, 0.097, 0.349 V |
-| T_START_RBL_NS, T_START_REF_NS, T_START_TBL_NS | wordline at 50% to the start of the straight fall | column pair | 0.652, 0.571, 0.486 ns |
+| C_RBL_FF, C_REF_FF, C_TBL_FF | line capacitance, stack current over falling slope | column pair and DC | 24.75, 426.6, 20.69 fF |
+| V_KICK_RBL_V, V_KICK_REF_V, V_KICK_TBL_V | peak above vdd after the wordline rises | column pair | 0.172, 0.106, 0.390 V |
+| T_START_RBL_NS, T_START_REF_NS, T_START_TBL_NS | wordline at 50% to the start of the straight fall | column pair | 0.415, 0.376, 0.296 ns |
 | V_KICK_RBL1_V | rbl above vdd at sae over a cell holding 1 | column pair | 0.050 V |
-| T_LATCH_RISE_NS, TAU_LATCH_RISE_NS | sae to dout rising, at 100 mV, and its log slope | sense latch | 0.701, 0.048 ns |
-| T_LATCH_FALL_NS, TAU_LATCH_FALL_NS | the same for dout falling | sense latch | 0.858, 0.036 ns |
+| T_LATCH_RISE_NS, TAU_LATCH_RISE_NS | sae to dout rising, at 100 mV, and its log slope | sense latch | 0.700, 0.048 ns |
+| T_LATCH_FALL_NS, TAU_LATCH_FALL_NS | the same for dout falling | sense latch | 0.857, 0.037 ns |
 | W1_MARGIN_MV, WA_SCREEN_MV | default write-1 margin of a cell, and the test_wa screen | README, doc/test_mode.md | 146, 50 mV |
 
 The kicks of the column pair's block run agree with the excursions that column_read prints on the whole read path (rbl 147, ref 96 and tbl 347 mV above vdd at tt), which is a useful check that the block is loaded as in the macro.
@@ -90,21 +90,21 @@ The control block and the column pair run apart, because together their operatin
 
 ## Agreement with the transistor read
 
-`signoff sim -j 1 --out DIR signoff/sram16x16.toml model_access --corner C`, 1.5 V, 2026-12-25, on the shared 8-core machine:
+From the model_access runs of the sign-off at 36cc9b4 (README), 1.5 V, 2026-12-25, seven runs side by side on the 8-core machine:
 
 | Corner | model_ns | transistor_ns | error_pct | Wall time |
 |---|---|---|---|---|
-| tt | 5.643 | 5.767 | 2.15 | 92 s |
-| ss | 7.220 | 7.362 | 1.93 | 122 s |
-| ff | 4.805 | 4.907 | 2.07 | 111 s |
-| sf | 6.085 | 6.238 | 2.45 | 161 s |
-| fs | 5.742 | 5.860 | 2.01 | 96 s |
+| tt | 4.773 | 4.931 | 3.20 | 101 s |
+| ss | 5.940 | 6.096 | 2.56 | 130 s |
+| ff | 4.024 | 4.162 | 3.31 | 98 s |
+| sf | 4.924 | 5.135 | 4.12 | 124 s |
+| fs | 4.917 | 5.109 | 3.75 | 94 s |
 
-model_ns and transistor_ns are the worse of the two reads, which is the read of the 0 (word 3) at every corner. The block runs took 27 to 45 s of each, and the column read the rest. The wall times were taken with a second job on the other core. The model is about 2% fast at every corner. At tt the column read fires sae 4.84 ns after the edge and the model 4.82 ns, but the transistor latch then takes 0.93 ns to dout against the model's 0.82 ns, so most of what is left lies in the latch stage (in the macro it has 16 latches on sae and ref and a bitline driven by a cell, where the latch block has resistor-driven inputs).
+model_ns and transistor_ns are the worse of the two reads, which is the read of the 0 (word 3) at every corner. The block runs took about 30 s of each, and the column read the rest. The model is 2.6% to 4.1% fast. With the earlier control it was about 2% fast, and most of that gap lay in the latch stage (at tt the transistor latch took 0.93 ns from sae to dout against the model's 0.82 ns). The latch is unchanged, and the part of the gap that the new control adds was not traced.
 
 ## Supply shmoo
 
-`python3 model/sweeps.py shmoo -j 1` (what `make shmoo` runs with two jobs), 2026-12-25, writes doc/shmoo.csv, and doc/shmoo.py draws doc/shmoo.png from it. At each corner and supply the bench's block runs give the parameters (the bench with MODEL_PARAMETERS_ONLY=1, through `signoff sim ... --at vdd=...`), and the model then runs two writes and four reads of alternating data (model/shmoo_bench.sv) at each period from 4 to 20 ns in 0.5 ns steps, with a 50% duty clock. A period passes when every read gives its word just before the next rising edge. Writes take no time in the model, so they always pass.
+`python3 model/sweeps.py shmoo -j 1` (what `make shmoo` runs with two jobs), 2026-12-25, on the control before its redesign (the read wordline came 0.8 ns later, and pre_n fell 1.2 ns after the clock, against 0.5 ns now), which was not run again, writes doc/shmoo.csv, and doc/shmoo.py draws doc/shmoo.png from it. At each corner and supply the bench's block runs give the parameters (the bench with MODEL_PARAMETERS_ONLY=1, through `signoff sim ... --at vdd=...`), and the model then runs two writes and four reads of alternating data (model/shmoo_bench.sv) at each period from 4 to 20 ns in 0.5 ns steps, with a 50% duty clock. A period passes when every read gives its word just before the next rising edge. Writes take no time in the model, so they always pass.
 
 ![Shmoo of the model at tt and ss](shmoo.png)
 
