@@ -104,19 +104,19 @@ model_ns and transistor_ns are the worse of the two reads, which is the read of 
 
 ## Supply shmoo
 
-`python3 model/sweeps.py shmoo -j 1` (what `make shmoo` runs with two jobs), 2026-12-25, on the control before its redesign (the read wordline came 0.8 ns later, and pre_n fell 1.2 ns after the clock, against 0.5 ns now), which was not run again, writes doc/shmoo.csv, and doc/shmoo.py draws doc/shmoo.png from it. At each corner and supply the bench's block runs give the parameters (the bench with MODEL_PARAMETERS_ONLY=1, through `signoff sim ... --at vdd=...`), and the model then runs two writes and four reads of alternating data (model/shmoo_bench.sv) at each period from 4 to 20 ns in 0.5 ns steps, with a 50% duty clock. A period passes when every read gives its word just before the next rising edge. Writes take no time in the model, so they always pass.
+`python3 model/sweeps.py shmoo -j 1` (what `make shmoo` runs with two jobs), 2026-12-25, writes doc/shmoo.csv, and doc/shmoo.py draws doc/shmoo.png from it. At each corner and supply the bench's block runs give the parameters (the bench with MODEL_PARAMETERS_ONLY=1, through `signoff sim ... --at vdd=...`), and the model then runs two writes and four reads of alternating data (model/shmoo_bench.sv) at each period from 4 to 20 ns in 0.5 ns steps, with a 50% duty clock. A period passes when every read gives its word just before the next rising edge. Writes take no time in the model, so they always pass.
 
 ![Shmoo of the model at tt and ss](shmoo.png)
 
 | vdd (V) | tt access (ns) | tt shortest period (ns) | ss access (ns) | ss shortest period (ns) |
 |---|---|---|---|---|
-| 1.3 | 8.555 | 11 | | |
-| 1.4 | 6.787 | 9 | | |
-| 1.5 | 5.643 | 7.5 | 7.220 | 9 |
-| 1.6 | 4.830 | 6.5 | 5.837 | 7.5 |
-| 1.7 | 4.220 | 5.5 | 4.909 | 6.5 |
-| 1.8 | 3.779 | 5 | 4.263 | 5.5 |
-| 1.95 | 3.294 | 4.5 | 3.553 | 4.5 |
+| 1.3 | 7.201 | 10.5 | | |
+| 1.4 | 5.747 | 8.5 | | |
+| 1.5 | 4.773 | 7 | 5.939 | 8.5 |
+| 1.6 | 4.081 | 6 | 4.836 | 7 |
+| 1.7 | 3.578 | 5.5 | 4.083 | 6 |
+| 1.8 | 3.195 | 5 | 3.540 | 5.5 |
+| 1.95 | 2.770 | 4.5 | 2.969 | 4.5 |
 
 The shortest period is set by the clock's high phase, not by the access time. sae must fire before the precharge starts, T_PRECHARGE after the clock falls, so the period must be at least twice (t_sae - T_PRECHARGE). At ss, 1.3 and 1.4 V no parameters were found, because the sense latch block did not turn dout within its 2.6 ns evaluation window at 30 mV of input (ss, -40 C). These supplies are below the specified range and are drawn grey.
 
