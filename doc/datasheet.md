@@ -50,7 +50,7 @@ fill    _______/'''''''''''''''''''\________________   fill step to the falling 
 | End of write to the next edge at 50 MHz (ns) | at least 2 | 7.10 | 3.69 | 7.82 | 4.09 | 7.47 |
 | Selects of the next read settled before its edge, after a write (ns) | | 4.30 | 2.11 | 4.46 | 2.56 | 4.38 |
 
-The read figures come from column_read on the extracted column pair at 1.5 V in every corner, each stage from the previous one's 50% point (stage_rwl_ns, stage_tbl_ns, stage_sae_ns and stage_dout_ns, for the read of 0, which is the slower one at every corner). The write figures come from control_timing at each corner's own supply (ss and sf at 1.5 V and -40 C, ff and fs at 1.95 V and 85 C, tt at 1.8 V and 27 C). All are from the sign-off at 36cc9b4 (README). The last row is control_timing's select_lead_ns: a write keeps the input latches closed until wbl_en falls, so the selects of a read that follows a write settle only then, and the write_end row keeps that at least 2 ns before the edge.
+The read figures come from column_read on the extracted column pair at 1.5 V in every corner, each stage from the previous one's 50% point (stage_rwl_ns, stage_tbl_ns, stage_sae_ns and stage_dout_ns, for the read of 0, which is the slower one at every corner). The write figures come from control_timing at each corner's own supply (ss and sf at 1.5 V and -40 C, ff and fs at 1.95 V and 85 C, tt at 1.8 V and 27 C). All are from the sign-off at 36cc9b4 (README). After that sign-off one more buffer went into the data step's margin delay (doc/crossings.md). control_timing then gives a data step of 1.31 ns at ff and 3.71 ns at ss, and the write over 3.48 ns before the next edge at ss. The last row is control_timing's select_lead_ns: a write keeps the input latches closed until wbl_en falls, so the selects of a read that follows a write settle only then, and the write_end row keeps that at least 2 ns before the edge.
 
 The read at ss took 8.32 ns before the control was redesigned, once the kit's cells were simulated from their layout (`signoff sim signoff/column_pair.toml column_read --corner ss` with the pair listed alone, 2026-12-25): 3.41 ns from clk to rwl, 2.23 ns from rwl to tbl, 1.39 ns from tbl to sae and 1.28 ns from sae to dout. The read wordline then waited for the decode-done register and copies of the predecode gate and the row driver. The address is now decoded in the low phase, the clock gates the read wordline, and the row driver's rwl pull-up is twice as wide, which brought clk to rwl to 1.39 ns. The other stages hardly moved.
 
