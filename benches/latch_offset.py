@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import spice  # noqa: E402
+from measure import latch_waves, spice  # noqa: E402
 from measure.latch_offset import decision, find_edge  # noqa: E402
 
 SPAN = 0.1
@@ -22,6 +22,7 @@ EVALUATE = 3.5
 RESET = 1.5
 PERIOD = SETTLE + EVALUATE + RESET
 EDGE = 0.1
+CYCLE = latch_waves.Cycle(settle=SETTLE, evaluate=EVALUATE, reset=RESET, edge=EDGE, time_digits=4)
 
 # Both inputs carry rbl's load. In the macro, ref carries sixteen times rbl
 # and sixteen latches kick it together, so per latch it moves as rbl does.
@@ -74,25 +75,7 @@ print supply
 SAE_LOAD = "130f"
 
 
-def pwl(points):
-    return " ".join(f"{time:.4g}n {value:.6g}" for time, value in points)
 
-
-def step_wave(levels):
-    points = [(0.0, levels[0])]
-    for index, level in enumerate(levels[1:], start=1):
-        time = index * PERIOD
-        points += [(time, points[-1][1]), (time + EDGE, level)]
-    return points
-
-
-def sae_wave(count, supply):
-    points = [(0.0, 0.0)]
-    for index in range(count):
-        rise = index * PERIOD + SETTLE
-        fall = rise + EVALUATE
-        points += [(rise, 0.0), (rise + EDGE, supply), (fall, supply), (fall + EDGE, 0.0)]
-    return points
 
 
 def read_ports(node):
@@ -120,12 +103,12 @@ def build_deck(differences, supply, delays=False):
         for node, probe in (("dout", "v(dout)"), ("set", "v(xdut.s_n)"), ("reset", "v(xdut.r_n)")):
             samples.append(f"meas tran {node}_{index} find {probe} at={time:.4g}n")
     return TEMPLATE.format(
-        rbl_pwl=pwl(step_wave(rbl)),
-        ref_pwl=pwl(step_wave(ref)),
+        rbl_pwl=CYCLE.pwl(CYCLE.steps(rbl)),
+        ref_pwl=CYCLE.pwl(CYCLE.steps(ref)),
         drive_ohms=DRIVE_OHMS,
         rbl_ports=read_ports("inp"),
         ref_ports=read_ports("inn"),
-        sae_pwl=pwl(sae_wave(len(differences), supply)),
+        sae_pwl=CYCLE.pwl(CYCLE.sae(len(differences), supply)),
         sae_load=SAE_LOAD,
         stop=f"{len(differences) * PERIOD:.4g}",
         delays=DELAYS.format(half=supply / 2, second=PERIOD, third=2 * PERIOD) if delays else "",

@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import spice  # noqa: E402
+from measure import latch_waves, spice  # noqa: E402
 from measure.latch_offset import decision, find_edge  # noqa: E402
 from measure.search import SearchError  # noqa: E402
 from measure.systematic import edge_difference, line_loads, with_port  # noqa: E402
@@ -34,6 +34,7 @@ SETTLE = 2.0
 EVALUATE = 5.0
 RESET = 1.5
 PERIOD = SETTLE + EVALUATE + RESET
+CYCLE = latch_waves.Cycle(settle=SETTLE, evaluate=EVALUATE, reset=RESET, edge=EDGE)
 
 # Both lines are driven through 100 ohm, so that the latch's kick is the same small
 # step on each. Through 1 kohm rbl (45 fF) took a larger kick than ref (340 fF),
@@ -79,25 +80,7 @@ print supply
 """
 
 
-def pwl(points):
-    return " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
 
-
-def sae_wave(count, supply):
-    points = [(0.0, 0.0)]
-    for index in range(count):
-        rise = index * PERIOD + SETTLE
-        fall = rise + EVALUATE
-        points += [(rise, 0.0), (rise + EDGE, supply), (fall, supply), (fall + EDGE, 0.0)]
-    return points
-
-
-def step_wave(levels):
-    points = [(0.0, levels[0])]
-    for index, level in enumerate(levels[1:], start=1):
-        time = index * PERIOD
-        points += [(time, points[-1][1]), (time + EDGE, level)]
-    return points
 
 
 def ties():
@@ -126,10 +109,10 @@ def build_deck(differences, supply, subckt):
             samples.append(f"meas tran {name}_{index} find {probe} at={late:.6g}n")
     return TEMPLATE.format(
         vdd=supply,
-        sae=pwl(sae_wave(len(differences), supply)),
+        sae=CYCLE.pwl(CYCLE.sae(len(differences), supply)),
         sae_load=SAE_LOAD,
-        rbl=pwl(step_wave([common - difference / 2 for difference in differences])),
-        ref=pwl(step_wave([common + difference / 2 for difference in differences])),
+        rbl=CYCLE.pwl(CYCLE.steps([common - difference / 2 for difference in differences])),
+        ref=CYCLE.pwl(CYCLE.steps([common + difference / 2 for difference in differences])),
         drive_ohms=DRIVE_OHMS,
         ports=" ".join(PORTS),
         subckt=subckt,
