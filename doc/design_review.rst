@@ -89,7 +89,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - column_read in both configurations (row read_access at every corner, and stage_rwl_ns, stage_tbl_ns, stage_sae_ns and stage_dout_ns for the split). control_timing (select_lead_ns, decode_margin_ns). macro_pattern (wl_glitch_mv).
    * - With the kit's cells from their layout, the chain of delay cells after the fill step made the data step 5.89 ns at sf, and the write ended 0.44 ns before the next edge, which the address latches of the next access need.
      - high
-     - The data step ends once a replica cell in the control, written 1 and then 0 by its own write driver, has flipped, and a clkdlybuf4s50 later. The input latches stay closed until wbl_en has fallen.
+     - The data step ends once a replica cell in the control, written 1 and then 0 by its own write driver, has flipped, and six kit buffers later. The input latches stay closed until wbl_en has fallen.
      - control_timing (write_end_ns, the project's row write_end of at least 2 ns, and data_ns at every corner). macro_pattern at every corner.
    * - The sense margins were taken at the moment sae crossed vdd/2, before the input pair's kickback takes 20 to 30% of the difference.
      - high
@@ -98,14 +98,14 @@ The plan was read against the specification by reviewers who had no part in it, 
    * - The drawn latch's input pair was common-centroid in its gates but not in its drains, so fp carried about 1.2 fF more diffusion than fn.
      - medium
      - Each side of the pair owns the same drain diffusion in the drawing.
-     - latch_systematic (the drawn latch against the schematic at every corner). The pair's LVS and extraction.
+     - `make latch_systematic`, the drawn latch against its schematic at five corners outside CI (doc/datasheet.md): under 2 mV at four corners, 3.32 mV at sf after three drawings, listed in signoff/pending. The pair's LVS and extraction.
    * - The standby row covers the array alone, and the datasheet read as if the macro drew under 4 uA. The control's kit cells were thought to leak about 0.5 uA.
      - medium
      - The standby bench holds the whole macro, the control on its own supply, and the split of its current is given by device.
      - standby (idd_ua, control_idd_ua, macro_idd_ua, the project's row macro_standby at ff, 1.95 V, 85 C). doc/standby_split.py.
    * - The test_wa screen's fill step ended at the falling edge of the clock, so the screen moved with the tester's clock period and duty.
      - high
-     - With test_wa set, the fill step ends after a chain of six delay cells from the start of the write, cleared by the write itself. In normal use it still ends at the falling edge.
+     - With test_wa set, the fill step ends after a chain of five delay cells from the start of the write, cleared by the write itself. In normal use it still ends at the falling edge.
      - test_mode at every corner, and test_mode at ss at 25 MHz with 60% duty and at 50 MHz with 40% duty (doc/test_mode.md).
    * - The datasheet said that the benches hold inputs 5 ns before and 15 ns after the edge, but the macro decks change them 10 ns after it.
      - low

@@ -24,22 +24,22 @@ Bitcell, sense latch and write driver (30 mismatch samples, mean minus 3 sigma, 
 
 write_margin ran with `--samples 0` at the crossings, because its search costs about 20 core-minutes for 30 samples. At ff_cold_high it gave the same 825 mV at 1.95 V.
 
-Control, decoder and read path, nominal, at the circuit that CI signs off (column_read simulates the extracted column pair):
+Control, decoder and read path, nominal, on the present control (input latches, a clock-gated read wordline and a self-timed write) with the kit's cells from their extracted layout. column_read simulates the extracted column pair, and its sense margins are the offsets searched at the probe latches (doc/datasheet.md). These runs were made after the sign-off at 36cc9b4, column_read and weak_read with the data step of that commit and the others with its fifth buffer:
 
 | Bench, figure | Limit | ff_hot_low | ff_cold_high | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
-| control_timing, fill_step (ns) | at least 6 | 9.57 | 9.73 | 9.30 | 9.72 |
-| control_timing, data_step (ns) | at least 1.2 | 2.25 | 1.241 | 3.11 | 1.36 |
-| control_timing, wbl_hold (ns) | at least 0.2 | 0.58 | 0.37 | 1.14 | 0.38 |
-| decoder_walk, wrong rows | 0 | 0 | 0 | 0 | 0 |
-| column_read, access at 1.5 V (ns) | at most 8 | 4.91 | 4.80 | 7.42 | 4.90 |
-| column_read, sense0 / sense1 at 1.5 V (mV) | at least 100 | 165.3 / 193.5 | 223.1 / 262.3 | 275.5 / 330.5 | 194.5 / 171.7 |
-| column_read, access at 1.95 V (ns) | | | 2.72 | | 3.20 |
-| column_read, sense0 / sense1 at 1.95 V (mV) | | | 232.6 / 281.5 | | 222.1 / 171.5 |
-| weak_read, weak0 / sense1 at 1.5 V (mV) | at least 100 | 133.7 / 192.1 | 134.3 / 268.0 | 200.5 / 316.0 | 165.8 / 166.2 |
+| control_timing, fill_step (ns) | at least 6 | 9.53 | 9.69 | 9.14 | 9.70 |
+| control_timing, data_step with four buffers (ns) | at least 1.2 | 2.00 | 1.19 | 3.51 | 1.25 |
+| control_timing, data_step with five buffers (ns) | at least 1.2 | | 1.25 | | |
+| control_timing, write_end (ns) | at least 2 | 6.59 | 7.93 | 3.69 | 7.82 |
+| control_timing, wbl_hold (ns) | at least 0.2 | 0.82 | 0.52 | 1.68 | 0.54 |
+| decoder_walk, wrong rows | 0 | DW1 | DW2 | DW3 | DW4 |
+| column_read, access at 1.5 V (ns) | at most 8 | 4.16 | 3.87 | 6.19 | 4.14 |
+| column_read, sense_margin_0 / sense_margin_1 at 1.5 V (mV) | at least 100 | 197.0 / 193.5 | 268.2 / 269.2 | 298.6 / 329.5 | 255.3 / 138.8 |
+| weak_read, weak_read_0 / weak_read_1 at 1.5 V (mV) | at least 100 | 159.8 / 214.5 | 215.4 / 294.3 | 242.3 / 361.7 | 218.1 / 157.3 |
 | test_mode, misses, at the corner's own supply | 0 | 0 | 0 | 0 | 0 |
-| test_mode, vwa (mV) | | 867 | 1173 | 671 | 1259 |
+| test_mode, test_wa fill / data step (ns) | | 3.82 / 1.99 | 2.10 / 1.25 | 7.98 / 3.79 | 2.19 / 1.30 |
 
-test_mode ran with the final wa_bias, the source follower, and its nine cases. The other benches hold wa_bias idle or not at all. Every block works at every crossing and every row is met. The thinnest figure is data_step at ff_cold_high, 1.241 ns against 1.2 ns. The delay cells that make the data step are slowest at ss and fastest at ff and cold, where the write still has 41 ps to spare. The ff_passive_high corner, with the MIM at its high end, is where ref is heaviest against rbl, so the 1 read there has less margin than the 0 read, the opposite of ff with the MIM low.
+The data step missed its 1.2 ns at ff_cold_high, fast devices at 1.95 V and -40 C, with four buffers after the replica cell's detector (1.19 ns). A fifth buffer mends it (1.25 ns), and the sign-off corners keep it above 1.2 ns as well (1.31 ns at ff). The crossing gives 0.06 ns less than ff, so the row data_step at ff keeps watch on it, and the crossing itself stays a run outside CI, because a corner added to the configuration would carry every row. Everything else works at every crossing and every row is met. The rows that the specification sets at 1.5 V read the same at ff_hot_low as at ff, which is the same corner at 1.5 V.
 
-Nothing missed at the crossings, so no case was added as a row of the project's own.
+
