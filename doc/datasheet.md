@@ -226,7 +226,7 @@ With the earlier control the macro drew 4.03 uA, because the decoder's predecode
 
 ![Shmoo](shmoo.png)
 
-The real-number model over supply and clock period at tt and ss, with a 50% duty clock (doc/shmoo.csv, `make shmoo`, doc/model.md). A read passes when its latch decides right and dout is valid before the next edge. At 1.5 V the shortest passing period is 7 ns at tt and 8.5 ns at ss (`make shmoo`, 2026-12-25, on the present control), set by the high phase of the clock: sae must fire before the precharge starts at the falling edge. The model does not model the write's timing, so the shmoo judges reads alone. The block runs at ss gave no parameters at 1.3 V and 1.4 V (grey), below the specified range.
+The real-number model over supply and clock period at tt and ss, with a 50% duty clock (doc/shmoo.csv, `make shmoo`, doc/model.md). A read passes when its latch decides right and dout is valid before the next edge. At 1.5 V the shortest passing period is 7 ns at tt and 8.5 ns at ss (`make shmoo`, 2026-12-26, on the present control), set by the high phase of the clock: sae must fire before the precharge starts at the falling edge. The model does not model the write's timing, so the shmoo judges reads alone. The block runs at ss gave no parameters at 1.3 V and 1.4 V (grey), below the specified range.
 
 ### Layout
 

@@ -104,7 +104,7 @@ model_ns and transistor_ns are the worse of the two reads, which is the read of 
 
 ## Supply shmoo
 
-`python3 model/sweeps.py shmoo -j 1` (what `make shmoo` runs with two jobs), 2026-12-25, writes doc/shmoo.csv, and doc/shmoo.py draws doc/shmoo.png from it. At each corner and supply the bench's block runs give the parameters (the bench with MODEL_PARAMETERS_ONLY=1, through `signoff sim ... --at vdd=...`), and the model then runs two writes and four reads of alternating data (model/shmoo_bench.sv) at each period from 4 to 20 ns in 0.5 ns steps, with a 50% duty clock. A period passes when every read gives its word just before the next rising edge. Writes take no time in the model, so they always pass.
+`python3 model/sweeps.py shmoo -j 2` (what `make shmoo` runs), 2026-12-26, on the present control, writes doc/shmoo.csv, and doc/shmoo.py draws doc/shmoo.png from it. At each corner and supply the bench's block runs give the parameters (the bench with MODEL_PARAMETERS_ONLY=1, through `signoff sim ... --at vdd=...`), and the model then runs two writes and four reads of alternating data (model/shmoo_bench.sv) at each period from 4 to 20 ns in 0.5 ns steps, with a 50% duty clock. A period passes when every read gives its word just before the next rising edge. Writes take no time in the model, so they always pass.
 
 ![Shmoo of the model at tt and ss](shmoo.png)
 
@@ -122,17 +122,17 @@ The shortest period is set by the clock's high phase, not by the access time. sa
 
 ## Test-mode sweep
 
-`python3 model/sweeps.py test_mode -j 1` (what `make test_mode_sweep` runs with two jobs), 2026-12-25, writes doc/test_mode_sweep.csv. It takes the block parameters at tt and ss at 1.5 V and reads, under each test_ref code, 128 cells holding 0 with read currents from 0.2 to 0.99 of nominal (steps of 0.00625) and 128 cells holding 1 whose read stacks leak from 0 to 0.635 of a nominal cell's current (steps of 0.005), in model/test_mode_bench.sv. The script checks that the wrong reads lie on one side of one edge for each code, so each code is summed up by its edge:
+`python3 model/sweeps.py test_mode -j 2` (what `make test_mode_sweep` runs), 2026-12-26, on the present control, writes doc/test_mode_sweep.csv. It takes the block parameters at tt and ss at 1.5 V and reads, under each test_ref code, 128 cells holding 0 with read currents from 0.2 to 0.99 of nominal (steps of 0.00625) and 128 cells holding 1 whose read stacks leak from 0 to 0.635 of a nominal cell's current (steps of 0.005), in model/test_mode_bench.sv. The script checks that the wrong reads lie on one side of one edge for each code, so each code is summed up by its edge:
 
 | Corner | test_ref | 0 cells that read 1 (read current of I0) | 1 cells that read 0 (leak of I0) | Required (doc/test_mode.md) |
 |---|---|---|---|---|
-| tt | 00 | 0.550 and below | 0.395 and above | nominal cells read right |
-| tt | 01 | none | 0.075 and above | 1 cell at 0.4375 reads 0 |
-| tt | 10 | 0.669 and below | 0.515 and above | 0 cell at 0.5625 reads 1 |
-| tt | 11 | 0.844 and below | none up to 0.635 | 0 cell at 0.71875 reads 1 |
-| ss | 00 | 0.500 and below | 0.395 and above | nominal cells read right |
-| ss | 01 | none | 0.085 and above | 1 cell at 0.4375 reads 0 |
-| ss | 10 | 0.606 and below | 0.505 and above | 0 cell at 0.5625 reads 1 |
-| ss | 11 | 0.769 and below | none up to 0.635 | 0 cell at 0.71875 reads 1 |
+| tt | 00 | 0.5625 and below | 0.385 and above | nominal cells read right |
+| tt | 01 | none | 0.070 and above | 1 cell at 0.4375 reads 0 |
+| tt | 10 | 0.681 and below | 0.505 and above | 0 cell at 0.5625 reads 1 |
+| tt | 11 | 0.856 and below | none up to 0.635 | 0 cell at 0.71875 reads 1 |
+| ss | 00 | 0.506 and below | 0.385 and above | nominal cells read right |
+| ss | 01 | none | 0.080 and above | 1 cell at 0.4375 reads 0 |
+| ss | 10 | 0.619 and below | 0.495 and above | 0 cell at 0.5625 reads 1 |
+| ss | 11 | 0.781 and below | none up to 0.635 | 0 cell at 0.71875 reads 1 |
 
-In the model every code catches its stated weak cell and passes nominal cells at both corners. A 0 cell at 0.5625 of I0 still reads right in a normal read, at tt by a small step (the edges are 0.550 at tt and 0.500 at ss). The 01 edge at 0.075 is much lower than the transistor circuit's, because the model starts a leaky cell's current with a 0 cell's, without the nanosecond that the circuit needs to empty the node between the read devices. The model therefore overstates how many leaky 1 cells code 01 catches.
+In the model every code catches its stated weak cell and passes nominal cells at both corners. At tt a 0 cell at 0.5625 of I0 already reads 1 in a normal read, right at the edge (0.5625 at tt and 0.506 at ss), so in the model the normal read at tt is as strict as code 10's stated weak cell. The 01 edge at 0.070 is much lower than the transistor circuit's, because the model starts a leaky cell's current with a 0 cell's, without the nanosecond that the circuit needs to empty the node between the read devices. The model therefore overstates how many leaky 1 cells code 01 catches.
