@@ -14,8 +14,8 @@ A whole-macro run used to spend 4.5 to 5.5 minutes in the DC operating point bef
 | Read path | every rbl, tbl and ref | vdd (precharged) |
 | Sense latches | s_n, r_n, fp, fn and q, qb of the hold latch | reset, q at vdd and qb at 0 |
 | Outputs | dout0 to dout15 | vdd |
-| Registers | master and slave nodes of every address, data, ce, we and test register | holding 0, clock low |
-| Control | done register, clock buffers, delay and timing cells, replica write cells | idle levels |
+| Registers | master and slave nodes of every data register and of the write register (the input latches are open while clk is low and need none) | holding 0, clock low |
+| Control | clock buffers, wbl_en timing cells, the wwl replica cells and the data-step replica cell | idle levels |
 | Row and write drivers | rwl_b, wwl_b and ag of every row, wbl_b of every write driver | vdd |
 
 The registers need their own levels. Left to themselves they power up at 1 in a uic start, so the first clock edge fired a write (ce_q and we_q at 1) before they had loaded the idle inputs. In a 62 ns cut of the tt deck with the registers set, run with ngspice on 2026-12-25, every register output stayed below 5 mV, the sense latches and dout held their rails, no wordline rose above 0.2 V before the first access, and the first write of word 0 wrote exactly its checkerboard while no other cell moved by more than 0.5 mV. Nodes without an `.ic` start at 0 V and reach their levels within the first few picoseconds. In that step every cell's low node is kicked to 0.35 V and is back at 0 V after 1 ns, well before the first clock edge at 20 ns.
