@@ -130,7 +130,7 @@ cw_wwl_replica wwl_replica vss 22.8f
 * data step replica
 * A cell with its own write driver and its own vga is written 1 in the fill step
 * and 0 in the data step, as a 0 of the real word. Once it has flipped, and a
-* delay cell later for the slower cells of the word, the write ends.
+* few buffers later for the slower cells of the word, the write ends.
 xreprow vdd vdd vss wen vss vdd rep_rwl rep_wwl rep_vga vdd vss row_driver
 xrepdrv vss fill wbl_en rep_wbl vdd vss write_driver
 cw_rep_wbl rep_wbl vss 14f
