@@ -33,7 +33,7 @@ Control, decoder and read path, nominal, on the present control (input latches, 
 | control_timing, data_step with five buffers (ns) | at least 1.2 | | 1.25 | | |
 | control_timing, write_end (ns) | at least 2 | 6.59 | 7.93 | 3.69 | 7.82 |
 | control_timing, wbl_hold (ns) | at least 0.2 | 0.82 | 0.52 | 1.68 | 0.54 |
-| decoder_walk, wrong rows | 0 | DW1 | DW2 | DW3 | DW4 |
+| decoder_walk, wrong rows | 0 | 0 | 0 | 0 | 0 |
 | column_read, access at 1.5 V (ns) | at most 8 | 4.16 | 3.87 | 6.19 | 4.14 |
 | column_read, sense_margin_0 / sense_margin_1 at 1.5 V (mV) | at least 100 | 197.0 / 193.5 | 268.2 / 269.2 | 298.6 / 329.5 | 255.3 / 138.8 |
 | weak_read, weak_read_0 / weak_read_1 at 1.5 V (mV) | at least 100 | 159.8 / 214.5 | 215.4 / 294.3 | 242.3 / 361.7 | 218.1 / 157.3 |
