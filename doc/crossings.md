@@ -24,7 +24,7 @@ Bitcell, sense latch and write driver (30 mismatch samples, mean minus 3 sigma, 
 
 write_margin ran with `--samples 0` at the crossings, because its search costs about 20 core-minutes for 30 samples. At ff_cold_high it gave the same 825 mV at 1.95 V.
 
-Control, decoder and read path, nominal, on the present control (input latches, a clock-gated read wordline and a self-timed write) with the kit's cells from their extracted layout. column_read simulates the extracted column pair, and its sense margins are the offsets searched at the probe latches (doc/datasheet.md). These runs were made on 2026-12-26, after the sign-off at 36cc9b4, column_read and weak_read with the data step of that commit and the others with its fifth buffer:
+Control, decoder and read path, nominal, on the present control (input latches, a clock-gated read wordline and a self-timed write) with the kit's cells from their extracted layout. column_read simulates the extracted column pair, and its sense margins are the offsets searched at the probe latches (doc/datasheet.md). These runs were made on 2026-12-26, after the sign-off at 36cc9b4, control_timing (all rows but the second data_step row), column_read and weak_read with the data step of that commit, and decoder_walk, test_mode and the second data_step row with its fifth buffer:
 
 | Bench, figure | Limit | ff_hot_low | ff_cold_high | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
