@@ -1,6 +1,6 @@
 # sram16x16 datasheet
 
-sram16x16 is a synchronous single-port SRAM macro for SKY130 that stores sixteen words of sixteen bits. It reads and writes at 50 MHz from 1.5 V to 1.95 V over -40 C to 85 C, and draws 2.7 uA in standby at the fast corner and 85 C, control included. It is built for the packet buffer of a low-power radio SoC. A March C- self-test engine and a margin test mode let a production tester find weak cells, and a real-number SystemVerilog model stands in for the macro in SoC simulation.
+sram16x16 is a synchronous single-port SRAM macro for SKY130 that stores sixteen words of sixteen bits. It reads and writes at 50 MHz from 1.5 V to 1.95 V over -40 C to 85 C, and draws 2.9 uA in standby at the fast corner and 85 C, control included. It is built for the packet buffer of a low-power radio SoC. A March C- self-test engine and a margin test mode let a production tester find weak cells, and a real-number SystemVerilog model stands in for the macro in SoC simulation.
 
 The array uses an asymmetric single-ended 8T cell. A cross-coupled pair is written through one access device on a single write bitline (wbl), and a two-device read stack discharges the read bitline (rbl), so a read never disturbs the stored value. Each word shares a write-assist device under the inverter that drives the write node, and the device turns off while that word is written. Reads are timed by a replica column and sensed by a StrongARM latch in each column, against a reference bitline (ref) that the replica column discharges at half a cell's rate. The README has the block diagram.
 
