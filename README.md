@@ -81,7 +81,7 @@ The project adds rows of its own, which guard the fixes of the design review:
 | address_walk, every address reaches its own row alone | 0 | 0 | tt |
 | test_mode, the ten cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | |
 
-After that run, one more buffer went into the margin delay of the data step, because the data step was 1.19 ns at the crossing of fast devices, 1.95 V and -40 C (doc/crossings.md). On that commit control_timing gives a data step of 1.31 ns at ff and 3.71 ns at ss and the write over 3.48 ns before the next edge at ss (3.89 ns at sf), test_mode meets its ten cases at ss and macro_pattern gives 0 bit errors at ss, ff and tt (`signoff sim`, 2026-12-26). The other rows were not run again before the landing's own CI.
+After that run, one more buffer went into the margin delay of the data step, because the data step was 1.19 ns at the crossing of fast devices, 1.95 V and -40 C (doc/crossings.md). On that commit control_timing gives a data step of 1.31 ns at ff and 3.71 ns at ss and the write over 3.48 ns before the next edge at ss (3.89 ns at sf), test_mode meets its ten cases at ss and sf, macro_pattern gives 0 bit errors at all five corners and standby is unchanged (`signoff sim`, 2026-12-26). The other rows were not run again before the landing's own CI.
 
 The pattern runs also print the highest unselected wordline, 22 mV at most (fs), and the least time from wwl falling to wbl falling, 0.71 ns at least (ff).
 
