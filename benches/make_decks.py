@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out the macro benches whose stimulus follows an access schedule."""
 
+import functools
 import pathlib
 import sys
 
@@ -310,14 +311,19 @@ def one_column(column_cell="column", replica=(REPLICA,)):
     return lines
 
 
-def read_port(column, row):
-    """The rbl device of an unselected cell holding 0, whose inner read node then sits at vss."""
+@functools.cache
+def read_device():
+    """Model and sizes of the bitcell's rbl device, read once from spice/bitcell.spice."""
     text = (HERE.parent / "spice/bitcell.spice").read_text()
     found = [line for line in text.splitlines() if line.split()[:1] == ["xr2"]]
     if len(found) != 1 or found[0].split()[1:5] != ["rbl", "rwl", "rs", "vss"]:
         raise ValueError("the bitcell's rbl device is no longer xr2 rbl rwl rs vss")
-    device = found[0].split("$")[0].split()
-    return " ".join([f"xport{row}_{column}", f"rbl{column}", f"rwl{row}", "0", "0", *device[5:]])
+    return tuple(found[0].split("$")[0].split()[5:])
+
+
+def read_port(column, row):
+    """The rbl device of an unselected cell holding 0, whose inner read node then sits at vss."""
+    return " ".join([f"xport{row}_{column}", f"rbl{column}", f"rwl{row}", "0", "0", *read_device()])
 
 
 def other_columns(values, written=(), probes=()):

@@ -74,7 +74,7 @@ class Plan:
 
 def settle_ns(cycle):
     """Middle of the low phase before the edge of cycle: sae is low and dout is held."""
-    return pattern.edge_ns(cycle) - pattern.PERIOD_NS / 4
+    return pattern.edge_ns(cycle) - pattern.PERIOD_NS * (1 - pattern.DUTY) / 2
 
 
 def _offset_lines(plan, low, step, count, stage, start):
