@@ -82,3 +82,9 @@ latch_systematic: netlists layout
 test_mode_clocks: netlists layout
 	signoff sim -j 2 signoff/dev/test_mode_clocks.toml test_mode_25mhz --corner ss
 	signoff sim -j 2 signoff/dev/test_mode_clocks.toml test_mode_short_high --corner ss
+
+# writes that overrun their 50 MHz cycle at 1.2 V, then 25 MHz, outside CI
+.PHONY: overrun
+
+overrun: netlists layout
+	signoff sim -j 1 signoff/dev/overrun.toml overrun --corner tt

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Control and decoder step times at one corner: a write to word 5, then a read of word 10."""
+"""Control and decoder step times at one corner: a write and a read at 40%, 50% and 60% clock duty."""
 
 import os
 import pathlib
@@ -8,24 +8,30 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import access, spice, waves  # noqa: E402
+from measure import access, spice, waves, written  # noqa: E402
 
+# Each write is followed by a read of the other row, so the selects of both
+# predecoders move between them, and a later read of the written row.
 SCHEDULE = [
     access.Access("idle"),
     access.Access("write", 5, 0x5555),
     access.Access("read", 10),
+    access.Access("write", 10, 0x3C3C),
+    access.Access("read", 5),
+    access.Access("write", 5, 0xA5A5),
+    access.Access("read", 10),
 ]
-WRITE_CYCLE = 1
-READ_CYCLE = 2
+# the duty of each cycle, and the write cycles judged at each duty
+DUTY = [0.5, 0.4, 0.4, 0.5, 0.5, 0.6, 0.6]
+WRITES = {40: 1, 50: 3, 60: 5}
 LOADED_ROWS = (5, 10)
-# sae comes about 6.5 ns after the read edge at ss with the drawn column's line loads
-STOP_NS = access.edge_ns(READ_CYCLE) + 9
+# the last read's clock falls 12 ns after its edge
+STOP_NS = access.edge_ns(len(SCHEDULE) - 1) + 12.5
 
 SAVED = [
     "clk", "vdd", "ren", "wen", "pre_n", "sae", "fill", "wbl_en", "tbl", "rwl_replica",
     "rwl5", "wwl5", "rwl10", "wwl10",
-    "sel_low1", "sel_high1", "sel_low2", "sel_high2",
-]
+] + access.SELECTS + [f"xcell{word}_{bit}.q" for word in LOADED_ROWS for bit in range(access.BITS)]
 
 
 def row_lines():
@@ -40,54 +46,115 @@ def row_lines():
 
 
 def netlist():
-    return access.bench_netlist(ROOT, SCHEDULE, row_lines(), SAVED, 50, STOP_NS)
+    return access.bench_netlist(ROOT, SCHEDULE, row_lines(), SAVED, 50, STOP_NS, duty=DUTY)
 
 
-def figures(table):
+def selects(word):
+    return f"sel_low{word & 3}", f"sel_high{word >> 2}"
+
+
+def write_figures(table, cycle):
+    """Step times of the write in cycle, and how early the next access's selects settled."""
     time = waves.column(table, "time") * 1e9
-    vdd = float(waves.column(table, "vdd").max())
-    half = vdd / 2
+    half = float(waves.column(table, "vdd").max()) / 2
+    word = SCHEDULE[cycle].word
+    following = SCHEDULE[cycle + 1].word
 
     def edge(name, rising, after, before=float("inf")):
         return waves.crossing(time, waves.column(table, name), half, rising, after, before)
 
-    write_edge = edge("clk", True, access.edge_ns(WRITE_CYCLE) - 1)
-    read_edge = edge("clk", True, access.edge_ns(READ_CYCLE) - 1)
+    write_edge = edge("clk", True, access.edge_ns(cycle) - 1)
+    next_edge = edge("clk", True, access.edge_ns(cycle + 1) - 1)
+    wwl = f"wwl{word}"
+    wwl_rise = edge(wwl, True, write_edge, next_edge)
+    fill_fall = edge("fill", False, wwl_rise, next_edge)
+    wwl_fall = edge(wwl, False, fill_fall, next_edge)
+    wbl_en_fall = edge("wbl_en", False, wwl_fall - 1, next_edge)
 
-    wwl_rise = edge("wwl5", True, write_edge, read_edge)
-    fill_fall = edge("fill", False, wwl_rise, read_edge)
-    wwl_fall = edge("wwl5", False, fill_fall, read_edge)
-    wbl_en_fall = edge("wbl_en", False, wwl_fall - 1, read_edge)
-
-    rwl_rise = edge("rwl10", True, read_edge)
-    tbl_fall = edge("tbl", False, read_edge)
-    sae_rise = edge("sae", True, read_edge)
-
-    # Word 5 selects line 1 of each predecoder and word 10 line 2. The latches
-    # open once the write is over, and the selects settle before the read edge.
-    ren_rise = edge("ren", True, read_edge)
-    selects_settled = max(
-        edge("sel_low1", False, wwl_fall),
-        edge("sel_high1", False, wwl_fall),
-        edge("sel_low2", True, wwl_fall),
-        edge("sel_high2", True, wwl_fall),
+    # The write holds its own row's selects until it is over, and the next
+    # access's selects must settle before its edge.
+    old_low, old_high = selects(word)
+    new_low, new_high = selects(following)
+    settled = max(
+        edge(old_low, False, wwl_fall), edge(old_high, False, wwl_fall),
+        edge(new_low, True, wwl_fall), edge(new_high, True, wwl_fall),
     )
-
     return {
-        "select_lead_ns": read_edge - selects_settled,
-        "t_rwl_ns": rwl_rise - read_edge,
-        "decode_margin_ns": ren_rise - selects_settled,
-        "t_sae_after_tbl_ns": sae_rise - tbl_fall,
         "fill_ns": fill_fall - wwl_rise,
         "data_ns": wwl_fall - fill_fall,
         "wbl_hold_ns": wbl_en_fall - wwl_fall,
-        "write_end_ns": read_edge - wbl_en_fall,
+        "write_end_ns": next_edge - wbl_en_fall,
+        "select_lead_ns": next_edge - settled,
     }
+
+
+def read_figures(table, cycle):
+    time = waves.column(table, "time") * 1e9
+    half = float(waves.column(table, "vdd").max()) / 2
+
+    def edge(name, rising, after, before=float("inf")):
+        return waves.crossing(time, waves.column(table, name), half, rising, after, before)
+
+    read_edge = edge("clk", True, access.edge_ns(cycle) - 1)
+    read_fall = edge("clk", False, read_edge)
+    word = SCHEDULE[cycle].word
+    ren_rise = edge("ren", True, read_edge)
+    sae_rise = edge("sae", True, read_edge)
+    return {
+        "t_rwl_ns": edge(f"rwl{word}", True, read_edge) - read_edge,
+        "t_sae_after_tbl_ns": sae_rise - edge("tbl", False, read_edge),
+        "sae_lead_ns": read_fall - sae_rise,
+        "ren_ns": ren_rise - read_edge,
+    }
+
+
+def extra_pulses(table):
+    """Wordline pulses beyond one in each access's cycle: a read raises its rwl once, a write its wwl once."""
+    time = waves.column(table, "time") * 1e9
+    half = float(waves.column(table, "vdd").max()) / 2
+    clock = waves.column(table, "clk")
+    extra = 0
+    for cycle, item in enumerate(SCHEDULE):
+        if item.kind == "idle":
+            continue
+        start = waves.crossing(time, clock, half, True, access.edge_ns(cycle) - 1)
+        stop = access.edge_ns(cycle + 1) - 1 if cycle + 1 < len(SCHEDULE) else time[-1]
+        line = waves.column(table, f"{'wwl' if item.kind == 'write' else 'rwl'}{item.word}")
+        rises = waves.count_crossings(time, line, half, True, start, stop)
+        if rises == 0:
+            raise waves.WaveError(f"the {item.kind} of cycle {cycle} raised no wordline")
+        extra += rises - 1
+    return extra
+
+
+def figures(table):
+    result = {}
+    for duty, cycle in WRITES.items():
+        for name, value in write_figures(table, cycle).items():
+            result[f"{name[:-3]}_{duty}_ns"] = value
+        for name, value in read_figures(table, cycle + 1).items():
+            result[f"{name[:-3]}_{duty}_ns"] = value
+    for name in ("fill", "data", "wbl_hold", "write_end", "select_lead", "sae_lead"):
+        result[f"{name}_ns"] = min(result[f"{name}_{duty}_ns"] for duty in WRITES)
+    result["t_rwl_ns"] = max(result[f"t_rwl_{duty}_ns"] for duty in WRITES)
+    result["t_sae_after_tbl_ns"] = max(result[f"t_sae_after_tbl_{duty}_ns"] for duty in WRITES)
+
+    time = waves.column(table, "time") * 1e9
+    result["extra_pulses"] = extra_pulses(table)
+    checks = []
+    for duty, cycle in WRITES.items():
+        item = SCHEDULE[cycle]
+        # judged half a cycle after the edge of the write's read, which leaves the row alone
+        moment = access.edge_ns(cycle + 1) + access.PERIOD_NS / 2
+        cells = [waves.column(table, f"xcell{item.word}_{bit}.q") for bit in range(access.BITS)]
+        checks.append((moment, item.data, cells))
+    result["wrong_bits"] = written.wrong_bits(time, waves.column(table, "vdd"), checks)
+    return result
 
 
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    spice.run(spice.deck("control timing: write word 5, read word 10", netlist()), folder, "control_timing")
+    spice.run(spice.deck("control timing: writes and reads at 40, 50 and 60% duty", netlist()), folder, "control_timing")
     table = waves.read_table(folder / "waves.txt")
     for name, value in figures(table).items():
         print(f"{name} = {value:.4f}")
@@ -96,6 +163,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, waves.WaveError) as error:
+    except (spice.SimulationError, waves.WaveError, ValueError) as error:
         print(f"control_timing: {error}", file=sys.stderr)
         sys.exit(1)

@@ -165,24 +165,24 @@ def read_path_state(core="xsram.xcore", tbl="xsram.tbl", dout=1):
 # which drops the bare SPICE's trailing #. Each write leaves the data-step replica
 # holding 0, and the replica wwl path and its cells idle.
 CONTROL_HIGH = [
-    "xclkf.a_110_47", "xclk1.a_27_47", "xclk2.a_110_47", "clk_n", "sae_mid",
-    "xwen.a_27_47", "fill_over", "xfillb.a_27_47", "write_reset_b",
-    "xwhold.a_27_47", "xwhold.a_299_93", "xwbll.a_68_297", "xwbl.a_27_47",
+    "sae_mid", "xwen.a_27_47", "xfillb.a_27_47", "write_reset_b", "write_go_b",
+    "xwhold.a_27_47", "xwbll.a_35_297", "xwbl.a_27_47",
     "rep_qb", "rep_zero", "rep_zero1", "rep_zero2", "rep_zero3", "rep_zero4", "rep_zero_late",
 ] + [f"{driver}.{node}" for driver in ("xwrow", "xreprow") for node in ("rwl_b", "wwl_b", "ag")]
 CONTROL_HIGH += [f"xwcell{word}.qb" for word in range(pattern.WORDS - 1)]
 
 # Every register starts holding 0 with its clock low and its input low. Left
 # to themselves they power up at 1, and the first clock edge then fires a write
-# before they have loaded the idle inputs. The input latches are transparent
-# while the clock is low and need no start level.
+# before they have loaded the idle inputs. The capture latches are transparent
+# while the clock is low and need no start level. The 1 and 4 drive strengths
+# of a register share their inner node names.
 REGISTER_HIGH = {
-    "dfxtp_1": ["a_27_47", "a_381_47", "a_466_413", "a_1059_315"],
-    "dfrtp_1": ["a_27_47", "a_448_47", "a_543_47", "a_1283_21"],
+    "dfxtp": ["a_27_47", "a_381_47", "a_466_413", "a_1059_315"],
+    "dfrtp": ["a_27_47", "a_448_47", "a_543_47", "a_1283_21"],
 }
 REGISTERS = {
-    "dfxtp_1": [f"xrd{bit}" for bit in range(pattern.BITS)],
-    "dfrtp_1": ["xrwrite"],
+    "dfxtp": [f"xrd{bit}" for bit in range(pattern.BITS)],
+    "dfrtp": ["xrwrite"],
 }
 CONTROL_HIGH += [
     f"{register}.{node}" for kind, names in REGISTERS.items() for register in names for node in REGISTER_HIGH[kind]

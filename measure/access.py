@@ -6,8 +6,12 @@ from spice.generate import LINE_FF, replica_wires
 
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 10.0
-SETUP_NS = 5.0
 RAMP_NS = 0.2
+DUTY = 0.5
+# Inputs are launched as an SoC's registers launch them, a clock-to-Q after the
+# rising edge that ends the cycle before. With the bench's inverter the pins
+# cross mid-supply about 0.35 ns after the clk pin at ss.
+LAUNCH_NS = 0.25
 WORDS = 16
 BITS = 16
 
@@ -61,8 +65,8 @@ def levels(access):
     return values
 
 
-def pwl(sequence, invert):
-    """PWL text for one pin: a level per cycle, changed SETUP_NS before each edge."""
+def pwl(sequence, invert, launch_ns=LAUNCH_NS):
+    """PWL text for one pin: the level of each cycle, launched launch_ns after the edge before it."""
     def volts(level):
         return "{vdd}" if level ^ invert else "0"
 
@@ -70,21 +74,48 @@ def pwl(sequence, invert):
     for cycle in range(1, len(sequence)):
         if sequence[cycle] == sequence[cycle - 1]:
             continue
-        start = edge_ns(cycle) - SETUP_NS
+        start = edge_ns(cycle - 1) + launch_ns
         points.append(f"{start:g}n {volts(sequence[cycle - 1])}")
         points.append(f"{start + RAMP_NS:g}n {volts(sequence[cycle])}")
     return "pwl(" + " ".join(points) + ")"
 
 
-def drivers(schedule):
+def duties(duty, cycles):
+    """The high share of each clock cycle, from one figure or one per cycle."""
+    if isinstance(duty, (int, float)):
+        duty = [duty] * cycles
+    duty = list(duty)
+    if len(duty) != cycles:
+        raise ValueError(f"{len(duty)} duties for {cycles} cycles")
+    for share in duty:
+        if not 0.2 <= share <= 0.8:
+            raise ValueError(f"duty {share} out of range")
+    return duty
+
+
+def clock_pwl(duty, cycles):
+    """Inverted PWL of the clock source: a rising edge at each edge_ns, high for the cycle's duty.
+
+    One more edge follows the last cycle, at the last cycle's duty, to end it.
+    """
+    shares = duties(duty, cycles)
+    points = ["0 {vdd}"]
+    for cycle, share in enumerate(shares + shares[-1:]):
+        rise = edge_ns(cycle)
+        fall = rise + share * PERIOD_NS
+        points.append(f"{rise - RAMP_NS / 2:g}n {{vdd}} {rise + RAMP_NS / 2:g}n 0")
+        points.append(f"{fall - RAMP_NS / 2:g}n 0 {fall + RAMP_NS / 2:g}n {{vdd}}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def drivers(schedule, duty=DUTY):
     """Supplies, the clock and every input pin, each through a kit inverter from its own source."""
     lines = [
         "vsupply vdd 0 {vdd}",
         "vdrive vdrive 0 {vdd}",
         "",
-        "* clock, high phase first",
-        f"vclk clk_source 0 pulse({{vdd}} 0 {FIRST_EDGE_NS - RAMP_NS / 2:g}n {RAMP_NS:g}n {RAMP_NS:g}n "
-        f"{PERIOD_NS / 2 - RAMP_NS:g}n {PERIOD_NS:g}n)",
+        "* clock",
+        f"vclk clk_source 0 {clock_pwl(duty, len(schedule))}",
         "xclk clk_source 0 0 vdrive vdrive clk sky130_fd_sc_hd__inv_4",
         "",
         "* inputs",
@@ -152,12 +183,12 @@ def replica_loads():
     ]
 
 
-def bench_netlist(root, accesses, rows, saved, step_ps, stop_ns, klu=False):
+def bench_netlist(root, accesses, rows, saved, step_ps, stop_ns, klu=False, duty=DUTY):
     """Control and decoder with their loads and drivers, run and written out as waves.txt."""
     names = " ".join(f"v({name})" for name in saved)
     lines = [".option num_threads=1", ".option method=gear"] + ([".option klu"] if klu else []) + [""]
     lines += control_and_decoder(root)
-    lines += [""] + drivers(accesses)
+    lines += [""] + drivers(accesses, duty)
     lines += [""] + rows
     lines += [""] + column_loads()
     lines += [""] + replica_loads()

@@ -74,6 +74,20 @@ def crossing(time, values, level, rising, after=0.0, before=math.inf):
     raise WaveError(f"no {direction} crossing of {level:g} between {after:g} and {before:g}")
 
 
+def count_crossings(time, values, level, rising, after, before):
+    """How many times values cross level in the given direction within (after, before)."""
+    time = numpy.asarray(time, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if time.shape != values.shape or time.size < 2:
+        raise WaveError("time and values must be equal arrays of two samples or more")
+    above = values > level
+    if rising:
+        edges = numpy.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    return int(sum(1 for index in edges if after < time[index + 1] and time[index] < before))
+
+
 def peak(time, values, after, before):
     """Highest value in [after, before)."""
     time = numpy.asarray(time, dtype=float)

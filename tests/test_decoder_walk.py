@@ -130,16 +130,33 @@ def test_levels_of_a_write():
     assert (idle["ce"], idle["we"]) == (0, 0)
 
 
-def test_pwl_changes_before_each_edge_and_inverts():
+def test_pwl_launches_after_the_edge_before_and_inverts():
     from measure import access
 
     text = access.pwl([0, 1, 1, 0], invert=True)
-    first = access.edge_ns(1) - access.SETUP_NS
-    third = access.edge_ns(3) - access.SETUP_NS
+    first = access.edge_ns(0) + access.LAUNCH_NS
+    third = access.edge_ns(2) + access.LAUNCH_NS
     assert text == (
         f"pwl(0 {{vdd}} {first:g}n {{vdd}} {first + access.RAMP_NS:g}n 0 "
         f"{third:g}n 0 {third + access.RAMP_NS:g}n {{vdd}})"
     )
+
+
+def test_clock_follows_each_cycles_duty():
+    from measure import access
+
+    text = access.clock_pwl([0.5, 0.4], 2)
+    points = [float(word.rstrip("n")) for word in text[4:-1].split()[0::2]]
+    # source falls at each edge and rises duty * period later, and a third edge ends the last cycle
+    edges = [access.edge_ns(cycle) for cycle in range(3)]
+    assert points[1:3] == pytest.approx([edges[0] - 0.1, edges[0] + 0.1])
+    assert points[3:5] == pytest.approx([edges[0] + 9.9, edges[0] + 10.1])
+    assert points[7:9] == pytest.approx([edges[1] + 7.9, edges[1] + 8.1])
+    assert points[11:13] == pytest.approx([edges[2] + 7.9, edges[2] + 8.1])
+    with pytest.raises(ValueError):
+        access.clock_pwl([0.5], 2)
+    with pytest.raises(ValueError):
+        access.clock_pwl(0.9, 2)
 
 
 def test_unknown_access_kind_raises():
