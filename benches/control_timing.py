@@ -45,8 +45,9 @@ def row_lines():
     return lines
 
 
+# KLU gave the same figures to four digits at ss in 65% of the time (doc/ci-times.md).
 def netlist():
-    return access.bench_netlist(ROOT, SCHEDULE, row_lines(), SAVED, 50, STOP_NS, duty=DUTY)
+    return access.bench_netlist(ROOT, SCHEDULE, row_lines(), SAVED, 50, STOP_NS, klu=True, duty=DUTY)
 
 
 def selects(word):

@@ -76,6 +76,16 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **test_wa wrote its weak cell at ss.** With the test-mode fill step timed by seven clkdlybuf4s50 cells, the fill lasted 10.36 ns at ss and the data step after it 3.5 ns, during which wbl stays high for a 1 and the assist stays partly on. The 50 mV cell had 13.9 ns and flipped just as its wordline fell, so test_mode missed one case at ss (`signoff sim signoff/sram16x16.toml test_mode --corner ss`, 2026-12-25). The old control gave 9.30 ns of fill and 3.11 ns of data step. Six cells passed once, but with an and2 added at the chain's input, so that the chain idles in normal use, the fill was 9.30 ns and the 50 mV cell was still at 534 mV just before the next edge, which the bench counts as wrong. A 25 MHz run showed it settling to 0 later in the cycle. With five cells the fill is 7.93 ns at ss, the weak cell is at 0 and the slow good cell writes at every corner (`signoff sim signoff/sram16x16.toml test_mode --corner CORNER`, 2026-12-25).
 
+**Fill timer on a MIM capacitor.** The fill step now ends an RC time after the write starts, so that it no longer follows the falling edge. The first timer was a 100 um poly resistor (res_high_po, 0.35 um wide) into a 7 by 7 um MIM, sensed by a buf_1. At ss it gave a 13.15 ns fill step, and the write ran 1.5 ns past the next edge (`signoff sim -j 1 signoff/sram16x16.toml control_timing --corner ss`, 2026-12-26). A scratch deck of the timer alone, kit buffer in and out, gave 12.3 ns at ss and 5.6 ns at ff with the MIM, a spread of 2.2 to 1, because the resistor and the MIM both sit at their high corner at ss and their low one at ff, and the buffer's trip on a slow ramp adds the logic's own spread. The same resistor into an NMOS gate (10/4 um) gave 17.7 and 13.4 ns, a spread of 1.3 to 1: the gate's capacitance is lower at ss, where the resistor is higher. The timer now uses a 4.2/4 um NMOS gate, which gives a 9.6 ns fill step at ss and 6.2 ns at ff.
+
+**Read slowed by the capture clock.** With the read gates and all thirty capture clocks on the clock gate's output, ren rose 1.40 ns after the clk pin at ss, against 0.45 ns from the earlier clkbuf_8, and dfxtp took 1.3 ns from that slow edge. The read gates now sit alone on the clock gate's output, and a clkbuf_8 behind it drives the capture clocks (cap_buf). rwl then rises 1.46 ns after the clk pin at ss, against 1.39 ns before the redesign, and column_read gives 6.23 ns at ss (`signoff sim -j 1 signoff/sram16x16.toml column_read --corner ss`, 2026-12-26).
+
+**Write over too late at ss.** With the fill timer set for 6.2 ns at ff, the write at ss ended 1.47 ns before the next edge against the write_end row's 2 ns, because the write now starts behind the clock gate, its buffer and the write register. A lighter timer (NMOS 4.55 to 4.2 um wide) gave 1.89 ns, an or2_4 for the hold signal, which drives nine latch gates, 1.95 ns, and a buf_1 in place of the dlygate4sd1 that delays the wwl replica for wbl_en gave 2.34 ns, with wbl_hold at 0.47 ns at ff against its 0.2 ns row. The gate that holds the write register's clock back (below) took 0.14 ns of it, and the write now ends 2.20 ns before the edge at ss (`signoff sim -j 1 signoff/sram16x16.toml control_timing --corner ss` and `--corner ff` after each change, 2026-12-26).
+
+**Overrunning writes all went to the first row.** In the first cut the write register was clocked at every edge. In the overrun bench (tt, 1.2 V, 50 MHz, `make overrun`, 2026-12-26) a write still running at the next edge ended its data step just before the register took the next write, so the hold signal never fell between the two writes, the hold latches never let the new address through, and the writes of words 5 and 10 went to word 0. The first access after the clock was slowed took the row of the write before it. The write register's clock is now held back while the write before it still holds its row, and the next write starts once the row is released.
+
+**Two writes in one cycle at ff.** That hold-off first followed the wwl replica directly. At ff the write ends before the falling edge, so the register's clock rose a second time when the replica fell, and the word was written twice in the same cycle (control_timing at ff, 60% duty, 2026-12-26). The data was the same, so no bit went wrong, and select_lead fell from 7.1 to 2.3 ns, which is how it showed. The hold-off is now taken at the edge by a latch (write_overrun), so a write that starts and ends in one high phase cannot clock the register again. control_timing counts the wordline pulses of every access (extra_pulses, row single_access).
+
 ## Sign-off runs
 
 **Out of memory.** A whole-macro ngspice run holds about 3 GB. In the first full sign-off, five macro_pattern runs, power, standby and vmin's five supplies side by side ran at once on a 24 GB machine, and the kernel killed the sf pattern run and the standby run. vmin now runs its supplies one after another, and CI runs signoff with seven jobs at most.
