@@ -82,3 +82,9 @@ latch_systematic: netlists layout
 test_mode_clocks: netlists layout
 	signoff sim -j 2 signoff/dev/test_mode_clocks.toml test_mode_25mhz --corner ss
 	signoff sim -j 2 signoff/dev/test_mode_clocks.toml test_mode_short_high --corner ss
+
+# power-up, setup and hold of the real-number model in Icarus, at each corner of model/setup_hold.csv
+.PHONY: model_timing
+
+model_timing:
+	for corner in tt ss ff sf fs; do $(PYTHON) benches/model_timing.py --corner $$corner || exit 1; done

@@ -126,6 +126,11 @@ module bist_bench;
 
     always @(posedge engine.gated_clk) gated_edges++;
 
+    // The engine's compare takes an unknown dout as a match, so the bench counts those edges itself.
+    int unknown_compares = 0;
+
+    always @(posedge clk) if (engine.check === 1'b1 && $isunknown(mem_dout)) unknown_compares++;
+
     march_bist engine (
         .clk, .rst_n, .start,
         .func_ce, .func_we, .func_a, .func_d,
@@ -133,19 +138,39 @@ module bist_bench;
         .busy, .done, .pass, .fail, .fail_addr, .fail_element, .fail_bits
     );
 
+    // The engine's registers have no clock-to-Q in RTL, so their outputs would change at the
+    // very edge that the macro samples, inside its hold window. The routed engine holds the
+    // pins at least 1 ns past the edge (flow/bist.sdc, bist_hold_slack), so the bench delays
+    // them by that much on their way to the macro.
+    localparam real LAUNCH_NS = 1.0;
+
+    logic pin_ce, pin_we;
+    logic [3:0] pin_a;
+    logic [15:0] pin_d;
+
+    assign #(LAUNCH_NS) {pin_ce, pin_we, pin_a, pin_d} = {mem_ce, mem_we, mem_a, mem_d};
+
     fault_site site (
         .clk, .clear, .kind, .victim, .aggressor, .bit_index,
-        .ce(mem_ce), .we(mem_we), .a(mem_a), .d(mem_d),
+        .ce(pin_ce), .we(pin_we), .a(pin_a), .d(pin_d),
         .cell_dout, .dout(mem_dout)
     );
 
     sram16x16 macro (
-        .clk, .ce(mem_ce), .we(mem_we), .a(mem_a), .d(mem_d),
+        .clk, .ce(pin_ce), .we(pin_we), .a(pin_a), .d(pin_d),
         .test_ref0(1'b0), .test_ref1(1'b0), .test_wa(1'b0),
         .dout(cell_dout)
     );
 
+    // Unknown compares count against the case in which they happened.
+    int unknown_counted = 0;
+
     task automatic verdict(input string name, input bit wrong, input string detail);
+        if (unknown_compares != unknown_counted) begin
+            wrong = 1;
+            detail = {detail, $sformatf(", %0d compares of an unknown dout", unknown_compares - unknown_counted)};
+            unknown_counted = unknown_compares;
+        end
         cases++;
         if (wrong) failures++;
         if (wrong) $display("verdict WRONG %s: %s", name, detail);

@@ -1,5 +1,6 @@
 """Read-path parameters of the real-number model, from block simulations, and the model's own runs."""
 
+import csv
 import math
 import pathlib
 import re
@@ -10,6 +11,9 @@ import numpy
 from measure import spice, waves
 
 MODEL = pathlib.Path(__file__).resolve().parent.parent / "model" / "sram16x16.sv"
+SETUP_HOLD = MODEL.parent / "setup_hold.csv"
+# input groups of the model's timing parameters: a, d, ce and we, test_ref and test_wa
+TIMING_GROUPS = ("address", "data", "control", "test")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -173,3 +177,40 @@ def transistor_access(figures):
         return worse(figures["access0_ns"], figures["access1_ns"])
     except KeyError as missing:
         raise spice.SimulationError(f"the column read printed no {missing}") from None
+
+
+# setup and hold
+
+def setup_hold(corner, path=SETUP_HOLD):
+    """The model's setup and hold parameters at one corner, from the table in model/setup_hold.csv."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ModelError(f"no setup and hold table at {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    rows = list(csv.DictReader(lines))
+    if not rows or list(rows[0]) != ["corner", "group", "setup_ns", "hold_ns"]:
+        raise ModelError(f"{path} does not have the columns corner, group, setup_ns, hold_ns")
+    found = {}
+    for row in rows:
+        if row["corner"] != corner:
+            continue
+        group = row["group"]
+        if group not in TIMING_GROUPS:
+            raise ModelError(f"{path}: unknown input group {group!r}")
+        if group in found:
+            raise ModelError(f"{path}: {corner} {group} is given twice")
+        try:
+            setup, hold = float(row["setup_ns"]), float(row["hold_ns"])
+        except (TypeError, ValueError):
+            raise ModelError(f"{path}: {corner} {group} has no numbers: {row}") from None
+        if not (math.isfinite(setup) and math.isfinite(hold)):
+            raise ModelError(f"{path}: {corner} {group} is not finite")
+        found[group] = (setup, hold)
+    missing = [group for group in TIMING_GROUPS if group not in found]
+    if missing:
+        raise ModelError(f"{path} has no {', '.join(missing)} at corner {corner!r}")
+    parameters = {}
+    for group, (setup, hold) in found.items():
+        parameters[f"T_SETUP_{group.upper()}_NS"] = setup
+        parameters[f"T_HOLD_{group.upper()}_NS"] = hold
+    return parameters

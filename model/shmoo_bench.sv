@@ -19,18 +19,21 @@ module shmoo_bench;
     logic check;
     logic [15:0] expected;
 
-    // One access a cycle. Inputs change in the low phase, and the word of the
-    // last read is checked just before the rising edge.
+    // One access a cycle. Inputs are launched LAUNCH_NS after the rising edge,
+    // as from a register on the same clock, so they meet setup at every period
+    // swept. The word of the last read is checked just before the next edge.
+    localparam real LAUNCH_NS = 0.5;
+
     task automatic access(input logic enable, input logic write, input logic [3:0] address,
                           input logic [15:0] data, input logic [15:0] word);
+        ce = enable; we = write; a = address; d = data;
+        #(period / 2.0 - LAUNCH_NS) clk = 1'b0;
         #(period / 2.0 - 0.001);
         if (check && dout !== expected) wrong = wrong + 1;
-        #0.001;
-        ce = enable; we = write; a = address; d = data;
-        clk = 1'b1;
+        #0.001 clk = 1'b1;
         check = enable && !write;
         expected = word;
-        #(period / 2.0) clk = 1'b0;
+        #(LAUNCH_NS);
     endtask
 
     initial begin

@@ -5,6 +5,9 @@
 // tbl fires sae when it crosses vdd/2. The latch then resolves the sign of rbl - ref
 // in a time that grows with the log of 1/|rbl - ref|. The defaults are the block
 // figures of the tt corner at 1.5 V; benches/model_access.py writes them for any corner.
+// Every word powers up unknown. An input that changes inside its setup or hold window
+// around the rising clock edge spoils that cycle's access: the words it could have
+// written and the read it could have changed go to X, with a warning naming the pin.
 module sram16x16 #(
     // supply
     parameter real VDD_V = 1.5,
@@ -57,7 +60,19 @@ module sram16x16 #(
     // under test_wa only when it is at least the screen. Any margin above the
     // screen behaves alike; the default is the sign-off's write_margin_1 figure.
     parameter real W1_MARGIN_MV = 146.0,
-    parameter real WA_SCREEN_MV = 50.0
+    parameter real WA_SCREEN_MV = 50.0,
+
+    // Setup and hold of each input group, from the clk pin's rising edge to the
+    // input pin, both at mid-supply. The defaults are the macro's limits, and
+    // model/setup_hold.csv holds the figures of each corner.
+    parameter real T_SETUP_ADDRESS_NS = 3.0,
+    parameter real T_HOLD_ADDRESS_NS = 0.1,
+    parameter real T_SETUP_DATA_NS = 3.0,
+    parameter real T_HOLD_DATA_NS = 0.1,
+    parameter real T_SETUP_CONTROL_NS = 3.0,
+    parameter real T_HOLD_CONTROL_NS = 0.1,
+    parameter real T_SETUP_TEST_NS = 3.0,
+    parameter real T_HOLD_TEST_NS = 0.1
 ) (
     input  logic        clk,
     input  logic        ce,
@@ -93,7 +108,7 @@ module sram16x16 #(
         read_count = 0;
         aborted = 1'b0;
         sae_at = 0.0;
-        for (int i = 0; i < 16; i++) word[i] = 16'h0000;
+        for (int i = 0; i < 16; i++) word[i] = 'x;
         for (int i = 0; i < 256; i++) begin
             read_fraction[i] = 1.0;
             leak_ua[i] = I_LEAK_UA;
@@ -123,10 +138,159 @@ module sram16x16 #(
         else latch_delay = T_LATCH_FALL_NS + TAU_LATCH_FALL_NS * $ln(DV_LATCH_V / size);
     endfunction
 
-    // registered access
+    // input pins, one bit each
+    localparam int PINS = 25;
+    localparam int PIN_A = 16, PIN_CE = 20, PIN_WE = 21, PIN_REF0 = 22, PIN_REF1 = 23, PIN_WA = 24;
+    // A change exactly at a limit passes. The half picosecond covers the rounding of $realtime.
+    localparam real RESOLUTION_NS = 0.0005;
+
+    logic [PINS-1:0] pins, pins_seen;
+    real changed_at [0:PINS-1];
+    real edge_at;
+    logic [PINS-1:0] sampled, late;
+    integer violations;
+
+    assign pins = {test_wa, test_ref1, test_ref0, we, ce, a, d};
+
+    initial begin
+        edge_at = -1.0e9;
+        violations = 0;
+        late = '0;
+        sampled = '0;
+        pins_seen = 'x;
+        for (int i = 0; i < PINS; i++) changed_at[i] = -1.0e9;
+    end
+
+    function automatic string pin_name(input int index);
+        if (index < PIN_A) return $sformatf("d[%0d]", index);
+        if (index < PIN_CE) return $sformatf("a[%0d]", index - PIN_A);
+        case (index)
+            PIN_CE: return "ce";
+            PIN_WE: return "we";
+            PIN_REF0: return "test_ref0";
+            PIN_REF1: return "test_ref1";
+            default: return "test_wa";
+        endcase
+    endfunction
+
+    function automatic real setup_ns(input int index);
+        if (index < PIN_A) return T_SETUP_DATA_NS;
+        if (index < PIN_CE) return T_SETUP_ADDRESS_NS;
+        if (index < PIN_REF0) return T_SETUP_CONTROL_NS;
+        return T_SETUP_TEST_NS;
+    endfunction
+
+    function automatic real hold_ns(input int index);
+        if (index < PIN_A) return T_HOLD_DATA_NS;
+        if (index < PIN_CE) return T_HOLD_ADDRESS_NS;
+        if (index < PIN_REF0) return T_HOLD_CONTROL_NS;
+        return T_HOLD_TEST_NS;
+    endfunction
+
+    // pins whose value at the edge is in doubt: late or unknown
+    function automatic logic [PINS-1:0] doubt();
+        for (int i = 0; i < PINS; i++) doubt[i] = late[i] || $isunknown(sampled[i]);
+    endfunction
+
+    function automatic logic enable_may(input logic [PINS-1:0] unsure);
+        return unsure[PIN_CE] || sampled[PIN_CE] === 1'b1;
+    endfunction
+
+    function automatic logic write_may(input logic [PINS-1:0] unsure);
+        return enable_may(unsure) && (unsure[PIN_WE] || sampled[PIN_WE] === 1'b1);
+    endfunction
+
+    function automatic logic read_may(input logic [PINS-1:0] unsure);
+        return enable_may(unsure) && (unsure[PIN_WE] || sampled[PIN_WE] === 1'b0);
+    endfunction
+
+    // whether a pin can change what this edge does
+    function automatic logic matters(input int index);
+        logic [PINS-1:0] unsure;
+        unsure = doubt();
+        if (index < PIN_A || index == PIN_WA) return write_may(unsure);
+        if (index == PIN_REF0 || index == PIN_REF1) return read_may(unsure);
+        if (index == PIN_CE) return 1'b1;
+        return enable_may(unsure);
+    endfunction
+
+    string model_path;
+    initial model_path = $sformatf("%m");
+
+    task automatic warn(input string kind, input int index);
+        violations = violations + 1;
+        $display("%0s: %0s violation on %0s, changed at %0.3f ns, %0.3f ns from the clk edge at %0.3f ns",
+                 model_path, kind, pin_name(index), changed_at[index],
+                 (kind == "setup") ? edge_at - changed_at[index] : changed_at[index] - edge_at, edge_at);
+    endtask
+
+    // every word whose address agrees with the sampled one in its sure bits
+    task automatic spoil_words(input logic [3:0] row, input logic [3:0] unsure);
+        for (int w = 0; w < 16; w++)
+            if (((w[3:0] ^ row) & ~unsure) === 4'b0000) word[w] = 'x;
+    endtask
+
+    // The read in flight is cancelled and dout goes unknown at once.
+    task automatic spoil_read();
+        read_count = read_count + 1;
+        dout = 'x;
+    endtask
+
+    // What this edge does with the pins as sampled, the late ones in doubt. It
+    // runs again after each hold violation, and then only adds unknowns.
+    task automatic act(input logic at_edge);
+        logic [PINS-1:0] unsure;
+        logic [3:0] row;
+        logic enabled, write_clean, read_clean;
+        unsure = doubt();
+        row = sampled[PIN_A +: 4];
+        enabled = !unsure[PIN_CE] && sampled[PIN_CE] && !unsure[PIN_WE] && unsure[PIN_A +: 4] == 4'b0000;
+        write_clean = enabled && sampled[PIN_WE];
+        read_clean = enabled && !sampled[PIN_WE] && !unsure[PIN_REF0] && !unsure[PIN_REF1];
+
+        if (write_clean) begin
+            if (at_edge) write_word(row, sampled[15:0], unsure[PIN_WA] ? 1'b0 : sampled[PIN_WA]);
+            if (unsure[PIN_WA]) word[row] = 'x;
+            for (int b = 0; b < 16; b++)
+                if (late[b]) word[row][b] = 1'bx;
+        end else if (write_may(unsure)) begin
+            spoil_words(row, unsure[PIN_A +: 4]);
+        end
+
+        if (read_clean) begin
+            if (at_edge) start_read(row, sampled[PIN_REF1], sampled[PIN_REF0]);
+        end else if (read_may(unsure)) begin
+            spoil_read();
+        end
+    endtask
+
+    // registered access, after the setup check
     always @(posedge clk) begin
-        if (ce && we) write_word(a, d, test_wa);
-        else if (ce) start_read(a, test_ref1, test_ref0);
+        edge_at = $realtime;
+        sampled = {test_wa, test_ref1, test_ref0, we, ce, a, d};
+        late = '0;
+        for (int i = 0; i < PINS; i++)
+            if (edge_at - changed_at[i] < setup_ns(i) - RESOLUTION_NS) late[i] = 1'b1;
+        for (int i = 0; i < PINS; i++)
+            if (late[i] && matters(i)) warn("setup", i);
+        act(1'b1);
+    end
+
+    // hold check
+    always @(pins) begin
+        for (int i = 0; i < PINS; i++) begin
+            if (pins[i] !== pins_seen[i]) begin
+                changed_at[i] = $realtime;
+                if ($realtime - edge_at < hold_ns(i) - RESOLUTION_NS && !late[i]) begin
+                    late[i] = 1'b1;
+                    if (matters(i)) begin
+                        warn("hold", i);
+                        act(1'b0);
+                    end
+                end
+            end
+        end
+        pins_seen = pins;
     end
 
     // Precharge starts T_PRECHARGE_NS after the clock falls. If tbl has not
@@ -167,7 +331,7 @@ module sram16x16 #(
         if (ref_v < 0.0) ref_v = 0.0;
         for (int b = 0; b < 16; b++) begin
             one = word[row][b];
-            if (one)
+            if (one === 1'b1)
                 rbl_v[b] = VDD_V + V_KICK_RBL1_V
                            - fall(leak_ua[16 * row + b], C_RBL_FF, t_sense, T_RWL_NS, T_START_RBL_NS);
             else
@@ -175,9 +339,10 @@ module sram16x16 #(
                            - fall(read_fraction[16 * row + b] * I_CELL_UA, C_RBL_FF, t_sense, T_RWL_NS, T_START_RBL_NS);
             if (rbl_v[b] < 0.0) rbl_v[b] = 0.0;
             dv = rbl_v[b] - ref_v;
-            // the latch goes the way of rbl - ref, right or wrong
+            // the latch goes the way of rbl - ref, right or wrong, and an unknown cell reads unknown
             sensed[b] = (dv > 0.0);
             dout_at[b] = sae_at + latch_delay(dv, sensed[b]);
+            if ($isunknown(one)) sensed[b] = 1'bx;
         end
         aborted = 1'b0;
         read_count = read_count + 1;

@@ -19,6 +19,7 @@ module test_mode_bench;
             dut.read_fraction[index] = 0.2 + 0.00625 * index;
             dut.leak_ua[128 + index] = dut.I_CELL_UA * 0.005 * index;
         end
+        for (int row = 0; row < 8; row++) dut.word[row] = 16'h0000;
         for (int row = 8; row < 16; row++) dut.word[row] = 16'hffff;
         for (int code = 0; code < 4; code++) begin
             for (int row = 0; row < 16; row++) begin

@@ -341,3 +341,67 @@ def test_pair_figures():
     assert figures["V_KICK_RBL_V"] == pytest.approx(0.15, abs=2e-3)
     assert figures["T_START_RBL_NS"] == pytest.approx(0.17 / 0.26, abs=1e-2)
     assert figures["V_KICK_RBL1_V"] == pytest.approx(0.05, abs=1e-3)
+
+
+# setup and hold
+
+def test_setup_hold_table_names_each_group():
+    parameters = model.setup_hold("tt", CASES / "setup_hold.csv")
+    assert parameters == {
+        "T_SETUP_ADDRESS_NS": 2.5, "T_HOLD_ADDRESS_NS": 0.05,
+        "T_SETUP_DATA_NS": 1.25, "T_HOLD_DATA_NS": 0.02,
+        "T_SETUP_CONTROL_NS": 2.0, "T_HOLD_CONTROL_NS": -0.1,
+        "T_SETUP_TEST_NS": 0.75, "T_HOLD_TEST_NS": 0.3,
+    }
+
+
+def test_setup_hold_table_of_the_model_covers_five_corners():
+    for corner in ("tt", "ss", "ff", "sf", "fs"):
+        assert len(model.setup_hold(corner)) == 8
+
+
+@pytest.mark.parametrize("text", [
+    "corner,group,setup_ns,hold_ns\ntt,address,2.5,0.05\ntt,data,1,0.1\ntt,control,1,0.1\n",
+    "corner,group,setup_ns,hold_ns\ntt,address,2.5,0.05\ntt,data,1,0.1\ntt,control,1,0.1\ntt,test,x,0.1\n",
+    "corner,group,setup_ns,hold_ns\ntt,address,2.5\ntt,data,1,0.1\ntt,control,1,0.1\ntt,test,1,0.1\n",
+    "corner,group,setup_ns,hold_ns\ntt,address,2.5,nan\ntt,data,1,0.1\ntt,control,1,0.1\ntt,test,1,0.1\n",
+    "corner,group,setup_ns,hold_ns\ntt,address,1,0.1\ntt,address,1,0.1\ntt,data,1,0.1\ntt,control,1,0.1\ntt,test,1,0.1\n",
+    "corner,group,setup_ns,hold_ns\ntt,clock,1,0.1\ntt,address,1,0.1\ntt,data,1,0.1\ntt,control,1,0.1\ntt,test,1,0.1\n",
+    "corner,setup_ns,hold_ns\ntt,1,0.1\n",
+    "",
+])
+def test_setup_hold_table_refuses_missing_or_garbled(tmp_path, text):
+    path = tmp_path / "setup_hold.csv"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.setup_hold("tt", path)
+
+
+def test_setup_hold_table_refuses_a_missing_file_or_corner(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.setup_hold("tt", tmp_path / "none.csv")
+    with pytest.raises(model.ModelError):
+        model.setup_hold("ss", CASES / "setup_hold.csv")
+
+
+def test_timing_bench_passes_and_names_the_pins(tmp_path):
+    figures = model.simulate(ROOT / "model" / "timing_bench.sv", tmp_path, model.setup_hold("tt"), ["checks", "wrong"])
+    assert figures["checks"] > 30
+    assert figures["wrong"] == 0
+    log = (tmp_path / "timing_bench.log").read_text()
+    assert "hold violation on d[3]" in log
+    assert "setup violation on a[0]" in log
+    assert "setup violation on ce" in log
+
+
+def test_timing_bench_fails_a_model_without_a_data_hold_window(tmp_path):
+    parameters = model.setup_hold("tt")
+    parameters["T_HOLD_DATA_NS"] = 0.0
+    figures = model.simulate(ROOT / "model" / "timing_bench.sv", tmp_path, parameters, ["checks", "wrong"])
+    assert figures["wrong"] > 0
+
+
+def test_unwritten_word_reads_unknown_and_a_written_one_does_not(tmp_path):
+    figures = model.simulate(CASES / "model_power_up.sv", tmp_path, PARAMETERS, ["unknown", "written"])
+    assert figures["unknown"] == 16
+    assert figures["written"] == 0

@@ -30,6 +30,7 @@ module model_cells;
         $display("normal = %0d", dout);
         access(1'b0, 4'd3, 16'h0000, 2'b10, 1'b0);
         $display("ref10 = %0d", dout);
+        access(1'b1, 4'd7, 16'h0000, 2'b00, 1'b0);
         access(1'b1, 4'd7, 16'hffff, 2'b00, 1'b1);
         access(1'b0, 4'd7, 16'h0000, 2'b00, 1'b0);
         $display("assisted = %0d", dout);

@@ -10,9 +10,43 @@ model/sram16x16.sv is a SystemVerilog model of the macro with the same pins as t
 | ce low | nothing happens, dout holds |
 | we = 1 | d is written into word a at the edge |
 | we = 0 | dout takes word a one access time after the edge, each bit at its own latch delay, then holds |
-| Power-up | dout is 16'hffff (the hold latches power up at 1), every word is 0 |
+| Power-up | dout is 16'hffff (the hold latches power up at 1), every word is unknown (X), so a read of a word never written gives X |
+| An input inside its setup or hold window | the access is spoiled as described under Setup and hold below, and a warning names the pin |
 
 A write takes no time in the model, so a write's own timing (the fill and data steps) is not modelled and the shmoo below judges reads only.
+
+## Setup and hold
+
+Every input pin is checked against the rising edge of clk. The setup and hold figures come in four groups, each a pair of parameters:
+
+| Group | Pins | Parameters |
+|---|---|---|
+| address | a[3:0] | T_SETUP_ADDRESS_NS, T_HOLD_ADDRESS_NS |
+| data | d[15:0] | T_SETUP_DATA_NS, T_HOLD_DATA_NS |
+| control | ce, we | T_SETUP_CONTROL_NS, T_HOLD_CONTROL_NS |
+| test | test_ref0, test_ref1, test_wa | T_SETUP_TEST_NS, T_HOLD_TEST_NS |
+
+Both figures are measured between the clk pin and the input pin at mid-supply. A change that lands exactly on a limit passes. The model's defaults are the macro's limits, a setup of 3 ns and a hold of 0.1 ns, and model/setup_hold.csv holds the figures of each corner. The table still carries the limits at every corner, because the setup and hold bench has not run yet. The measured figures go into its rows. A negative hold acts like a hold of 0, because the model only looks for changes after the edge.
+
+A pin whose value is unknown at the edge is treated like a pin that changed inside its window. A violation only counts where the pin can change what the edge does. For example, d is only checked when a write may take place, and test_ref only when a read may. The model then spoils the access as follows:
+
+| Violation | Write | Read |
+|---|---|---|
+| d[i] | bit i of the addressed word becomes X | no effect |
+| a[i] | every word whose address matches in the other bits becomes X (two words for one late bit) | dout becomes X |
+| ce or we | every word that could have been written becomes X | dout becomes X |
+| test_ref0, test_ref1 | no effect | dout becomes X |
+| test_wa | the addressed word becomes X | no effect |
+
+A spoiled read cancels the read in flight and sets dout to X at once, not at the access time. A hold violation is found after the edge, so the write it spoils has already been made, and the model then overwrites the affected bits with X. Each violation prints one line, for example
+
+    timing_bench.dut: hold violation on d[3], changed at 290.050 ns, 0.050 ns from the clk edge at 290.000 ns
+
+and increments the model's `violations` counter, which a testbench can read by hierarchical name.
+
+The engine in benches/bist_bench.sv launches the macro's inputs from its own registers on the same clock. In RTL those registers have no clock-to-Q, so their outputs would change at the edge itself and break the 0.1 ns hold. The bench therefore delays the pins by 1 ns on their way to the model, which is the hold that flow/bist.sdc asks of the routed engine and bist_hold_slack confirms. With the delay set to 0, the bench gave 28 wrong verdicts of 32 in Icarus on 2026-12-26. The engine also takes an unknown dout as a match, because its compare is an `if` on a comparison with X, so the bench counts the engine's compare edges with an unknown dout itself and marks the case wrong if there are any.
+
+model/timing_bench.sv checks the behaviour above. It reads a word never written, writes and reads with pins moved 10 ps outside their windows, and writes and reads with d, a, ce, we, test_ref0 and test_wa moved inside them, then reads back what the model kept. `make model_timing` runs it at the five corners of the table through benches/model_timing.py, which prints timing_checks and timing_wrong and fails on any wrong outcome. On 2026-12-26, with the limits in every row, it gave 38 checks and 0 wrong at every corner (model, Icarus).
 
 ## Read equations
 
@@ -105,6 +139,8 @@ model_ns and transistor_ns are the worse of the two reads, which is the read of 
 ## Supply shmoo
 
 `python3 model/sweeps.py shmoo -j 2` (what `make shmoo` runs), 2026-12-26, on the present control, writes doc/shmoo.csv, and doc/shmoo.py draws doc/shmoo.png from it. At each corner and supply the bench's block runs give the parameters (the bench with MODEL_PARAMETERS_ONLY=1, through `signoff sim ... --at vdd=...`), and the model then runs two writes and four reads of alternating data (model/shmoo_bench.sv) at each period from 4 to 20 ns in 0.5 ns steps, with a 50% duty clock. A period passes when every read gives its word just before the next rising edge. Writes take no time in the model, so they always pass.
+
+The inputs of the shmoo bench are launched 0.5 ns after each rising edge, as from a register, so they meet the 3 ns setup down to the 4 ns period. With the model's default parameters this gives the same result at every period as the earlier bench, which changed them at the edge. The table below was not run again after that change.
 
 ![Shmoo of the model at tt and ss](shmoo.png)
 
