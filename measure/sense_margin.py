@@ -14,6 +14,9 @@ RECORDS = "search.txt"
 # offsets ramp in this long after the stop, and hold to the end of any run
 RAMP_DELAY_NS = 0.5
 END_NS = 10000.0
+# A probe's dout is judged this long after its read's clock edge, the read_access limit,
+# so a decision that comes later counts as wrong.
+READ_LIMIT_NS = 8.0
 
 
 class MarginError(ValueError):
@@ -106,12 +109,18 @@ def plan_coarse_ramp(plan):
     return settle_ns(plan.coarse[0]) + RAMP_DELAY_NS
 
 
-def _level_lines(plan, stage, cycles):
+def _level_lines(plan, stage, cycles, clock):
+    """dout of each probe at its read's edge plus READ_LIMIT_NS, the edge being the clock's vdd/2 crossing."""
     lines = []
     for read, columns in plan.groups():
-        at = settle_ns(cycles[read] + 1)
+        edge = f"probe_edge_{stage}{read}"
+        judge = f"probe_judge_{stage}{read}"
+        lines += [
+            f"meas tran {edge} when {clock}=$&probe_half rise=1 td={pattern.edge_ns(cycles[read]) - 1:g}n",
+            f"let {judge} = {edge} + {READ_LIMIT_NS:g}e-9",
+        ]
         for column in columns:
-            lines.append(f"meas tran probe_{stage}{read}_{column} find v(dout{column}) at={at:g}n")
+            lines.append(f"meas tran probe_{stage}{read}_{column} find v(dout{column}) at=$&{judge}")
     return lines
 
 
@@ -126,7 +135,7 @@ def _record_lines(plan, stage, low, step, count):
     return lines
 
 
-def script(plan, supply="v(vdd)[0]"):
+def script(plan, supply="v(vdd)[0]", clock="v(clk)"):
     """ngspice control lines that run the transient in three stages and write every probe's decision.
 
     The transient stops in the low phase before each search stage, and the
@@ -169,7 +178,7 @@ def script(plan, supply="v(vdd)[0]"):
         f"stop when time > {settle_ns(plan.fine[0]):g}n",
         "resume",
     ]
-    lines += _level_lines(plan, "coarse", plan.coarse)
+    lines += _level_lines(plan, "coarse", plan.coarse, clock)
 
     # The fine grid splits the coarse step below the first wrong latch. With
     # every coarse latch wrong it splits the step below the window, and with
@@ -190,7 +199,7 @@ def script(plan, supply="v(vdd)[0]"):
         ]
     lines += _offset_lines(plan, "probe_base", "probe_fine", {0: 1, 1: 1}, "fine", settle_ns(plan.fine[0]))
     lines += ["delete all", "resume"]
-    lines += _level_lines(plan, "fine", plan.fine)
+    lines += _level_lines(plan, "fine", plan.fine, clock)
     lines += ['echo "supply $&probe_vdd" > ' + plan.records]
     lines += _record_lines(plan, "coarse", "probe_low", "probe_step", zero)
     lines += _record_lines(plan, "fine", "probe_base", "probe_fine", {0: 1, 1: 1})

@@ -88,27 +88,46 @@ def test_settle_time_sits_in_the_low_phase_before_the_edge():
     assert sense_margin.settle_ns(4) == pytest.approx(95.0)
 
 
-# A toy read: each rbl sits at its cycle's level and a comparator on the probe
-# node against ref stands in for the latch, charging dout towards its decision
-# while sae is high and holding it while sae is low. Read 0 holds rbl 55 mV under
-# ref and read 1 90 mV over it, so the search must bracket 55 and 90 mV.
-def toy_deck(plan):
+def toy_clock():
+    """Rising edges of 0.1 ns at 20 ns + 20 ns * cycle, so each crosses 0.75 V on the edge."""
+    points = ["0 0"]
+    for cycle in range(1, 7):
+        edge = 20.0 + 20.0 * cycle
+        points.append(f"{edge - 0.05:g}n 0 {edge + 0.05:g}n 1.5 {edge + 10:g}n 1.5 {edge + 10.1:g}n 0")
+    return f"vclk clk 0 pwl({' '.join(points)})"
+
+
+def toy_lines(plan, sae_ns):
+    """Supplies, sae high from the edge plus sae_ns to the edge plus 10 ns, and rbl at 55 mV under ref
+    in the odd cycles (read 0) and 90 mV over it in the even ones (read 1)."""
     sae = ["0 0"]
     rbl = ["0 0.99"]
     level = 0.99
     for cycle in range(1, 7):
         edge = 20.0 + 20.0 * cycle
-        sae.append(f"{edge + 3}n 0 {edge + 3.1}n 1.5 {edge + 10}n 1.5 {edge + 10.1}n 0")
+        sae.append(f"{edge + sae_ns}n 0 {edge + sae_ns + 0.1}n 1.5 {edge + 10}n 1.5 {edge + 10.1}n 0")
         rbl.append(f"{edge - 5}n {level}")
         level = 0.845 if cycle % 2 else 0.99
         rbl.append(f"{edge - 4.9}n {level}")
-    lines = [
-        "toy read",
+    return [
         ".option num_threads=1",
         "vref ref 0 0.9",
+        toy_clock(),
         f"vsae sae 0 pwl({' '.join(sae)})",
         f"vrbl rbl 0 pwl({' '.join(rbl)})",
     ]
+
+
+def toy_end(plan):
+    return [".tran 0.1n 160n", ".control", *sense_margin.script(plan, "1.5"), ".endc", ".end", ""]
+
+
+# A toy read: a comparator on the probe node against ref stands in for the latch,
+# charging dout towards its decision while sae is high and holding it while sae
+# is low. It decides about 2 ns after sae, well inside the read limit, so the
+# search must bracket 55 and 90 mV.
+def toy_deck(plan):
+    lines = ["toy read", *toy_lines(plan, 3)]
     for column in plan.read0 + plan.read1:
         lines += [
             f"rline{column} rbl rbl{column} 1",
@@ -117,24 +136,69 @@ def toy_deck(plan):
             f"((v(probe{column}) > v(ref) ? 1.5 : 0) - v(dout{column})) * 1e-3 : 0",
             f"cdout{column} dout{column} 0 1p",
         ]
-    lines += [".tran 0.1n 160n", ".control", *sense_margin.script(plan, "1.5"), ".endc", ".end", ""]
-    return "\n".join(lines)
+    return "\n".join(lines + toy_end(plan))
 
 
-def test_script_finds_a_known_margin_in_ngspice(tmp_path):
+# A slow toy latch: while sae is high, dout moves at 8.4 V/ns per volt between the
+# probe node and ref, between the rails, and holds while sae is low. From sae at the
+# edge plus 3 ns to the judgement at the edge plus 8 ns, dout must move 1.05 V (to 30%
+# or 70% of 1.5 V), which takes a 25 mV difference. So read 0 (55 mV) reads right up
+# to an offset of 30 mV and read 1 (90 mV) up to 65 mV. Judged at the edge plus
+# 15 ns, with sae high until the edge plus 10 ns, it would take 17.9 mV, and the
+# margins would be 37.1 and 72.1 mV.
+SLOW_GAIN = 8.4e-3
+
+
+def slow_deck(plan):
+    lines = ["slow toy read", *toy_lines(plan, 3)]
+    for column in plan.read0 + plan.read1:
+        difference = f"(v(probe{column}) - v(ref))"
+        room = f"({difference} > 0 ? v(dout{column}) < 1.5 : v(dout{column}) > 0)"
+        lines += [
+            f"rline{column} rbl rbl{column} 1",
+            sense_margin.source_line(column),
+            f"bdecide{column} 0 dout{column} i = v(sae) > 0.75 ? {SLOW_GAIN:g} * {difference} * {room} : 0",
+            f"cdout{column} dout{column} 0 1p",
+            f"rdout{column} dout{column} 0 1e12",
+        ]
+    return "\n".join(lines + toy_end(plan))
+
+
+def run_toy(tmp_path, text):
     if shutil.which("ngspice") is None:
         pytest.skip("no ngspice")
-    (tmp_path / "toy.sp").write_text(toy_deck(PLAN))
+    (tmp_path / "toy.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "toy.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert "error" not in (result.stdout + result.stderr).lower()
     supply, rows = sense_margin.read_records(tmp_path / "search.txt")
     assert supply == 1.5
     assert len(rows) == 2 * 7
-    found = sense_margin.margins(supply, rows)
+    return sense_margin.margins(supply, rows)
+
+
+def test_script_finds_a_known_margin_in_ngspice(tmp_path):
+    found = run_toy(tmp_path, toy_deck(PLAN))
     assert found[0][0] < 0.055 < found[0][1]
     assert found[1][0] < 0.090 < found[1][1]
     assert found[0][1] - found[0][0] < 0.005
     assert found[1][1] - found[1][0] < 0.0105
+
+
+def test_a_decision_after_the_read_limit_counts_as_wrong(tmp_path):
+    found = run_toy(tmp_path, slow_deck(PLAN))
+    # the fine grids step 3.3 mV (read 0) and 10.1 mV (read 1), so each bracket
+    # holds the margin at the limit and excludes the one 15 ns after the edge
+    assert found[0][0] < 0.030 < found[0][1] < 0.0371
+    assert found[1][0] < 0.065 < found[1][1] < 0.0721
+
+
+def test_judgement_is_the_clock_edge_plus_the_read_limit():
+    lines = sense_margin.script(PLAN, "1.5")
+    # the coarse read 0 runs in cycle 3, whose edge is at 80 ns
+    assert "meas tran probe_edge_coarse0 when v(clk)=$&probe_half rise=1 td=79n" in lines
+    assert "let probe_judge_coarse0 = probe_edge_coarse0 + 8e-9" in lines
+    assert "meas tran probe_coarse0_1 find v(dout1) at=$&probe_judge_coarse0" in lines
+    assert "meas tran probe_fine1_7 find v(dout7) at=$&probe_judge_fine1" in lines
 
 
 def test_held_offset_covers_one_cycle_only():
