@@ -88,3 +88,9 @@ test_mode_clocks: netlists layout
 
 model_timing:
 	for corner in tt ss ff sf fs; do $(PYTHON) benches/model_timing.py --corner $$corner || exit 1; done
+
+# the data step against a write of 0 into a cell 3 sigma weak for it, at the five corners, outside CI
+.PHONY: data_step_worst
+
+data_step_worst: netlists layout
+	signoff sim -j 2 signoff/dev/data_step_worst.toml data_step_worst --corner tt,ss,ff,sf,fs
