@@ -34,11 +34,10 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 8 $macro_outputs
 set_input_delay {*}$outside -min 0 $macro_outputs
 
-# The macro registers ce, we, a and d, and we take 1 ns for their setup. Its clk
-# reaches those registers through a clkbuf_2 and a clkbuf_16, 0.75 ns late at
-# ss_n40C_1v44 and 0.2 ns at ff_n40C_1v95, so we hold the pins 1 ns past the edge.
-set_output_delay {*}$outside -max 1 $macro_inputs
-set_output_delay {*}$outside -min -1 $macro_inputs
+# The macro takes ce, we, a and d at its clk pin's edge with at most 3 ns of
+# setup and 0.1 ns of hold (its setup_hold rows, every corner).
+set_output_delay {*}$outside -max 3 $macro_inputs
+set_output_delay {*}$outside -min -0.1 $macro_inputs
 
 # system side
 set_input_delay {*}$outside 4 $other_inputs

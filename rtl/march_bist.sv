@@ -147,7 +147,9 @@ module march_bist (
                 fail_addr    <= 4'd0;
                 fail_element <= 3'd0;
                 fail_bits    <= 16'h0000;
-            end else if (mismatch != 16'h0000) begin
+            // Case inequality, so that a read of unknown bits fails in
+            // simulation too; synthesis treats it as !=.
+            end else if (mismatch !== 16'h0000) begin
                 fail      <= 1'b1;
                 fail_bits <= fail_bits | mismatch;
                 if (!fail) begin
