@@ -6,7 +6,8 @@ SAMPLES ?= 0
 JOBS ?= 7
 
 GENERATED = spice/column.spice spice/column_pair.spice spice/core.spice spice/sram16x16.spice spice/decoder.spice \
-	benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/column_access.sp benches/standby.sp
+	benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/column_access.sp benches/standby.sp \
+	benches/idle.sp
 
 BENCHES = hold_snm write_margin latch_offset column_read macro_pattern standby power vmin \
 	decoder_walk control_timing test_mode weak_read model_access bist_bench bist_reset bist_flow
@@ -35,7 +36,7 @@ spice/decoder.spice: spice/make_decoder.py
 spice/column.spice spice/column_pair.spice spice/core.spice spice/sram16x16.spice: spice/generate.py spice/bitcell.spice spice/precharge.spice spice/write_driver.spice spice/sense_latch.spice spice/replica_column.spice
 	$(PYTHON) spice/generate.py
 
-benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/column_access.sp benches/standby.sp: benches/make_decks.py measure/pattern.py measure/sense_margin.py spice/bitcell.spice
+benches/macro_pattern.sp benches/power.sp benches/column_read.sp benches/column_access.sp benches/standby.sp benches/idle.sp: benches/make_decks.py measure/pattern.py measure/sense_margin.py spice/bitcell.spice
 	$(PYTHON) benches/make_decks.py
 
 setup: build/requirements.stamp

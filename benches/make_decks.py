@@ -54,36 +54,37 @@ def pin_levels(schedule):
 
 
 def pwl(levels):
-    """Inputs change half a period before each rising edge, mid low phase with a 50% clock."""
+    """The levels of cycle N are launched just after edge N-1, as from a register on the same clock."""
     points = [(0.0, levels[0])]
     for cycle in range(1, len(levels)):
         if levels[cycle] == levels[cycle - 1]:
             continue
-        change = pattern.edge_ns(cycle) - pattern.PERIOD_NS / 2
+        change = pattern.edge_ns(cycle - 1) + pattern.LAUNCH_NS
         points.append((change, levels[cycle - 1]))
         points.append((change + EDGE_NS, levels[cycle]))
     return " ".join(f"{time:g}n {{{level}*vdd}}" for time, level in points)
 
 
-def clock(schedule):
+def clock(schedule, duty=None):
+    duty = pattern.DUTY if duty is None else duty
     points = ["0 0"]
     for cycle in range(len(schedule) + 1):
         rise = pattern.edge_ns(cycle)
-        fall = rise + pattern.PERIOD_NS * pattern.DUTY
+        fall = rise + pattern.PERIOD_NS * duty
         points.append(f"{rise - EDGE_NS / 2:g}n 0 {rise + EDGE_NS / 2:g}n {{vdd}}")
         points.append(f"{fall - EDGE_NS / 2:g}n {{vdd}} {fall + EDGE_NS / 2:g}n 0")
     return " ".join(points)
 
 
-def stimulus(schedule):
+def stimulus(schedule, duty=None, levels=None):
     lines = [
         "* bench drivers on their own supply",
         "vdrive vdrive 0 {vdd}",
-        f"vclk clk_source 0 pwl({clock(schedule)})",
+        f"vclk clk_source 0 pwl({clock(schedule, duty)})",
         "xclk clk_source 0 0 vdrive vdrive clk sky130_fd_sc_hd__clkbuf_4",
     ]
-    for pin, levels in pin_levels(schedule).items():
-        lines.append(f"v{pin} {pin}_source 0 pwl({pwl(levels)})")
+    for pin, sequence in (levels or pin_levels(schedule)).items():
+        lines.append(f"v{pin} {pin}_source 0 pwl({pwl(sequence)})")
         lines.append(f"x{pin} {pin}_source 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__buf_1")
     for pin in STILL:
         lines.append(f"x{pin} 0 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__buf_1")
@@ -201,7 +202,7 @@ def idle_state(control="xsram.xcontrol", core="xsram.xcore"):
     return lines
 
 
-def common(title, schedule):
+def common(title, schedule, levels=None):
     lines = [title, HEADER]
     lines += [
         ".include $ROOT/spice/control.spice",
@@ -212,7 +213,7 @@ def common(title, schedule):
         *OPTIONS,
         "",
     ]
-    lines += macro(schedule) + [""] + stimulus(schedule) + [""] + outputs_loaded() + [""]
+    lines += macro(schedule) + [""] + stimulus(schedule, levels=levels) + [""] + outputs_loaded() + [""]
     lines += ["* start without an operating point"]
     lines += initial_state(0) + read_path_state() + idle_state() + [""]
     return lines
@@ -264,6 +265,44 @@ def power_deck(schedule):
         "let supply = v(vdd)[0]",
         f"let macro_uw = -charge * supply / {(stop - start) * 1e-9:g} * 1e6",
         "print macro_uw",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+IDLE_CYCLES = 5
+
+
+def idle_levels(cycles):
+    """ce and we low, and every address and data pin turning over each cycle."""
+    levels = {pin: [0] * cycles for pin in INPUTS}
+    for cycle in range(cycles):
+        word, data = (5, 0x5555) if cycle % 2 == 0 else (10, 0xAAAA)
+        for bit in range(4):
+            levels[f"a{bit}"][cycle] = (word >> bit) & 1
+        for bit in range(pattern.BITS):
+            levels[f"d{bit}"][cycle] = (data >> bit) & 1
+    return levels
+
+
+def idle_deck(cycles=IDLE_CYCLES):
+    schedule = [pattern.Access("idle")] * cycles
+    title = "macro idle: clock running at 50 MHz, ce low, address and data pins turning over"
+    lines = common(title, schedule, idle_levels(cycles))
+    start = pattern.edge_ns(1)
+    stop = pattern.stop_ns(schedule)
+    lines.append(".save v(vdd) i(vdd)")
+    lines.append(f".tran {PATTERN_STEP_NS:g}n {stop:g}n uic")
+    lines += [
+        ".control",
+        "run",
+        "rusage all",
+        f"meas tran charge integ i(vdd) from={start:g}n to={stop:g}n",
+        "let supply = v(vdd)[0]",
+        f"let idle_uw = -charge * supply / {(stop - start) * 1e-9:g} * 1e6",
+        "print idle_uw",
         ".endc",
         ".end",
         "",
@@ -554,6 +593,7 @@ def main():
     (HERE / "column_access.sp").write_text(column_read_deck(search=False))
     (HERE / "macro_pattern.sp").write_text(pattern_deck(pattern.pattern_schedule()))
     (HERE / "power.sp").write_text(power_deck(pattern.power_schedule()))
+    (HERE / "idle.sp").write_text(idle_deck())
 
 
 if __name__ == "__main__":

@@ -9,6 +9,9 @@ from measure import waves
 
 PERIOD_NS = 20.0
 DUTY = 0.5
+# Inputs leave the SoC's registers a clock-to-Q after the bench clock's rising
+# edge: each source ramps over EDGE_NS from LAUNCH_NS after it.
+LAUNCH_NS = 0.3
 FIRST_EDGE_NS = 20.0
 WORDS = 16
 BITS = 16
