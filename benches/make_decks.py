@@ -426,6 +426,10 @@ SURROUNDINGS = [
 ]
 
 
+# The column read runs at the shortest high phase that the clock may have, so
+# the read must be over before the clock falls and precharge starts.
+READ_DUTY = 0.4
+
 # Latches of the other columns that probe each read of the column read, and its
 # cycles: the reads of column 0 (nominal), then the coarse and the fine search.
 READ_PROBES = sense_margin.Plan(
@@ -462,7 +466,7 @@ def column_read_deck(search=True):
     ]
     lines += one_column("column_pair")
     lines += [""] + other_columns(contents, probes=probes)
-    lines += [""] + stimulus(schedule)[:-len(STILL)]
+    lines += [""] + stimulus(schedule, duty=READ_DUTY)[:-len(STILL)]
     for pin in STILL:
         lines.append(f"x{pin} 0 0 0 vdrive vdrive {pin} sky130_fd_sc_hd__buf_1")
     lines += [""] + cell_contents({ONE_WORD: 1}, contents, "xpair")
