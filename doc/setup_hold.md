@@ -1,0 +1,64 @@
+# Setup and hold at the pins
+
+An SoC drives the macro from its own registers on the same clock, so every input changes a clock-to-Q after the rising edge, and the clock's duty can be anywhere from 40 to 60%. The macro must therefore take each input at the rising edge and let go of it quickly. benches/setup_hold.py measures how early an input must arrive and how long it must stay, at the pins, for every input pin. It drives the control and the decoder through kit buffers with real edges and loads them as the macro does.
+
+## Definitions
+
+Every time is taken where a waveform crosses vdd/2, and an offset runs from the clk pin's rising edge to the input pin's change. A positive offset is a change after the edge. We use the usual STA sense of the two figures, and both can be negative.
+
+| Figure | Meaning |
+|---|---|
+| hold_ns | The latest change after the edge that still disturbed the capture. A pin that holds its old value for longer than this after the edge has that old value taken every time. |
+| setup_ns | Minus the earliest change that did not give the new value. A pin that has its new value this long before the edge has the new value taken every time. |
+| clk_to_dout_ns | The clk pin's edge to dout crossing vdd/2 in a clean read. This is the delay that a Liberty file would carry. |
+
+For example, at tt the data registers took the new value for every change up to 0.18 ns after the edge and the old value for every change from 0.23 ns on, so the data pins have a setup_ns of -0.23 ns and a hold_ns of 0.18 ns. The true edge lies somewhere in the 50 ps between. Each figure is the worst over the pins of its group, and setup_ns and hold_ns are the worst over the groups.
+
+## How the bench works
+
+The netlist holds the control and the decoder with every row line loaded by its wire, real cells on rows 0, 5, 10 and 15, precharge and a write driver on every column, the replica column, and sense latches with their dout loads on columns 0 and 1. Every input is a PWL source into sky130_fd_sc_hd__buf_1 and the clock comes through sky130_fd_sc_hd__clkbuf_4, as in the macro decks. Pins that are not under test change 7 ns before the edge.
+
+A trial is one rising edge at which a group of pins changes from an old to a new value, each pin at its own offset. The groups are:
+
+| Group | Pins | Access | How the value taken is read |
+|---|---|---|---|
+| data | d15..d0 | write of row 0, every bit changing | each cell's q after the write |
+| address_write | a3..a0 | write, from word 5 to word 10 or back | which wordlines rose |
+| address_read | a3..a0 | read, from word 5 to word 10 or back | which wordlines rose, and dout must be the row's data |
+| we_up, we_down | we | a read turning into a write of row 15, and back | the access done |
+| ce_up, ce_down | ce | idle turning into a write of row 15, and a read turning idle | the access done |
+
+A wordline above a quarter of vdd counts as touched. An address bit on which the touched rows disagree took neither value. For ce and we the cycle must do exactly the old access or exactly the new one, and do it right: a write leaves its data in the row, a read gives the row's data on dout and leaves the cells alone, and an idle cycle touches nothing. Anything else (both, neither, a short wordline or wrong data) counts as disturbed. A trial that gives no value per pin (no row touched, say) is charged to the pins that changed between the latest clean new-value capture and the earliest clean old-value capture of the group, because a change outside that window would have been taken like its neighbours.
+
+The bench runs in rounds, each one ngspice run with an idle cycle before and after its trials. The first round surveys each group from -2.5 ns to 2.5 ns, with every pin at both ends. Later rounds place new offsets inside the two brackets that remain, the one around the setup edge and the one around the hold edge, and give pins that have not yet shown both values an offset on either side. Sixteen data pins fill a bracket in one trial, and a single pin halves its bracket each round. The bench stops when both edges of every group are resolved to 50 ps, measured on the pins' actual crossings. It fails, and reports no figure, if a group's old or new value is not seen within 3 ns of the edge, if a pin has not shown both values, or if seven rounds do not resolve every edge. Every sample is written to samples.csv in the run folder.
+
+## Results
+
+Runs on 2026-12-26 with `signoff sim -j 1 --out build/runs/NAME signoff/dev/setup_hold.toml setup_hold --corner C` on the control of commit 72d7cb7. The control, the decoder and the cells are schematics, and the kit's standard cells are simulated from their extracted layout.
+
+| Group | setup_ns at tt | hold_ns at tt | setup_ns at ss | hold_ns at ss |
+|---|---|---|---|---|
+| data | -0.229 | 0.179 | -0.449 | 0.417 |
+| address_write | 0.088 | 0.076 | 0.301 | -0.093 |
+| address_read | 0.089 | 0.075 | 0.296 | -0.095 |
+| we_up | 0.031 | -0.005 | 0.184 | -0.142 |
+| we_down | 0.072 | -0.072 | 0.307 | -0.351 |
+| ce_up | 0.030 | -0.057 | 0.136 | -0.178 |
+| ce_down | -0.060 | 0.014 | 0.029 | -0.029 |
+| every pin | 0.089 | 0.179 | 0.307 | 0.417 |
+
+clk_to_dout_ns was 3.58 ns at tt and 6.67 ns at ss. Both runs used 50% duty and two ngspice runs at once. The tt run took 6 rounds and 61 trials (8 min 10 s, 15 CPU-minutes), and the ss run 6 rounds and 60 trials (9 min 19 s, 17 CPU-minutes). That is well over the three minutes aimed for. Nearly all of it is transient, about 10 s for each 20 ns trial at ss (some 200 timepoints at 50 ms each with the extracted kit cells), while expansion and the operating point take under 20 s per run. The four ce and we groups take about half the trials, because a single pin can only halve its bracket each round. The other corners (ff, sf, fs) and the 40% and 60% duties were not run.
+
+At both corners the data pins set hold_ns. The data registers take d 0.42 to 0.45 ns after the clk pin at ss, and an SoC register launches the next data 0.31 to 0.43 ns after the clk pin in this bench, so the next cycle's data is written. At ss an address change 0.10 to 0.30 ns before the edge gave a read or a write of no row at all, or of two rows. The address is predecoded ahead of the latches, and as one select line falls and the other rises both are low for a moment, so a latch that closes then holds neither.
+
+## Input launch in the macro decks
+
+benches/make_decks.py launches the inputs of cycle N just after edge N-1, as an SoC register would: each PWL source ramps over 0.2 ns from `LAUNCH_NS` (0.3 ns) after the bench clock's edge. The clock comes through sky130_fd_sc_hd__clkbuf_4 and each pin through sky130_fd_sc_hd__buf_1, as in the setup and hold bench, whose first rounds put such a pin's crossing 0.34 to 0.41 ns after the clk pin at tt and 0.31 to 0.44 ns at ss. The clock duty is `DUTY` in measure/pattern.py (0.5 by default), which `clock()` also takes as an argument. tests/test_launch.py checks that every edge still samples its own cycle's levels and that every change starts at a launch time.
+
+With this launch, macro_pattern at tt gave 0 bit errors, a highest unselected wordline of 15.1 mV and a wbl hold of 0.946 ns (`signoff sim -j 1 --out build/runs/mp signoff/sram16x16.toml macro_pattern --corner tt`, 2026-12-26, control of commit 72d7cb7, extracted column pair and kit cells, 5 min 31 s). At ss (1.5 V, -40 C) the same deck gave 48 bit errors (`--out build/runs/mp_ss ... --corner ss`, 5 min 28 s), because the data registers there take d after the launched data has arrived (see the results above). The other corners were not run with this launch.
+
+## Idle power
+
+benches/idle.sp runs the whole macro at 50 MHz with ce low while every address and data pin turns over each cycle, launched as above. It prints idle_uw, the supply power over four whole cycles after one settling cycle. It is run from signoff/dev/setup_hold.toml.
+
+On the control of commit 72d7cb7 it gave 133.5 uW at tt, 1.8 V, 27 C (`signoff sim -j 1 --out build/runs/idle signoff/dev/setup_hold.toml idle --corner tt`, 2026-12-26, extracted column pair and kit cells, 74 s of ngspice and 88 s in all). We aim for under 10 uW, which needs a control that holds its latches and registers still while ce is low. Today the address latches are transparent in every low phase and pass each change to the predecoders, and the sixteen data registers load on every edge. No other corner was run.
