@@ -10,7 +10,7 @@ GENERATED = spice/column.spice spice/column_pair.spice spice/core.spice spice/sr
 	benches/idle.sp
 
 BENCHES = hold_snm write_margin latch_offset column_read macro_pattern standby power vmin \
-	decoder_walk control_timing test_mode weak_read model_access bist_bench bist_reset bist_flow
+	decoder_walk control_timing setup_hold idle test_mode weak_read model_access bist_bench bist_reset bist_flow
 
 .PHONY: all netlists sizing layout plots setup test signoff clean $(BENCHES)
 
@@ -101,3 +101,9 @@ model_timing:
 
 data_step_worst: netlists layout
 	signoff sim -j 2 signoff/dev/data_step_worst.toml data_step_worst --corner tt,ss,ff,sf,fs
+
+# the full search of setup and hold at the five corners, two ngspice runs at once, outside CI (about 80 core-minutes)
+.PHONY: setup_hold_full
+
+setup_hold_full: netlists layout
+	signoff sim -j 2 signoff/dev/setup_hold.toml setup_hold_full --corner tt,ss,ff,sf,fs

@@ -423,12 +423,53 @@ def simulate(trials, place, duty):
     return observe(trials, waves.read_table(place / "waves.txt"))
 
 
-def run(folder, duty, jobs):
+def read_start(path, corner):
+    """Source offsets at which each group's capture last turned over at a corner, or None without a row."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise aperture.ApertureError(f"no start table {path}")
+    rows = [line.split(",") for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if not rows or rows[0] != ["corner", "group", "flip_ns"]:
+        raise aperture.ApertureError(f"{path} does not start with corner,group,flip_ns")
+    found = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 3 or row[1] not in BY_NAME:
+            raise aperture.ApertureError(f"{path}:{number}: unreadable row {','.join(row)}")
+        try:
+            flip = float(row[2])
+        except ValueError:
+            raise aperture.ApertureError(f"{path}:{number}: {row[2]} is not a number") from None
+        if abs(flip) > aperture.SWEEP_NS:
+            raise aperture.ApertureError(f"{path}:{number}: {flip} lies beyond the sweep")
+        if row[0] == corner:
+            found[row[1]] = flip
+    if not found:
+        return None
+    missing = [group.name for group in GROUPS if group.name not in found]
+    if missing:
+        raise aperture.ApertureError(f"{path} lacks {', '.join(missing)} at {corner}")
+    return found
+
+
+def seeded_survey(group, flip):
+    """Two trials with every pin of the group half a resolution step either side of flip.
+
+    Where the capture still turns over there, each group is resolved by these two
+    trials alone, and where it has moved the rounds go on from them as usual.
+    """
+    half = aperture.RESOLUTION_NS / 2
+    return ({pin: round(flip - half, 4) for pin in group.pins}, {pin: round(flip + half, 4) for pin in group.pins})
+
+
+def run(folder, duty, jobs, start=None):
     samples = {group.name: [] for group in GROUPS}
     unknown = {group.name: [] for group in GROUPS}
     delays = []
     dout_times = []
-    planned = [(group.name, offsets) for group in GROUPS for offsets in group.survey]
+    if start is None:
+        planned = [(group.name, offsets) for group in GROUPS for offsets in group.survey]
+    else:
+        planned = [(group.name, offsets) for group in GROUPS for offsets in seeded_survey(group, start[group.name])]
     rounds = 0
     trial_count = 0
     while planned:
@@ -467,6 +508,7 @@ def run(folder, duty, jobs):
     figures["clk_to_dout_ns"] = max(dout_times)
     figures["rounds"] = rounds
     figures["trials"] = trial_count
+    figures["launch_lag_ns"] = sum(delay for _, _, delay in delays) / len(delays)
     return figures
 
 
@@ -474,9 +516,13 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--duty", type=float, default=pattern.DUTY)
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=1, help="ngspice runs at once")
+    parser.add_argument("--start", help="table of source offsets at which each group last turned over")
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    for name, value in run(folder, arguments.duty, arguments.jobs).items():
+    start = None
+    if arguments.start:
+        start = read_start(ROOT / arguments.start, os.environ.get("SIGNOFF_CORNER", ""))
+    for name, value in run(folder, arguments.duty, arguments.jobs, start).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 

@@ -111,3 +111,31 @@ The plan was read against the specification by reviewers who had no part in it, 
      - low
      - The datasheet states what each bench does and what was not simulated.
      - doc/datasheet.md.
+   * - Inputs launched as an SoC launches them, 0.27 to 0.36 ns after the clk pin at ss, met three capture instants: the write register at 0.25 ns, the sixteen data registers at 0.52 ns and the address, read and test latches at 0.55 ns. The data registers took the next cycle's data, so word 5 was written 0x0000 instead of 0x5555, and control_timing printed normal figures because it never checked what was written.
+     - high
+     - Every input is taken at one instant on one clock branch: ce by the clock gate of the input stage, every other pin through an entry gate and a delay cell into latches and registers on the gated clock's buffer. Read and write are decided from the one captured copy of ce and we. Every bench launches its inputs a clock-to-Q after the edge.
+     - setup_hold at every corner (rows hold and setup, the worst over every pin). control_timing checks the cells of each written word (row written_data). macro_pattern, column_read and the other macro decks with the launched inputs.
+   * - The fill step ended at the clock's falling edge, so at 60% duty at ss the write ended 1.48 ns before the next edge and the next read's selects settled 0.10 ns after its edge. About 0.46 ns more was the lock-up behind vmin: the input latches never opened again and every later access went to the word written.
+     - high
+     - The fill step ends an RC time after the write starts, so the write ends a fixed time after its edge at any duty. The capture latches take the next access at every edge, a second bank holds the written row, and a write still running at the next edge only holds that access back until the row is released.
+     - control_timing at 40%, 50% and 60% duty at every corner (rows fill_step, data_step, write_end, wbl_hold, select_lead, single_access). column_read at 40% duty (read_access). `make overrun` at tt and 1.2 V.
+   * - The test_wa screen's limit rides on one 1/0.15 LVT follower at ss, about 5 mV of limit per mV of vwa, so one sigma of its threshold could fail good dies or pass the 50 mV cell. test_mode could not run with mismatch at all.
+     - medium
+     - TESTMODEFIX
+     - `make test_mode_mismatch`, ten samples at ss and at sf (doc/test_mode.md). test_mode at every corner.
+   * - The data step's replica cell has a vga of its own and a lighter wbl than a column's, so it could end the step before the array's slowest write of 0, and nothing on that path saw mismatch.
+     - medium
+     - None needed. The slowest pattern into the full column load, with the written cell's access device and inverter 2's PMOS each 3 sigma against the write, flips DATASTEPMARGIN before its wordline closes.
+     - `make data_step_worst` at every corner (doc/datasheet.md).
+   * - The sense-margin search judged the probe latches' dout about 15 ns after the edge, so a decision later than the 8 ns read limit counted as right.
+     - medium
+     - The probes' dout is judged 8 ns after the clk pin's edge. At ss the figures did not move, because every decision had settled by then.
+     - column_read (sense0_mv, sense1_mv, rows sense_margin_0 and sense_margin_1).
+   * - The model powered up with every word 0 and checked no setup or hold.
+     - low
+     - The model powers up with every word unknown and checks setup and hold on every input pin with the figures of its corner (model/setup_hold.csv), writing or reading X on a violation.
+     - `make model_timing` at every corner, and bist_bench, whose engine now fails a read of unknown bits.
+   * - With ce low, the input latches followed a busy address bus and the clock still clocked sixteen data registers: 133.5 uW at tt.
+     - medium
+     - The clock gate stops the capture clock while ce is low, and the entry gates hold every input at 0.
+     - idle at tt (row idle_power).

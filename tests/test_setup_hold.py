@@ -41,7 +41,9 @@ def search(pins, capture, survey, per_bracket, skew=None, rounds=8):
         if not wanted:
             return aperture.aperture(samples, pins)
         found = aperture.bounds(samples)
-        spare = [found.new_before - aperture.COVER_NS, found.old_after + aperture.COVER_NS]
+        spare = [-aperture.SWEEP_NS, aperture.SWEEP_NS]
+        if found.new_before is not None and found.old_after is not None:
+            spare = [found.new_before - aperture.COVER_NS, found.old_after + aperture.COVER_NS]
         for trial in aperture.pack(wanted, pins, spare):
             for pin, offset in trial.items():
                 moved = offset + skew.get(pin, 0.0)
@@ -244,3 +246,59 @@ def test_unreadable_trials_count_only_inside_the_unsettled_window():
 def test_pwl_keeps_picoseconds_late_in_a_run():
     text = launch.pwl([(0.0, 0), (1030.45, 0), (1030.65, 1)])
     assert "1030.4500n {0*vdd} 1030.6500n {1*vdd}" in text
+
+
+def start_table(tmp_path, rows):
+    path = tmp_path / "start.csv"
+    path.write_text("# last searches\ncorner,group,flip_ns\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def test_start_table_gives_each_group_of_its_corner(tmp_path):
+    bench = load_bench()
+    rows = [f"ss,{group.name},{0.1 * index:.1f}" for index, group in enumerate(bench.GROUPS)]
+    rows += [f"ff,{group.name},-0.2" for group in bench.GROUPS]
+    path = start_table(tmp_path, rows)
+    found = bench.read_start(path, "ss")
+    assert found[bench.GROUPS[3].name] == pytest.approx(0.3)
+    assert set(found.values()) != {-0.2}
+    assert bench.read_start(path, "ff")[bench.GROUPS[0].name] == pytest.approx(-0.2)
+    assert bench.read_start(path, "tt") is None
+
+
+@pytest.mark.parametrize("row", ["ss,data", "ss,nogroup,0.1", "ss,data,x", "ss,data,4.0"])
+def test_garbled_start_table_fails(tmp_path, row):
+    bench = load_bench()
+    rows = [f"ss,{group.name},0.1" for group in bench.GROUPS if group.name != "data"] + [row]
+    with pytest.raises(aperture.ApertureError):
+        bench.read_start(start_table(tmp_path, rows), "ss")
+
+
+def test_start_table_without_a_group_or_a_file_fails(tmp_path):
+    bench = load_bench()
+    rows = [f"ss,{group.name},0.1" for group in bench.GROUPS[1:]]
+    with pytest.raises(aperture.ApertureError, match=bench.GROUPS[0].name):
+        bench.read_start(start_table(tmp_path, rows), "ss")
+    with pytest.raises(aperture.ApertureError):
+        bench.read_start(tmp_path / "none.csv", "ss")
+
+
+def test_seeded_survey_straddles_the_flip_and_settles_at_once():
+    bench = load_bench()
+    first, second = bench.seeded_survey(bench.BY_NAME["data"], 0.30)
+    assert list(first.values()) == pytest.approx([0.275] * 16)
+    assert list(second.values()) == pytest.approx([0.325] * 16)
+    capture = sampler(0.29, 0.31)
+    samples = [aperture.Sample(pin, offset, capture(offset)) for trial in (first, second) for pin, offset in trial.items()]
+    assert aperture.requests(samples, DATA, 8) == []
+    result = aperture.aperture(samples, DATA)
+    assert result.hold_ns == pytest.approx(0.275)
+    assert result.setup_ns == pytest.approx(-0.325)
+
+
+def test_seeded_survey_off_the_flip_still_converges():
+    bench = load_bench()
+    survey = bench.seeded_survey(bench.BY_NAME["we_up"], -0.4)
+    result = search(["we"], sampler(0.12, 0.14), list(survey), 1, rounds=12)
+    assert result.hold_ns == pytest.approx(0.12, abs=0.05)
+    assert result.setup_ns == pytest.approx(-0.14, abs=0.05)

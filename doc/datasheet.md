@@ -18,43 +18,36 @@ The array uses an asymmetric single-ended 8T cell. A cross-coupled pair is writt
 | test_wa | input | Write-assist step of the test mode. 0 in normal use. |
 | vdd, vss | supply | 1.5 V to 1.95 V. |
 
-The contents of the cells and of dout are undefined at power-up. The model starts with every word at 0 and dout at 1 in every bit.
+The contents of the cells and of dout are undefined at power-up. The model starts with every word unknown (X) and dout at 1 in every bit, and it checks setup and hold on every input pin (doc/model.md).
 
 ## Timing
 
-Every input is sampled at the rising edge of clk. The address, ce, we and the test pins pass through latches that are open while clk is low, so the address is decoded in the low phase, and the latches close at the rising edge. The write's own register and the data registers are edge-triggered. A read uses the high phase. The clock raises the read wordline through one gate, the replica column fires the sense latches, and dout changes once they have decided and holds until the next read. The read bitlines are precharged in the low phase. A write takes two steps after the edge, a fill step that writes 1 into every cell of the word and a data step that writes the 0 bits. The fill step ends at the falling edge of clk, and the data step ends once a replica cell in the control has been written 0. A write may run into the low phase, and it keeps the input latches closed until it is over, at least 2 ns before the next edge at 50 MHz.
+Every input is taken at the rising edge of clk, at one instant. ce goes to the clock gate of the input stage (a kit dlclkp), so the capture clock behind it rises only in an access cycle. Each other input passes an entry gate that holds it at 0 while ce is low and a delay cell that matches the capture clock's own delay, which keeps the hold at the pins short. The address is then predecoded in the low phase and taken by latches that close on the capture clock, with we and the test pins beside them, while the data registers are clocked on the same net. Read and write are decided from the one captured copy of ce and we.
+
+A read uses the high phase. The gated clock raises the read wordline through one gate, the replica column fires the sense latches, and dout changes once they have decided and holds until the next read. The read bitlines are precharged in the low phase, so the read must be over before the clock falls. The column read bench runs at 40% duty, the shortest high phase allowed.
+
+A write takes two steps after the edge, a fill step that writes 1 into every cell of the word and a data step that writes the 0 bits. The fill step ends an RC time after the write starts (a poly resistor into an NMOS gate, 6.2 ns at ff and 9.6 ns at ss), and the data step ends once a replica cell in the control has been written 0. Neither step depends on the clock's falling edge, so a write ends a fixed time after its rising edge whatever the duty. A write runs on into the low phase, while the capture latches already take the next access, and a second bank of latches keeps the written row's selects until the write is over. A write that is still running at the next edge (at a supply below the rated range, say) delays that access but never loses it: the next access is taken at its edge, the write register's clock is held back until the old row is released, and a read waits for the same.
 
 ```
             edge k                         edge k+1
 clk     ____/''''''''''''''''\_____________/''''''''
-a, ce,  ==X=====valid=====X====next=====X===========   latches open while clk is low
+a, ce,  ===X=====valid for edge k+1========X========   launched a clock-to-Q after edge k
 we, d
 read:
 rwl     _______/''''''\_____________________________
 dout    ==============X=========new word============   valid at most 8 ns after edge k
 write:
 wwl     _______/'''''''''''''''''''''''\____________
-fill    _______/'''''''''''''''''''\________________   fill step to the falling edge, then data step
+fill    _______/'''''''''''''''\____________________   fill step timed from the write's start, then data step
 ```
 
-| Figure | Limit | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| Read access, clock to dout at 1.5 V (ns) | at most 8 | 4.93 | 6.10 | 4.16 | 5.14 | 5.11 |
-| clk to rwl, at 1.5 V (ns) | | 1.02 | 1.39 | 0.85 | 1.21 | 1.03 |
-| rwl to tbl at half supply, at 1.5 V (ns) | | 2.12 | 2.05 | 2.11 | 1.60 | 2.65 |
-| tbl to sae, at 1.5 V (ns) | | 0.83 | 1.39 | 0.44 | 1.21 | 0.46 |
-| sae to dout, at 1.5 V (ns) | | 0.96 | 1.26 | 0.77 | 1.12 | 0.96 |
-| Fill step, wwl rise to fill fall (ns) | at least 6 | 9.61 | 9.14 | 9.70 | 9.23 | 9.69 |
-| Data step, fill fall to wwl fall (ns) | at least 1.2 | 1.66 | 3.51 | 1.25 | 3.35 | 1.43 |
-| wbl_en fall after wwl fall (ns) | at least 0.2 | 0.73 | 1.68 | 0.54 | 1.61 | 0.62 |
-| End of write to the next edge at 50 MHz (ns) | at least 2 | 7.10 | 3.69 | 7.82 | 4.09 | 7.47 |
-| Selects of the next read settled before its edge, after a write (ns) | | 4.30 | 2.11 | 4.46 | 2.56 | 4.38 |
+TIMINGTABLE
 
-The read figures come from column_read on the extracted column pair at 1.5 V in every corner, each stage from the previous one's 50% point (stage_rwl_ns, stage_tbl_ns, stage_sae_ns and stage_dout_ns, for the read of 0, which is the slower one at every corner). The write figures come from control_timing at each corner's own supply (ss and sf at 1.5 V and -40 C, ff and fs at 1.95 V and 85 C, tt at 1.8 V and 27 C). All are from the sign-off at 36cc9b4 (README). After that sign-off one more buffer went into the data step's margin delay (doc/crossings.md). control_timing then gives a data step of 1.31 ns at ff and 3.71 ns at ss, and the write over 3.48 ns before the next edge at ss. The last row is control_timing's select_lead_ns: a write keeps the input latches closed until wbl_en falls, so the selects of a read that follows a write settle only then, and the write_end row keeps that at least 2 ns before the edge.
+The read figures come from column_read on the extracted column pair at 1.5 V in every corner, each stage from the previous one's 50% point (stage_rwl_ns, stage_tbl_ns, stage_sae_ns and stage_dout_ns, for the read of 0, which is the slower one at every corner). The write figures come from control_timing at each corner's own supply (ss and sf at 1.5 V and -40 C, ff and fs at 1.95 V and 85 C, tt at 1.8 V and 27 C), as the worst of a write at 40%, at 50% and at 60% duty, each followed by a read of another row.
 
-The read at ss took 8.32 ns before the control was redesigned, once the kit's cells were simulated from their layout (`signoff sim signoff/column_pair.toml column_read --corner ss` with the pair listed alone, 2026-12-25): 3.41 ns from clk to rwl, 2.23 ns from rwl to tbl, 1.39 ns from tbl to sae and 1.28 ns from sae to dout. The read wordline then waited for the decode-done register and copies of the predecode gate and the row driver. The address is now decoded in the low phase, the clock gates the read wordline, and the row driver's rwl pull-up is twice as wide, which brought clk to rwl to 1.39 ns. The other stages hardly moved.
+Every bench launches the inputs as an SoC's registers do, a clock-to-Q after the rising edge that ends the cycle before: the sources step 0.25 to 0.3 ns after the bench clock's edge, through the pin's kit buffer, so the pins cross mid-supply about 0.3 to 0.45 ns after the clk pin.
 
-The benches drive every input through a kit buffer with 0.2 ns edges. The macro decks, column_read, weak_read and test_mode change the inputs half a period before each rising edge, 10 ns at 50 MHz, so each input is set up 10 ns before its edge and held 10 ns after it. control_timing, decoder_walk and model_access's control run change them 5 ns before the edge, a setup of 5 ns and a hold of 15 ns. Shorter setup and hold times were not simulated. The input latches close one clkbuf_8 and one or2_4 after the edge at the clk pin, and the address settles through one kit gate and the latch before the edge. The engine's flow holds the macro's inputs 1 ns past the edge and sets them up 1 ns before it, which was not checked against the latches.
+SETUPHOLD
 
 ## Operating range
 
@@ -62,7 +55,7 @@ The benches drive every input through a kit buffer with 0.2 ns edges. The macro 
 |---|---|
 | Supply | 1.5 V to 1.95 V |
 | Temperature | -40 C to 85 C |
-| Clock | up to 50 MHz, 50% duty in the benches |
+| Clock | up to 50 MHz, 40% to 60% duty |
 | Clock in the test mode | 25 MHz to 50 MHz, 40% to 60% duty |
 | Process corners simulated | tt, ss, ff, sf, fs, with 30 mismatch samples where matching matters |
 
@@ -100,7 +93,7 @@ rtl/march_bist.sv runs March C- over all sixteen words, {up w0; up r0 w1; up r1 
 | fail_addr, fail_element | output | The word and March element of the first miscompare. |
 | fail_bits | output | Every bit that miscompared in the run. |
 
-The test pins of the macro are driven by the tester, not by the engine, so a tester runs the engine once in each test-mode setting. The engine's 45 registers run on a latch-based clock gate (rtl/clock_gate.sv, the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis), which passes clock edges only while a run is busy and in the cycle that start changes. Idle, it takes 1.3 uW at tt and 50 MHz, against 148 uW before the gate. flow/bist.sh takes the engine through the kit's OpenROAD flow on sky130hd onto a die of 77 by 77 um with 3,591 um2 of cells, and times it at the slow (ss, -40 C, 1.44 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. Its input and output delays assume the macro's 8 ns access and a 1 ns setup and hold at the macro's input registers.
+The test pins of the macro are driven by the tester, not by the engine, so a tester runs the engine once in each test-mode setting. The engine's 45 registers run on a latch-based clock gate (rtl/clock_gate.sv, the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis), which passes clock edges only while a run is busy and in the cycle that start changes. Idle, it takes 1.3 uW at tt and 50 MHz, against 148 uW before the gate. flow/bist.sh takes the engine through the kit's OpenROAD flow on sky130hd onto a die of 77 by 77 um with 3,591 um2 of cells, and times it at the slow (ss, -40 C, 1.44 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. Its input and output delays assume the macro's 8 ns access, and its 3 ns setup and 0.1 ns hold at the clk pin.
 
 ## Results
 
@@ -253,8 +246,6 @@ The offset is met at four corners and missed at sf, where the regeneration nodes
 
 ## What was not simulated
 
-- Setup and hold times of the macro's inputs shorter than the benches'. The decks of the macro, column_read, weak_read and test_mode change every input half a period before the rising edge (10 ns at 50 MHz), and control_timing, decoder_walk and model_access's control run change them 5 ns before it, so the shortest setup simulated is 5 ns and the shortest hold 10 ns. The input latches close one clkbuf_8 and one or2_4 after the edge at the pin, and the address must settle through one kit gate and the latch before it.
-- Normal writes at a clock duty other than 50%. The fill step ends at the falling edge, so a high phase shorter than about 7 ns at ss would cut it under the 6 ns that the write margin is taken with.
 - The write path in the real-number model. A write takes no time there, and the shmoo judges reads only.
 - Noise. ngspice's devices are silent in transient, and no noise estimate was made for the latch, whose decision is limited by its offset (8.0 mV sigma at worst).
 - The model's read of a leaky 1 cell. The model starts its current at once, while the circuit needs about a nanosecond to empty the node between the read devices, so the model fails leaky 1 cells under code 01 from 0.075 of I0, far below the circuit (doc/model.md).

@@ -76,6 +76,12 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **test_wa wrote its weak cell at ss.** With the test-mode fill step timed by seven clkdlybuf4s50 cells, the fill lasted 10.36 ns at ss and the data step after it 3.5 ns, during which wbl stays high for a 1 and the assist stays partly on. The 50 mV cell had 13.9 ns and flipped just as its wordline fell, so test_mode missed one case at ss (`signoff sim signoff/sram16x16.toml test_mode --corner ss`, 2026-12-25). The old control gave 9.30 ns of fill and 3.11 ns of data step. Six cells passed once, but with an and2 added at the chain's input, so that the chain idles in normal use, the fill was 9.30 ns and the 50 mV cell was still at 534 mV just before the next edge, which the bench counts as wrong. A 25 MHz run showed it settling to 0 later in the cycle. With five cells the fill is 7.93 ns at ss, the weak cell is at 0 and the slow good cell writes at every corner (`signoff sim signoff/sram16x16.toml test_mode --corner CORNER`, 2026-12-25).
 
+**Data taken from the next cycle.** With the inputs launched as an SoC launches them, the earlier control's data registers, two clock buffers behind the pin, took d 0.42 to 0.45 ns after the clk pin at ss, while the pins changed 0.31 to 0.44 ns after it. setup_hold gave a data hold of 0.417 ns at ss and 0.179 ns at tt against the 0.1 ns row, and macro_pattern at ss gave 48 bit errors (`signoff sim -j 1 signoff/dev/setup_hold.toml setup_hold --corner ss` and `signoff sim -j 1 signoff/sram16x16.toml macro_pattern --corner ss`, on commit 72d7cb7 with the launched inputs, 2026-12-26). The address latches and the write register closed at two other instants. The control now takes every input at one edge of one clock branch.
+
+**An address change just before the edge selected no row, or two.** On the earlier control, a change 0.10 to 0.30 ns before the edge at ss read or wrote no row or two rows, and with a2 at -0.18 ns no wordline rose at all, because the predecoded selects pass through a moment where both are low, and a latch that closes then holds neither. setup_hold gave an address setup of 0.30 ns (same run). The address is still predecoded ahead of its latches, so such a change is a setup violation, and the setup row bounds how early the address must settle. setup_hold charges a row-less access to the address bits that changed near the edge.
+
+**Idle power of 133.5 uW with ce low.** On the earlier control, the address latches were open in every low phase and passed each pin change to the predecoders, and the sixteen data registers were clocked at every edge (`signoff sim -j 1 signoff/dev/setup_hold.toml idle --corner tt`, commit 72d7cb7, 2026-12-26). The capture clock is now gated by ce and every input passes an entry gate held at 0 while ce is low: 1.40 uW in the same run on the new control.
+
 **Fill timer on a MIM capacitor.** The fill step now ends an RC time after the write starts, so that it no longer follows the falling edge. The first timer was a 100 um poly resistor (res_high_po, 0.35 um wide) into a 7 by 7 um MIM, sensed by a buf_1. At ss it gave a 13.15 ns fill step, and the write ran 1.5 ns past the next edge (`signoff sim -j 1 signoff/sram16x16.toml control_timing --corner ss`, 2026-12-26). A scratch deck of the timer alone, kit buffer in and out, gave 12.3 ns at ss and 5.6 ns at ff with the MIM, a spread of 2.2 to 1, because the resistor and the MIM both sit at their high corner at ss and their low one at ff, and the buffer's trip on a slow ramp adds the logic's own spread. The same resistor into an NMOS gate (10/4 um) gave 17.7 and 13.4 ns, a spread of 1.3 to 1: the gate's capacitance is lower at ss, where the resistor is higher. The timer now uses a 4.2/4 um NMOS gate, which gives a 9.6 ns fill step at ss and 6.2 ns at ff.
 
 **Read slowed by the capture clock.** With the read gates and all thirty capture clocks on the clock gate's output, ren rose 1.40 ns after the clk pin at ss, against 0.45 ns from the earlier clkbuf_8, and dfxtp took 1.3 ns from that slow edge. The read gates now sit alone on the clock gate's output, and a clkbuf_8 behind it drives the capture clocks (cap_buf). rwl then rises 1.46 ns after the clk pin at ss, against 1.39 ns before the redesign, and column_read gives 6.23 ns at ss (`signoff sim -j 1 signoff/sram16x16.toml column_read --corner ss`, 2026-12-26).
@@ -126,7 +132,19 @@ A later run of the same decks (commit 33774cb) took 143 core-minutes, so runs of
 
 **model_access under a slow sae.** With the planted sae driver fault (tests/faults/sae_driver_small.patch) at ss, model_access stopped with "the sweep 0.45 to 1.7 does not cover 0.380186 to 1.0547". rbl falls further before a late sae, and the DC sweep of the read currents started at 0.3 vdd. The sweep now starts at 0.05 V. At ss without the fault the figures did not move (model_ns 7.220 ns, error_pct 1.93), and under the fault the model reads in 9.56 ns against 13.09 ns on transistors (`signoff sim signoff/sram16x16.toml model_access --corner ss`, in a patched copy, 2026-12-25). The model's latch block is fired by a sharp sae, so it misses the extra latch delay of a slow sae edge, and model_agreement fails too (27%).
 
+**Engine pins inside the model's hold.** With the model's hold check at 0.1 ns, bist_bench gave 28 of 32 wrong verdicts, because the engine's registers in RTL change mem_* at the very edge that the model samples. bist_bench now delays the engine's pins by 1 ns on their way to the model, the hold that flow/bist.sdc asked of the routed engine, and gives 0 wrong of 32 (`signoff sim -j 1 signoff/sram16x16.toml bist_bench bist_reset --corner tt`, 2026-12-26).
+
+**The engine passed unknown reads.** With every word of the model unknown at power-up, a read of X compared as a match, because `mismatch != 0` is not true for X. The engine now compares with `!==`, which synthesis treats as `!=`, and bist_bench counts compares of an unknown dout as well.
+
+**Model benches that relied on words at 0.** The weak-write case in tests/cases/model_cells.sv and words 0 to 7 of model/test_mode_bench.sv read words they had never written. They now write them first. model/shmoo_bench.sv changed its inputs at the edge itself, which gave 1,663 setup warnings, and now launches them 0.5 ns after it, with the same pass and fail at the default parameters.
+
+**A cell holding 1 dips as wwl rises.** Before the fill drives wbl, a 1 cell of the written word falls to 0.31 V at tt, and the fill restores it. The first data_step_worst bench took that dip for the write of 0 and gave a false 11.3 ns margin. It now searches q from the fall of fill.
+
 ## Benches and tools
+
+**Rowless accesses charged to every address pin.** The first setup_hold bench marked all four address pins disturbed when an access touched no row, which put the address figures near 0.8 ns at tt. Such a trial is now charged only to the pins that changed between the latest clean new-value capture and the earliest clean old-value capture of the group.
+
+**PWL times on a 0.1 ns grid.** setup_hold wrote its source times with four significant figures, so changes late in a run fell on a 0.1 ns grid. They are written in fixed point now, and a unit test checks it.
 
 **Kit cells missing in command benches.** A command bench's netlist holds only the cells named in its `cell` list, so kit cells used inside control failed with "unknown subckt". Every kit cell that a command bench needs is listed.
 
