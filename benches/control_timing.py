@@ -13,7 +13,6 @@ from measure import access, spice, waves, written  # noqa: E402
 # Each write is followed by a read of the other row, so the selects of both
 # predecoders move between them, and a later read of the written row.
 SCHEDULE = [
-    access.Access("idle"),
     access.Access("write", 5, 0x5555),
     access.Access("read", 10),
     access.Access("write", 10, 0x3C3C),
@@ -22,8 +21,8 @@ SCHEDULE = [
     access.Access("read", 10),
 ]
 # the duty of each cycle, and the write cycles judged at each duty
-DUTY = [0.5, 0.4, 0.4, 0.5, 0.5, 0.6, 0.6]
-WRITES = {40: 1, 50: 3, 60: 5}
+DUTY = [0.4, 0.4, 0.5, 0.5, 0.6, 0.6]
+WRITES = {40: 0, 50: 2, 60: 4}
 LOADED_ROWS = (5, 10)
 # the last read's clock falls 12 ns after its edge
 STOP_NS = access.edge_ns(len(SCHEDULE) - 1) + 12.5

@@ -393,6 +393,11 @@ def plan(samples, delays):
     if not planned:
         return []
 
+    return sources(planned, delays)
+
+
+def sources(planned, delays):
+    """Source offsets of planned trials whose offsets are targets at the pins."""
     # direction of each change follows from the levels, so lay the trials out first
     trials = make_trials(planned)
     result = []
@@ -423,42 +428,61 @@ def simulate(trials, place, duty):
     return observe(trials, waves.read_table(place / "waves.txt"))
 
 
+LAGS = {"lag_rising": 1, "lag_falling": 0}
+EDGES = ("setup", "hold")
+
+
 def read_start(path, corner):
-    """Source offsets at which each group's capture last turned over at a corner, or None without a row."""
+    """The edges of each group's capture at a corner as the last full search found them, at the
+    pins, and how far a pin's crossing lay from its source's step in each direction; None where
+    the corner has no rows.
+
+    Returns (edges by group, each as minus the setup and the hold, and delays as the bench records them).
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise aperture.ApertureError(f"no start table {path}")
     rows = [line.split(",") for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not rows or rows[0] != ["corner", "group", "flip_ns"]:
-        raise aperture.ApertureError(f"{path} does not start with corner,group,flip_ns")
+    if not rows or rows[0] != ["corner", "name", "value_ns"]:
+        raise aperture.ApertureError(f"{path} does not start with corner,name,value_ns")
+    names = [f"{kind}_{group.name}" for group in GROUPS for kind in EDGES] + list(LAGS)
     found = {}
     for number, row in enumerate(rows[1:], start=2):
-        if len(row) != 3 or row[1] not in BY_NAME:
+        if len(row) != 3 or row[1] not in names:
             raise aperture.ApertureError(f"{path}:{number}: unreadable row {','.join(row)}")
         try:
-            flip = float(row[2])
+            value = float(row[2])
         except ValueError:
             raise aperture.ApertureError(f"{path}:{number}: {row[2]} is not a number") from None
-        if abs(flip) > aperture.SWEEP_NS:
-            raise aperture.ApertureError(f"{path}:{number}: {flip} lies beyond the sweep")
+        if abs(value) > aperture.SWEEP_NS:
+            raise aperture.ApertureError(f"{path}:{number}: {value} lies beyond the sweep")
         if row[0] == corner:
-            found[row[1]] = flip
+            found[row[1]] = value
     if not found:
         return None
-    missing = [group.name for group in GROUPS if group.name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise aperture.ApertureError(f"{path} lacks {', '.join(missing)} at {corner}")
-    return found
+    pins = [pin for group in GROUPS for pin in group.pins]
+    delays = [(pin, rising, found[name]) for name, rising in LAGS.items() for pin in dict.fromkeys(pins)]
+    edges = {group.name: (-found[f"setup_{group.name}"], found[f"hold_{group.name}"]) for group in GROUPS}
+    return edges, delays
 
 
-def seeded_survey(group, flip):
-    """Two trials with every pin of the group half a resolution step either side of flip.
+def seeded_survey(group, edges):
+    """Trials with every pin of the group half a resolution step either side of each edge, at the pins.
 
-    Where the capture still turns over there, each group is resolved by these two
-    trials alone, and where it has moved the rounds go on from them as usual.
+    edges holds where the new value was last lost and where the old one was last
+    disturbed (minus the setup and the hold). One that lies within a step of the
+    other is taken as one edge. Where the capture still turns over there, these
+    trials resolve the group alone, and where it has moved the rounds go on from them.
     """
     half = aperture.RESOLUTION_NS / 2
-    return ({pin: round(flip - half, 4) for pin in group.pins}, {pin: round(flip + half, 4) for pin in group.pins})
+    setup_edge, hold_edge = edges
+    centres = [(setup_edge + hold_edge) / 2]
+    if hold_edge - setup_edge > aperture.RESOLUTION_NS:
+        centres = [setup_edge, hold_edge]
+    return tuple({pin: round(centre + side * half, 4) for pin in group.pins} for centre in centres for side in (-1, 1))
 
 
 def run(folder, duty, jobs, start=None):
@@ -469,7 +493,9 @@ def run(folder, duty, jobs, start=None):
     if start is None:
         planned = [(group.name, offsets) for group in GROUPS for offsets in group.survey]
     else:
-        planned = [(group.name, offsets) for group in GROUPS for offsets in seeded_survey(group, start[group.name])]
+        edges, lags = start
+        targets = [(group.name, offsets) for group in GROUPS for offsets in seeded_survey(group, edges[group.name])]
+        planned = sources(targets, lags)
     rounds = 0
     trial_count = 0
     while planned:
@@ -508,7 +534,97 @@ def run(folder, duty, jobs, start=None):
     figures["clk_to_dout_ns"] = max(dout_times)
     figures["rounds"] = rounds
     figures["trials"] = trial_count
-    figures["launch_lag_ns"] = sum(delay for _, _, delay in delays) / len(delays)
+    for name, rising in LAGS.items():
+        own = [delay for _, direction, delay in delays if direction == rising]
+        figures[f"{name}_ns"] = sum(own) / len(own)
+    return figures
+
+
+# Check mode: the bounds of the last full search, confirmed
+#
+# Every pin of a group changes two search steps past the group's recorded
+# edges: before its setup edge ("early"), where the new value must be taken,
+# or after its hold edge ("late"), where the old one must. Groups of several
+# pins put half of them on each side in one trial, and the single-pin groups
+# take one trial on each side.
+MARGIN_NS = 2 * aperture.RESOLUTION_NS
+
+
+def check_targets(edges):
+    """(group, {pin: offset at the pin}) of every check trial, and the outcome each pin must give."""
+    planned = []
+    wanted = []
+    for group in GROUPS:
+        setup_edge, hold_edge = edges[group.name]
+        early, late = setup_edge - MARGIN_NS, hold_edge + MARGIN_NS
+        if len(group.pins) > 1:
+            trials = [{pin: early if index % 2 == 0 else late for index, pin in enumerate(group.pins)}]
+        else:
+            trials = [{group.pins[0]: early}, {group.pins[0]: late}]
+        for trial in trials:
+            planned.append((group.name, trial))
+            wanted.append({pin: aperture.NEW if offset == early else aperture.OLD for pin, offset in trial.items()})
+    return planned, wanted
+
+
+def check_bounds(edges):
+    """Setup and hold of each group two steps past its recorded edges, and the worst of each."""
+    figures = {}
+    for group in GROUPS:
+        setup_edge, hold_edge = edges[group.name]
+        figures[f"setup_{group.name}_ns"] = -setup_edge + MARGIN_NS
+        figures[f"hold_{group.name}_ns"] = hold_edge + MARGIN_NS
+    figures["setup_ns"] = max(value for name, value in figures.items() if name.startswith("setup_"))
+    figures["hold_ns"] = max(value for name, value in figures.items() if name.startswith("hold_"))
+    return figures
+
+
+def misses(trials, wanted, samples, unknown):
+    """Pins of the check trials that did not give the outcome their side of the edge demands.
+
+    samples and unknown are as observe() returns them, in the order of the trials.
+    """
+    found = {name: list(values) for name, values in samples.items()}
+    lost = {name: list(values) for name, values in unknown.items()}
+    missed = []
+    for trial, outcomes in zip(trials, wanted):
+        for pin, outcome in outcomes.items():
+            if pin not in trial.new:
+                continue
+            own = [sample for sample in found[trial.group] if sample.pin == pin]
+            if own:
+                sample = own[0]
+                found[trial.group].remove(sample)
+                if sample.outcome != outcome:
+                    missed.append(f"{trial.group} {pin} {sample.outcome} at {sample.offset_ns:+.3f} ns")
+                continue
+            gone = [entry for entry in lost[trial.group] if entry[0] == pin]
+            if not gone:
+                raise aperture.ApertureError(f"no outcome for {pin} in a {trial.group} check")
+            lost[trial.group].remove(gone[0])
+            missed.append(f"{trial.group} {pin} gave no value at {gone[0][1]:+.3f} ns")
+    return missed
+
+
+def confirm(folder, duty, start):
+    """Bounds on setup and hold from the checks at the recorded edges; fails where a check fails."""
+    edges, delays = start
+    targets, wanted = check_targets(edges)
+    trials = make_trials(sources(targets, delays))
+    title = "setup and hold checked at the recorded edges"
+    spice.run(spice.deck(title, netlist(trials, duty)), folder, "setup_hold")
+    samples, unknown, dout_times, _ = observe(trials, waves.read_table(folder / "waves.txt"))
+    missed = misses(trials, wanted, samples, unknown)
+    if missed:
+        raise aperture.ApertureError(
+            f"the capture no longer turns over where the last full search found it ({'; '.join(missed)}): "
+            "run make setup_hold_full and type out benches/setup_hold_start.csv again"
+        )
+    figures = check_bounds(edges)
+    if not dout_times:
+        raise aperture.ApertureError("no checked read turned dout over")
+    figures["clk_to_dout_ns"] = max(dout_times)
+    figures["checks"] = len(trials)
     return figures
 
 
@@ -516,13 +632,20 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--duty", type=float, default=pattern.DUTY)
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=1, help="ngspice runs at once")
-    parser.add_argument("--start", help="table of source offsets at which each group last turned over")
+    parser.add_argument("--start", help="table of the edges that the last full search found, to start from")
+    parser.add_argument("--check", help="the same table, to confirm its edges at the corner instead of searching")
     arguments = parser.parse_args()
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    start = None
-    if arguments.start:
-        start = read_start(ROOT / arguments.start, os.environ.get("SIGNOFF_CORNER", ""))
-    for name, value in run(folder, arguments.duty, arguments.jobs, start).items():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if arguments.check:
+        start = read_start(ROOT / arguments.check, corner)
+        if start is None:
+            raise aperture.ApertureError(f"{arguments.check} has no edges at corner {corner!r}")
+        figures = confirm(folder, arguments.duty, start)
+    else:
+        start = read_start(ROOT / arguments.start, corner) if arguments.start else None
+        figures = run(folder, arguments.duty, arguments.jobs, start)
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 

@@ -16,39 +16,41 @@ cw_cap_buf cap_buf vss 20f
 * entry gates
 * Every input is held at 0 while ce is low, so a busy bus toggles nothing inside.
 * A delay cell behind each gate matches the capture clock's own delay through
-* the clock gate and its buffer, which keeps the hold at the pins short.
+* the clock gate and its buffer, which keeps the hold at the pins short. The
+* data registers sample later than the latches close, so the data pins take the
+* longer cell (their hold was 0.02 ns at ff with the shorter one).
 xgd0 d0 ce_en vss vss vdd vdd d0_e sky130_fd_sc_hd__and2_1
-xyd0 d0_e vss vss vdd vdd d0_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd0 d0_e vss vss vdd vdd d0_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd1 d1 ce_en vss vss vdd vdd d1_e sky130_fd_sc_hd__and2_1
-xyd1 d1_e vss vss vdd vdd d1_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd1 d1_e vss vss vdd vdd d1_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd2 d2 ce_en vss vss vdd vdd d2_e sky130_fd_sc_hd__and2_1
-xyd2 d2_e vss vss vdd vdd d2_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd2 d2_e vss vss vdd vdd d2_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd3 d3 ce_en vss vss vdd vdd d3_e sky130_fd_sc_hd__and2_1
-xyd3 d3_e vss vss vdd vdd d3_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd3 d3_e vss vss vdd vdd d3_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd4 d4 ce_en vss vss vdd vdd d4_e sky130_fd_sc_hd__and2_1
-xyd4 d4_e vss vss vdd vdd d4_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd4 d4_e vss vss vdd vdd d4_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd5 d5 ce_en vss vss vdd vdd d5_e sky130_fd_sc_hd__and2_1
-xyd5 d5_e vss vss vdd vdd d5_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd5 d5_e vss vss vdd vdd d5_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd6 d6 ce_en vss vss vdd vdd d6_e sky130_fd_sc_hd__and2_1
-xyd6 d6_e vss vss vdd vdd d6_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd6 d6_e vss vss vdd vdd d6_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd7 d7 ce_en vss vss vdd vdd d7_e sky130_fd_sc_hd__and2_1
-xyd7 d7_e vss vss vdd vdd d7_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd7 d7_e vss vss vdd vdd d7_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd8 d8 ce_en vss vss vdd vdd d8_e sky130_fd_sc_hd__and2_1
-xyd8 d8_e vss vss vdd vdd d8_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd8 d8_e vss vss vdd vdd d8_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd9 d9 ce_en vss vss vdd vdd d9_e sky130_fd_sc_hd__and2_1
-xyd9 d9_e vss vss vdd vdd d9_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd9 d9_e vss vss vdd vdd d9_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd10 d10 ce_en vss vss vdd vdd d10_e sky130_fd_sc_hd__and2_1
-xyd10 d10_e vss vss vdd vdd d10_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd10 d10_e vss vss vdd vdd d10_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd11 d11 ce_en vss vss vdd vdd d11_e sky130_fd_sc_hd__and2_1
-xyd11 d11_e vss vss vdd vdd d11_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd11 d11_e vss vss vdd vdd d11_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd12 d12 ce_en vss vss vdd vdd d12_e sky130_fd_sc_hd__and2_1
-xyd12 d12_e vss vss vdd vdd d12_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd12 d12_e vss vss vdd vdd d12_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd13 d13 ce_en vss vss vdd vdd d13_e sky130_fd_sc_hd__and2_1
-xyd13 d13_e vss vss vdd vdd d13_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd13 d13_e vss vss vdd vdd d13_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd14 d14 ce_en vss vss vdd vdd d14_e sky130_fd_sc_hd__and2_1
-xyd14 d14_e vss vss vdd vdd d14_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd14 d14_e vss vss vdd vdd d14_g sky130_fd_sc_hd__dlygate4sd2_1
 xgd15 d15 ce_en vss vss vdd vdd d15_e sky130_fd_sc_hd__and2_1
-xyd15 d15_e vss vss vdd vdd d15_g sky130_fd_sc_hd__dlygate4sd1_1
+xyd15 d15_e vss vss vdd vdd d15_g sky130_fd_sc_hd__dlygate4sd2_1
 xga0 a0 ce_en vss vss vdd vdd a0_e sky130_fd_sc_hd__and2_1
 xya0 a0_e vss vss vdd vdd a0_g sky130_fd_sc_hd__dlygate4sd1_1
 xga1 a1 ce_en vss vss vdd vdd a1_e sky130_fd_sc_hd__and2_1

@@ -35,12 +35,12 @@ def signal(time_ns, start_high, crossings):
 # Step times of each write, from its clock edge, with a different worst in each figure:
 # wwl rise, fill fall, wwl fall, wbl_en fall, the selects settled.
 WRITE_STEPS = {
-    1: (1.5, 10.5, 14.0, 14.4, 17.2),
-    3: (1.5, 10.7, 14.0, 14.7, 16.9),
-    5: (1.4, 10.2, 13.9, 14.2, 17.4),
+    0: (1.5, 10.5, 14.0, 14.4, 17.2),
+    2: (1.5, 10.7, 14.0, 14.7, 16.9),
+    4: (1.4, 10.2, 13.9, 14.2, 17.4),
 }
 # ren, rwl, tbl and sae of each read, from its edge
-READ_STEPS = {2: (0.9, 1.2, 2.6, 3.0), 4: (0.9, 1.3, 2.5, 3.1), 6: (0.8, 1.2, 2.7, 3.0)}
+READ_STEPS = {1: (0.9, 1.2, 2.6, 3.0), 3: (0.9, 1.3, 2.5, 3.1), 5: (0.8, 1.2, 2.7, 3.0)}
 
 
 def synthetic_table(bench, words=None):
@@ -115,11 +115,11 @@ def test_wbl_en_falling_first_gives_a_negative_hold():
     bench = load_bench()
     table = synthetic_table(bench)
     time_ns = table["time"] * 1e9
-    edge = bench.access.edge_ns(3)
+    edge = bench.access.edge_ns(2)
     table["v(wbl_en)"] = signal(
         time_ns, False,
-        [bench.access.edge_ns(1) + 1.55, bench.access.edge_ns(1) + 14.4, edge + 1.55, edge + 13.7,
-         bench.access.edge_ns(5) + 1.45, bench.access.edge_ns(5) + 14.2],
+        [bench.access.edge_ns(0) + 1.55, bench.access.edge_ns(0) + 14.4, edge + 1.55, edge + 13.7,
+         bench.access.edge_ns(4) + 1.45, bench.access.edge_ns(4) + 14.2],
     )
     assert bench.figures(table)["wbl_hold_ns"] == pytest.approx(-0.3, abs=2e-3)
 
@@ -127,7 +127,7 @@ def test_wbl_en_falling_first_gives_a_negative_hold():
 def test_a_word_written_wrong_is_counted():
     bench = load_bench()
     # the 60% write leaves two bits of 0xA5A5 flipped
-    figures = bench.figures(synthetic_table(bench, {5: 0xA5A5 ^ 0x0101}))
+    figures = bench.figures(synthetic_table(bench, {4: 0xA5A5 ^ 0x0101}))
     assert figures["wrong_bits"] == 2
 
 
@@ -135,7 +135,7 @@ def test_a_second_wordline_pulse_is_counted():
     bench = load_bench()
     table = synthetic_table(bench)
     time_ns = table["time"] * 1e9
-    edge = bench.access.edge_ns(3)
+    edge = bench.access.edge_ns(2)
     # the 50% write raises wwl10 again after its first pulse, within its own cycle
     table["v(wwl10)"] = signal(time_ns, False, [edge + 1.5, edge + 14.0, edge + 15.0, edge + 18.0])
     assert bench.extra_pulses(table) == 1

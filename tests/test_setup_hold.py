@@ -250,55 +250,152 @@ def test_pwl_keeps_picoseconds_late_in_a_run():
 
 def start_table(tmp_path, rows):
     path = tmp_path / "start.csv"
-    path.write_text("# last searches\ncorner,group,flip_ns\n" + "\n".join(rows) + "\n")
+    path.write_text("# last searches\ncorner,name,value_ns\n" + "\n".join(rows) + "\n")
     return path
 
 
-def test_start_table_gives_each_group_of_its_corner(tmp_path):
+def corner_rows(bench, corner, setup=-0.1, hold=0.1, rising=-0.06, falling=-0.03):
+    rows = [f"{corner},{kind}_{group.name},{value:.2f}" for group in bench.GROUPS for kind, value in (("setup", setup), ("hold", hold))]
+    return rows + [f"{corner},lag_rising,{rising}", f"{corner},lag_falling,{falling}"]
+
+
+def test_start_table_gives_each_group_and_lag_of_its_corner(tmp_path):
     bench = load_bench()
-    rows = [f"ss,{group.name},{0.1 * index:.1f}" for index, group in enumerate(bench.GROUPS)]
-    rows += [f"ff,{group.name},-0.2" for group in bench.GROUPS]
+    rows = [f"ss,setup_{group.name},{0.1 * index:.1f}" for index, group in enumerate(bench.GROUPS)]
+    rows += [f"ss,hold_{group.name},{-0.1 * index:.1f}" for index, group in enumerate(bench.GROUPS)]
+    rows += ["ss,lag_rising,-0.065", "ss,lag_falling,-0.027"] + corner_rows(bench, "ff", 0.2, -0.2)
     path = start_table(tmp_path, rows)
-    found = bench.read_start(path, "ss")
-    assert found[bench.GROUPS[3].name] == pytest.approx(0.3)
-    assert set(found.values()) != {-0.2}
-    assert bench.read_start(path, "ff")[bench.GROUPS[0].name] == pytest.approx(-0.2)
+    edges, delays = bench.read_start(path, "ss")
+    assert edges[bench.GROUPS[3].name] == pytest.approx((-0.3, -0.3))
+    assert edges[bench.GROUPS[1].name] == pytest.approx((-0.1, -0.1))
+    assert ("d7", 1, -0.065) in delays and ("we", 0, -0.027) in delays
+    assert bench.read_start(path, "ff")[0][bench.GROUPS[0].name] == pytest.approx((-0.2, -0.2))
     assert bench.read_start(path, "tt") is None
 
 
-@pytest.mark.parametrize("row", ["ss,data", "ss,nogroup,0.1", "ss,data,x", "ss,data,4.0"])
+@pytest.mark.parametrize("row", ["ss,setup_data", "ss,data,0.1", "ss,setup_data,x", "ss,setup_data,4.0"])
 def test_garbled_start_table_fails(tmp_path, row):
     bench = load_bench()
-    rows = [f"ss,{group.name},0.1" for group in bench.GROUPS if group.name != "data"] + [row]
+    rows = [line for line in corner_rows(bench, "ss") if ",setup_data," not in line] + [row]
     with pytest.raises(aperture.ApertureError):
         bench.read_start(start_table(tmp_path, rows), "ss")
 
 
-def test_start_table_without_a_group_or_a_file_fails(tmp_path):
+def test_start_table_without_a_group_a_lag_or_a_file_fails(tmp_path):
     bench = load_bench()
-    rows = [f"ss,{group.name},0.1" for group in bench.GROUPS[1:]]
+    rows = corner_rows(bench, "ss")
     with pytest.raises(aperture.ApertureError, match=bench.GROUPS[0].name):
-        bench.read_start(start_table(tmp_path, rows), "ss")
+        bench.read_start(start_table(tmp_path, rows[1:]), "ss")
+    with pytest.raises(aperture.ApertureError, match="lag_falling"):
+        bench.read_start(start_table(tmp_path, rows[:-1]), "ss")
     with pytest.raises(aperture.ApertureError):
         bench.read_start(tmp_path / "none.csv", "ss")
 
 
-def test_seeded_survey_straddles_the_flip_and_settles_at_once():
+def test_seeded_survey_straddles_one_edge_or_two():
     bench = load_bench()
-    first, second = bench.seeded_survey(bench.BY_NAME["data"], 0.30)
-    assert list(first.values()) == pytest.approx([0.275] * 16)
-    assert list(second.values()) == pytest.approx([0.325] * 16)
+    one = bench.seeded_survey(bench.BY_NAME["data"], (0.29, 0.31))
+    assert [list(trial.values()) for trial in one] == [pytest.approx([0.275] * 16), pytest.approx([0.325] * 16)]
+    two = bench.seeded_survey(bench.BY_NAME["we_up"], (-0.8, -0.4))
+    assert [trial["we"] for trial in two] == pytest.approx([-0.825, -0.775, -0.425, -0.375])
+
+
+def test_seeded_survey_on_the_edges_settles_at_once():
+    bench = load_bench()
     capture = sampler(0.29, 0.31)
-    samples = [aperture.Sample(pin, offset, capture(offset)) for trial in (first, second) for pin, offset in trial.items()]
+    survey = bench.seeded_survey(bench.BY_NAME["data"], (0.30, 0.30))
+    samples = [aperture.Sample(pin, offset, capture(offset)) for trial in survey for pin, offset in trial.items()]
     assert aperture.requests(samples, DATA, 8) == []
     result = aperture.aperture(samples, DATA)
     assert result.hold_ns == pytest.approx(0.275)
     assert result.setup_ns == pytest.approx(-0.325)
+    wide = sampler(-0.8, -0.4)
+    survey = bench.seeded_survey(bench.BY_NAME["we_up"], (-0.8, -0.4))
+    samples = [aperture.Sample("we", trial["we"], wide(trial["we"])) for trial in survey]
+    assert aperture.requests(samples, ["we"], 1) == []
+    assert aperture.aperture(samples, ["we"]).setup_ns == pytest.approx(0.775)
 
 
-def test_seeded_survey_off_the_flip_still_converges():
+def test_seeded_survey_off_the_edges_still_converges():
     bench = load_bench()
-    survey = bench.seeded_survey(bench.BY_NAME["we_up"], -0.4)
+    survey = bench.seeded_survey(bench.BY_NAME["we_up"], (-0.4, -0.4))
     result = search(["we"], sampler(0.12, 0.14), list(survey), 1, rounds=12)
     assert result.hold_ns == pytest.approx(0.12, abs=0.05)
     assert result.setup_ns == pytest.approx(-0.14, abs=0.05)
+
+
+def test_seeded_sources_take_off_each_directions_lag():
+    bench = load_bench()
+    targets = [("data", offsets) for offsets in bench.seeded_survey(bench.BY_NAME["data"], (0.30, 0.30))]
+    delays = [(f"d{bit}", 1, -0.06) for bit in range(16)] + [(f"d{bit}", 0, -0.02) for bit in range(16)]
+    planned = bench.sources(targets, delays)
+    trials = bench.make_trials(planned)
+    for trial in trials:
+        for pin, offset in trial.offsets.items():
+            rising = trial.new[pin] > trial.old[pin]
+            # source offset plus the lag of its direction lands on the target
+            landed = offset + (-0.06 if rising else -0.02)
+            assert landed in (pytest.approx(0.275), pytest.approx(0.325))
+
+
+def check_edges(bench):
+    # setup edge (minus the setup) and hold edge of each group, all different
+    return {group.name: (-0.3 - 0.1 * index, -0.2 + 0.05 * index) for index, group in enumerate(bench.GROUPS)}
+
+
+def test_check_targets_put_every_group_a_margin_past_both_edges():
+    bench = load_bench()
+    edges = check_edges(bench)
+    planned, wanted = bench.check_targets(edges)
+    seen = {}
+    for (name, trial), outcomes in zip(planned, wanted):
+        setup_edge, hold_edge = edges[name]
+        for pin, offset in trial.items():
+            if outcomes[pin] == aperture.NEW:
+                assert offset == pytest.approx(setup_edge - bench.MARGIN_NS)
+            else:
+                assert outcomes[pin] == aperture.OLD
+                assert offset == pytest.approx(hold_edge + bench.MARGIN_NS)
+            seen.setdefault(name, set()).add(outcomes[pin])
+    assert seen == {group.name: {aperture.NEW, aperture.OLD} for group in bench.GROUPS}
+    # one trial for a group of several pins, two for a single pin
+    assert len(planned) == sum(1 if len(group.pins) > 1 else 2 for group in bench.GROUPS)
+
+
+def test_misses_name_each_pin_on_the_wrong_side_or_without_a_value():
+    bench = load_bench()
+    edges = check_edges(bench)
+    planned, wanted = bench.check_targets(edges)
+    trials = bench.make_trials(planned)
+    samples = {group.name: [] for group in bench.GROUPS}
+    unknown = {group.name: [] for group in bench.GROUPS}
+    for trial, outcomes in zip(trials, wanted):
+        for pin, outcome in outcomes.items():
+            samples[trial.group].append(aperture.Sample(pin, trial.offsets[pin], outcome))
+    assert bench.misses(trials, wanted, samples, unknown) == []
+    # d1 took the old value on the early side, and we gave no value on its late side
+    data = samples["data"]
+    index = next(number for number, sample in enumerate(data) if sample.pin == "d0")
+    data[index] = aperture.Sample("d0", data[index].offset_ns, aperture.OLD)
+    we_late = [sample for sample in samples["we_up"] if sample.outcome == aperture.OLD][0]
+    samples["we_up"].remove(we_late)
+    unknown["we_up"].append(("we", we_late.offset_ns))
+    found = bench.misses(trials, wanted, samples, unknown)
+    assert len(found) == 2
+    assert found[0].startswith("data d0 old") and found[1].startswith("we_up we gave no value")
+    samples["ce_down"] = []
+    with pytest.raises(aperture.ApertureError):
+        bench.misses(trials, wanted, samples, unknown)
+
+
+def test_check_bounds_are_the_edges_a_margin_out_and_take_the_worst_in_either_order():
+    bench = load_bench()
+    edges = check_edges(bench)
+    figures = bench.check_bounds(edges)
+    last = bench.GROUPS[-1].name
+    assert figures[f"setup_{last}_ns"] == pytest.approx(0.3 + 0.1 * (len(bench.GROUPS) - 1) + bench.MARGIN_NS)
+    assert figures["hold_ns"] == pytest.approx(-0.2 + 0.05 * (len(bench.GROUPS) - 1) + bench.MARGIN_NS)
+    flipped = {name: (setup, hold) for (name, _), (setup, hold) in zip(edges.items(), reversed(list(edges.values())))}
+    again = bench.check_bounds(flipped)
+    assert again["hold_ns"] == pytest.approx(figures["hold_ns"])
+    assert again["setup_ns"] == pytest.approx(figures["setup_ns"])

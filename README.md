@@ -95,8 +95,8 @@ signoff/column_pair.toml lists the drawn pair alone, and its column read holds t
 
 | Pin | Direction | Function |
 |---|---|---|
-| clk | input | The rising edge samples every input and starts an access. Reads use the high phase, and the read bitlines are precharged in the low phase. |
-| ce | input | Access enable. With ce low the cycle does nothing. |
+| clk | input | The rising edge takes every input at one instant and starts an access. Reads use the high phase, and the read bitlines are precharged in the low phase. Writes are timed from the edge, so the duty may be 40 to 60%. |
+| ce | input | Access enable. With ce low the cycle does nothing, and no latch or register of the input stage moves. |
 | we | input | 1 writes din to addr, 0 reads addr. |
 | a3..a0 | input | Word address. |
 | d15..d0 | input | Write data. |
@@ -143,6 +143,8 @@ Any bench runs alone at one corner in the same way, for example `make column_rea
 
 Records too long for CI are make targets whose results are committed: `make shmoo` (doc/shmoo.png, the model over supply and clock period at tt and ss) and `make test_mode_sweep` (doc/test_mode_sweep.csv, the model's screen of weak cells). `make latch_systematic` gives the drawn latch's systematic offset at the five corners, which doc/datasheet.md records. doc/standby_split.py and doc/access_supply.py draw the datasheet's standby and access curves from their own runs.
 
+The interface has its own records. `make setup_hold_full` searches the setup and hold of every input pin at the five corners (doc/setup_hold.md), and `python3 benches/setup_hold_start.py` types its edges out into benches/setup_hold_start.csv, which the sign-off's setup_hold bench confirms at each corner. `make overrun` runs writes that overrun their 50 MHz cycle at 1.2 V and then slows the clock, `make data_step_worst` writes the slowest 0 against the data step's replica, `make test_mode_mismatch` runs the test-mode screen over mismatch samples, and `make model_timing` checks the model's power-up and its setup and hold in Icarus.
+
 ## Files
 
 | Folder | Contents |
@@ -152,7 +154,7 @@ Records too long for CI are make targets whose results are committed: `make shmo
 | benches/ | ngspice decks and command benches, one for each figure. benches/make_decks.py types out the macro decks. |
 | measure/ | Our own measurements (SNM, bisection, waveform checks) with their tests in tests/. |
 | sizing/ | gm/ID and delay tables from ngspice sweeps of the kit. |
-| signoff/ | The two sign-off configurations (the whole macro, and the drawn column pair), their locked limits and the pending list. signoff/dev/crossings.toml adds the crossings of the operating range and is not run by CI. |
+| signoff/ | The two sign-off configurations (the whole macro, and the drawn column pair), their locked limits and the pending list. signoff/dev/ holds development configurations that CI does not run: the crossings of the operating range, the full setup and hold search, the overrun, the data step's worst write and the test-mode screen over mismatch. |
 | model/ | The real-number model of the macro, its testbenches, and model/sweeps.py for the shmoo and the test-mode sweep. |
 | rtl/ | The March C- self-test engine and its clock gate. |
 | flow/ | flow/bist.sh takes the engine through the kit's OpenROAD flow on sky130hd and reports slack, route violations and idle power. |

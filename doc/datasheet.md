@@ -246,7 +246,10 @@ The offset is met at four corners and missed at sf, where the regeneration nodes
 
 ## What was not simulated
 
-- The write path in the real-number model. A write takes no time there, and the shmoo judges reads only.
+- Setup and hold at 40% or 60% duty. The setup and hold bench runs at 50%, and the capture happens at the rising edge, which the duty does not move.
+- Setup and hold with mismatch. The full search and the sign-off's check run nominal devices, and the hold margin at ff is about 0.1 ns.
+- A write that overruns its cycle at any corner but tt and 1.2 V. `make overrun` shows that the macro recovers there, and an overrun cannot happen in the rated range, where every write ends at least 2 ns before the next edge.
+- The write path in the real-number model. A write takes no time there, and the shmoo judges reads only. The model checks setup and hold, and writes or reads X on a violation.
 - Noise. ngspice's devices are silent in transient, and no noise estimate was made for the latch, whose decision is limited by its offset (8.0 mV sigma at worst).
 - The model's read of a leaky 1 cell. The model starts its current at once, while the circuit needs about a nanosecond to empty the node between the read devices, so the model fails leaky 1 cells under code 01 from 0.075 of I0, far below the circuit (doc/model.md).
 - The engine's routed layout in DRC and LVS. The flow writes it, and signoff's checks of the engine are its bench, its reset test, its slack and its route violations.

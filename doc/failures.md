@@ -70,6 +70,8 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **vmin rose from 1.2 to 1.3 V.** With the new control the pattern passes at 1.3 V at tt and gives 64 bit errors at 1.2 V, where the old control passed (`signoff sim signoff/sram16x16.toml vmin --corner tt`, 2026-12-25). At 1.2 V the kit cells are about three times slower than at 1.8 V, the write of word 0 ran on until just past the next rising edge, and the input latches, which a write keeps closed until wbl_en falls, never opened for the next address. Every later access then went to word 0. The data step's margin delay was a dlygate4sd3 (3.7 ns at 1.2 V) and then a clkdlybuf4s50 (2.8 ns), and is now four buf_1 (1.1 ns), which still leaves the write past the edge at 1.2 V. vmin is a stretch row and gates nothing, and at 1.5 V the write ends at least 3.5 ns before the edge at every corner. A fill step that ends earlier than the falling edge at low supply would be the next thing to try.
 
+**vmin after the write was timed from its edge.** With the fill step timed from the write's start and a write that overruns holding the next access back only until it ends, the pattern still passes at 1.3 V at tt and gives 40 bit errors at 1.2 V (`signoff sim -j 1 signoff/sram16x16.toml vmin --corner tt`, 2026-12-26). The lock-up is gone. At 1.2 V the kit cells around the write are about three times slower, each write of the pattern's back-to-back run ends up to 7.4 ns past the next edge, and the accesses behind it are held back until reads fall past their own cycle. The overrun bench shows that the macro recovers once the clock slows: five writes at 50 MHz, each running past the next edge, then four writes and four reads at 25 MHz, which read back with 0 wrong bits (`make overrun`, tt, 1.2 V, 2026-12-26). vmin stays a stretch row, and a faster write at low supply would be the next thing to try.
+
 **Data step short at a crossing.** With four buffers after the replica cell's detector, the data step was 1.19 ns at ff_cold_high (ff, 1.95 V, -40 C) against the data_step row's 1.2 ns, while the sign-off corners gave 1.25 ns at ff at least (`signoff sim signoff/dev/crossings.toml control_timing --corner ff_hot_low,ff_cold_high,ss_passive_low,ff_passive_high`, 2026-12-26). A fifth buffer gives 1.25 ns at ff_cold_high and 1.31 ns at ff, and leaves the write over 3.48 ns before the next edge at ss (same command at ff_cold_high, and `signoff sim signoff/sram16x16.toml control_timing --corner ff` and `--corner ss`). The test_wa write at ss then had a 7.95 ns fill step and a 3.71 ns data step, and test_mode still met all ten cases there, and macro_pattern gave 0 bit errors at ss.
 
 **Selects searched after the read edge.** control_timing looked for the select edges after the read's clock edge and stopped with "no falling crossing", because the latched selects now settle before the edge. It searches from the fall of the write's wordline and prints how long before the edge they settled (select_lead_ns).
