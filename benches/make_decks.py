@@ -460,8 +460,7 @@ def column_read_deck(search=True):
         title,
         HEADER,
         *SURROUNDINGS,
-        ".option num_threads=1",
-        ".option method=gear",
+        *OPTIONS,
         "",
     ]
     lines += one_column("column_pair")
