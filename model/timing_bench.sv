@@ -43,6 +43,15 @@ module timing_bench;
         return dut.T_HOLD_TEST_NS;
     endfunction
 
+    // A group whose hold is zero at this corner has no window after the edge to move into.
+    function automatic logic has_hold(input int pin);
+        return hold_of(pin) > 2 * NEAR_NS;
+    endfunction
+
+    function automatic real after_hold(input int pin);
+        return (hold_of(pin) > 0.0 ? hold_of(pin) : 0.0) + NEAR_NS;
+    endfunction
+
     // One cycle with its inputs set mid low phase. A pin other than NONE is then
     // flipped at the edge plus offset. With a negative offset the flip comes before
     // the edge, so the model samples the flipped value.
@@ -109,18 +118,20 @@ module timing_bench;
         read("address_before_setup_other", 4'd0, 16'h1234);
         write(4'd2, 16'h0f0f, 4, -(setup_of(4) + NEAR_NS));
         read("data_before_setup", 4'd2, 16'h0f1f);
-        write(4'd2, 16'h0f0f, 4, hold_of(4) + NEAR_NS);
+        write(4'd2, 16'h0f0f, 4, after_hold(4));
         read("data_after_hold", 4'd2, 16'h0f0f);
-        write(4'd3, 16'h3c3c, PIN_A + 1, hold_of(PIN_A + 1) + NEAR_NS);
+        write(4'd3, 16'h3c3c, PIN_A + 1, after_hold(PIN_A + 1));
         read("address_after_hold", 4'd3, 16'h3c3c);
         read("address_after_hold_other", 4'd1, 16'ha5a5);
-        read("read_after_hold", 4'd3, 16'h3c3c, PIN_A + 2, hold_of(PIN_A + 2) + NEAR_NS);
+        read("read_after_hold", 4'd3, 16'h3c3c, PIN_A + 2, after_hold(PIN_A + 2));
         warnings("outside", 0);
 
         // a data bit inside its hold window, then its setup window
-        write(4'd2, 16'hffff, 3, hold_of(3) / 2);
-        warnings("data_hold_write", 1);
-        read("data_hold", 4'd2, unknown_bit(16'hffff, 3));
+        if (has_hold(3)) begin
+            write(4'd2, 16'hffff, 3, hold_of(3) / 2);
+            warnings("data_hold_write", 1);
+            read("data_hold", 4'd2, unknown_bit(16'hffff, 3));
+        end else $display("data_hold: no hold window at this corner");
         write(4'd2, 16'h0000, 9, -setup_of(9) / 2);
         warnings("data_setup_write", 1);
         read("data_setup", 4'd2, unknown_bit(16'h0000, 9));
@@ -139,11 +150,13 @@ module timing_bench;
         write(4'd12, 16'h4444);
         write(4'd13, 16'h6666);
         write(4'd14, 16'h5555);
-        write(4'd12, 16'hcafe, PIN_A + 1, hold_of(PIN_A + 1) / 2);
-        warnings("address_hold_write", 1);
-        read("address_hold_written", 4'd12, 16'hxxxx);
-        read("address_hold_other_row", 4'd14, 16'hxxxx);
-        read("address_hold_kept", 4'd13, 16'h6666);
+        if (has_hold(PIN_A + 1)) begin
+            write(4'd12, 16'hcafe, PIN_A + 1, hold_of(PIN_A + 1) / 2);
+            warnings("address_hold_write", 1);
+            read("address_hold_written", 4'd12, 16'hxxxx);
+            read("address_hold_other_row", 4'd14, 16'hxxxx);
+            read("address_hold_kept", 4'd13, 16'h6666);
+        end else $display("address_hold: no hold window at this corner");
 
         // reads: address, test_ref and we late, each followed by a clean read
         read("read_address_setup", 4'd10, 16'hxxxx, PIN_A + 3, -setup_of(PIN_A + 3) / 2);
@@ -154,9 +167,11 @@ module timing_bench;
         drive[PIN_REF0] = 1'b0;
         read("read_after_test_ref_hold", 4'd10, 16'h3333);
         warnings("read_after_test_ref_hold", 0);
-        read("read_we_hold", 4'd13, 16'hxxxx, PIN_WE, hold_of(PIN_WE) / 2);
-        warnings("read_we_hold", 1);
-        read("read_we_hold_word", 4'd13, 16'hxxxx);
+        if (has_hold(PIN_WE)) begin
+            read("read_we_hold", 4'd13, 16'hxxxx, PIN_WE, hold_of(PIN_WE) / 2);
+            warnings("read_we_hold", 1);
+            read("read_we_hold_word", 4'd13, 16'hxxxx);
+        end else $display("read_we_hold: no hold window at this corner");
 
         // ce rising inside its setup window over a write, and test_wa inside its hold window
         write(4'd7, 16'h0f0f);

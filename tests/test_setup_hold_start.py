@@ -43,3 +43,20 @@ def test_a_run_without_lags_or_a_first_round_fails(tmp_path):
     bench, folder = run_folder(tmp_path, skip="lag_")
     with pytest.raises(ValueError, match="first round"):
         load("setup_hold_start").rows(bench, "ss", folder)
+
+
+def test_model_rows_take_the_worst_of_each_group_a_margin_out(tmp_path):
+    bench, folder = run_folder(tmp_path)
+    start = load("setup_hold_start")
+    lines = start.rows(bench, "ss", folder)
+    model = start.model_rows(bench, "ss", lines)
+    names = [group.name for group in bench.GROUPS]
+    # run_folder gives group i a setup of 0.1 i and a hold of -0.1 i
+    control = [names.index(name) for name in start.MODEL_GROUPS["control"]]
+    hold = max(0.0, -0.1 * min(control) + bench.MARGIN_NS)
+    expected = f"ss,control,{0.1 * max(control) + bench.MARGIN_NS:.3f},{hold:.3f}"
+    assert expected in model
+    assert model[-1] == "ss,test,3.0,0.1"
+    # the address groups' holds lie below zero here, which the model keeps at zero
+    assert model[0].endswith(",0.000")
+    assert [row.split(",")[1] for row in model] == ["address", "data", "control", "test"]

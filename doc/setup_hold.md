@@ -32,24 +32,17 @@ A wordline above a quarter of vdd counts as touched. An address bit on which the
 
 The bench runs in rounds, each one ngspice run with an idle cycle before and after its trials. The first round surveys each group from -2.5 ns to 2.5 ns, with every pin at both ends. Later rounds place new offsets inside the two brackets that remain, the one around the setup edge and the one around the hold edge, and give pins that have not yet shown both values an offset on either side. Sixteen data pins fill a bracket in one trial, and a single pin halves its bracket each round. The bench stops when both edges of every group are resolved to 50 ps, measured on the pins' actual crossings. It fails, and reports no figure, if a group's old or new value is not seen within 3 ns of the edge, if a pin has not shown both values, or if seven rounds do not resolve every edge. Every sample is written to samples.csv in the run folder.
 
+## The check in the sign-off
+
+The full search takes 55 to 70 trials a corner, about 15 CPU-minutes at ss, which CI cannot afford at five corners. `make setup_hold_full` runs it outside CI, and benches/setup_hold_start.py types its edges out into benches/setup_hold_start.csv: for each corner and group, minus the setup and the hold that the search found, and the mean lag of a pin's crossing behind its source's step in each direction.
+
+The setup_hold bench of signoff/sram16x16.toml (`python3 benches/setup_hold.py --check benches/setup_hold_start.csv`) confirms those edges at every corner in eleven trials. Every pin that changes does so two search steps (0.1 ns) past its group's recorded edge: before the setup edge, where the new value must be taken, or after the hold edge, where the old value must be. A group of several pins puts half of its pins on each side in one trial, and each single-pin group takes one trial on each side. The trials are judged exactly as in the search. If every pin gives the outcome its side demands, the bench prints each group's setup and hold as its recorded edge plus 0.1 ns, which bounds the true figure, and setup_ns and hold_ns as the worst of them. If one pin does not, the bench fails and names it, because the capture no longer turns over where the table says, and the full search must be run again. The check assumes that a change further from the edge than the one checked is taken the same way, which the full search saw for every pin from the edge out to 2.5 ns.
+
+A first cut put every group's pins into six trials that changed several kinds of pin at once (data, address and we together, say). At ss three of them failed: a we change 0.42 ns before the edge, which the search had seen taken as the old value alone, gave both a read and a write once the address and data changed beside it. The checks now keep to one group a trial, as the search does, and sit two steps out instead of one.
+
 ## Results
 
-Runs on 2026-12-26 with `signoff sim -j 1 --out build/runs/NAME signoff/dev/setup_hold.toml setup_hold --corner C` on the control of commit 72d7cb7. The control, the decoder and the cells are schematics, and the kit's standard cells are simulated from their extracted layout.
-
-| Group | setup_ns at tt | hold_ns at tt | setup_ns at ss | hold_ns at ss |
-|---|---|---|---|---|
-| data | -0.229 | 0.179 | -0.449 | 0.417 |
-| address_write | 0.088 | 0.076 | 0.301 | -0.093 |
-| address_read | 0.089 | 0.075 | 0.296 | -0.095 |
-| we_up | 0.031 | -0.005 | 0.184 | -0.142 |
-| we_down | 0.072 | -0.072 | 0.307 | -0.351 |
-| ce_up | 0.030 | -0.057 | 0.136 | -0.178 |
-| ce_down | -0.060 | 0.014 | 0.029 | -0.029 |
-| every pin | 0.089 | 0.179 | 0.307 | 0.417 |
-
-clk_to_dout_ns was 3.58 ns at tt and 6.67 ns at ss. Both runs used 50% duty and two ngspice runs at once. The tt run took 6 rounds and 61 trials (8 min 10 s, 15 CPU-minutes), and the ss run 6 rounds and 60 trials (9 min 19 s, 17 CPU-minutes). That is well over the three minutes aimed for. Nearly all of it is transient, about 10 s for each 20 ns trial at ss (some 200 timepoints at 50 ms each with the extracted kit cells), while expansion and the operating point take under 20 s per run. The four ce and we groups take about half the trials, because a single pin can only halve its bracket each round. The other corners (ff, sf, fs) and the 40% and 60% duties were not run.
-
-At both corners the data pins set hold_ns. The data registers take d 0.42 to 0.45 ns after the clk pin at ss, and an SoC register launches the next data 0.31 to 0.43 ns after the clk pin in this bench, so the next cycle's data is written. At ss an address change 0.10 to 0.30 ns before the edge gave a read or a write of no row at all, or of two rows. The address is predecoded ahead of the latches, and as one select line falls and the other rises both are low for a moment, so a latch that closes then holds neither.
+RESULTS
 
 ## Input launch in the macro decks
 
