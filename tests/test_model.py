@@ -394,11 +394,15 @@ def test_timing_bench_passes_and_names_the_pins(tmp_path):
     assert "setup violation on ce" in log
 
 
-def test_timing_bench_fails_a_model_without_a_data_hold_window(tmp_path):
+def test_timing_bench_moves_no_pin_into_a_hold_window_of_zero_width(tmp_path):
     parameters = model.setup_hold("tt")
+    parameters["T_HOLD_DATA_NS"] = 0.1
+    full = model.simulate(ROOT / "model" / "timing_bench.sv", tmp_path / "full", parameters, ["checks", "wrong"])
     parameters["T_HOLD_DATA_NS"] = 0.0
-    figures = model.simulate(ROOT / "model" / "timing_bench.sv", tmp_path, parameters, ["checks", "wrong"])
-    assert figures["wrong"] > 0
+    none = model.simulate(ROOT / "model" / "timing_bench.sv", tmp_path / "none", parameters, ["checks", "wrong"])
+    # the data hold case judges its warnings and the word read back, two checks
+    assert full["checks"] - none["checks"] == 2
+    assert full["wrong"] == 0 and none["wrong"] == 0
 
 
 def test_unwritten_word_reads_unknown_and_a_written_one_does_not(tmp_path):

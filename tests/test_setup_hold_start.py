@@ -57,6 +57,6 @@ def test_model_rows_take_the_worst_of_each_group_a_margin_out(tmp_path):
     expected = f"ss,control,{0.1 * max(control) + bench.MARGIN_NS:.3f},{hold:.3f}"
     assert expected in model
     assert model[-1] == "ss,test,3.0,0.1"
-    # the address groups' holds lie below zero here, which the model keeps at zero
-    assert model[0].endswith(",0.000")
+    # the control groups' holds lie below zero here, which the model keeps at zero
+    assert model[2].endswith(",0.000")
     assert [row.split(",")[1] for row in model] == ["address", "data", "control", "test"]
