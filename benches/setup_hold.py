@@ -544,9 +544,9 @@ def run(folder, duty, jobs, start=None):
 #
 # Every pin of a group changes two search steps past the group's recorded
 # edges: before its setup edge ("early"), where the new value must be taken,
-# or after its hold edge ("late"), where the old one must. Groups of several
-# pins put half of them on each side in one trial, and the single-pin groups
-# take one trial on each side.
+# or after its hold edge ("late"), where the old one must. Each group takes one
+# trial on each side, with all its pins together, because an address with half
+# its bits on each side read no row at all at tt and fs.
 MARGIN_NS = 2 * aperture.RESOLUTION_NS
 
 
@@ -557,11 +557,7 @@ def check_targets(edges):
     for group in GROUPS:
         setup_edge, hold_edge = edges[group.name]
         early, late = setup_edge - MARGIN_NS, hold_edge + MARGIN_NS
-        if len(group.pins) > 1:
-            trials = [{pin: early if index % 2 == 0 else late for index, pin in enumerate(group.pins)}]
-        else:
-            trials = [{group.pins[0]: early}, {group.pins[0]: late}]
-        for trial in trials:
+        for trial in ({pin: early for pin in group.pins}, {pin: late for pin in group.pins}):
             planned.append((group.name, trial))
             wanted.append({pin: aperture.NEW if offset == early else aperture.OLD for pin, offset in trial.items()})
     return planned, wanted

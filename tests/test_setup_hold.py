@@ -358,8 +358,10 @@ def test_check_targets_put_every_group_a_margin_past_both_edges():
                 assert offset == pytest.approx(hold_edge + bench.MARGIN_NS)
             seen.setdefault(name, set()).add(outcomes[pin])
     assert seen == {group.name: {aperture.NEW, aperture.OLD} for group in bench.GROUPS}
-    # one trial for a group of several pins, two for a single pin
-    assert len(planned) == sum(1 if len(group.pins) > 1 else 2 for group in bench.GROUPS)
+    # two trials a group, each with all of its pins on one side
+    assert len(planned) == 2 * len(bench.GROUPS)
+    for (name, trial), outcomes in zip(planned, wanted):
+        assert len(set(outcomes.values())) == 1 and set(trial) == set(bench.BY_NAME[name].pins)
 
 
 def test_misses_name_each_pin_on_the_wrong_side_or_without_a_value():
@@ -373,9 +375,9 @@ def test_misses_name_each_pin_on_the_wrong_side_or_without_a_value():
         for pin, outcome in outcomes.items():
             samples[trial.group].append(aperture.Sample(pin, trial.offsets[pin], outcome))
     assert bench.misses(trials, wanted, samples, unknown) == []
-    # d1 took the old value on the early side, and we gave no value on its late side
+    # d0 took the old value on the early side, and we gave no value on its late side
     data = samples["data"]
-    index = next(number for number, sample in enumerate(data) if sample.pin == "d0")
+    index = next(number for number, sample in enumerate(data) if sample.pin == "d0" and sample.outcome == aperture.NEW)
     data[index] = aperture.Sample("d0", data[index].offset_ns, aperture.OLD)
     we_late = [sample for sample in samples["we_up"] if sample.outcome == aperture.OLD][0]
     samples["we_up"].remove(we_late)
