@@ -338,36 +338,25 @@ def test_seeded_sources_take_off_each_directions_lag():
             assert landed in (pytest.approx(0.275), pytest.approx(0.325))
 
 
-def check_edges(bench):
-    # setup edge (minus the setup) and hold edge of each group, all different
-    return {group.name: (-0.3 - 0.1 * index, -0.2 + 0.05 * index) for index, group in enumerate(bench.GROUPS)}
-
-
-def test_check_targets_put_every_group_a_margin_past_both_edges():
+def test_check_targets_put_every_group_at_both_limits():
     bench = load_bench()
-    edges = check_edges(bench)
-    planned, wanted = bench.check_targets(edges)
-    seen = {}
-    for (name, trial), outcomes in zip(planned, wanted):
-        setup_edge, hold_edge = edges[name]
-        for pin, offset in trial.items():
-            if outcomes[pin] == aperture.NEW:
-                assert offset == pytest.approx(setup_edge - bench.MARGIN_NS)
-            else:
-                assert outcomes[pin] == aperture.OLD
-                assert offset == pytest.approx(hold_edge + bench.MARGIN_NS)
-            seen.setdefault(name, set()).add(outcomes[pin])
-    assert seen == {group.name: {aperture.NEW, aperture.OLD} for group in bench.GROUPS}
-    # two trials a group, each with all of its pins on one side
+    planned, wanted = bench.check_targets()
     assert len(planned) == 2 * len(bench.GROUPS)
     for (name, trial), outcomes in zip(planned, wanted):
-        assert len(set(outcomes.values())) == 1 and set(trial) == set(bench.BY_NAME[name].pins)
+        assert set(trial) == set(bench.BY_NAME[name].pins)
+        for pin, offset in trial.items():
+            if outcomes[pin] == aperture.NEW:
+                assert offset == pytest.approx(-3.0)
+            else:
+                assert outcomes[pin] == aperture.OLD
+                assert offset == pytest.approx(0.1)
+    sides = {(name, outcome) for (name, _), outcomes in zip(planned, wanted) for outcome in outcomes.values()}
+    assert sides == {(group.name, side) for group in bench.GROUPS for side in (aperture.NEW, aperture.OLD)}
 
 
 def test_misses_name_each_pin_on_the_wrong_side_or_without_a_value():
     bench = load_bench()
-    edges = check_edges(bench)
-    planned, wanted = bench.check_targets(edges)
+    planned, wanted = bench.check_targets()
     trials = bench.make_trials(planned)
     samples = {group.name: [] for group in bench.GROUPS}
     unknown = {group.name: [] for group in bench.GROUPS}
@@ -390,14 +379,8 @@ def test_misses_name_each_pin_on_the_wrong_side_or_without_a_value():
         bench.misses(trials, wanted, samples, unknown)
 
 
-def test_check_bounds_are_the_edges_a_margin_out_and_take_the_worst_in_either_order():
+def test_check_bounds_are_the_limits():
     bench = load_bench()
-    edges = check_edges(bench)
-    figures = bench.check_bounds(edges)
-    last = bench.GROUPS[-1].name
-    assert figures[f"setup_{last}_ns"] == pytest.approx(0.3 + 0.1 * (len(bench.GROUPS) - 1) + bench.MARGIN_NS)
-    assert figures["hold_ns"] == pytest.approx(-0.2 + 0.05 * (len(bench.GROUPS) - 1) + bench.MARGIN_NS)
-    flipped = {name: (setup, hold) for (name, _), (setup, hold) in zip(edges.items(), reversed(list(edges.values())))}
-    again = bench.check_bounds(flipped)
-    assert again["hold_ns"] == pytest.approx(figures["hold_ns"])
-    assert again["setup_ns"] == pytest.approx(figures["setup_ns"])
+    figures = bench.check_bounds()
+    assert figures["setup_ns"] == pytest.approx(3.0) and figures["hold_ns"] == pytest.approx(0.1)
+    assert figures[f"hold_{bench.GROUPS[0].name}_ns"] == pytest.approx(0.1)

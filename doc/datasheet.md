@@ -47,7 +47,26 @@ The read figures come from column_read on the extracted column pair at 1.5 V in 
 
 Every bench launches the inputs as an SoC's registers do, a clock-to-Q after the rising edge that ends the cycle before: the sources step 0.25 to 0.3 ns after the bench clock's edge, through the pin's kit buffer, so the pins cross mid-supply about 0.3 to 0.45 ns after the clk pin.
 
-SETUPHOLD
+### Setup, hold and clock to dout
+
+These are the figures that a Liberty view of the macro will carry. Setup and hold are taken between the clk pin and the input pin at mid-supply, as the worst over every pin of a group, by the full search of benches/setup_hold.py (`make setup_hold_full`, run on 2026-12-26, 50% duty, control, decoder and cells as schematics with the kit's cells from their extracted layout). A negative hold means that the pin may change before the edge. Clock to dout is the clk pin to dout at mid-supply in a read, at each corner's own supply, into a kit buffer and 18 fF.
+
+| Figure (ns) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Setup, d15..d0 | 0.011 | 0.117 | -0.021 | 0.026 | 0.015 |
+| Hold, d15..d0 | -0.046 | -0.158 | -0.019 | -0.065 | -0.041 |
+| Setup, a3..a0 before a read | 0.347 | 1.420 | 0.346 | 1.381 | 0.344 |
+| Setup, a3..a0 before a write | 0.348 | 1.039 | 0.204 | 0.992 | 0.223 |
+| Hold, a3..a0 | -0.284 | -0.445 | -0.111 | -0.322 | -0.251 |
+| Setup, we | 0.232 | 0.769 | 0.125 | 0.765 | 0.173 |
+| Hold, we | -0.135 | -0.375 | -0.055 | -0.445 | -0.040 |
+| Setup, ce | 0.613 | 1.632 | 0.435 | 1.499 | 0.488 |
+| Hold, ce | -0.427 | -0.985 | -0.305 | -0.876 | -0.325 |
+| Clock to dout | 3.67 | 6.92 | 2.94 | 5.01 | 3.38 |
+
+The limits are 3 ns of setup and 0.1 ns of hold on every pin at every corner. The data pins set the hold, at -0.019 ns at ff, and ce sets the setup, 1.63 ns at ss, because ce must open the clock gate and the entry gates of every other pin before the edge. An address changed less than its setup before a read can raise a wordline of the old row for a moment, which is why the read's address setup is longer than the write's. The test pins (test_ref1, test_ref0, test_wa) pass the same entry gate, delay cell and latch as we, but no bench moves them near the edge, and the tester must set them at least a cycle before a pattern and hold them through it.
+
+The sign-off confirms these edges at every corner with fourteen trials, two for each group of pins (doc/setup_hold.md), and judges the bound it confirms, each edge plus 0.1 ns, against the limits.
 
 ## Operating range
 

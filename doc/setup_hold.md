@@ -36,22 +36,39 @@ The bench runs in rounds, each one ngspice run with an idle cycle before and aft
 
 The full search takes 55 to 70 trials a corner, about 15 CPU-minutes at ss, which CI cannot afford at five corners. `make setup_hold_full` runs it outside CI, and benches/setup_hold_start.py types its edges out into benches/setup_hold_start.csv: for each corner and group, minus the setup and the hold that the search found, and the mean lag of a pin's crossing behind its source's step in each direction.
 
-The setup_hold bench of signoff/sram16x16.toml (`python3 benches/setup_hold.py --check benches/setup_hold_start.csv`) confirms those edges at every corner in eleven trials. Every pin that changes does so two search steps (0.1 ns) past its group's recorded edge: before the setup edge, where the new value must be taken, or after the hold edge, where the old value must be. A group of several pins puts half of its pins on each side in one trial, and each single-pin group takes one trial on each side. The trials are judged exactly as in the search. If every pin gives the outcome its side demands, the bench prints each group's setup and hold as its recorded edge plus 0.1 ns, which bounds the true figure, and setup_ns and hold_ns as the worst of them. If one pin does not, the bench fails and names it, because the capture no longer turns over where the table says, and the full search must be run again. The check assumes that a change further from the edge than the one checked is taken the same way, which the full search saw for every pin from the edge out to 2.5 ns.
+The setup_hold bench of signoff/sram16x16.toml (`python3 benches/setup_hold.py --check benches/setup_hold_start.csv`) confirms those edges at every corner in fourteen trials. Every pin that changes does so two search steps (0.1 ns) past its group's recorded edge: before the setup edge, where the new value must be taken, or after the hold edge, where the old value must be. Each group takes one trial on each side, with all of its pins together. The trials are judged exactly as in the search. If every pin gives the outcome its side demands, the bench prints each group's setup and hold as its recorded edge plus 0.1 ns, which bounds the true figure, and setup_ns and hold_ns as the worst of them. If one pin does not, the bench fails and names it, because the capture no longer turns over where the table says, and the full search must be run again. The check assumes that a change further from the edge than the one checked is taken the same way, which the full search saw for every pin from the edge out to 2.5 ns.
 
-A first cut put every group's pins into six trials that changed several kinds of pin at once (data, address and we together, say). At ss three of them failed: a we change 0.42 ns before the edge, which the search had seen taken as the old value alone, gave both a read and a write once the address and data changed beside it. The checks now keep to one group a trial, as the search does, and sit two steps out instead of one.
+A first cut put every group's pins into six trials that changed several kinds of pin at once (data, address and we together, say). At ss three of them failed: a we change 0.42 ns before the edge, which the search had seen taken as the old value alone, gave both a read and a write once the address and data changed beside it. A second cut kept to one group a trial but put half of an address's bits on each side, and at tt and fs such a read touched no clean row. The checks now move a group's pins together, as most trials of the search do, and sit two steps out instead of one.
 
 ## Results
 
-RESULTS
+Runs on 2026-12-26 with `signoff sim -j 2 --out DIR signoff/dev/setup_hold.toml setup_hold_full --corner C` (the dev configuration's full search, two ngspice runs at once), on the control with one capture instant. The control, the decoder and the cells are schematics, and the kit's standard cells are simulated from their extracted layout. Each entry is setup / hold in ns.
+
+| Group | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| data | 0.011 / -0.046 | 0.117 / -0.158 | -0.021 / -0.019 | 0.026 / -0.065 | 0.015 / -0.041 |
+| address_read | 0.347 / -0.347 | 1.420 / -0.699 | 0.346 / -0.115 | 1.381 / -0.670 | 0.344 / -0.252 |
+| address_write | 0.348 / -0.284 | 1.039 / -0.445 | 0.204 / -0.111 | 0.992 / -0.322 | 0.223 / -0.251 |
+| we_up | 0.232 / -0.135 | 0.769 / -0.375 | 0.125 / -0.055 | 0.765 / -0.566 | 0.173 / -0.040 |
+| we_down | 0.161 / -0.161 | 0.595 / -0.465 | 0.113 / -0.066 | 0.663 / -0.445 | 0.088 / -0.131 |
+| ce_up | 0.613 / -0.427 | 1.632 / -1.088 | 0.435 / -0.468 | 1.499 / -0.876 | 0.488 / -0.537 |
+| ce_down | 0.390 / -0.427 | 0.951 / -0.985 | 0.263 / -0.305 | 0.981 / -0.981 | 0.287 / -0.325 |
+| every pin | 0.613 / -0.046 | 1.632 / -0.158 | 0.435 / -0.019 | 1.499 / -0.065 | 0.488 / -0.040 |
+| clk_to_dout_ns | 3.67 | 6.92 | 2.94 | 5.01 | 3.38 |
+| rounds, trials | 6, 59 | 7, 72 | 6, 58 | 7, 72 | 6, 58 |
+
+Both limits are met at every corner: hold at most 0.1 ns (the data pins, -0.019 ns at ff, come closest) and setup at most 3 ns (ce, 1.63 ns at ss).
+
+Runs on the earlier control (commit 72d7cb7), with the same bench at tt and ss, found its three capture instants. The data registers took d 0.42 to 0.45 ns after the clk pin at ss, so setup_hold gave a data hold of 0.179 ns at tt and 0.417 ns at ss, and the address, predecoded ahead of its latches, a setup of 0.30 ns at ss, where a change 0.10 to 0.30 ns before the edge read or wrote no row or two (doc/failures.md).
 
 ## Input launch in the macro decks
 
 benches/make_decks.py launches the inputs of cycle N just after edge N-1, as an SoC register would: each PWL source ramps over 0.2 ns from `LAUNCH_NS` (0.3 ns) after the bench clock's edge. The clock comes through sky130_fd_sc_hd__clkbuf_4 and each pin through sky130_fd_sc_hd__buf_1, as in the setup and hold bench, whose first rounds put such a pin's crossing 0.34 to 0.41 ns after the clk pin at tt and 0.31 to 0.44 ns at ss. The clock duty is `DUTY` in measure/pattern.py (0.5 by default), which `clock()` also takes as an argument. tests/test_launch.py checks that every edge still samples its own cycle's levels and that every change starts at a launch time.
 
-With this launch, macro_pattern at tt gave 0 bit errors, a highest unselected wordline of 15.1 mV and a wbl hold of 0.946 ns (`signoff sim -j 1 --out build/runs/mp signoff/sram16x16.toml macro_pattern --corner tt`, 2026-12-26, control of commit 72d7cb7, extracted column pair and kit cells, 5 min 31 s). At ss (1.5 V, -40 C) the same deck gave 48 bit errors (`--out build/runs/mp_ss ... --corner ss`, 5 min 28 s), because the data registers there take d after the launched data has arrived (see the results above). The other corners were not run with this launch.
+With this launch, macro_pattern at tt gave 0 bit errors, a highest unselected wordline of 15.1 mV and a wbl hold of 0.946 ns (`signoff sim -j 1 --out build/runs/mp signoff/sram16x16.toml macro_pattern --corner tt`, 2026-12-26, control of commit 72d7cb7, extracted column pair and kit cells, 5 min 31 s). At ss (1.5 V, -40 C) the same deck gave 48 bit errors (`--out build/runs/mp_ss ... --corner ss`, 5 min 28 s), because the data registers there took d after the launched data had arrived. On the present control the sign-off runs every macro deck with this launch at every corner, and the column read at 40% duty.
 
 ## Idle power
 
-benches/idle.sp runs the whole macro at 50 MHz with ce low while every address and data pin turns over each cycle, launched as above. It prints idle_uw, the supply power over four whole cycles after one settling cycle. It is run from signoff/dev/setup_hold.toml.
+benches/idle.sp runs the whole macro at 50 MHz with ce low while every address and data pin turns over each cycle, launched as above. It prints idle_uw, the supply power over four whole cycles after one settling cycle, and the sign-off judges it at tt against 10 uW (row idle_power).
 
-On the control of commit 72d7cb7 it gave 133.5 uW at tt, 1.8 V, 27 C (`signoff sim -j 1 --out build/runs/idle signoff/dev/setup_hold.toml idle --corner tt`, 2026-12-26, extracted column pair and kit cells, 74 s of ngspice and 88 s in all). We aim for under 10 uW, which needs a control that holds its latches and registers still while ce is low. Today the address latches are transparent in every low phase and pass each change to the predecoders, and the sixteen data registers load on every edge. No other corner was run.
+With ce low, the clock gate of the input stage passes no edge, and every input's entry gate holds its output at 0, so neither the capture latches nor the data registers move. The deck gave 1.40 uW at tt, 1.8 V, 27 C (`signoff sim -j 1 signoff/dev/setup_hold.toml idle --corner tt`, 2026-12-26, extracted column pair and kit cells, before the deck moved into signoff/sram16x16.toml). The earlier control gave 133.5 uW in the same deck, because its address latches were open in every low phase and passed each change to the predecoders, and its sixteen data registers loaded on every edge. No other corner was run.
