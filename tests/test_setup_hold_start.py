@@ -53,8 +53,8 @@ def test_model_rows_take_the_worst_of_each_group_a_margin_out(tmp_path):
     names = [group.name for group in bench.GROUPS]
     # run_folder gives group i a setup of 0.1 i and a hold of -0.1 i
     control = [names.index(name) for name in start.MODEL_GROUPS["control"]]
-    hold = max(0.0, -0.1 * min(control) + bench.MARGIN_NS)
-    expected = f"ss,control,{0.1 * max(control) + bench.MARGIN_NS:.3f},{hold:.3f}"
+    hold = max(0.0, -0.1 * min(control) + start.MODEL_MARGIN_NS)
+    expected = f"ss,control,{0.1 * max(control) + start.MODEL_MARGIN_NS:.3f},{hold:.3f}"
     assert expected in model
     assert model[-1] == "ss,test,3.0,0.1"
     # the control groups' holds lie below zero here, which the model keeps at zero
