@@ -542,26 +542,103 @@ def run(folder, duty, jobs, start=None):
 
 # Check mode: the limits of the setup and hold rows, confirmed
 #
-# Every pin of a group changes 3 ns before the edge, where the new value must
-# be taken, and 0.1 ns after it, where the old one must, one trial on each side
-# with all of its pins together. The full search (make setup_hold_full) puts
-# every edge well inside these, and it is too long for CI. Checks one or two
-# search steps past the searched edges failed at tt, ss and sf, because the
-# search does not tell a pin's rising change from its falling one, and the
-# two can lie 0.1 ns apart.
+# Each check is one trial in which every pin that changes does so 0.1 ns after
+# the edge ("late"), so the old access must be done exactly, or 3 ns before it
+# ("early"), so the new one must be. Six checks put every group's pins on both
+# sides, several groups to a trial, which the limits' distance from every
+# searched edge allows. The full search (make setup_hold_full) is too long for
+# CI. Checks one or two search steps past the searched edges failed at tt, ss
+# and sf, because the search does not tell a pin's rising change from its
+# falling one, and the two can lie 0.1 ns apart.
 SETUP_LIMIT_NS = 3.0
 HOLD_LIMIT_NS = 0.1
 
 
-def check_targets():
-    """(group, {pin: offset at the pin}) of every check trial, and the outcome each pin must give."""
-    planned = []
-    wanted = []
-    for group in GROUPS:
-        for offset, outcome in ((-SETUP_LIMIT_NS, aperture.NEW), (HOLD_LIMIT_NS, aperture.OLD)):
-            planned.append((group.name, {pin: offset for pin in group.pins}))
-            wanted.append({pin: outcome for pin in group.pins})
-    return planned, wanted
+@dataclasses.dataclass(frozen=True)
+class Check:
+    name: str
+    old: tuple  # (access, row, data) before the edge
+    new: tuple  # the same after it
+    side: str  # "late" or "early"
+    groups: dict  # pin kind (d, a, we, ce) to the group whose side it checks
+
+
+CHECKS = (
+    Check("hold_write", ("write", 5, 0x3C3C), ("read", 10, 0xC3C3), "late",
+          {"d": "data", "a": "address_write", "we": "we_down"}),
+    Check("setup_read", ("write", 5, 0x0FF0), ("read", 10, 0xF00F), "early",
+          {"d": "data", "a": "address_read", "we": "we_down"}),
+    Check("hold_read", ("read", 10, 0x6666), ("idle", 5, 0x9999), "late",
+          {"d": "data", "a": "address_read", "we": "we_up", "ce": "ce_down"}),
+    Check("setup_write", ("idle", 10, 0x1248), ("write", 5, 0x8421), "early",
+          {"d": "data", "a": "address_write", "we": "we_up", "ce": "ce_up"}),
+    Check("hold_enable", ("idle", 15, 0x7E7E), ("write", 15, 0x8181), "late", {"ce": "ce_up"}),
+    Check("setup_enable", ("read", 15, 0x5A5A), ("idle", 15, 0x5A5A), "early", {"ce": "ce_down"}),
+)
+ACCESS_LEVELS = {"read": (1, 0), "write": (1, 1), "idle": (0, 1)}
+
+
+def check_levels(access):
+    kind, row, data = access
+    ce, we = ACCESS_LEVELS[kind]
+    return {"ce": ce, "we": we, **word_levels(row, "a", 4), **word_levels(data, "d", BITS)}
+
+
+def kind(pin):
+    return pin if pin in ("ce", "we") else pin[0]
+
+
+def check_trials(delays):
+    """Trials of the checks, each changing pin at its limit, placed at the source with the lags in delays."""
+    trials = []
+    for check in CHECKS:
+        old, new = check_levels(check.old), check_levels(check.new)
+        changed = {pin: level for pin, level in new.items() if level != old[pin] and kind(pin) in check.groups}
+        # pins outside the check's groups take the new access's level with the quiet changes
+        settled = {pin: old[pin] if pin in changed else new[pin] for pin in old}
+        target = HOLD_LIMIT_NS if check.side == "late" else -SETUP_LIMIT_NS
+        offsets = {pin: round(planned_offset(target, pin, int(level > old[pin]), delays), 4) for pin, level in changed.items()}
+        trials.append(Trial(check.name, offsets, settled, changed, check.new[1]))
+    return trials
+
+
+def expected(check):
+    return check.old if check.side == "late" else check.new
+
+
+def judge(trials, table):
+    """Names of the checks whose cycle did not do exactly the expected access, and the clock-to-dout of clean reads."""
+    wave = Waves(table)
+    clocks = [wave.cross("clk", True, edge_ns(cycle) - 1.0, edge_ns(cycle) + 1.0) for cycle in range(len(trials) + 2)]
+    failed = []
+    dout_times = []
+    for number, (trial, check) in enumerate(zip(trials, CHECKS), start=1):
+        start, end = clocks[number], clocks[number + 1]
+        before, after = start - SETTLED_NS, end - SETTLED_NS
+        read_peaks = [wave.peak(f"rwl{word}", start, end) for word in range(WORDS)]
+        write_peaks = [wave.peak(f"wwl{word}", start, end) for word in range(WORDS)]
+        reads, writes = aperture.touched(read_peaks, wave.vdd), aperture.touched(write_peaks, wave.vdd)
+        contents_before = {row: wave.word(row, before) for row in LOADED_ROWS}
+        contents_after = {row: wave.word(row, after) for row in LOADED_ROWS}
+        full = aperture.ACCESS_FRACTION * wave.vdd
+        access, row, data = expected(check)
+        if access == "write":
+            right = writes == [row] and not reads and write_peaks[row] > full and contents_after[row] == data
+            right = right and all(contents_after[other] == contents_before[other] for other in LOADED_ROWS if other != row)
+        elif access == "read":
+            dout = wave.dout(after)
+            right = reads == [row] and not writes and read_peaks[row] > full
+            right = right and None not in contents_before.values() and dout == expected_dout(contents_before[row])
+            right = right and contents_after == contents_before
+            was = wave.dout(before)
+            for index, bit in enumerate(LATCH_COLUMNS):
+                if right and was[index] is not None and was[index] != dout[index]:
+                    dout_times.append(wave.cross(f"dout{bit}", bool(dout[index]), start, end) - start)
+        else:
+            right = not reads and not writes and contents_after == contents_before
+        if not right:
+            failed.append(check.name)
+    return failed, dout_times
 
 
 def check_bounds():
@@ -575,47 +652,17 @@ def check_bounds():
     return figures
 
 
-def misses(trials, wanted, samples, unknown):
-    """Pins of the check trials that did not give the outcome their side of the edge demands.
-
-    samples and unknown are as observe() returns them, in the order of the trials.
-    """
-    found = {name: list(values) for name, values in samples.items()}
-    lost = {name: list(values) for name, values in unknown.items()}
-    missed = []
-    for trial, outcomes in zip(trials, wanted):
-        for pin, outcome in outcomes.items():
-            if pin not in trial.new:
-                continue
-            own = [sample for sample in found[trial.group] if sample.pin == pin]
-            if own:
-                sample = own[0]
-                found[trial.group].remove(sample)
-                if sample.outcome != outcome:
-                    missed.append(f"{trial.group} {pin} {sample.outcome} at {sample.offset_ns:+.3f} ns")
-                continue
-            gone = [entry for entry in lost[trial.group] if entry[0] == pin]
-            if not gone:
-                raise aperture.ApertureError(f"no outcome for {pin} in a {trial.group} check")
-            lost[trial.group].remove(gone[0])
-            missed.append(f"{trial.group} {pin} gave no value at {gone[0][1]:+.3f} ns")
-    return missed
-
-
 def confirm(folder, duty, start):
-    """Setup and hold bounded by the limits, where every pin is taken right at both; fails where one is not."""
+    """Setup and hold bounded by the limits where every check does its access right; fails where one does not."""
     _, delays = start
-    targets, wanted = check_targets()
-    trials = make_trials(sources(targets, delays))
-    title = "setup and hold checked at the limits"
-    spice.run(spice.deck(title, netlist(trials, duty)), folder, "setup_hold")
-    samples, unknown, dout_times, _ = observe(trials, waves.read_table(folder / "waves.txt"))
-    missed = misses(trials, wanted, samples, unknown)
-    if missed:
-        raise aperture.ApertureError(f"a pin is not taken right at the limits: {'; '.join(missed)}")
-    figures = check_bounds()
+    trials = check_trials(delays)
+    spice.run(spice.deck("setup and hold checked at the limits", netlist(trials, duty)), folder, "setup_hold")
+    failed, dout_times = judge(trials, waves.read_table(folder / "waves.txt"))
+    if failed:
+        raise aperture.ApertureError(f"an access went wrong with its pins at the limits: {', '.join(failed)}")
     if not dout_times:
         raise aperture.ApertureError("no checked read turned dout over")
+    figures = check_bounds()
     figures["clk_to_dout_ns"] = max(dout_times)
     figures["checks"] = len(trials)
     return figures

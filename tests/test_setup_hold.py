@@ -338,45 +338,30 @@ def test_seeded_sources_take_off_each_directions_lag():
             assert landed in (pytest.approx(0.275), pytest.approx(0.325))
 
 
-def test_check_targets_put_every_group_at_both_limits():
+def test_checks_put_every_group_on_both_sides():
     bench = load_bench()
-    planned, wanted = bench.check_targets()
-    assert len(planned) == 2 * len(bench.GROUPS)
-    for (name, trial), outcomes in zip(planned, wanted):
-        assert set(trial) == set(bench.BY_NAME[name].pins)
-        for pin, offset in trial.items():
-            if outcomes[pin] == aperture.NEW:
-                assert offset == pytest.approx(-3.0)
-            else:
-                assert outcomes[pin] == aperture.OLD
-                assert offset == pytest.approx(0.1)
-    sides = {(name, outcome) for (name, _), outcomes in zip(planned, wanted) for outcome in outcomes.values()}
-    assert sides == {(group.name, side) for group in bench.GROUPS for side in (aperture.NEW, aperture.OLD)}
+    sides = {(group, check.side) for check in bench.CHECKS for group in check.groups.values()}
+    assert sides == {(group.name, side) for group in bench.GROUPS for side in ("late", "early")}
+    for check in bench.CHECKS:
+        assert bench.expected(check) == (check.old if check.side == "late" else check.new)
 
 
-def test_misses_name_each_pin_on_the_wrong_side_or_without_a_value():
+def test_check_trials_put_each_changing_pin_at_its_limit():
     bench = load_bench()
-    planned, wanted = bench.check_targets()
-    trials = bench.make_trials(planned)
-    samples = {group.name: [] for group in bench.GROUPS}
-    unknown = {group.name: [] for group in bench.GROUPS}
-    for trial, outcomes in zip(trials, wanted):
-        for pin, outcome in outcomes.items():
-            samples[trial.group].append(aperture.Sample(pin, trial.offsets[pin], outcome))
-    assert bench.misses(trials, wanted, samples, unknown) == []
-    # d0 took the old value on the early side, and we gave no value on its late side
-    data = samples["data"]
-    index = next(number for number, sample in enumerate(data) if sample.pin == "d0" and sample.outcome == aperture.NEW)
-    data[index] = aperture.Sample("d0", data[index].offset_ns, aperture.OLD)
-    we_late = [sample for sample in samples["we_up"] if sample.outcome == aperture.OLD][0]
-    samples["we_up"].remove(we_late)
-    unknown["we_up"].append(("we", we_late.offset_ns))
-    found = bench.misses(trials, wanted, samples, unknown)
-    assert len(found) == 2
-    assert found[0].startswith("data d0 old") and found[1].startswith("we_up we gave no value")
-    samples["ce_down"] = []
-    with pytest.raises(aperture.ApertureError):
-        bench.misses(trials, wanted, samples, unknown)
+    pins = ["ce", "we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)]
+    delays = [(pin, rising, lag) for pin in pins for rising, lag in ((1, -0.06), (0, -0.02))]
+    trials = bench.check_trials(delays)
+    assert [trial.group for trial in trials] == [check.name for check in bench.CHECKS]
+    for trial, check in zip(trials, bench.CHECKS):
+        assert trial.new, check.name
+        target = 0.1 if check.side == "late" else -3.0
+        for pin, offset in trial.offsets.items():
+            assert bench.kind(pin) in check.groups
+            rising = trial.new[pin] > trial.old[pin]
+            assert offset + (-0.06 if rising else -0.02) == pytest.approx(target, abs=1e-4)
+    # hold_write moves data, address and we, and leaves ce alone
+    first = trials[0]
+    assert {"we", "a0", "d0"} <= set(first.new) and "ce" not in first.new
 
 
 def test_check_bounds_are_the_limits():
@@ -384,3 +369,63 @@ def test_check_bounds_are_the_limits():
     figures = bench.check_bounds()
     assert figures["setup_ns"] == pytest.approx(3.0) and figures["hold_ns"] == pytest.approx(0.1)
     assert figures[f"hold_{bench.GROUPS[0].name}_ns"] == pytest.approx(0.1)
+
+
+def check_table(bench, extra_read=None):
+    """Waveforms of the six checks, each cycle doing exactly its expected access."""
+    trials = len(bench.CHECKS)
+    stop = bench.edge_ns(trials + 1) + 1.0
+    time = [index * 0.05 for index in range(int(stop / 0.05) + 1)]
+    edges = [bench.edge_ns(cycle) for cycle in range(trials + 2)]
+
+    def wave(points, start=0.0):
+        """A level that steps at each (time, level), as ramps of 0.1 ns."""
+        values, level, queue = [], start, sorted(points)
+        for moment in time:
+            while queue and moment >= queue[0][0]:
+                level = queue.pop(0)[1]
+            values.append(level)
+        return values
+
+    table = {"time": [moment * 1e-9 for moment in time], "v(vdd)": [VDD] * len(time)}
+    table["v(clk)"] = wave([(edge, VDD) for edge in edges] + [(edge + 10, 0.0) for edge in edges])
+    rows = {row: bench.START[row] for row in bench.LOADED_ROWS}
+    pulses = {f"{line}{word}": [] for line in ("rwl", "wwl") for word in range(16)}
+    cells = {(row, bit): [] for row in bench.LOADED_ROWS for bit in range(16)}
+    dout = {bit: [] for bit in bench.LATCH_COLUMNS}
+    for number, check in enumerate(bench.CHECKS, start=1):
+        access, row, data = bench.expected(check)
+        edge = edges[number]
+        if access == "write":
+            pulses[f"wwl{row}"] += [(edge + 2, VDD), (edge + 12, 0.0)]
+            for bit in range(16):
+                cells[(row, bit)].append((edge + 8, VDD * ((data >> bit) & 1)))
+            rows[row] = data
+        elif access == "read":
+            pulses[f"rwl{row}"] += [(edge + 1, VDD), (edge + 5, 0.0)]
+            for bit in bench.LATCH_COLUMNS:
+                dout[bit].append((edge + 6, VDD * ((rows[row] >> bit) & 1)))
+        if number == extra_read:
+            pulses["rwl0"] += [(edge + 1, VDD), (edge + 5, 0.0)]
+    for name, points in pulses.items():
+        table[f"v({name})"] = wave(points)
+    for (row, bit), points in cells.items():
+        table[f"v(xcell{row}_{bit}.q)"] = wave(points, VDD * ((bench.START[row] >> bit) & 1))
+    for bit, points in dout.items():
+        table[f"v(dout{bit})"] = wave(points, VDD)
+    import numpy
+    return {name: numpy.array(values) for name, values in table.items()}
+
+
+def test_judge_passes_checks_that_do_their_access_and_names_one_that_does_more():
+    bench = load_bench()
+    trials = bench.check_trials([])
+    failed, dout_times = bench.judge(trials, check_table(bench))
+    assert failed == []
+    assert dout_times
+    # the hold_write check also reads row 0: a cycle that both wrote and read
+    failed, _ = bench.judge(trials, check_table(bench, extra_read=1))
+    assert failed == ["hold_write"]
+    # an idle check that reads fails too, in the other order of the list
+    failed, _ = bench.judge(trials, check_table(bench, extra_read=len(bench.CHECKS)))
+    assert failed == [bench.CHECKS[-1].name]

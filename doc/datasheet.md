@@ -66,7 +66,7 @@ These are the figures that a Liberty view of the macro will carry. Setup and hol
 
 The limits are 3 ns of setup and 0.1 ns of hold on every pin at every corner. The data pins set the hold, at -0.019 ns at ff, and ce sets the setup, 1.63 ns at ss, because ce must open the clock gate and the entry gates of every other pin before the edge. An address changed less than its setup before a read can raise a wordline of the old row for a moment, which is why the read's address setup is longer than the write's. The test pins (test_ref1, test_ref0, test_wa) pass the same entry gate, delay cell and latch as we, but no bench moves them near the edge, and the tester must set them at least a cycle before a pattern and hold them through it.
 
-The sign-off confirms these edges at every corner with fourteen trials, two for each group of pins (doc/setup_hold.md), and judges the bound it confirms, each edge plus 0.1 ns, against the limits.
+The search does not tell a pin's rising change from its falling one, and near each edge it sampled one direction, so a change in the other can need up to about 0.1 ns more setup at ss (doc/setup_hold.md). The model's windows reach 0.1 ns past these edges for that reason. The sign-off confirms the limits themselves at every corner, with every pin of each group moved 3 ns before the edge and 0.1 ns after it.
 
 ## Operating range
 

@@ -148,7 +148,7 @@ A later run of the same decks (commit 33774cb) took 143 core-minutes, so runs of
 
 **PWL times on a 0.1 ns grid.** setup_hold wrote its source times with four significant figures, so changes late in a run fell on a 0.1 ns grid. They are written in fixed point now, and a unit test checks it.
 
-**Setup and hold checks with every kind of pin at once.** The first check of the recorded edges in the sign-off changed data, address and we together in each trial, each pin one step (50 ps) past its own group's edge. At ss three of its six trials failed (`signoff sim -j 1 signoff/sram16x16.toml setup_hold --corner ss`, 2026-12-26). In one, we fell 0.42 ns before the edge, where the search had seen the old value taken with we changing alone: the capture latch's output followed 0.65 ns after its input, the write register had already taken the old we, and the read gate opened on the new one, so the cycle both wrote and read. In another the written word came out as the union of the old and the new data. A second cut kept one group to a trial but put half of an address's bits on each side of its edges, and at tt and fs that read touched no clean row (same command at tt and fs). The checks now move all pins of a group together, one trial on each side, and sit two steps out.
+**Setup and hold checks near the searched edges.** The first check of the recorded edges in the sign-off changed data, address and we together in each trial, each pin one step (50 ps) past its own group's edge. At ss three of its six trials failed (`signoff sim -j 1 signoff/sram16x16.toml setup_hold --corner ss`, 2026-12-26). In one, we fell 0.42 ns before the edge, where the search had seen the old value taken with we changing alone: the capture latch's output followed 0.65 ns after its input, the write register had already taken the old we, and the read gate opened on the new one, so the cycle both wrote and read. A second cut put half of an address's bits on each side, and at tt and fs that read touched no clean row. A third moved all pins of one group together two steps (0.1 ns) out, and failed at tt, ss and sf (same command, each corner). At ss the data pins that fell 0.21 ns before the edge kept their old value, where the search had put the data's setup edge at -0.117 ns: the search does not tell a pin's rising change from its falling one, and near the edge it had sampled only rising pins. The sign-off now confirms the rows' limits themselves (3 ns before the edge and 0.1 ns after it), which lie well clear of every edge, and the datasheet says which way the search's figures may be short.
 
 **Kit cells missing in command benches.** A command bench's netlist holds only the cells named in its `cell` list, so kit cells used inside control failed with "unknown subckt". Every kit cell that a command bench needs is listed.
 

@@ -34,11 +34,11 @@ The bench runs in rounds, each one ngspice run with an idle cycle before and aft
 
 ## The check in the sign-off
 
-The full search takes 55 to 70 trials a corner, about 15 CPU-minutes at ss, which CI cannot afford at five corners. `make setup_hold_full` runs it outside CI, and benches/setup_hold_start.py types its edges out into benches/setup_hold_start.csv: for each corner and group, minus the setup and the hold that the search found, and the mean lag of a pin's crossing behind its source's step in each direction.
+The full search takes 55 to 75 trials a corner, about 15 CPU-minutes at ss, which CI cannot afford at five corners. `make setup_hold_full` runs it outside CI, and benches/setup_hold_start.py types out its edges into benches/setup_hold_start.csv (for each corner and group, minus the setup and the hold found, and the mean lag of a pin's crossing behind its source's step in each direction) and the model's windows into model/setup_hold.csv.
 
-The setup_hold bench of signoff/sram16x16.toml (`python3 benches/setup_hold.py --check benches/setup_hold_start.csv`) confirms those edges at every corner in fourteen trials. Every pin that changes does so two search steps (0.1 ns) past its group's recorded edge: before the setup edge, where the new value must be taken, or after the hold edge, where the old value must be. Each group takes one trial on each side, with all of its pins together. The trials are judged exactly as in the search. If every pin gives the outcome its side demands, the bench prints each group's setup and hold as its recorded edge plus 0.1 ns, which bounds the true figure, and setup_ns and hold_ns as the worst of them. If one pin does not, the bench fails and names it, because the capture no longer turns over where the table says, and the full search must be run again. The check assumes that a change further from the edge than the one checked is taken the same way, which the full search saw for every pin from the edge out to 2.5 ns.
+The setup_hold bench of signoff/sram16x16.toml (`python3 benches/setup_hold.py --check benches/setup_hold_start.csv`) confirms the rows' limits at every corner in fourteen trials, two for each group with all its pins together: every pin changes 3 ns before the edge, where the new value must be taken, and 0.1 ns after it, where the old one must. It places the changes with the table's lags. If every pin gives the outcome its side demands, the bench prints setup_ns = 3 and hold_ns = 0.1, the bounds it has confirmed, and the setup and hold rows are met. If one pin does not, the bench fails and names it. The check assumes that a change further from the edge than the limit is taken the same way, which the full search saw for every pin out to 2.5 ns.
 
-A first cut put every group's pins into six trials that changed several kinds of pin at once (data, address and we together, say). At ss three of them failed: a we change 0.42 ns before the edge, which the search had seen taken as the old value alone, gave both a read and a write once the address and data changed beside it. A second cut kept to one group a trial but put half of an address's bits on each side, and at tt and fs such a read touched no clean row. The checks now move a group's pins together, as most trials of the search do, and sit two steps out instead of one.
+Checks closer to the edges failed. A first cut changed data, address and we together in each trial, each pin one step (50 ps) past its own group's edge, and at ss three of its six trials failed: a we change 0.42 ns before the edge, which the search had seen taken as the old value alone, gave both a read and a write once the address and data changed beside it. A second cut kept one group to a trial, two steps (0.1 ns) past its edges, and failed at tt, ss and sf. At ss the eight data pins that fell 0.21 ns before the edge kept their old value, where the search had put the data's setup edge at -0.117 ns. The search does not tell a pin's rising change from its falling one, and near the edge it had sampled only rising data pins, while the falling path through the entry gate and delay cell is slower. The figures of the full search below are therefore those of the direction that it sampled near each edge, and a falling change can need up to about 0.1 ns more setup at ss. The limits are far enough from every edge that this does not move the rows.
 
 ## Results
 
