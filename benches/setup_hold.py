@@ -568,7 +568,7 @@ CHECKS = (
           {"d": "data", "a": "address_write", "we": "we_down"}),
     Check("setup_read", ("write", 5, 0x0FF0), ("read", 10, 0xF00F), "early",
           {"d": "data", "a": "address_read", "we": "we_down"}),
-    Check("hold_read", ("read", 10, 0x6666), ("idle", 5, 0x9999), "late",
+    Check("hold_read", ("read", 5, 0x6666), ("idle", 10, 0x9999), "late",
           {"d": "data", "a": "address_read", "we": "we_up", "ce": "ce_down"}),
     Check("setup_write", ("idle", 10, 0x1248), ("write", 5, 0x8421), "early",
           {"d": "data", "a": "address_write", "we": "we_up", "ce": "ce_up"}),
@@ -576,6 +576,8 @@ CHECKS = (
     Check("setup_enable", ("read", 15, 0x5A5A), ("idle", 15, 0x5A5A), "early", {"ce": "ce_down"}),
 )
 ACCESS_LEVELS = {"read": (1, 0), "write": (1, 1), "idle": (0, 1)}
+# hold_read reads row 5 after setup_read has read row 10, which holds other bits
+# in the latch columns, so dout turns over for the clock-to-dout figure.
 
 
 def check_levels(access):

@@ -36,9 +36,20 @@ The bench runs in rounds, each one ngspice run with an idle cycle before and aft
 
 The full search takes 55 to 75 trials a corner, about 15 CPU-minutes at ss, which CI cannot afford at five corners. `make setup_hold_full` runs it outside CI, and benches/setup_hold_start.py types out its edges into benches/setup_hold_start.csv (for each corner and group, minus the setup and the hold found, and the mean lag of a pin's crossing behind its source's step in each direction) and the model's windows into model/setup_hold.csv.
 
-The setup_hold bench of signoff/sram16x16.toml (`python3 benches/setup_hold.py --check benches/setup_hold_start.csv`) confirms the rows' limits at every corner in fourteen trials, two for each group with all its pins together: every pin changes 3 ns before the edge, where the new value must be taken, and 0.1 ns after it, where the old one must. It places the changes with the table's lags. If every pin gives the outcome its side demands, the bench prints setup_ns = 3 and hold_ns = 0.1, the bounds it has confirmed, and the setup and hold rows are met. If one pin does not, the bench fails and names it. The check assumes that a change further from the edge than the limit is taken the same way, which the full search saw for every pin out to 2.5 ns.
+The setup_hold bench of signoff/sram16x16.toml (`python3 benches/setup_hold.py --check benches/setup_hold_start.csv`) confirms the rows' limits at every corner in six trials. In each, every pin that changes does so either 0.1 ns after the edge, so the old access must be done exactly, or 3 ns before it, so the new one must, and the six put every group's pins on both sides:
 
-Checks closer to the edges failed. A first cut changed data, address and we together in each trial, each pin one step (50 ps) past its own group's edge, and at ss three of its six trials failed: a we change 0.42 ns before the edge, which the search had seen taken as the old value alone, gave both a read and a write once the address and data changed beside it. A second cut kept one group to a trial, two steps (0.1 ns) past its edges, and failed at tt, ss and sf. At ss the eight data pins that fell 0.21 ns before the edge kept their old value, where the search had put the data's setup edge at -0.117 ns. The search does not tell a pin's rising change from its falling one, and near the edge it had sampled only rising data pins, while the falling path through the entry gate and delay cell is slower. The figures of the full search below are therefore those of the direction that it sampled near each edge, and a falling change can need up to about 0.1 ns more setup at ss. The limits are far enough from every edge that this does not move the rows.
+| Check | Access before, after | Pins moved | Side | Must do |
+|---|---|---|---|---|
+| hold_write | write row 5, read row 10 | d, a, we | 0.1 ns after | the write |
+| setup_read | write row 5, read row 10 | d, a, we | 3 ns before | the read |
+| hold_read | read row 5, idle | d, a, we, ce | 0.1 ns after | the read |
+| setup_write | idle, write row 5 | d, a, we, ce | 3 ns before | the write |
+| hold_enable | idle, write row 15 | ce | 0.1 ns after | nothing |
+| setup_enable | read row 15, idle | ce | 3 ns before | nothing |
+
+A cycle must do its access exactly: a write only its own row, with its data, and a read only its own row, with the row's data on dout and every cell left alone. The bench places the changes with the table's lags. If every check passes, it prints setup_ns = 3 and hold_ns = 0.1, the bounds it has confirmed, and the setup and hold rows are met. If one fails, the bench fails and names it. The check assumes that a change further from the edge than the limit is taken the same way, which the full search saw for every pin out to 2.5 ns.
+
+Checks closer to the edges failed. A first cut changed data, address and we together in each trial, each pin one step (50 ps) past its own group's edge, and at ss three of its six trials failed: a we change 0.42 ns before the edge, which the search had seen taken as the old value alone, gave both a read and a write once the address and data changed beside it. Later cuts kept one group to a trial, first with half of an address's bits on each side, which at tt and fs read no clean row, then with all of its pins two steps (0.1 ns) past its edges, which failed at tt, ss and sf. At ss the eight data pins that fell 0.21 ns before the edge kept their old value, where the search had put the data's setup edge at -0.117 ns. The search does not tell a pin's rising change from its falling one, and near the edge it had sampled only rising data pins, while the falling path through the entry gate and delay cell is slower. The figures of the full search below are therefore those of the direction that it sampled near each edge, and a falling change can need up to about 0.1 ns more setup at ss. The limits are far enough from every edge that this does not move the rows.
 
 ## Results
 
