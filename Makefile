@@ -82,3 +82,12 @@ latch_systematic: netlists layout
 test_mode_clocks: netlists layout
 	signoff sim -j 2 signoff/dev/test_mode_clocks.toml test_mode_25mhz --corner ss
 	signoff sim -j 2 signoff/dev/test_mode_clocks.toml test_mode_short_high --corner ss
+
+# the test_wa screen over ten fixed-seed mismatch samples at ss and sf, outside CI
+# (about 70 core-minutes); prints each sample's figures
+.PHONY: test_mode_mismatch
+
+test_mode_mismatch: netlists layout
+	signoff sim -j 2 --samples 10 --out build/test_mode_mismatch signoff/dev/test_mode_mismatch.toml test_mode_screen --corner ss,sf
+	@grep -E "^(test_mode_misses|wa_(weak|slow|slow_mates)_mv|vwa_mv|screen_[a-z_]+) =" \
+		build/test_mode_mismatch/spec/test_mode_screen/*/command.log

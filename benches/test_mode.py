@@ -35,6 +35,7 @@ offset sources on the latches of columns 1 to 15 (measure/sense_margin.py).
 """
 
 import argparse
+import contextlib
 import math
 import os
 import pathlib
@@ -47,6 +48,7 @@ sys.path.insert(0, str(ROOT))
 from benches import make_decks  # noqa: E402
 from benches import write_margin as margin_bench  # noqa: E402
 from measure import pattern, sense_margin, spice, test_mode, write_margin  # noqa: E402
+from measure.search import last_passing  # noqa: E402
 
 BITS = pattern.BITS
 SIGMAS = 4.0
@@ -341,14 +343,37 @@ READS = [
 ]
 
 
-def test_mode_run(folder, supply):
-    table = Table(spice.run(spice.deck("read current table", table_deck(supply)), folder, "table"))
+@contextlib.contextmanager
+def nominal_devices(folder):
+    """Decks made inside take the corner header with the kit's mismatch off.
+
+    The weak cells are sized on nominal devices, so that a mismatch sample moves
+    the circuit under test and not the yardstick. A table with its own draw at
+    each point is not even monotonic.
+    """
+    sampled = os.environ["SIGNOFF_HEADER"]
+    nominal = pathlib.Path(folder) / "nominal_header.spice"
+    nominal.write_text(test_mode.nominal_header(pathlib.Path(sampled).read_text()))
+    os.environ["SIGNOFF_HEADER"] = str(nominal)
+    try:
+        yield
+    finally:
+        os.environ["SIGNOFF_HEADER"] = sampled
+
+
+def read_table(folder, supply):
+    with nominal_devices(folder):
+        return Table(spice.run(spice.deck("read current table", table_deck(supply)), folder, "table"))
+
+
+def test_mode_run(folder, supply, screen=False):
+    table = read_table(folder, supply)
     shifts = {}
     for code in ("01", "10", "11"):
         kind, fraction = test_mode.screen(code)
         shifts[code] = table.qb_shift(fraction) if kind == "leaky1" else table.rwl_shift(fraction)
 
-    with write_margin.Session(folder / "write_margin") as session:
+    with nominal_devices(folder), write_margin.Session(folder / "write_margin") as session:
         simulator = margin_bench.Simulator(session, supply, margin_bench.Timing(FILL_NS, DATA_NS))
         least, _ = margin_bench.margins(simulator, supply)
     write1_mv = least["wm1"]
@@ -468,9 +493,129 @@ def test_mode_run(folder, supply):
         print(f"test_mode: {name} did not behave as required", file=sys.stderr)
     print(f"test_mode_misses = {len(missed)}")
 
+    if screen:
+        timing = margin_bench.Timing(figures["test_fill_ns"], figures["test_data_ns"])
+        print_screen(folder, supply, timing, (slow_shift, access_shift))
+
+
+# screen limit
+
+# Bisection range of the screened cell's access shift, about 2 mV steps
+LIMIT_LOW_V = -0.2
+LIMIT_HIGH_V = 0.8
+LIMIT_STEPS = 9
+LIMIT_START_NS = 0.5
+LIMIT_SETTLE_NS = 5.0
+
+# Fill and data steps of the test_wa write at each corner, from the test_mode runs
+# of 2026-12-25 (doc/test_mode.md). Only --limit-only uses them, and the judged run
+# with --screen takes its own.
+TEST_STEPS_NS = {
+    "ss": (7.93, 3.55), "tt": (3.00, 1.62), "ff": (2.22, 1.21), "sf": (7.41, 3.43), "fs": (2.61, 1.42),
+}
+
+# The write_margin bench's word with test_wa set. Cell 0's access gate sits behind
+# vshift, which the search alters, so every probe keeps the sample's draw.
+SCREEN_WORD = """
+.option num_threads=1
+.option klu noinit
+vvdd vdd 0 {supply}
+vrbl rbl 0 {supply}
+vlow low_in 0 0
+vhigh high_in 0 {supply}
+
+* decode selects high, read off, test_wa set, din 1
+xisel low_in 0 0 vdd vdd sel sky130_fd_sc_hd__inv_1
+xiren high_in 0 0 vdd vdd ren sky130_fd_sc_hd__inv_1
+xitwa low_in 0 0 vdd vdd test_wa sky130_fd_sc_hd__inv_1
+xbias test_wa wal vdd 0 wa_bias
+
+* write control through kit drivers, inverted sources
+xiwen wen_in 0 0 vdd vdd wen sky130_fd_sc_hd__inv_1
+xifill fill_in 0 0 vdd vdd fill sky130_fd_sc_hd__inv_4
+xiwblen wbl_en_in 0 0 vdd vdd wbl_en sky130_fd_sc_hd__inv_4
+
+* word
+xrow sel sel ren wen wal vdd rwl wwl vga vdd 0 row_driver
+cw_rwl rwl 0 11.6f
+cw_wwl wwl 0 11.6f
+cw_vga vga 0 11.6f
+vshift wwl wwl_screened 0
+"""
+
+# The other fifteen access devices on each wbl are junction load only.
+SCREEN_BIT = """xid{i} low_in 0 0 vdd vdd din{i} sky130_fd_sc_hd__inv_1
+xc{i} wbl{i} rbl {wwl} rwl vga vdd 0 bitcell
+xw{i} din{i} fill wbl_en wbl{i} vdd 0 write_driver
+xj{i} wbl{i} 0 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cw_wbl{i} wbl{i} 0 8f
+"""
+
+
+def screen_deck(supply, timing):
+    lines = [SCREEN_WORD.format(supply=supply)]
+    lines += [SCREEN_BIT.format(i=i, wwl="wwl_screened" if i == 0 else "wwl") for i in range(BITS)]
+    lines += [
+        margin_bench.pwl("vwen", "wen_in", margin_bench.falling_pulse(supply, LIMIT_START_NS, timing.tfill + timing.tdata)),
+        margin_bench.pwl("vfill", "fill_in", margin_bench.falling_pulse(supply, LIMIT_START_NS, timing.tfill)),
+        margin_bench.pwl("vwblen", "wbl_en_in", margin_bench.falling_pulse(
+            supply, LIMIT_START_NS, timing.tfill + timing.tdata + margin_bench.WBL_EN_LAG_NS)),
+    ]
+    lines += [f".ic v(xc{i}.q)=0 v(xc{i}.qb)={supply}" for i in range(BITS)]
+    lines.append(".save v(wal) v(wwl) v(wwl_screened) " + " ".join(f"v(xc{i}.q)" for i in range(BITS)))
+    return "\n".join(lines)
+
+
+def screen_limit(folder, supply, timing):
+    """(least access shift that keeps 0, vwa, lowest word-mate at the last shift that wrote), in V."""
+    check = LIMIT_START_NS + timing.tfill + timing.tdata + LIMIT_SETTLE_NS
+    during = LIMIT_START_NS + timing.tfill / 2
+    probes = []
+
+    with write_margin.Session(folder / "screen") as session:
+        session.load(spice.deck("test_wa screen on one word", screen_deck(supply, timing)), "screen")
+
+        def passes(shift):
+            tag = f"s{len(probes)}"
+            figures = session.command([
+                f"alter vshift dc={shift:.6f}",
+                f"tran 200p {check + 0.1:.4f}n",
+                f"meas tran {tag}_wwl find v(wwl) at={during:.4f}n",
+                f"meas tran {tag}_gate find v(wwl_screened) at={during:.4f}n",
+                f"meas tran {tag}_wal find v(wal) at={LIMIT_START_NS:.4f}n",
+                *[f"meas tran {tag}_q{i} find v(xc{i}.q) at={check:.4f}n" for i in range(BITS)],
+            ])
+            try:
+                applied = figures[f"{tag}_wwl"] - figures[f"{tag}_gate"]
+                vwa = figures[f"{tag}_wal"]
+                levels = [figures[f"{tag}_q{i}"] for i in range(BITS)]
+            except KeyError as missing:
+                raise spice.SimulationError(f"screen probe {tag} printed no {missing}") from None
+            if abs(applied - shift) > 1e-3:
+                raise spice.SimulationError(f"the access shift is {applied} V in probe {tag}, {shift} V was set")
+            written = test_mode.logic_level(levels[0], supply) == 1
+            probes.append((shift, written, vwa, min(levels[1:])))
+            return written
+
+        last = last_passing(passes, LIMIT_LOW_V, LIMIT_HIGH_V, LIMIT_STEPS)
+    step = (LIMIT_HIGH_V - LIMIT_LOW_V) / 2 ** LIMIT_STEPS
+    mates = [mates for shift, _, _, mates in probes if shift == last][0]
+    return last + step, probes[0][2], mates
+
+
+def print_screen(folder, supply, timing, shifts=None):
+    limit, vwa, mates = screen_limit(folder, supply, timing)
+    print(f"screen_limit_mv = {1e3 * limit:.1f}")
+    print(f"screen_vwa_mv = {1e3 * vwa:.1f}")
+    print(f"screen_mates_mv = {1e3 * mates:.1f}")
+    if shifts is not None:
+        slow_writes, weak_fails = test_mode.screen_verdicts(limit, *shifts)
+        print(f"screen_slow_writes = {int(slow_writes)}")
+        print(f"screen_weak_fails = {int(weak_fails)}")
+
 
 def weak_read_run(folder, supply, combine):
-    table = Table(spice.run(spice.deck("read current table", table_deck(supply)), folder, "table"))
+    table = read_table(folder, supply)
     sigma_qb, sigma_rwl = kit_sigmas()
     sigma = test_mode.current_sigma(table.slopes, (sigma_qb, sigma_rwl))
     stacks = test_mode.STACKS[test_mode.NORMAL]
@@ -541,6 +686,10 @@ def main():
                         help="add the two read devices' sigmas in read current or in threshold")
     parser.add_argument("--period-ns", type=float, default=pattern.PERIOD_NS, help="clock period of the run")
     parser.add_argument("--duty", type=float, default=pattern.DUTY, help="high share of the clock period")
+    parser.add_argument("--screen", action="store_true",
+                        help="after the run, the test_wa screen's limit on one word at the run's own write steps")
+    parser.add_argument("--limit-only", action="store_true",
+                        help="only the screen's limit, at the corner's write steps of TEST_STEPS_NS")
     options = parser.parse_args()
     if not 0.3 <= options.duty <= 0.7 or options.period_ns < pattern.PERIOD_NS:
         raise ValueError(f"a {options.period_ns} ns clock at {options.duty} duty is outside what the bench drives")
@@ -550,8 +699,13 @@ def main():
     supply = float(os.environ["SIGNOFF_VDD"])
     if options.weak_read:
         weak_read_run(folder, supply, options.combine)
+    elif options.limit_only:
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if corner not in TEST_STEPS_NS:
+            raise ValueError(f"no test_wa write steps for corner {corner!r}")
+        print_screen(folder, supply, margin_bench.Timing(*TEST_STEPS_NS[corner]))
     else:
-        test_mode_run(folder, supply)
+        test_mode_run(folder, supply, options.screen)
 
 
 if __name__ == "__main__":

@@ -35,6 +35,10 @@ NFET_DELVTO = "delvto = {swx_vth*(0.008*8/l+0.992)*(0.035*7/w+0.965)*(0.001*56/(
 LVT_MISMATCH = "+sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}"
 
 
+# the kit's global switch of its mismatch terms, set by the corner header
+MISMATCH_SWITCH = re.compile(r"(?mi)^(\.param\s+mc_mm_switch\s*=\s*)(\S+)[ \t]*$")
+
+
 class WeaknessError(ValueError):
     pass
 
@@ -159,3 +163,23 @@ def misses(cases):
         if observed != required:
             missed.append(name)
     return missed
+
+
+def nominal_header(text):
+    """The corner header with the kit's mismatch switched off, for the runs that size the weak cells."""
+    found = MISMATCH_SWITCH.findall(text)
+    if len(found) != 1:
+        raise WeaknessError(f"the header sets MC_MM_SWITCH {len(found)} times, once expected")
+    if found[0][1] not in ("0", "1"):
+        raise WeaknessError(f"the header sets MC_MM_SWITCH to {found[0][1]!r}")
+    return MISMATCH_SWITCH.sub(lambda match: match.group(1) + "0", text)
+
+
+def screen_verdicts(limit, slow_shift, weak_shift):
+    """(slow good cell writes, weak cell stays 0) for a screen that keeps 0 from an access shift of limit on."""
+    values = (limit, slow_shift, weak_shift)
+    if not all(math.isfinite(value) for value in values):
+        raise WeaknessError(f"no verdict from {values}")
+    if not slow_shift < weak_shift:
+        raise WeaknessError(f"the slow good cell ({slow_shift} V) is not less shifted than the weak one ({weak_shift} V)")
+    return slow_shift < limit, weak_shift >= limit

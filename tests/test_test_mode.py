@@ -207,3 +207,50 @@ def test_latch_sigma_per_corner_and_the_largest_elsewhere():
     assert test_mode.latch_sigma_mv("ss") == pytest.approx(6.46)
     assert test_mode.latch_sigma_mv("ff_hot_low") == max(test_mode.LATCH_SIGMA_MV.values())
     assert set(test_mode.LATCH_SIGMA_MV) == {"tt", "ss", "ff", "sf", "fs"}
+
+
+def test_nominal_header_switches_the_mismatch_off():
+    sampled = (CASES / "corner_header_mm.spice").read_text()
+    nominal = test_mode.nominal_header(sampled)
+    assert ".param MC_MM_SWITCH=0\n" in nominal
+    assert "MC_MM_SWITCH=1" not in nominal
+    assert nominal.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1") == sampled
+
+
+def test_nominal_header_keeps_a_nominal_header():
+    plain = (CASES / "corner_header_mm.spice").read_text().replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0")
+    assert test_mode.nominal_header(plain) == plain
+
+
+def test_nominal_header_refuses_a_missing_doubled_or_garbled_switch():
+    sampled = (CASES / "corner_header_mm.spice").read_text()
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.nominal_header(sampled.replace(".param MC_MM_SWITCH=1\n", ""))
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.nominal_header(sampled + ".param mc_mm_switch = 1\n")
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.nominal_header(sampled.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=on"))
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.nominal_header("")
+
+
+def test_screen_verdicts_inside_and_outside_the_window():
+    # a 42.3 mV slow good cell and a 144.5 mV weak cell against limits inside, below and above
+    assert test_mode.screen_verdicts(0.090, 0.0423, 0.1445) == (True, True)
+    assert test_mode.screen_verdicts(0.020, 0.0423, 0.1445) == (False, True)
+    assert test_mode.screen_verdicts(0.160, 0.0423, 0.1445) == (True, False)
+
+
+def test_screen_verdicts_at_the_edges():
+    # the limit is the least shift that keeps 0, so a cell shifted by exactly that much fails to write
+    assert test_mode.screen_verdicts(0.0423, 0.0423, 0.1445) == (False, True)
+    assert test_mode.screen_verdicts(0.1445, 0.0423, 0.1445) == (True, True)
+
+
+def test_screen_verdicts_refuse_swapped_or_garbled_shifts():
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.screen_verdicts(0.090, 0.1445, 0.0423)
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.screen_verdicts(float("nan"), 0.0423, 0.1445)
+    with pytest.raises(test_mode.WeaknessError):
+        test_mode.screen_verdicts(0.090, 0.0423, float("inf"))
