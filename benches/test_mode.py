@@ -543,6 +543,12 @@ cw_vga vga 0 11.6f
 vshift wwl wwl_screened 0
 """
 
+# wal also reaches the other fifteen rows and the dummy row, as in the decoder, and
+# crosses the sixteen columns. Its load sets how far the written row's assist gate
+# kicks it at the start of the write.
+SCREEN_WAL = """xidle{k} 0 0 ren wen wal vdd rwl_idle{k} wwl_idle{k} vga_idle{k} vdd 0 row_driver
+"""
+
 # The other fifteen access devices on each wbl are junction load only.
 SCREEN_BIT = """xid{i} low_in 0 0 vdd vdd din{i} sky130_fd_sc_hd__inv_1
 xc{i} wbl{i} rbl {wwl} rwl vga vdd 0 bitcell
@@ -555,6 +561,11 @@ cw_wbl{i} wbl{i} 0 8f
 def screen_deck(supply, timing):
     lines = [SCREEN_WORD.format(supply=supply)]
     lines += [SCREEN_BIT.format(i=i, wwl="wwl_screened" if i == 0 else "wwl") for i in range(BITS)]
+    lines += [SCREEN_WAL.format(k=k) for k in range(1, BITS)]
+    lines += [
+        "xdummy vdd vdd ren 0 wal vdd rwl_dummy wwl_dummy 0 vdd 0 row_driver",
+        f"cw_wal wal 0 {0.2 * BITS * make_decks.CELL_WIDTH_UM:.1f}f",
+    ]
     lines += [
         margin_bench.pwl("vwen", "wen_in", margin_bench.falling_pulse(supply, LIMIT_START_NS, timing.tfill + timing.tdata)),
         margin_bench.pwl("vfill", "fill_in", margin_bench.falling_pulse(supply, LIMIT_START_NS, timing.tfill)),
