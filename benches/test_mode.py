@@ -523,12 +523,13 @@ vvdd vdd 0 {supply}
 vrbl rbl 0 {supply}
 vlow low_in 0 0
 vhigh high_in 0 {supply}
+vbias bias_supply 0 {supply}
 
 * decode selects high, read off, test_wa set, din 1
 xisel low_in 0 0 vdd vdd sel sky130_fd_sc_hd__inv_1
 xiren high_in 0 0 vdd vdd ren sky130_fd_sc_hd__inv_1
 xitwa low_in 0 0 vdd vdd test_wa sky130_fd_sc_hd__inv_1
-xbias test_wa wal vdd 0 wa_bias
+xbias test_wa wal bias_supply 0 wa_bias
 
 * write control through kit drivers, inverted sources
 xiwen wen_in 0 0 vdd vdd wen sky130_fd_sc_hd__inv_1
@@ -573,12 +574,13 @@ def screen_deck(supply, timing):
             supply, LIMIT_START_NS, timing.tfill + timing.tdata + margin_bench.WBL_EN_LAG_NS)),
     ]
     lines += [f".ic v(xc{i}.q)=0 v(xc{i}.qb)={supply}" for i in range(BITS)]
-    lines.append(".save v(wal) v(wwl) v(wwl_screened) " + " ".join(f"v(xc{i}.q)" for i in range(BITS)))
+    lines.append(".save v(wal) i(vbias) v(wwl) v(wwl_screened) " + " ".join(f"v(xc{i}.q)" for i in range(BITS)))
     return "\n".join(lines)
 
 
 def screen_limit(folder, supply, timing):
-    """(least access shift that keeps 0, vwa, lowest word-mate at the last shift that wrote), in V."""
+    """Least access shift that keeps 0 (V), vwa (V), wa_bias's current (A) and the lowest word-mate (V)
+    at the last shift that wrote."""
     check = LIMIT_START_NS + timing.tfill + timing.tdata + LIMIT_SETTLE_NS
     during = LIMIT_START_NS + timing.tfill / 2
     probes = []
@@ -594,30 +596,33 @@ def screen_limit(folder, supply, timing):
                 f"meas tran {tag}_wwl find v(wwl) at={during:.4f}n",
                 f"meas tran {tag}_gate find v(wwl_screened) at={during:.4f}n",
                 f"meas tran {tag}_wal find v(wal) at={LIMIT_START_NS:.4f}n",
+                f"meas tran {tag}_bias find i(vbias) at={LIMIT_START_NS:.4f}n",
                 *[f"meas tran {tag}_q{i} find v(xc{i}.q) at={check:.4f}n" for i in range(BITS)],
             ])
             try:
                 applied = figures[f"{tag}_wwl"] - figures[f"{tag}_gate"]
                 vwa = figures[f"{tag}_wal"]
+                bias = -figures[f"{tag}_bias"]
                 levels = [figures[f"{tag}_q{i}"] for i in range(BITS)]
             except KeyError as missing:
                 raise spice.SimulationError(f"screen probe {tag} printed no {missing}") from None
             if abs(applied - shift) > 1e-3:
                 raise spice.SimulationError(f"the access shift is {applied} V in probe {tag}, {shift} V was set")
             written = test_mode.logic_level(levels[0], supply) == 1
-            probes.append((shift, written, vwa, min(levels[1:])))
+            probes.append((shift, written, vwa, bias, min(levels[1:])))
             return written
 
         last = last_passing(passes, LIMIT_LOW_V, LIMIT_HIGH_V, LIMIT_STEPS)
     step = (LIMIT_HIGH_V - LIMIT_LOW_V) / 2 ** LIMIT_STEPS
-    mates = [mates for shift, _, _, mates in probes if shift == last][0]
-    return last + step, probes[0][2], mates
+    mates = [mates for shift, _, _, _, mates in probes if shift == last][0]
+    return last + step, probes[0][2], probes[0][3], mates
 
 
 def print_screen(folder, supply, timing, shifts=None):
-    limit, vwa, mates = screen_limit(folder, supply, timing)
+    limit, vwa, bias, mates = screen_limit(folder, supply, timing)
     print(f"screen_limit_mv = {1e3 * limit:.1f}")
     print(f"screen_vwa_mv = {1e3 * vwa:.1f}")
+    print(f"screen_bias_ua = {1e6 * bias:.2f}")
     print(f"screen_mates_mv = {1e3 * mates:.1f}")
     if shifts is not None:
         slow_writes, weak_fails = test_mode.screen_verdicts(limit, *shifts)
