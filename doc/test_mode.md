@@ -29,20 +29,22 @@ test_wa must fail a cell whose write-1 margin is below 50 mV, the specification'
 
 The write under test_wa is a race. The sixteen cells of a word share vga, and once the others have flipped, the last cell's inverter 2 is the only current into vga. Whether that cell flips is decided by its own current against the assist. With the assist fully on, vga sits at vss, and at ss a nominal cell only just wins against a grounded vga. A bias that drives the assist hard (the earlier 1.0 V at ss) therefore failed a cell whose access threshold was 5 mV above the rest of its word. At ss vwa must leave the assist weak enough that one cell's current lifts vga, and the window is narrow. With wal held at a fixed level on the write_margin bench's word (9.5 ns fill step, ss, 2026-12-25), the access shift at which the last cell stays 0 falls from 166 mV at a vwa of 0.66 V to 61 mV at 0.68 V and 5 mV at 0.70 V. At sf the cells are much stronger. A nominal cell beats a grounded vga with 122 mV of access shift to spare, and below about 0.77 V the assist lets the 50 mV cell write. vwa must therefore be about 100 mV higher at sf than at ss. From ss to sf the NMOS devices get much stronger (an LVT 1/0.15 device passes 30 times more current at sf with 0.6 V on its gate), while the PMOS devices get weaker.
 
-vwa comes from a copy of the access device (LVT, 1/0.15 um) with its gate and drain on test_wa and vdd, which lifts wal as a source follower, against a long NMOS (0.42/6 um) gated by test_wa, which works as a resistor to vss. vwa is the level to which an access device lifts a node against a fixed load, so it rises and falls with the strength of the access devices that the screen judges. A divider of a PMOS load and an NMOS diode moves the wrong way, because at sf its diode gets stronger and its load weaker (the earlier divider gave 1007 mV at ss and 892 mV at sf). The follower gives these levels (a DC run of wa_bias alone at each corner's supply and temperature, 2026-12-25):
+vwa comes from eight copies of the access device (LVT, 1/0.15 um), each with its gate and drain on test_wa and vdd, which lift wal as a source follower, against eight long NMOS (0.42/6 um) gated by test_wa, which work as resistors to vss. vwa is the level to which an access device lifts a node against a fixed load, so it rises and falls with the strength of the access devices that the screen judges. A divider of a PMOS load and an NMOS diode moves the wrong way, because at sf its diode gets stronger and its load weaker (the earlier divider gave 1007 mV at ss and 892 mV at sf). At ss the follower runs near its own threshold, so vwa moves one to one with the follower's threshold mismatch. A single copy has 14.1 mV of threshold sigma, and eight copies with eight sinks keep vwa where one pair put it and cut that to about 5 mV (see the mismatch section below). wa_bias then draws eight times the current of one pair, but only while test_wa is set. The levels are below. The one-pair rows come from a DC run of wa_bias alone at each corner's supply and temperature (2026-12-25), the eight-pair vwa from the test_mode runs of 2026-12-26 (`signoff sim -j 2 signoff/sram16x16.toml test_mode --corner tt,ss,ff,sf,fs`), and the eight-pair current and limit from the screen_limit bench at each corner without mismatch (`signoff sim -j 1 signoff/dev/test_mode_mismatch.toml screen_limit --corner tt,ss,ff,sf,fs`, 2026-12-26).
 
 | Corner | ss | tt | ff | sf | fs |
 |---|---|---|---|---|---|
-| vwa (mV) | 673 | 1026 | 1257 | 785 | 1130 |
-| Current while test_wa is set (uA) | 5.8 | 9.1 | 10.6 | 7.7 | 8.6 |
-| Access shift at which the last cell stays 0 (mV) | 90 | 278 | 570 | 151 | 307 |
+| vwa, one pair (mV) | 673 | 1026 | 1257 | 785 | 1130 |
+| vwa, eight pairs (mV) | 671 | 1026 | 1259 | 785 | 1130 |
+| Current while test_wa is set, one pair (uA) | 5.8 | 9.1 | 10.6 | 7.7 | 8.6 |
+| Current while test_wa is set, eight pairs (uA) | 46.0 | 73.0 | 85.0 | 61.8 | 68.5 |
+| Access shift at which the last cell stays 0, eight pairs (mV) | 102.7 | 243.4 | 544.1 | 149.6 | 282.4 |
 | 3 sigma slow cell / 50 mV cell (mV) | 42.3 / 144.5 | 42.3 / 634.1 | 42.3 / 937.7 | 42.3 / 294.5 | 42.3 / 702.5 |
 
-The third row was found by bisection on the write_margin bench's word with the real wa_bias, test_wa set, fifteen nominal cells and a 9.5 ns fill step (each corner, 2026-12-25). It must lie between the two figures of the last row, which are the offsets that the test_mode bench puts on its slow good cell and its 50 mV cell. At ss it sits in the middle of that range, but note that it moves by about 5 mV per mV of vwa there, so the follower and the sink must be kept as drawn.
+The third row is the screen's limit on one word (the screen_limit bench, described under Testbench), with the fill and data steps that the test_mode runs measured at each corner. It must lie between the two figures of the last row, which are the offsets that the test_mode bench puts on its slow good cell and its 50 mV cell. At ss it moves by about 5 mV per mV of vwa, and an earlier bisection with a 9.5 ns fill step and no load on wal other than the written row (2026-12-25, single follower) gave 90 mV at ss, 278 mV at tt, 570 mV at ff, 151 mV at sf and 307 mV at fs.
 
 The screen also depends on the length of the fill step, because the last cell flips slowly near its limit. At ss the access shift at which the last cell stays 0 is 3 mV with a 6 ns fill step, 40 mV at 8 ns, 84 mV at 9.3 ns and 127 mV at 11 ns (same word and bias, 2026-12-25). In a normal write the fill step ends at the falling edge of clk, which would tie the screen to the tester's clock, and testers often run slower than the part. With test_wa set, the control therefore ends the fill step after a chain of five clkdlybuf4s50 cells from the start of the write, and each half of the chain is cleared by the write itself so that it is empty before the next one. The data step after it keeps wbl high for a 1 with the assist still partly on, so the time that decides the race is the two steps together. The test-mode fill step is 7.9 ns at ss and 7.4 ns at sf, and 2.2 to 3.0 ns at the fast and typical corners, where the window between the slow good cell and the 50 mV cell is several hundred millivolts wide (test_fill_ns and test_data_ns below). The chain first had seven and then six cells: the 50 mV cell then wrote at ss, or was left half flipped at the end of the cycle (doc/failures.md).
 
-wal reaches 90% of vwa within 1.2 ns of test_wa_q rising at ss and within 0.5 to 1.1 ns at the other corners (a transient of wa_bias with the sixteen row drivers and the wire of wal as load, 2026-12-25). A write in the cycle that registers test_wa has not been simulated, so the tester should still set test_wa at least one cycle before the first write of a pattern and hold it for the whole pattern. test_wa has no effect on reads.
+wal reaches 90% of vwa within 1.2 ns of test_wa_q rising at ss and within 0.5 to 1.1 ns at the other corners (a transient of wa_bias with the sixteen row drivers and the wire of wal as load, 2026-12-25, with one pair, not rerun with eight). A write in the cycle that registers test_wa has not been simulated, so the tester should still set test_wa at least one cycle before the first write of a pattern and hold it for the whole pattern. test_wa has no effect on reads.
 
 ## Testbench
 
@@ -76,6 +78,8 @@ A weakened cell is a bench copy of the bitcell (bitcell_weak), made at run time 
 - For a read fraction, a DC run tabulates the read current against the offset (5 mV steps on the rwl device, 10 mV on the qb device), and the bench interpolates the offset that gives the fraction of I0. A slow 0 gets the offset on its rwl device. A leaky 1 gets a negative offset on the device gated by qb, so it conducts with qb at 0.
 - For test_wa the bench first runs the write_margin bench's search at the corner, takes the worst write-1 margin of the nominal word, and raises the access device's threshold by that margin less 50 mV. The offset on one cell's access device is that cell's own wordline underdrive.
 - The slow good cell of cycle 8 gets 3 sigma of the access device's threshold mismatch. The nfet_01v8_lvt subcircuit adds sw_mm_vth0 (5.456 mV um) over the square root of W L to its threshold, outside its geometry factors, which is 14.09 mV for the access device (1/0.15). The bench reads sw_mm_vth0 from the parameter files that the corner header includes, as the weak_read mode does, and stops if the kit's mismatch term has another form. Its fifteen word-mates are nominal, so the slow cell is the last of its word to flip and fights the assist alone.
+
+The sizing runs (the read-current table and the write_margin search) read a copy of the corner header with the kit's mismatch switch (MC_MM_SWITCH) set to 0. In a mismatch sample the weak cells therefore keep the offsets of the nominal corner, and only the judged transient carries the sample's draw. Without the copy every point of the current table drew its own devices, the table was not monotonic and every sample stopped.
 
 The bench prints each offset (shift_ref01_mv and so on), write1_margin_mv, read_current_ua, rbl minus ref at sae for each read (ref01_nominal_mv and so on, positive reads 1), the time from the clock edge to sae for each read (ref01_nominal_sae_ns and so on), q of the written cells (wa_nominal_mv is the lowest of the fifteen nominal cells of word 12, wa_weak_mv the weak cell, wa_slow_mv the slow cell and wa_slow_mates_mv the lowest of its word-mates), sigma_access_mv and shift_slow_mv, wal at the first write's clock edge (vwa_mv), and for the tenth case latch_sigma_mv, the offset ref11_offset_mv and dout1 15 ns after the edge (ref11_offset_dout_mv).
 
@@ -111,6 +115,8 @@ The read columns give rbl minus ref at sae in mV, so a positive value reads 1. T
 
 All ten cases behave as required at every corner.
 
+After wa_bias gained its eight pairs, the same bench at the five corners (`signoff sim -j 2 --out build/runs/final_nominal signoff/sram16x16.toml test_mode --corner tt,ss,ff,sf,fs`, 2026-12-26, commit 0ca5dea) again gave test_mode_misses 0 at every corner, with the 50 mV cell at 0 and the slow cell and all its word-mates at 1. vwa was 671, 1026, 1259, 785 and 1130 mV at ss, tt, ff, sf and fs. The test_wa fill and data steps were 8.00 / 3.82 ns at ss, 3.03 / 1.69 at tt, 2.26 / 1.29 at ff, 7.44 / 3.50 at sf and 2.61 / 1.50 at fs. At ss, a run of the tree before the change (commit 72d7cb7, same command at ss alone) gave 7.95 / 3.71 ns and read figures within 0.5 mV of the table, so the eight pairs, which put eight times the gate area on test_wa_q, lengthened the two steps by 0.05 and 0.12 ns there. At the other corners the read figures differ from the table by up to 20 mV (code 10's nominal 0 at fs), and no run before the change was made there to split that from other changes since 2026-12-25.
+
 The screen does not depend on the tester's clock. `make test_mode_clocks` runs the same bench at ss at the two extremes of the tester's clock, 25 MHz with 60% duty (24 ns high) and 50 MHz with 40% duty (8 ns high), through a development configuration (signoff/dev/test_mode_clocks.toml, 2026-12-25). The test_wa write gave a fill step of 7.96 and 7.94 ns and a data step of 3.58 and 3.56 ns, against 7.93 and 3.55 ns at 50 MHz with 50% duty. The 50 mV cell stayed 0, the slow good cell and every word-mate went to 1, and test_mode_misses was 0 in both runs. Code 01's leaky 1 and code 11's nominal 0 moved by under 3 mV at sae. The test mode is specified from 25 to 50 MHz with 40% to 60% duty, and a clock slower than 25 MHz only stretches the low phase.
 
 The offsets that the bench sized were:
@@ -141,4 +147,67 @@ Both rows are met at every corner, and both reads came out right. In a run befor
 
 The closest pass is the nominal 0 under 11 at ff, which leads ref by only 43.7 mV at sae and still reads 0 with 32.0 mV of latch offset against it (4 sigma at ff). Copies of that run's column deck with the offset raised, run by hand with ngspice (2026-12-25), read 0 with 40 mV and 1 with 48 and 64 mV, so the case holds between 5 and 6 sigma at ff. Under 10 and 11 the weak 0 at ss is 80.0 and 67.3 mV above ref. Under 01, the leaky 1 at fs is 110.4 mV below ref and the nominal 1 at fs 98.3 mV above it. These are differences at sae. The latch decides a little later, and for the normal read the searched margins come out within a few percent of the difference at sae, or above it (doc/datasheet.md, Sense margins).
 
-The write under test_wa is decided by the last cell of a word, which fights the assist alone once its word-mates have flipped. The 3 sigma slow cell writes at every corner and the 50 mV cell stays 0, but the screen's limit at ss is close to both of them. It moves by about 5 mV per mV of vwa and by about 30 mV per ns of fill step (see the write assist section), and the fill step now follows the kit's delay cells and not the clock. These are schematic runs at the nominal corners, and test_wa has not been run with mismatch samples.
+The write under test_wa is decided by the last cell of a word, which fights the assist alone once its word-mates have flipped. The 3 sigma slow cell writes at every corner and the 50 mV cell stays 0, but the screen's limit at ss is close to both of them. It moves by about 5 mV per mV of vwa and by about 30 mV per ns of fill step (see the write assist section), and the fill step now follows the kit's delay cells and not the clock. These are schematic runs at the nominal corners. With mismatch the screen misses in many samples at ss (next section).
+
+## The test_wa screen over mismatch
+
+`make test_mode_mismatch` runs the test_mode bench with ten mismatch samples (seeds 1 to 10) at ss and at sf, through the development configuration signoff/dev/test_mode_mismatch.toml (bench test_mode_screen, two jobs, about 70 core-minutes). Every kit device in the deck carries its sample's draw: the follower and sinks of wa_bias, the seventeen row drivers with their assist devices, every cell including the weakened copies, and the control's kit cells. The weak cells are still sized on nominal devices (see Testbench), so the 3 sigma slow cell has 42.3 mV and the 50 mV cell 144.5 mV (ss) or 294.5 mV (sf) on top of their own draw.
+
+After the judged run, the bench option --screen finds the screen's limit by bisection on one word. The deck is the write_margin bench's word with the real wa_bias and test_wa set, wal loaded by fifteen idle rows, the dummy row and the wire across sixteen columns, and cell 0's access gate behind a source that sets its shift. It uses the fill and data steps that the judged run measured. The search covers -200 to 800 mV in steps of about 2 mV, and every probe is an `alter` in one ngspice session, so the die stays the same. The limit is the least shift at which cell 0 keeps its 0. The one-word deck draws its own devices under the sample's seed, so its limit belongs to another die than the two words of the judged run. Its figures are screen_limit_mv, screen_vwa_mv, screen_bias_ua (wa_bias's supply current), screen_mates_mv (the lowest word-mate at the last shift that still wrote cell 0), and screen_slow_writes and screen_weak_fails, which hold the limit against the two sized offsets. The bench screen_limit (option --limit-only) runs the one-word search alone, with the steps of TEST_STEPS_NS in benches/test_mode.py.
+
+In the tables, the judged columns are q of the 50 mV cell (word 12) and of the slow cell (word 7), the lowest word-mate of each, vwa at the first write's edge and the cases missed. A 1500 mV mate means that all fifteen wrote.
+
+As built, with one follower and one sink, the screen missed in nine of the ten samples at ss (`signoff sim -j 1 --samples 10 --out build/runs/mm_base signoff/dev/test_mode_mismatch.toml test_mode_screen --corner ss,sf` at commit 53dc12d, 2026-12-26, schematic; from ss sample 5 on, the bench also had wa_bias on a supply source of its own, as in commit 0ca5dea, which changes no draw). The run was stopped during the fourth sf sample, whose column transient had taken over 12 minutes, so sf has three samples.
+
+| Corner | Sample | vwa (mV) | 50 mV cell (mV) | Slow cell (mV) | Lowest mate, word 12 / word 7 (mV) | Missed | One-word vwa (mV) | Limit (mV) | Lowest mate at the limit (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 1 | 696 | 0 | 1500 | 0 / 0 | wa_nominal | 668 | 221.9 | 1500 |
+| ss | 2 | 648 | 1500 | 1500 | 1500 / 1500 | wa_weak | 683 | 32.4 | 1500 |
+| ss | 3 | 680 | 0 | 1500 | 1500 / 1500 | none | 662 | -24.2 | 0 |
+| ss | 4 | 694 | 0 | 0 | 0 / 0 | wa_nominal, wa_slow | 676 | 208.2 | 1500 |
+| ss | 5 | 658 | 1500 | 1500 | 1500 / 1500 | wa_weak | 664 | 163.3 | 1500 |
+| ss | 6 | 677 | 0 | 1500 | 0 / 1500 | ref01_weak, wa_nominal | 680 | 57.8 | 0 |
+| ss | 7 | 662 | 479 | 1500 | 1500 / 1500 | ref01_weak, wa_weak | 664 | 63.7 | 1500 |
+| ss | 8 | 676 | 539 | 1500 | 1500 / 1500 | wa_weak | 700 | 12.9 | 0 |
+| ss | 9 | 673 | 0 | 0 | 1500 / 0 | wa_slow | 668 | 79.3 | 1500 |
+| ss | 10 | 659 | 0 | 0 | 1500 / 1500 | wa_slow | 671 | 67.6 | 0 |
+| sf | 1 | 809 | 0 | 1500 | 1500 / 1500 | none | 781 | 327.3 | 1500 |
+| sf | 2 | 762 | 1500 | 1500 | 1500 / 1500 | wa_weak | 797 | 116.4 | 1500 |
+| sf | 3 | 793 | 0 | 1500 | 1500 / 1500 | none | 775 | 38.3 | 1500 |
+
+vwa spread from 648 to 696 mV at ss (16 mV sigma). The misses go both ways, and half of them follow vwa: a low vwa let the 50 mV cell write (samples 2, 5 and 7), and a high one kept the slow cell or a nominal word-mate at 0 (samples 1 and 4). In samples 8 to 10 vwa was near nominal, and the word's own assist device (nfet_01v8 2/0.15 um in the row driver, 11.2 mV of threshold sigma), which acts on the race exactly as vwa does, is the likely cause. The one-word limit ran from -24 to 222 mV against a window of 42.3 to 144.5 mV. Two other things show. A nominal word-mate can be the cell that stays 0 (sample 6, and the 0 mV mates of the one-word search in samples 3, 8 and 10), because each cell's own inverter-2 pull-down (0.42/0.15 um, 55 mV of threshold sigma) sets how hard it fights the assist. And code 01 read the leaky 1 as 1 in samples 6 and 7, so the read screens also need a mismatch study.
+
+With eight copies of the follower and eight sinks (commit 0ca5dea), `make test_mode_mismatch` (2026-12-26, schematic) gave:
+
+| Corner | Sample | vwa (mV) | 50 mV cell (mV) | Slow cell (mV) | Lowest mate, word 12 / word 7 (mV) | Missed | One-word vwa (mV) | Limit (mV) | Lowest mate at the limit (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | 1 | 674 | 0 | 1500 | 1500 / 1500 | none | 670 | 122.3 | 0 |
+| ss | 2 | 659 | 1500 | 1500 | 1500 / 1500 | wa_weak | 674 | 184.8 | 1500 |
+| ss | 3 | 674 | 0 | 1500 | 1500 / 1500 | none | 665 | 141.8 | 1500 |
+| ss | 4 | 674 | 0 | 1500 | 1500 / 1500 | none | 675 | 175.0 | 1500 |
+| ss | 5 | 664 | 1500 | 1500 | 1500 / 1500 | wa_weak | 675 | 190.6 | 1500 |
+| ss | 6 | 676 | 0 | 1500 | 0 / 1500 | wa_nominal | 679 | 28.5 | 0 |
+| ss | 7 | 665 | 1500 | 0 | 1500 / 1500 | wa_weak, wa_slow | 671 | 196.5 | 1500 |
+| ss | 8 | 671 | 1500 | 1500 | 1500 / 1500 | wa_weak | 673 | 149.6 | 1500 |
+| ss | 9 | 672 | 0 | 0 | 1500 / 0 | wa_slow | 672 | 139.8 | 1500 |
+| ss | 10 | 675 | 0 | 1500 | 1500 / 0 | none | 665 | 188.7 | 1500 |
+| sf | 1 | 788 | 0 | 1500 | 1500 / 1500 | none | 783 | 186.7 | 1500 |
+| sf | 2 | 772 | 1500 | 1500 | 1500 / 1500 | wa_weak | 787 | 274.6 | 1500 |
+| sf | 3 | 787 | 0 | 1500 | 1500 / 1500 | none | 778 | 175.0 | 1500 |
+| sf | 4 | 787 | 0 | 1500 | 1500 / 1500 | none | 789 | 257.0 | 1500 |
+| sf | 5 | 777 | 1500 | 1500 | 1500 / 1500 | wa_weak | 788 | 237.5 | 1500 |
+| sf | 6 | 789 | 0 | 1500 | 1500 / 1500 | none | 792 | 100.8 | 1500 |
+| sf | 7 | 779 | 0 | 1500 | 1500 / 1500 | none | 785 | 294.1 | 1500 |
+| sf | 8 | 784 | 0 | 1500 | 1500 / 1500 | none | 786 | 243.4 | 1500 |
+| sf | 9 | 785 | 0 | 1500 | 1500 / 1500 | none | 785 | 171.1 | 1500 |
+| sf | 10 | 788 | 0 | 1500 | 1500 / 1500 | none | 778 | 268.8 | 1500 |
+
+Samples 3 to 5 at ss were killed by the host's out-of-memory killer in their column transient while other jobs filled the machine, so the make target ended with an error. They were rerun by hand with the header and netlist that the run had written for them (`python3 benches/test_mode.py --screen` with the sample's SIGNOFF_ settings, 2026-12-26), and the table gives those reruns.
+
+vwa now spreads by 5.7 mV sigma at ss and at sf, against 16 mV before, but the screen still misses in six of the ten samples at ss (the 50 mV cell wrote in four, the slow cell stayed 0 in two and a nominal word-mate in one) and in two at sf (the 50 mV cell wrote). The one-word limit at ss averaged 152 mV with 50 mV sigma, above its nominal 102.7 mV, because a weak assist device lifts the limit much more than a strong one lowers it. At sf it averaged 221 mV with 60 mV sigma, inside the window in all ten samples. The screen therefore still misses after three recorded attempts (the eight pairs, the seven sinks below, and a larger assist device in the row driver at the end of this section). The best figure is that of the eight pairs, with six of ten samples missed at ss and two of ten at sf.
+
+A second attempt put seven sinks against the eight copies, which raises vwa by about 5 mV at every corner, on the one-word deck alone (the screen_limit bench on the netlists of the ten ss and sf samples of the first one-word runs, with wa_bias swapped by hand, 2026-12-26). The nominal limit fell to 55.9 mV at ss and 137.9 mV at sf, and the samples gave 88 mV mean with 63 mV sigma at ss and 161 mV with 71 mV sigma at sf, so the sigma did not improve, and it was not kept.
+
+We looked for the rest by giving the mismatch to one group of devices at a time. Copies of the ss samples' netlists in which every other device had its mismatch term switched off (through the kit's mult parameter, which only that term reads), run on the one-word deck before it carried the wal load and without signoff's ngspice start-up file (2026-12-26, by hand, single follower), gave a limit from 7 to 206 mV with mismatch on wa_bias and the row drivers, 7 to 194 mV on the row drivers alone, and 112 to 181 mV on the cells alone. The 7 mV cases are dies in which a lone nominal cell cannot beat the assist. The word's own assist device therefore moves the limit about as much as the single follower did, and no level shared by sixteen words can follow it. A replica of the assist device setting vwa through a diode-connected copy would follow the assist's threshold from corner to corner, which the corner runs already cover, but not each word's own device, so it was not built.
+
+The screen needs a larger assist device in the row driver as well. For example, 8/0.6 um instead of 2/0.15 um cuts its threshold sigma from 11.2 to 1.7 mV. With that device and the eight-copy bias, the one-word deck at ss (by hand, without signoff's start-up file) gave a nominal limit of only 3 mV, because the longer device is stronger at the same gate level, and 43 mV of sigma over ten samples. vwa would have to be set again for such a device, and the cells' own spread (the inverter-2 pull-down, which decides which cell of a word is last) remains. Neither change has been made.
