@@ -121,7 +121,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - control_timing at 40%, 50% and 60% duty at every corner (rows fill_step, data_step, write_end, wbl_hold, select_lead, single_access). column_read at 40% duty (read_access). `make overrun` at tt and 1.2 V.
    * - The test_wa screen's limit rides on one 1/0.15 LVT follower at ss, about 5 mV of limit per mV of vwa, so one sigma of its threshold could fail good dies or pass the 50 mV cell. test_mode could not run with mismatch at all.
      - medium
-     - TESTMODEFIX
+     - The bench sizes its weak cells on nominal devices and runs with mismatch samples. Eight follower copies against eight sinks cut vwa's sigma from 16 to 5.7 mV, but the screen still missed in 6 of 10 samples at ss and 2 of 10 at sf, because each word's own assist device and the cells set the spread, and on the new control they let the 50 mV cell half flip in the nominal bench at ss, so wa_bias keeps its single pair (9 of 10 missed at ss). The miss is listed in signoff/pending after three recorded attempts, and the assist device's area is the next step.
      - `make test_mode_mismatch`, ten samples at ss and at sf (doc/test_mode.md). test_mode at every corner.
    * - The data step's replica cell has a vga of its own and a lighter wbl than a column's, so it could end the step before the array's slowest write of 0, and nothing on that path saw mismatch.
      - medium

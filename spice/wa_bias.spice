@@ -9,26 +9,9 @@ xin test_wa_b test_wa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 xcl wal test_wa_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds wal at vss against the kick of an assist gate
 
 * vwa follower
-* wal is lifted by copies of the cell's access device, so vwa follows what sets a
+* wal is lifted by a copy of the cell's access device, so vwa follows what sets a
 * write 1. It sits near the assist's threshold at ss, where a nominal cell barely
-* beats a grounded vga, and well above it at every other corner. vwa moves one to one
-* with the follower's threshold there, and the screen's limit by about 5 mV per mV,
-* so the follower is eight access copies against eight sinks, which keeps vwa as it
-* was and cuts the follower's mismatch to 5 mV (14 mV for one copy).
-xfo1 vdd test_wa wal vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the access device
-xfo2 vdd test_wa wal vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfo3 vdd test_wa wal vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfo4 vdd test_wa wal vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfo5 vdd test_wa wal vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfo6 vdd test_wa wal vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfo7 vdd test_wa wal vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfo8 vdd test_wa wal vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsk1 wal test_wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, 6 to 11 uA a pair puts vwa at 0.67 V at ss
-xsk2 wal test_wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsk3 wal test_wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsk4 wal test_wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsk5 wal test_wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsk6 wal test_wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsk7 wal test_wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsk8 wal test_wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* beats a grounded vga, and well above it at every other corner.
+xfo vdd test_wa wal vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ copy of the access device
+xsk wal test_wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long, 6 to 11 uA puts vwa at 0.67 V at ss
 .ends

@@ -52,6 +52,16 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 **Test-mode bench.** Cells holding 1 settled at 0 in the DC table at ss until vga was put at vdd. Currents near the leakage floor were not monotonic at ss, so points below 1% of the nominal current are dropped. Measure names clashed with the nodes rbl1 and dout1 and now carry a read_ prefix. The bench broke with a TypeError when the write_margin search began to return how far it searched along with its margins, and now reads the margin by name.
 
+**test_mode stopped in every mismatch sample.** Each point of the read-current table, from which the bench sizes its weak cells, drew its own mismatch, so the table was not monotonic and the bench stopped with "current is not monotonic in the shift". The sizing runs (the table and the write_margin search) now use a copy of the corner header with MC_MM_SWITCH at 0, and the judged transient keeps the sample's draw. test_mode at ss without samples printed the same figures before and after (`signoff sim -j 1 signoff/sram16x16.toml test_mode --corner ss`, 2026-12-26).
+
+**The test_wa screen misses over mismatch (listed miss).** With mismatch on every device, the screen missed in 9 of 10 samples at ss as built (`make test_mode_mismatch`, 2026-12-26): vwa from the one LVT follower spread 648 to 696 mV (16 mV sigma), and the limit on one word from -24 to 222 mV. Three attempts were recorded:
+
+1. Eight follower copies against eight sinks: vwa sigma fell to 5.7 mV, and 6 of 10 samples missed at ss and 2 of 10 at sf (same command). Not kept: on the control that takes every input at one instant, the nominal test_mode bench at ss then left the 50 mV cell at 481 mV at the end of its cycle, one miss against 0 with the single pair (`signoff sim -j 1 signoff/sram16x16.toml test_mode --corner ss`, 2026-12-26). In four ss samples and both sf misses the 50 mV cell wrote, in two the 3 sigma slow cell stayed 0, and in one a nominal word-mate stayed 0. The bias current with test_wa set was 46 to 85 uA, and each follower leaks 0.41 nA at ff, 85 C.
+2. Seven sinks against eight copies (not kept): on the one-word deck, the limit averaged 88 mV with 63 mV sigma at ss and 161 mV with 71 mV sigma at sf, no narrower.
+3. A larger assist device (8/0.6 um for 2/0.15 um) in a copy of row_driver (diagnostic only): the nominal limit at ss fell to 3 mV at the present vwa, with 43 mV of sigma left, so vwa would have to be set again for it.
+
+Runs of the one-word deck with the mismatch of every other group switched off put the limit between 7 and 194 mV with the row drivers alone and between 112 and 181 mV with the cells alone, so each word's own assist device and the cells' inverter-2 pull-down now set the spread, which no bias mends. The next step is the assist device's area with vwa set again, in the row driver. signoff/pending lists the miss, and the test_mode row in CI, without samples, is met at every corner. Under mismatch code 01 also read its leaky 1 as 1 in two samples at ss as built, so the read screens need a mismatch study of their own.
+
 ## Control
 
 **sae too slow at ss.** inv_1 and buf_8 gave 0.60 ns from tbl to sae, and inv_2, inv_6 and inv_16 gave 0.54 ns, against 0.5 ns. The kit inverters trip low (0.63 V) and rise slowly at ss, -40 C. The first stage is now our own inverter (PMOS 2 um, NMOS 0.5 um), which trips at 0.71 V and gives 0.43 ns.

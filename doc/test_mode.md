@@ -29,7 +29,7 @@ test_wa must fail a cell whose write-1 margin is below 50 mV, the specification'
 
 The write under test_wa is a race. The sixteen cells of a word share vga, and once the others have flipped, the last cell's inverter 2 is the only current into vga. Whether that cell flips is decided by its own current against the assist. With the assist fully on, vga sits at vss, and at ss a nominal cell only just wins against a grounded vga. A bias that drives the assist hard (the earlier 1.0 V at ss) therefore failed a cell whose access threshold was 5 mV above the rest of its word. At ss vwa must leave the assist weak enough that one cell's current lifts vga, and the window is narrow. With wal held at a fixed level on the write_margin bench's word (9.5 ns fill step, ss, 2026-12-25), the access shift at which the last cell stays 0 falls from 166 mV at a vwa of 0.66 V to 61 mV at 0.68 V and 5 mV at 0.70 V. At sf the cells are much stronger. A nominal cell beats a grounded vga with 122 mV of access shift to spare, and below about 0.77 V the assist lets the 50 mV cell write. vwa must therefore be about 100 mV higher at sf than at ss. From ss to sf the NMOS devices get much stronger (an LVT 1/0.15 device passes 30 times more current at sf with 0.6 V on its gate), while the PMOS devices get weaker.
 
-vwa comes from eight copies of the access device (LVT, 1/0.15 um), each with its gate and drain on test_wa and vdd, which lift wal as a source follower, against eight long NMOS (0.42/6 um) gated by test_wa, which work as resistors to vss. vwa is the level to which an access device lifts a node against a fixed load, so it rises and falls with the strength of the access devices that the screen judges. A divider of a PMOS load and an NMOS diode moves the wrong way, because at sf its diode gets stronger and its load weaker (the earlier divider gave 1007 mV at ss and 892 mV at sf). At ss the follower runs near its own threshold, so vwa moves one to one with the follower's threshold mismatch. A single copy has 14.1 mV of threshold sigma, and eight copies with eight sinks keep vwa where one pair put it and cut that to about 5 mV (see the mismatch section below). wa_bias then draws eight times the current of one pair, but only while test_wa is set. The levels are below. The one-pair rows come from a DC run of wa_bias alone at each corner's supply and temperature (2026-12-25), the eight-pair vwa from the test_mode runs of 2026-12-26 (`signoff sim -j 2 signoff/sram16x16.toml test_mode --corner tt,ss,ff,sf,fs`), and the eight-pair current and limit from the screen_limit bench at each corner without mismatch (`signoff sim -j 1 signoff/dev/test_mode_mismatch.toml screen_limit --corner tt,ss,ff,sf,fs`, 2026-12-26).
+vwa comes from a copy of the access device (LVT, 1/0.15 um) with its gate and drain on test_wa and vdd, which lifts wal as a source follower, against a long NMOS (0.42/6 um) gated by test_wa, which works as a resistor to vss. vwa is the level to which an access device lifts a node against a fixed load, so it rises and falls with the strength of the access devices that the screen judges. A divider of a PMOS load and an NMOS diode moves the wrong way, because at sf its diode gets stronger and its load weaker (the earlier divider gave 1007 mV at ss and 892 mV at sf). At ss the follower runs near its own threshold, so vwa moves one to one with the follower's threshold mismatch, 14.1 mV of sigma. Eight copies against eight sinks keep vwa where one pair puts it and cut that to about 5 mV, and were tried (see the mismatch section below), but with the control that takes every input at one instant they let the 50 mV cell reach 481 mV by the end of its cycle at ss, which test_mode counts as a miss, so wa_bias keeps its single pair. The levels are below. The one-pair rows come from a DC run of wa_bias alone at each corner's supply and temperature (2026-12-25), the eight-pair vwa from the test_mode runs of 2026-12-26 (`signoff sim -j 2 signoff/sram16x16.toml test_mode --corner tt,ss,ff,sf,fs`, on the earlier control), and the eight-pair current and limit from the screen_limit bench at each corner without mismatch (`signoff sim -j 1 signoff/dev/test_mode_mismatch.toml screen_limit --corner tt,ss,ff,sf,fs`, 2026-12-26).
 
 | Corner | ss | tt | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ The read columns give rbl minus ref at sae in mV, so a positive value reads 1. T
 
 All ten cases behave as required at every corner.
 
-After wa_bias gained its eight pairs, the same bench at the five corners (`signoff sim -j 2 --out build/runs/final_nominal signoff/sram16x16.toml test_mode --corner tt,ss,ff,sf,fs`, 2026-12-26, commit 0ca5dea) again gave test_mode_misses 0 at every corner, with the 50 mV cell at 0 and the slow cell and all its word-mates at 1. vwa was 671, 1026, 1259, 785 and 1130 mV at ss, tt, ff, sf and fs. The test_wa fill and data steps were 8.00 / 3.82 ns at ss, 3.03 / 1.69 at tt, 2.26 / 1.29 at ff, 7.44 / 3.50 at sf and 2.61 / 1.50 at fs. At ss, a run of the tree before the change (commit 72d7cb7, same command at ss alone) gave 7.95 / 3.71 ns and read figures within 0.5 mV of the table, so the eight pairs, which put eight times the gate area on test_wa_q, lengthened the two steps by 0.05 and 0.12 ns there. At the other corners the read figures differ from the table by up to 20 mV (code 10's nominal 0 at fs), and no run before the change was made there to split that from other changes since 2026-12-25.
+With eight pairs in wa_bias, the same bench at the five corners (`signoff sim -j 2 --out build/runs/final_nominal signoff/sram16x16.toml test_mode --corner tt,ss,ff,sf,fs`, 2026-12-26, commit 0ca5dea) again gave test_mode_misses 0 at every corner, with the 50 mV cell at 0 and the slow cell and all its word-mates at 1. vwa was 671, 1026, 1259, 785 and 1130 mV at ss, tt, ff, sf and fs. The test_wa fill and data steps were 8.00 / 3.82 ns at ss, 3.03 / 1.69 at tt, 2.26 / 1.29 at ff, 7.44 / 3.50 at sf and 2.61 / 1.50 at fs. At ss, a run of the tree before the change (commit 72d7cb7, same command at ss alone) gave 7.95 / 3.71 ns and read figures within 0.5 mV of the table, so the eight pairs, which put eight times the gate area on test_wa_q, lengthened the two steps by 0.05 and 0.12 ns there. At the other corners the read figures differ from the table by up to 20 mV (code 10's nominal 0 at fs), and no run before the change was made there to split that from other changes since 2026-12-25. On the control that takes every input at one instant, the eight pairs missed one case at ss: the 50 mV cell stood at 481 mV just before the next edge (test_fill_ns 7.96, test_data_ns 3.95), while the single pair left it at 0 (`signoff sim -j 1 signoff/sram16x16.toml test_mode --corner ss`, 2026-12-26, before and after the merge of the two). wa_bias therefore keeps its single pair.
 
 The screen does not depend on the tester's clock. `make test_mode_clocks` runs the same bench at ss at the two extremes of the tester's clock, 25 MHz with 60% duty (24 ns high) and 50 MHz with 40% duty (8 ns high), through a development configuration (signoff/dev/test_mode_clocks.toml, 2026-12-25). The test_wa write gave a fill step of 7.96 and 7.94 ns and a data step of 3.58 and 3.56 ns, against 7.93 and 3.55 ns at 50 MHz with 50% duty. The 50 mV cell stayed 0, the slow good cell and every word-mate went to 1, and test_mode_misses was 0 in both runs. Code 01's leaky 1 and code 11's nominal 0 moved by under 3 mV at sae. The test mode is specified from 25 to 50 MHz with 40% to 60% duty, and a clock slower than 25 MHz only stretches the low phase.
 
@@ -204,7 +204,7 @@ With eight copies of the follower and eight sinks (commit 0ca5dea), `make test_m
 
 Samples 3 to 5 at ss were killed by the host's out-of-memory killer in their column transient while other jobs filled the machine, so the make target ended with an error. They were rerun by hand with the header and netlist that the run had written for them (`python3 benches/test_mode.py --screen` with the sample's SIGNOFF_ settings, 2026-12-26), and the table gives those reruns.
 
-vwa now spreads by 5.7 mV sigma at ss and at sf, against 16 mV before, but the screen still misses in six of the ten samples at ss (the 50 mV cell wrote in four, the slow cell stayed 0 in two and a nominal word-mate in one) and in two at sf (the 50 mV cell wrote). The one-word limit at ss averaged 152 mV with 50 mV sigma, above its nominal 102.7 mV, because a weak assist device lifts the limit much more than a strong one lowers it. At sf it averaged 221 mV with 60 mV sigma, inside the window in all ten samples. The screen therefore still misses after three recorded attempts (the eight pairs, the seven sinks below, and a larger assist device in the row driver at the end of this section). The best figure is that of the eight pairs, with six of ten samples missed at ss and two of ten at sf.
+vwa now spreads by 5.7 mV sigma at ss and at sf, against 16 mV before, but the screen still misses in six of the ten samples at ss (the 50 mV cell wrote in four, the slow cell stayed 0 in two and a nominal word-mate in one) and in two at sf (the 50 mV cell wrote). The one-word limit at ss averaged 152 mV with 50 mV sigma, above its nominal 102.7 mV, because a weak assist device lifts the limit much more than a strong one lowers it. At sf it averaged 221 mV with 60 mV sigma, inside the window in all ten samples. The screen therefore still misses after three recorded attempts (the eight pairs, the seven sinks below, and a larger assist device in the row driver at the end of this section). The best figure is that of the eight pairs, with six of ten samples missed at ss and two of ten at sf, but the eight pairs were not kept, because on the new control they missed a nominal case at ss (above). As built, with the single pair, nine of ten samples missed at ss.
 
 A second attempt put seven sinks against the eight copies, which raises vwa by about 5 mV at every corner, on the one-word deck alone (the screen_limit bench on the netlists of the ten ss and sf samples of the first one-word runs, with wa_bias swapped by hand, 2026-12-26). The nominal limit fell to 55.9 mV at ss and 137.9 mV at sf, and the samples gave 88 mV mean with 63 mV sigma at ss and 161 mV with 71 mV sigma at sf, so the sigma did not improve, and it was not kept.
 
