@@ -256,20 +256,25 @@ def power_deck(schedule):
     start = pattern.edge_ns(1)
     stop = pattern.stop_ns(schedule)
     lines.append(".save v(vdd) i(vdd) v(dout0)")
-    lines.append(f".tran {PATTERN_STEP_NS:g}n {stop:g}n uic")
-    lines += [
+    lines += supply_power(start, stop, "macro_uw")
+    return "\n".join(lines)
+
+
+def supply_power(start, stop, name):
+    """The transient and the .control block that print the supply's mean power from start to stop, in uW."""
+    return [
+        f".tran {PATTERN_STEP_NS:g}n {stop:g}n uic",
         ".control",
         "run",
         "rusage all",
         f"meas tran charge integ i(vdd) from={start:g}n to={stop:g}n",
         "let supply = v(vdd)[0]",
-        f"let macro_uw = -charge * supply / {(stop - start) * 1e-9:g} * 1e6",
-        "print macro_uw",
+        f"let {name} = -charge * supply / {(stop - start) * 1e-9:g} * 1e6",
+        f"print {name}",
         ".endc",
         ".end",
         "",
     ]
-    return "\n".join(lines)
 
 
 IDLE_CYCLES = 5
@@ -294,19 +299,7 @@ def idle_deck(cycles=IDLE_CYCLES):
     start = pattern.edge_ns(1)
     stop = pattern.stop_ns(schedule)
     lines.append(".save v(vdd) i(vdd)")
-    lines.append(f".tran {PATTERN_STEP_NS:g}n {stop:g}n uic")
-    lines += [
-        ".control",
-        "run",
-        "rusage all",
-        f"meas tran charge integ i(vdd) from={start:g}n to={stop:g}n",
-        "let supply = v(vdd)[0]",
-        f"let idle_uw = -charge * supply / {(stop - start) * 1e-9:g} * 1e6",
-        "print idle_uw",
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += supply_power(start, stop, "idle_uw")
     return "\n".join(lines)
 
 

@@ -50,20 +50,24 @@ def column(table, name):
     raise WaveError(f"no waveform {name}")
 
 
-def crossing(time, values, level, rising, after=0.0, before=math.inf):
-    """First time in (after, before) at which values cross level in the given direction.
-
-    The time is interpolated linearly between samples. No crossing raises WaveError.
-    """
+def _edges(time, values, level, rising):
+    """The arrays, and the index of the sample before each crossing of level in the given direction."""
     time = numpy.asarray(time, dtype=float)
     values = numpy.asarray(values, dtype=float)
     if time.shape != values.shape or time.size < 2:
         raise WaveError("time and values must be equal arrays of two samples or more")
     above = values > level
     if rising:
-        edges = numpy.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        edges = numpy.nonzero(above[:-1] & ~above[1:])[0]
+        return time, values, numpy.nonzero(~above[:-1] & above[1:])[0]
+    return time, values, numpy.nonzero(above[:-1] & ~above[1:])[0]
+
+
+def crossing(time, values, level, rising, after=0.0, before=math.inf):
+    """First time in (after, before) at which values cross level in the given direction.
+
+    The time is interpolated linearly between samples. No crossing raises WaveError.
+    """
+    time, values, edges = _edges(time, values, level, rising)
     for index in edges:
         v0, v1 = values[index], values[index + 1]
         t0, t1 = time[index], time[index + 1]
@@ -76,15 +80,7 @@ def crossing(time, values, level, rising, after=0.0, before=math.inf):
 
 def count_crossings(time, values, level, rising, after, before):
     """How many times values cross level in the given direction within (after, before)."""
-    time = numpy.asarray(time, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    if time.shape != values.shape or time.size < 2:
-        raise WaveError("time and values must be equal arrays of two samples or more")
-    above = values > level
-    if rising:
-        edges = numpy.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        edges = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    time, values, edges = _edges(time, values, level, rising)
     return int(sum(1 for index in edges if after < time[index + 1] and time[index] < before))
 
 

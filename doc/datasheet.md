@@ -68,6 +68,18 @@ The limits are 3 ns of setup and 0.1 ns of hold on every pin at every corner. Th
 
 The search does not tell a pin's rising change from its falling one, and near each edge it sampled one direction, so a change in the other can need up to about 0.1 ns more setup at ss (doc/setup_hold.md). The model's windows reach 0.1 ns past these edges for that reason. The sign-off confirms the limits themselves at every corner, with every pin of each group moved 3 ns before the edge and 0.1 ns after it.
 
+### The data step against the slowest write of 0
+
+The data step ends on a replica cell in the control with a vga of its own and a lighter write bitline than a column's, so it could end before the array's slowest write of 0. `make data_step_worst` writes word 5 through the real control and decoder into the full array, each wbl with its sixteen cells, wire and driver, in four patterns over 0xFFFF (0x0000, 0xFFFD, 0xFFF7 and 0x5555). The written cell of bit 1 has its access device 3 sigma slow (42.3 mV) and inverter 2's PMOS, which a write of 0 fights, 3 sigma strong (65.7 mV). The table gives, for the slowest pattern, the time from that cell's q falling through mid-supply to its wordline falling, so a positive figure means the cell was written before the wordline closed (`signoff sim -j 5 signoff/dev/data_step_worst.toml data_step_worst --corner tt,ss,ff,sf,fs`, 2026-12-26, schematic cells and the kit's cells from their layout). Every cell held its 0 after the write in every pattern.
+
+| Corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| Slowest pattern | 0xFFFD | SSPAT | 0xFFFD | 0xFFFD | 0xFFFD |
+| Worst cell written before wwl falls (ns) | 1.60 | SSMARGIN | 1.20 | 3.42 | 1.36 |
+| Data step of that pattern (ns) | 1.81 | SSDATA | 1.36 | 3.82 | 1.54 |
+
+The 3 sigma cell flips only a few picoseconds after a nominal one, because a write of 0 is set by wbl falling, and the replica ends the step well after the slowest cell has flipped.
+
 ## Operating range
 
 | Parameter | Range |
