@@ -1,6 +1,6 @@
 # sram16x16
 
-sram16x16 is a 256-bit synchronous SRAM macro for SKY130, sixteen words of sixteen bits, built for the packet buffer of a low-power radio SoC. It reads and writes at 50 MHz from 1.5 to 1.95 V over -40 to 85 C. The array uses an asymmetric single-ended 8T cell with an isolated read port: a cross-coupled pair written through one access device on a single write bitline, and a two-device read stack that discharges the read bitline. Each word shares a write-assist device under the inverter that drives the write node, and the device turns off while that word is written. Reads are timed by a replica column and sensed by a StrongARM latch in each column against a shared reference bitline. A margin test mode, driven from two pins, steps the replica's strength and holds the write assist partly on, so that marginal cells fail on a production tester. A March C- self-test engine (rtl/march_bist.sv) and a real-number SystemVerilog model (model/sram16x16.sv) come with the macro.
+sram16x16 is a 256-bit synchronous SRAM macro for SKY130, sixteen words of sixteen bits, built for the packet buffer of a low-power radio SoC. It reads and writes at 50 MHz from 1.5 to 1.95 V over -40 to 85 C. The array uses an asymmetric single-ended 8T cell with an isolated read port: a cross-coupled pair written through one access device on a single write bitline, and a two-device read stack that discharges the read bitline. Each word shares a write-assist device under the inverter that drives the write node, and the device turns off while that word is written. Reads are timed by a replica column and sensed by a StrongARM latch in each column against a shared reference bitline. Every input is taken at one instant at the rising edge of clk, and a write is timed from that edge, so an SoC can drive the macro from registers on the same clock with a duty anywhere from 40 to 60%. A margin test mode, driven from two pins, steps the replica's strength and holds the write assist partly on, so that marginal cells fail on a production tester. A March C- self-test engine (rtl/march_bist.sv) and a real-number SystemVerilog model (model/sram16x16.sv) come with the macro.
 
 doc/datasheet.md describes the macro for an SoC integrator: pins, timing, operating range, the test mode and the self-test engine, every result with its source, and the main curves.
 
@@ -37,11 +37,11 @@ The engine is logic for the SoC's standard-cell area. It takes over the macro's 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 36cc9b4 with an empty HOME, on 2026-12-25, which ran `signoff run -j 7` on both configurations. Both ended in SIGNOFF PASS. The kit's standard cells are simulated from the extraction of their layout in both configurations, and column 0 and the replica column from the extraction of theirs (capacitance only) in every bench that holds them, except test_mode and weak_read, which put a bench copy of a weakened cell into a schematic column 0 with the extracted line loads. Every other block is a schematic with estimated wire loads. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner. doc/datasheet.md has the same table with the figures at each corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 860e50b with an empty HOME, on 2026-12-26, which ran `signoff run -j 7` on both configurations. Both ended in SIGNOFF PASS. The kit's standard cells are simulated from the extraction of their layout in both configurations, and column 0 and the replica column from the extraction of theirs (capacitance only) in every bench that holds them, except test_mode and weak_read, which put a bench copy of a weakened cell into a schematic column 0 with the extracted line loads. Every other block is a schematic with estimated wire loads. Every bench launches its inputs a clock-to-Q after the rising edge, as an SoC's registers do, and the column read runs at 40% duty. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner. doc/datasheet.md has the same table with the figures at each corner.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| read_access, clock to dout at 1.5 V | at most 8 ns | 6.10 ns | ss | extracted column pair and kit cells, schematic periphery |
+| read_access, clock to dout at 1.5 V | at most 8 ns | 6.18 ns | ss | extracted column pair and kit cells, schematic periphery |
 | pattern_typical, checkerboard and inverse over words 0, 5, 10, 15 at 50 MHz | 0 errors | 0 | tt | whole macro, extracted column pair and kit cells |
 | pattern, the same at every corner | 0 errors | 0 at all five | | whole macro, extracted column pair and kit cells |
 | hold_snm, mean minus 3 sigma at 1.5 V | at least 120 mV | 390 mV | sf | schematic, 30 samples |
@@ -49,47 +49,52 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit 36
 | write_margin_1, the same writing 1 | at least 50 mV | 146 mV | ss | schematic, 30 samples |
 | latch_offset, sigma before trim | at most 12 mV | 8.00 mV | fs | schematic, 30 samples |
 | standby, array at 1.95 V, 85 C | at most 4 uA | 2.72 uA | ff | whole core, extracted column pair |
-| power, alternating reads and writes at 50 MHz, 1.8 V, self-test idle | at most 500 uW | 371 uW, and 372 uW with the engine's 1.3 uW idle | tt | whole macro, extracted column pair and kit cells; engine from the flow's power report |
+| power, alternating reads and writes at 50 MHz, 1.8 V, self-test idle | at most 500 uW | 386 uW, and 388 uW with the engine's 1.3 uW idle | tt | whole macro, extracted column pair and kit cells; engine from the flow's power report |
 | vmin (stretch), lowest supply with a passing pattern at tt | none | 1.3 V (fails at 1.2 V) | tt | whole macro, extracted column pair and kit cells |
-| model_agreement, model access against the transistor read at 1.5 V | at most 15% | 4.12% | sf | model against the extracted column pair |
+| model_agreement, model access against the transistor read at 1.5 V | at most 15% | 3.83% | sf | model against the extracted column pair |
 | bist_bench, wrong verdicts of the March C- bench over the model | 0 | 0 of 32 | | Icarus |
 | bist_reset, output bits unknown after reset | 0 | 0 | | Icarus |
-| bist_setup_slack and bist_hold_slack, slow and fast Liberty, 5% derate | at least 0 ns | 3.97 ns and 0.142 ns | slow and fast | routed engine, OpenSTA |
+| bist_setup_slack and bist_hold_slack, slow and fast Liberty, 5% derate | at least 0 ns | 4.10 ns and 0.274 ns | slow and fast | routed engine, OpenSTA |
 | bist_route, violations after detailed routing | 0 | 0 | | OpenROAD |
 
 read_access at each corner on the extracted pair, split into its stages at each stage's 50% point, and the model's access time from block simulations at the same corner (signoff/column_pair.toml simulates the same extraction without the sense-margin search and gives the same access_ns at every corner):
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| read_access at 1.5 V (ns) | 4.93 | 6.10 | 4.16 | 5.14 | 5.11 |
-| clk to rwl (ns) | 1.02 | 1.39 | 0.85 | 1.21 | 1.03 |
-| rwl to tbl at half supply (ns) | 2.12 | 2.05 | 2.11 | 1.60 | 2.65 |
-| tbl to sae (ns) | 0.83 | 1.39 | 0.44 | 1.21 | 0.46 |
-| sae to dout (ns) | 0.96 | 1.26 | 0.77 | 1.12 | 0.96 |
-| the model at 1.5 V (ns) | 4.77 | 5.94 | 4.02 | 4.92 | 4.92 |
+| read_access at 1.5 V (ns) | 5.01 | 6.18 | 4.23 | 5.22 | 5.17 |
+| clk to rwl (ns) | 1.11 | 1.47 | 0.93 | 1.30 | 1.11 |
+| rwl to tbl at half supply (ns) | 2.12 | 2.05 | 2.10 | 1.60 | 2.65 |
+| tbl to sae (ns) | 0.83 | 1.40 | 0.44 | 1.21 | 0.46 |
+| sae to dout (ns) | 0.95 | 1.27 | 0.75 | 1.12 | 0.96 |
+| the model at 1.5 V (ns) | 4.86 | 6.04 | 4.10 | 5.02 | 5.00 |
 
-The project adds rows of its own, which guard the fixes of the design review:
+The project adds rows of its own, which guard the fixes of the design reviews:
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| sense_margin_0 and sense_margin_1, the largest offset against the read at a latch's rbl input that still reads right, nominal cells, 1.5 V | at least 100 mV | 197.0 mV and 167.2 mV | ff and fs |
-| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 158.1 mV and 187.2 mV | ff and fs |
-| fill_step, data_step | at least 6 ns and 1.2 ns | 9.14 ns and 1.25 ns | ss and ff |
-| write_end, the write over before the next rising edge at 50 MHz | at least 2 ns | 3.69 ns | ss |
-| wbl_hold, wbl_en falling after wwl | at least 0.2 ns | 0.54 ns | ff |
+| sense_margin_0 and sense_margin_1, the largest offset against the read at a latch's rbl input that still reads right by the read limit, nominal cells, 1.5 V | at least 100 mV | 193.7 mV and 166.6 mV | ff and fs |
+| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 155.2 mV and 193.5 mV | ff and fs |
+| fill_step, data_step, worst of writes at 40, 50 and 60% duty | at least 6 ns and 1.2 ns | 6.22 ns and 1.36 ns | ff |
+| write_end, the write over before the next rising edge at 50 MHz, the same | at least 2 ns | 2.20 ns | ss |
+| wbl_hold, wbl_en falling after wwl, the same | at least 0.2 ns | 0.50 ns | ff |
+| select_lead, the next access's selects settled before its edge after a write, the same | at least 0.3 ns | 1.39 ns | ss |
+| single_access, wordline pulses beyond one in an access's cycle | 0 | 0 at all five | |
+| written_data, cells of a written word that do not hold the written bit | 0 | 0 at all five | |
+| hold and setup, worst over every input pin at the clk pin | at most 0.1 ns and 3 ns | confirmed at all five | |
+| idle_power, ce low and every address and data pin turning over at 50 MHz, 1.8 V | at most 10 uW | 1.40 uW | tt |
 | macro_standby, the whole macro with the control at 1.95 V, 85 C | at most 4 uA | 2.87 uA | ff |
 | address_walk, every address reaches its own row alone | 0 | 0 | tt |
 | test_mode, the ten cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | |
 
-After that run, one more buffer went into the margin delay of the data step, because the data step was 1.19 ns at the crossing of fast devices, 1.95 V and -40 C (doc/crossings.md). On that commit control_timing gives a data step of 1.31 ns at ff and 3.71 ns at ss and the write over 3.48 ns before the next edge at ss (3.89 ns at sf), test_mode meets its ten cases at ss and sf, macro_pattern gives 0 bit errors at all five corners and standby is unchanged (`signoff sim`, 2026-12-26). The other rows were not run again before the landing's own CI.
+The hold and setup rows confirm the limits themselves: at every corner, six trials move every input pin 3 ns before the edge and 0.1 ns after it, and each cycle must do its access exactly. The figures themselves come from a full search outside CI (`make setup_hold_full`, doc/setup_hold.md): the worst hold is -0.019 ns (the data pins at ff) and the worst setup 1.63 ns (ce at ss). The search does not tell a pin's rising change from its falling one, so its figures may be up to about 0.1 ns short at ss, and signoff/pending lists that. Clock to dout at each corner's own supply is 2.9 to 6.9 ns (the datasheet's table).
 
-The pattern runs also print the highest unselected wordline, 22 mV at most (fs), and the least time from wwl falling to wbl falling, 0.71 ns at least (ff).
+The pattern runs also print the highest unselected wordline, 23 mV at most (fs), and the least time from wwl falling to wbl falling, 0.67 ns at least (ff).
 
-vmin searches from 1.2 V in 0.1 V steps. In this run it simulated two supplies at tt: the pattern gave 64 bit errors at 1.2 V and passed at 1.3 V, so the last passing supply is 1.3 V and the first failing one 1.2 V. Supplies between them were not simulated. The earlier control passed at 1.2 V, and doc/failures.md says why this one does not.
+vmin searches from 1.2 V in 0.1 V steps. In this run it simulated two supplies at tt: the pattern gave 40 bit errors at 1.2 V and passed at 1.3 V. At 1.2 V every write of the pattern runs past the next edge, and the accesses behind it are held back until reads fall past their own cycle. The macro no longer locks up there: `make overrun` runs five writes at 50 MHz and 1.2 V, each ending up to 7.6 ns past the next edge, then slows the clock to 25 MHz, and every access after the slow-down is right (0 wrong bits in four reads, tt, 2026-12-26).
 
-The four planted faults were caught: the high predecode gates wired to a1:a0 by address_walk (48 wrong rows), the sae driver typed as inv_1 by the column pair's read_access (9.59 ns at ss), the March element run upward by bist_bench (2 wrong verdicts), and the MIM plate left off ref by the column pair's LVS.
+The four planted faults were caught: the high predecode gates wired to a1:a0 by address_walk (48 wrong rows), the sae driver typed as inv_1 by the column pair's read_access (9.58 ns at ss), the March element run upward by bist_bench (2 wrong verdicts), and the MIM plate left off ref by the column pair's LVS.
 
-signoff/column_pair.toml lists the drawn pair alone, and its column read holds the control, the decoder and the other columns' latches as the deck's own surroundings, so the row is judged on the extracted pair and the extracted kit cells. Its DRC (KLayout and Magic), LVS and extraction pass. The whole run took 30 minutes on eight cores and 148 CPU-minutes, under the 170 core-minutes that CI may take (doc/ci-times.md). CI prints signoff/pending, which lists two items: the drawn latch's systematic offset at sf (3.32 mV against the 2 mV aimed for, measured outside CI after three drawings) and the whole core's read, which waits for the core to be drawn.
+signoff/column_pair.toml lists the drawn pair alone, and its column read holds the control, the decoder and the other columns' latches as the deck's own surroundings, so the row is judged on the extracted pair and the extracted kit cells. Its DRC (KLayout and Magic), LVS and extraction pass. The whole run took 37 minutes on eight cores and 190 CPU-minutes, over the 170 core-minutes that CI may take, and about 96 minutes estimated on two cores, inside the 120-minute limit (doc/ci-times.md). CI prints signoff/pending, which lists five items: the drawn latch's systematic offset at sf (3.32 mV against the 2 mV aimed for, measured outside CI after three drawings), the whole core's read, which waits for the core to be drawn, the test_wa screen over mismatch (measured outside CI, still missing in samples after three recorded attempts), the full setup and hold search's blindness to the direction of a change, and the CI time.
 
 ## Pins
 
@@ -109,7 +114,7 @@ signoff/column_pair.toml lists the drawn pair alone, and its column read holds t
 
 ![Two reads at ss](doc/read_ss.png)
 
-A read at the slow corner on the extracted column pair, from the column_read run of the sign-off above (1.5 V, -40 C). The control raises rwl for word 3, which holds 0, and rwl_replica with it. tbl falls and fires sae, ref falls at half of rbl's rate, and the latch turns dout to 0 6.1 ns after the clock edge. The next read of word 12, which holds 1, leaves rbl high and brings dout back. Note that tbl is lifted above the supply for a moment when rwl_replica rises, by the channel charge of the long read devices (doc/failures.md gives the extremes and why they do no harm).
+A read at the slow corner on the extracted column pair, from the column_read run of the sign-off at commit 36cc9b4 (1.5 V, -40 C), with the control before the present one, whose read at ss takes 6.18 ns. The control raises rwl for word 3, which holds 0, and rwl_replica with it. tbl falls and fires sae, ref falls at half of rbl's rate, and the latch turns dout to 0 6.1 ns after the clock edge. The next read of word 12, which holds 1, leaves rbl high and brings dout back. Note that tbl is lifted above the supply for a moment when rwl_replica rises, by the channel charge of the long read devices (doc/failures.md gives the extremes and why they do no harm).
 
 The macro has no feedback amplifier and no self-biased block, so no stability or start-up row applies. wa_bias is a source follower into a long NMOS that is powered only while test_wa is high, and the sense latch is a clocked regenerative comparator.
 

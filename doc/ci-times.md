@@ -111,6 +111,42 @@ The table below was made by `python3 doc/ci_times.py build/signoff/sram16x16/spe
 
 The faults took 224 s of wall time side by side in signoff/sram16x16.toml and 172 s in signoff/column_pair.toml: the predecoder fault reran address_walk at tt (3.5 minutes), the sae driver fault, now in column_pair.toml, reran read_access at five corners without the search (6.3 core-minutes), and the engine's fault reran bist_bench in seconds (`python3 doc/ci_times.py` on the faults' run folders). The drawn pair's DRC, LVS and extraction took under 10 s. The whole of `.ci/run` took 1,790 s (30 minutes) of wall time and 143 minutes of user time (4.4 of system time), the set-up, sizing tables and unit tests included.
 
+## The sign-off at 860e50b
+
+The table below was made by `python3 doc/ci_times.py build/signoff/sram16x16/spec build/signoff/column_pair/spec --cores 2` after `.ci/run` on a fresh clone of commit 860e50b with an empty HOME, on 2026-12-26, on the 8-core machine with nothing else running. Both configurations ended in SIGNOFF PASS. The run at 36cc9b4 is given beside it.
+
+| Bench | Runs | Longest run, min | Median run, min | Sum, core-min | At 36cc9b4, core-min |
+|---|---|---|---|---|---|
+| bist_flow | 1 | 1.7 | 1.7 | 1.7 | 1.8 |
+| column_read | 10 | 2.4 | 1.7 | 17.4 | 18.0 |
+| control_timing | 5 | 1.9 | 1.9 | 9.4 | 4.3 |
+| decoder_walk | 1 | 5.7 | 5.7 | 5.7 | 4.2 |
+| hold_snm | 150 | 0.1 | 0.0 | 7.9 | 7.1 |
+| idle | 1 | 0.9 | 0.9 | 0.9 | |
+| latch_offset | 150 | 0.1 | 0.1 | 13.1 | 12.5 |
+| macro_pattern | 5 | 6.6 | 6.5 | 32.0 | 24.1 |
+| model_access | 5 | 2.3 | 2.3 | 10.6 | 9.1 |
+| power | 1 | 3.8 | 3.8 | 3.8 | 3.2 |
+| setup_hold | 5 | 2.0 | 1.8 | 9.1 | |
+| standby | 1 | 0.6 | 0.6 | 0.6 | 0.5 |
+| test_mode | 5 | 3.6 | 3.5 | 16.7 | 13.3 |
+| vmin | 1 | 9.9 | 9.9 | 9.9 | 8.0 |
+| weak_read | 5 | 3.4 | 3.2 | 15.8 | 10.7 |
+| write_margin | 150 | 0.2 | 0.1 | 21.1 | 17.6 |
+| all | 498 | | | 176 | 134 |
+
+The faults took 295 s of wall time side by side in signoff/sram16x16.toml (the predecoder fault reran address_walk, 5.7 minutes) and 158 s in signoff/column_pair.toml. The whole of `.ci/run` took 2,213 s (37 minutes) of wall time, 186 minutes of user time and 4.5 of system time: 190 CPU-minutes, over the 170 that CI may take. Scheduling the runs longest first on two cores gives 88 minutes for the benches, and with the faults, the set-up and the drawn pair's checks about 96 minutes, inside the 120-minute limit.
+
+Most of the growth comes from the control that takes every input at one instant. Its entry gates and delay cells on every pin, the capture and hold latches and the clock gate add about 500 transistors and their extracted capacitors to every deck that holds it. A run of macro_pattern at tt on each control, side by side, took 331 s of user time on the earlier one and 377 s on this one (14%, `signoff sim -j 1 signoff/sram16x16.toml macro_pattern --corner tt` on commit 72d7cb7 and on the present tree, 2026-12-26). control_timing now writes and reads at three duties (six cycles instead of three), and setup_hold is new. The benches that hold no control (write_margin, latch_offset, hold_snm) also took 5 to 20% longer than at 36cc9b4, which is about the spread of the machine between two runs of one commit.
+
+Three levers were tried this time:
+
+1. KLU in control_timing and in the column read decks. control_timing at ss gave the same figures to four digits in 115 s of transient against 176 s, and column_read at ss the same access and sense margins (6.18313 against 6.18316 ns, 371.5 and 261.2 mV in both) in 164 against 215 s of user time (`signoff sim -j 1 signoff/sram16x16.toml control_timing --corner ss` and `column_read --corner ss`, on copies of the tree with and without the option, 2026-12-26). Both are adopted, and they are in the run above.
+2. The setup and hold of every pin, which the full search gives in 55 to 75 trials a corner (about 15 CPU-minutes at ss, 80 for five corners), is confirmed in CI by six trials at the rows' limits (9.1 core-minutes for five corners). The search is a make target outside CI (doc/setup_hold.md).
+3. KLU in weak_read moved its figures at ss by 3.3 and 10.2 mV (323.2 and 273.9 against 326.5 and 284.1 mV, `signoff sim -j 1 signoff/sram16x16.toml weak_read --corner ss` on a copy with the option, 2026-12-26), and was not adopted, as before.
+
+The budget is missed by about 20 core-minutes, and signoff/pending lists it. The next levers are the entry stage's cells, whose delay cells could be shared between pins that need the same hold, and the test_mode and weak_read column runs (32 core-minutes), which simulate the same deck twice with different weak cells.
+
 ## Against the budget
 
 CI may take 170 core-minutes in all. The run at 36cc9b4 took 148 CPU-minutes, 143 of user time and 4.4 of system time, against 156 at adfe8cf. The sense-margin search added about 7 core-minutes to column_read and 4 to weak_read (below). The new control is quicker to simulate than the old one, whose decode-done path and delay chains switched on every access: macro_pattern fell by 6 core-minutes and test_mode by 4. The sae driver fault moved to signoff/column_pair.toml, whose column read runs without the search, which kept about 5 core-minutes of search out of the faults.

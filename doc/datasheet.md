@@ -41,9 +41,21 @@ wwl     _______/'''''''''''''''''''''''\____________
 fill    _______/'''''''''''''''\____________________   fill step timed from the write's start, then data step
 ```
 
-TIMINGTABLE
+| Figure | Limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| Read access, clock to dout at 1.5 V, 40% duty (ns) | at most 8 | 5.01 | 6.18 | 4.23 | 5.22 | 5.17 |
+| clk to rwl, at 1.5 V (ns) | | 1.11 | 1.47 | 0.93 | 1.30 | 1.11 |
+| rwl to tbl at half supply, at 1.5 V (ns) | | 2.12 | 2.05 | 2.10 | 1.60 | 2.65 |
+| tbl to sae, at 1.5 V (ns) | | 0.83 | 1.40 | 0.44 | 1.21 | 0.46 |
+| sae to dout, at 1.5 V (ns) | | 0.95 | 1.27 | 0.75 | 1.12 | 0.96 |
+| sae before the clock falls at 40% duty (ns) | | 5.17 | 2.96 | 5.64 | 3.83 | 5.28 |
+| Fill step, wwl rise to fill fall (ns) | at least 6 | 6.56 | 9.61 | 6.22 | 6.54 | 8.27 |
+| Data step, fill fall to wwl fall (ns) | at least 1.2 | 1.85 | 3.99 | 1.36 | 3.86 | 1.55 |
+| wbl_en fall after wwl fall (ns) | at least 0.2 | 0.64 | 1.47 | 0.50 | 1.34 | 0.56 |
+| End of write to the next edge at 50 MHz (ns) | at least 2 | 9.67 | 2.20 | 10.93 | 5.93 | 8.43 |
+| Selects of the next access settled before its edge, after a write (ns) | at least 0.3 | 6.80 | 1.39 | 7.12 | 5.14 | 6.99 |
 
-The read figures come from column_read on the extracted column pair at 1.5 V in every corner, each stage from the previous one's 50% point (stage_rwl_ns, stage_tbl_ns, stage_sae_ns and stage_dout_ns, for the read of 0, which is the slower one at every corner). The write figures come from control_timing at each corner's own supply (ss and sf at 1.5 V and -40 C, ff and fs at 1.95 V and 85 C, tt at 1.8 V and 27 C), as the worst of a write at 40%, at 50% and at 60% duty, each followed by a read of another row.
+The read figures come from column_read on the extracted column pair at 1.5 V in every corner and 40% duty, each stage from the previous one's 50% point (stage_rwl_ns, stage_tbl_ns, stage_sae_ns and stage_dout_ns, for the read of 0, which is the slower one at every corner). The write figures and sae's lead on the falling clock come from control_timing at each corner's own supply (ss and sf at 1.5 V and -40 C, ff and fs at 1.95 V and 85 C, tt at 1.8 V and 27 C), as the worst of a write at 40%, at 50% and at 60% duty, each followed by a read of another row. All are from the sign-off on a fresh clone of commit 860e50b (`.ci/run`, 2026-12-26). The fill step no longer depends on the duty, and its three writes gave the same figure to within 0.01 ns at every corner.
 
 Every bench launches the inputs as an SoC's registers do, a clock-to-Q after the rising edge that ends the cycle before: the sources step 0.25 to 0.3 ns after the bench clock's edge, through the pin's kit buffer, so the pins cross mid-supply about 0.3 to 0.45 ns after the clk pin.
 
@@ -128,11 +140,11 @@ The test pins of the macro are driven by the tester, not by the engine, so a tes
 
 ## Results
 
-Every figure in this table comes from one run of `.ci/run` on a fresh clone of commit 36cc9b4 with an empty HOME, on 2026-12-25, which ran `signoff run -j 7` on signoff/sram16x16.toml and signoff/column_pair.toml (both SIGNOFF PASS). The figure is the worst over the corners that the row names, and the rows with samples take 30 fixed-seed mismatch samples at each corner. "Extracted" means that column 0 and the replica column are simulated from the capacitance extraction of their layout. The kit's standard cells are simulated from the extraction of theirs in every bench, and every other block is a schematic with estimated wire loads.
+Every figure in this table comes from one run of `.ci/run` on a fresh clone of commit 860e50b with an empty HOME, on 2026-12-26, which ran `signoff run -j 7` on signoff/column_pair.toml and signoff/sram16x16.toml (both SIGNOFF PASS). The figure is the worst over the corners that the row names, and the rows with samples take 30 fixed-seed mismatch samples at each corner. "Extracted" means that column 0 and the replica column are simulated from the capacitance extraction of their layout. The kit's standard cells are simulated from the extraction of theirs in every bench, and every other block is a schematic with estimated wire loads. Every bench launches its inputs a clock-to-Q after the rising edge, and the column read runs at 40% duty.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| read_access, clock to dout at 1.5 V | at most 8 ns | 6.10 ns | ss | transistors, extracted |
+| read_access, clock to dout at 1.5 V | at most 8 ns | 6.18 ns | ss | transistors, extracted |
 | pattern_typical, checkerboard and inverse over words 0, 5, 10, 15 at 50 MHz | 0 bit errors | 0 | tt | whole macro in transistors, extracted |
 | pattern, the same at every corner | 0 bit errors | 0 at all five | | whole macro in transistors, extracted |
 | hold_snm, mean minus 3 sigma at 1.5 V | at least 120 mV | 390 mV | sf | schematic, 30 samples |
@@ -140,39 +152,44 @@ Every figure in this table comes from one run of `.ci/run` on a fresh clone of c
 | write_margin_1, the same writing 1 | at least 50 mV | 146 mV | ss | schematic, 30 samples |
 | latch_offset, sigma before trim | at most 12 mV | 8.00 mV | fs | schematic, 30 samples |
 | standby, array at 1.95 V, 85 C | at most 4 uA | 2.72 uA | ff | whole core in transistors, extracted |
-| power, alternating reads and writes at 50 MHz, 1.8 V, self-test idle | at most 500 uW | 371 uW for the macro, 372 uW with the idle engine | tt | macro in transistors, extracted; engine from the flow's power report |
+| power, alternating reads and writes at 50 MHz, 1.8 V, self-test idle | at most 500 uW | 386 uW for the macro, 388 uW with the idle engine | tt | macro in transistors, extracted; engine from the flow's power report |
 | vmin (stretch), lowest supply with a passing pattern at tt | none | 1.3 V (fails at 1.2 V) | tt | whole macro in transistors, extracted |
-| model_agreement, model access against the transistor read at 1.5 V | at most 15% | 4.12% | sf | model against transistors, extracted |
+| model_agreement, model access against the transistor read at 1.5 V | at most 15% | 3.83% | sf | model against transistors, extracted |
 | bist_bench, wrong verdicts of the March C- bench over the model | 0 | 0 of 32 | | Icarus, model |
 | bist_reset, output bits unknown after reset | 0 | 0 | | Icarus, RTL |
-| bist_setup_slack, slow and fast Liberty, 5% derate | at least 0 ns | 3.97 ns | slow | routed engine, OpenSTA |
-| bist_hold_slack, the same | at least 0 ns | 0.142 ns | fast | routed engine, OpenSTA |
+| bist_setup_slack, slow and fast Liberty, 5% derate | at least 0 ns | 4.10 ns | slow | routed engine, OpenSTA |
+| bist_hold_slack, the same | at least 0 ns | 0.274 ns | fast | routed engine, OpenSTA |
 | bist_route, violations after detailed routing | 0 | 0 | | OpenROAD |
 
-The engine's idle power is 1.3 uW at tt and 50 MHz (flow/bist.sh, report_power with the engine idle and its clock gated), and the macro's 370.6 uW is judged alone on its transistors. The macro took 329 uW with the earlier control. The new one switches its input latches, the selects and the replica write of the data step on every cycle.
+The engine's idle power is 1.3 uW at tt and 50 MHz (flow/bist.sh, report_power with the engine idle and its clock gated), and the macro's 386.5 uW is judged alone on its transistors. It was 371 uW with the control before this one, whose entry gates and delay cells on every pin now switch in every access cycle. With ce low they hold still, and the macro then takes 1.40 uW with every address and data pin turning over (row idle_power).
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| read_access on transistors at 1.5 V (ns) | 4.93 | 6.10 | 4.16 | 5.14 | 5.11 |
-| the model at 1.5 V (ns) | 4.77 | 5.94 | 4.02 | 4.92 | 4.92 |
-| model_agreement (%) | 3.20 | 2.56 | 3.31 | 4.12 | 3.75 |
-| highest unselected wordline in the pattern (mV) | 15.2 | 6.2 | 19.0 | 5.6 | 21.7 |
-| least time from wwl falling to wbl falling in the pattern (ns) | 0.95 | 2.21 | 0.71 | 2.06 | 0.80 |
+| read_access on transistors at 1.5 V (ns) | 5.01 | 6.18 | 4.23 | 5.22 | 5.17 |
+| the model at 1.5 V (ns) | 4.86 | 6.04 | 4.10 | 5.02 | 5.00 |
+| model_agreement (%) | 2.92 | 2.28 | 2.97 | 3.83 | 3.29 |
+| highest unselected wordline in the pattern (mV) | 15.3 | 6.3 | 19.4 | 5.8 | 22.7 |
+| least time from wwl falling to wbl falling in the pattern (ns) | 0.85 | 1.95 | 0.67 | 1.78 | 0.74 |
 
 The project's own rows guard the fixes of its design review (doc/design_review.rst):
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| sense_margin_0 and sense_margin_1, the largest offset against the read at a latch's rbl input that still reads right, nominal cells, 1.5 V | at least 100 mV | 197.0 mV and 167.2 mV | ff and fs | latches of columns 1 to 15, extracted pair (see Sense margins) |
-| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 158.1 mV and 187.2 mV | ff and fs | latches of columns 1 to 15, schematic column 0 |
-| fill_step and data_step | at least 6 ns and 1.2 ns | 9.14 ns and 1.25 ns | ss and ff | schematic control and decoder, extracted kit cells |
-| write_end, the write over before the next rising edge at 50 MHz | at least 2 ns | 3.69 ns | ss | schematic control and decoder, extracted kit cells |
-| wbl_hold, wbl_en falling after wwl | at least 0.2 ns | 0.54 ns | ff | schematic control and decoder, extracted kit cells |
+| sense_margin_0 and sense_margin_1, the largest offset against the read at a latch's rbl input that still reads right by the read limit, nominal cells, 1.5 V | at least 100 mV | 193.7 mV and 166.6 mV | ff and fs | latches of columns 1 to 15, extracted pair (see Sense margins) |
+| weak_read_0 and weak_read_1, the same for a cell 4 sigma weak and a replica 4 sigma off | at least 100 mV | 155.2 mV and 193.5 mV | ff and fs | latches of columns 1 to 15, schematic column 0 |
+| fill_step and data_step, worst of writes at 40, 50 and 60% duty | at least 6 ns and 1.2 ns | 6.22 ns and 1.36 ns | ff | schematic control and decoder, extracted kit cells |
+| write_end, the write over before the next rising edge at 50 MHz, the same | at least 2 ns | 2.20 ns | ss | schematic control and decoder, extracted kit cells |
+| wbl_hold, wbl_en falling after wwl, the same | at least 0.2 ns | 0.50 ns | ff | schematic control and decoder, extracted kit cells |
+| select_lead, the next access's selects settled before its edge after a write, the same | at least 0.3 ns | 1.39 ns | ss | schematic control and decoder, extracted kit cells |
+| single_access, wordline pulses beyond one in an access's cycle | 0 | 0 at all five | | schematic control and decoder, extracted kit cells |
+| written_data, cells of a written word not holding the written bit | 0 | 0 at all five | | schematic control and decoder, extracted kit cells |
+| hold and setup at the pins, worst over every pin | at most 0.1 ns and 3 ns | confirmed at every corner | | schematic control and decoder, extracted kit cells (see Setup, hold and clock to dout) |
+| idle_power, ce low, every address and data pin turning over, 1.8 V | at most 10 uW | 1.40 uW | tt | whole macro in transistors, extracted |
 | macro_standby, the whole macro with the control at 1.95 V, 85 C | at most 4 uA | 2.87 uA | ff | whole macro in transistors, extracted |
 | address_walk, rows other than the addressed one that move | 0 | 0 | tt | schematic control and decoder, extracted kit cells |
 | test_mode, cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | | transistors, schematic column 0 |
 
-Four planted faults are caught in the same run: the high predecode gates wired to the low address bits (address_walk, 48 wrong rows), the last sae driver typed as inv_1 (the column pair's read_access, 9.59 ns at ss), the MIM's top plate left off ref in the layout (LVS of the column pair), and one March element run upward (bist_bench, 2 wrong verdicts). Under the sae fault the model read in 9.56 ns at ss instead of 7.22 ns with the earlier control, in a separate run of model_access on a patched copy, which was not repeated on the new control.
+Four planted faults are caught in the same run: the high predecode gates wired to the low address bits (address_walk, 48 wrong rows), the last sae driver typed as inv_1 (the column pair's read_access, 9.58 ns at ss), the MIM's top plate left off ref in the layout (LVS of the column pair), and one March element run upward (bist_bench, 2 wrong verdicts). Under the sae fault the model read in 9.56 ns at ss instead of 7.22 ns with an earlier control, in a separate run of model_access on a patched copy, which was not repeated on the present control.
 
 ### Sense margins
 
@@ -182,7 +199,7 @@ Column 0's rbl lies inside the drawn pair, where no source can be put in series 
 
 column_read first reads word 12 (1), word 3 (0) and word 12 again with every offset at 0, which gives access_ns as before, and then stops in the low phase. There each probe source is rewritten as a PWL that ramps to its offset within 0.2 ns while sae is low. A coarse pair of reads spreads the offsets from 0.2 to 1.1 times the probe columns' own difference at sae, and a fine pair splits the coarse step in which dout flipped into eight or nine. sense0_mv and sense1_mv are the largest offsets that still read right, and sense0_wrong_mv and sense1_wrong_mv the least that read wrong, 2 to 5 mV higher. Column 0's difference at the moment sae crosses vdd/2, which the rows judged before, is printed as sense0_sae_mv and sense1_sae_mv. weak_read works the same way, with the 4 sigma weak cell in row 3 of columns 0 to 8 (doc/test_mode.md). signoff/column_pair.toml and model_access run the same netlist without the search (benches/column_access.sp) and give the same access_ns to the last digit (6.09595 ns at ss in both configurations in the sign-off at 36cc9b4).
 
-The figures below are from the column_read and weak_read runs of the sign-off at 36cc9b4 (README), at each corner and 1.5 V. column_read holds the extracted pair, and weak_read a schematic column 0 with the extracted line loads. All figures are in mV.
+The figures below are from the column_read and weak_read runs of the sign-off at 36cc9b4, at each corner and 1.5 V, with the control before the present one and the probes judged 15 ns after the edge. Each probe is now judged at the read limit, 8 ns after the clk pin's edge, and the sign-off at 860e50b gave 193.7 mV (ff) and 166.6 mV (fs) for sense_margin_0 and sense_margin_1 at their worst, and 155.2 mV (ff) and 193.5 mV (fs) for weak_read_0 and weak_read_1. column_read holds the extracted pair, and weak_read a schematic column 0 with the extracted line loads. All figures are in mV.
 
 | Corner | ss | tt | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -211,7 +228,7 @@ Each plot is drawn by the script named under it from the run named there. The ru
 
 ![Reads at ss](read_ss.png)
 
-Two reads at ss (1.5 V, -40 C) on the extracted column pair, from the column_read run of the sign-off above. Word 3 holds 0 and word 12 holds 1. The clock raises rwl and rwl_replica together, tbl falls at twice a 0 cell's rate and fires sae, ref falls at half a 0 cell's rate, and the latch turns dout to 0 6.10 ns after the clock edge. sae cuts the read wordline, and the clock's falling edge starts the precharge. The read of word 12 leaves rbl high and brings dout back to 1. Drawn by `python3 doc/plots.py build/signoff/sram16x16/spec/column_read/ss_vdd_1.5 doc/read_ss.png` after that sign-off.
+Two reads at ss (1.5 V, -40 C) on the extracted column pair, from the column_read run of the sign-off at commit 36cc9b4, with the control before the present one. Word 3 holds 0 and word 12 holds 1. The clock raises rwl and rwl_replica together, tbl falls at twice a 0 cell's rate and fires sae, ref falls at half a 0 cell's rate, and the latch turns dout to 0 6.10 ns after the clock edge. sae cuts the read wordline, and the clock's falling edge starts the precharge. The read of word 12 leaves rbl high and brings dout back to 1. Drawn by `python3 doc/plots.py build/signoff/sram16x16/spec/column_read/ss_vdd_1.5 doc/read_ss.png` after that sign-off.
 
 ### Access time against supply
 
@@ -223,7 +240,7 @@ Clock to dout at tt and ss from 1.5 V to 1.95 V, on transistors with the extract
 
 ![Mismatch histograms](mismatch.png)
 
-The write-0 and write-1 margins and the latch's input offset of the 30 mismatch samples at each corner, from the sign-off above. The rows judge the mean minus 3 sigma of each margin (at least 80 mV and 50 mV) and the sigma of the offset (at most 12 mV). Sample n uses the same seed at every corner, so the corners' histograms share their shape. Drawn by `python3 doc/plots.py histograms build/signoff/sram16x16/spec doc/mismatch.png` after that sign-off.
+The write-0 and write-1 margins and the latch's input offset of the 30 mismatch samples at each corner, from the sign-off at commit 36cc9b4. The sign-off at 860e50b gave the same rows (147.4, 145.9 and 8.00 mV at their worst corners). The rows judge the mean minus 3 sigma of each margin (at least 80 mV and 50 mV) and the sigma of the offset (at most 12 mV). Sample n uses the same seed at every corner, so the corners' histograms share their shape. Drawn by `python3 doc/plots.py histograms build/signoff/sram16x16/spec doc/mismatch.png` after that sign-off.
 
 ### Standby current
 

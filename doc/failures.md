@@ -122,6 +122,8 @@ A later run of the same decks (commit 33774cb) took 143 core-minutes, so runs of
 
 4. The write-margin search starts at each corner's usual edge, and test_mode's column run and decoder_walk, whose judged figures are counts, use KLU: the same benches took 131 core-minutes at commit adfe8cf. With the model, the logic and two more faults added, the whole of `.ci/run` took 152 CPU-minutes against the 170 that CI may take, and the 120 for the benches alone, a split of that 170, no longer binds (doc/ci-times.md). The row left signoff/pending.
 
+**CI over its budget again.** With the control that takes every input at one instant, control_timing at three duties, the setup and hold check and the idle deck, the whole of `.ci/run` took 190 CPU-minutes on a fresh clone of 860e50b against 170 (2026-12-26). KLU in control_timing and the column read decks (adopted, same figures) and a setup and hold check of six trials at the limits in place of the full search (adopted) are in that run, and KLU in weak_read moved its figures by up to 10 mV and was not adopted (doc/ci-times.md). signoff/pending lists the miss.
+
 **Registers undecided without an operating point.** When the macro decks first started their transient with `uic`, the control registers powered up at 1, so the first clock edge began a write (go rose to 1.8 V, fill to 0.5 V) before they had loaded the idle inputs. Every register's master and slave nodes now get an `.ic` that holds 0, and benches/make_decks.py writes them with the rest of the idle state.
 
 **Standby not settled after a `uic` start.** After 220 ns the array current was 6% high at tt and 40% high at ss, because the stack and junction nodes charge by leakage alone. The standby deck now runs 20 us in 20 ns steps and prints drift_pct over its last two 2 us windows (0.005% at tt, 0.04% at ss).
