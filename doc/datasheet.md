@@ -116,7 +116,7 @@ The test mode lets a tester fail cells that still pass a normal read or write bu
 | 1 1 | 0 | a 0 cell with less than 0.71875 of the nominal read current |
 | 0 0 | 1 | a cell whose write-1 margin is below 50 mV |
 
-The test_mode bench checks each setting at every corner on one column in transistors, with the real control, decoder, wa_bias and replica column, and its ten cases passed at all five corners. With test_wa set, the fill step of a write ends a fixed chain of delay cells after the write starts and not at the falling edge, so the screen holds for a tester's clock from 25 to 50 MHz with 40% to 60% duty. The bench passed at ss at both ends of that range (doc/test_mode.md). The model's sweep of weak cells (doc/model.md) gives the whole screening curve.
+The test_mode bench checks each setting at every corner on one column in transistors, with the real control, decoder, wa_bias and replica column, and its ten cases passed at all five corners. With test_wa set, the fill step of a write ends a fixed chain of delay cells after the write starts, where a normal write's ends on the RC timer, so the screen holds for a tester's clock from 25 to 50 MHz with 40% to 60% duty. The bench passed at ss at both ends of that range (doc/test_mode.md). The model's sweep of weak cells (doc/model.md) gives the whole screening curve.
 
 ## Self-test engine
 

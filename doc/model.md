@@ -26,7 +26,7 @@ Every input pin is checked against the rising edge of clk. The setup and hold fi
 | control | ce, we | T_SETUP_CONTROL_NS, T_HOLD_CONTROL_NS |
 | test | test_ref0, test_ref1, test_wa | T_SETUP_TEST_NS, T_HOLD_TEST_NS |
 
-Both figures are measured between the clk pin and the input pin at mid-supply. A change that lands exactly on a limit passes. The model's defaults are the macro's limits, a setup of 3 ns and a hold of 0.1 ns, and model/setup_hold.csv holds the figures of each corner. The table still carries the limits at every corner, because the setup and hold bench has not run yet. The measured figures go into its rows. A negative hold acts like a hold of 0, because the model only looks for changes after the edge.
+Both figures are measured between the clk pin and the input pin at mid-supply. A change that lands exactly on a limit passes. The model's defaults are the macro's limits, a setup of 3 ns and a hold of 0.1 ns, and model/setup_hold.csv holds the figures of each corner. benches/setup_hold_start.py types the table out from the full setup and hold search at the five corners (doc/setup_hold.md): each group's worst setup and hold, 0.1 ns out, because the search does not tell a pin's rising change from its falling one, and a hold below zero kept at zero, because the model only looks for changes after the edge. The test pins keep the limits, because no bench moves them near the edge. `make model_timing` runs the model's own timing bench at each corner of the table, and a case that moves a pin into a hold window is left out where that window is zero (the bench prints which).
 
 A pin whose value is unknown at the edge is treated like a pin that changed inside its window. A violation only counts where the pin can change what the edge does. For example, d is only checked when a write may take place, and test_ref only when a read may. The model then spoils the access as follows:
 
@@ -44,7 +44,7 @@ A spoiled read cancels the read in flight and sets dout to X at once, not at the
 
 and increments the model's `violations` counter, which a testbench can read by hierarchical name.
 
-The engine in benches/bist_bench.sv launches the macro's inputs from its own registers on the same clock. In RTL those registers have no clock-to-Q, so their outputs would change at the edge itself and break the 0.1 ns hold. The bench therefore delays the pins by 1 ns on their way to the model, which is the hold that flow/bist.sdc asks of the routed engine and bist_hold_slack confirms. With the delay set to 0, the bench gave 28 wrong verdicts of 32 in Icarus on 2026-12-26. The engine also takes an unknown dout as a match, because its compare is an `if` on a comparison with X, so the bench counts the engine's compare edges with an unknown dout itself and marks the case wrong if there are any.
+The engine in benches/bist_bench.sv launches the macro's inputs from its own registers on the same clock. In RTL those registers have no clock-to-Q, so their outputs would change at the edge itself and break the 0.1 ns hold. The bench therefore delays the pins by 1 ns on their way to the model, well past the macro's hold, which flow/bist.sdc asks of the routed engine (0.1 ns) and bist_hold_slack confirms. With the delay set to 0, the bench gave 28 wrong verdicts of 32 in Icarus on 2026-12-26. The engine compares with `!==`, so an unknown dout fails it in simulation, and the bench also counts the engine's compare edges with an unknown dout itself and marks the case wrong if there are any.
 
 model/timing_bench.sv checks the behaviour above. It reads a word never written, writes and reads with pins moved 10 ps outside their windows, and writes and reads with d, a, ce, we, test_ref0 and test_wa moved inside them, then reads back what the model kept. `make model_timing` runs it at the five corners of the table through benches/model_timing.py, which prints timing_checks and timing_wrong and fails on any wrong outcome. On 2026-12-26, with the limits in every row, it gave 38 checks and 0 wrong at every corner (model, Icarus).
 

@@ -42,7 +42,7 @@ vwa comes from a copy of the access device (LVT, 1/0.15 um) with its gate and dr
 
 The third row is the screen's limit on one word (the screen_limit bench, described under Testbench), with the fill and data steps that the test_mode runs measured at each corner. It must lie between the two figures of the last row, which are the offsets that the test_mode bench puts on its slow good cell and its 50 mV cell. At ss it moves by about 5 mV per mV of vwa, and an earlier bisection with a 9.5 ns fill step and no load on wal other than the written row (2026-12-25, single follower) gave 90 mV at ss, 278 mV at tt, 570 mV at ff, 151 mV at sf and 307 mV at fs.
 
-The screen also depends on the length of the fill step, because the last cell flips slowly near its limit. At ss the access shift at which the last cell stays 0 is 3 mV with a 6 ns fill step, 40 mV at 8 ns, 84 mV at 9.3 ns and 127 mV at 11 ns (same word and bias, 2026-12-25). In a normal write the fill step ends at the falling edge of clk, which would tie the screen to the tester's clock, and testers often run slower than the part. With test_wa set, the control therefore ends the fill step after a chain of five clkdlybuf4s50 cells from the start of the write, and each half of the chain is cleared by the write itself so that it is empty before the next one. The data step after it keeps wbl high for a 1 with the assist still partly on, so the time that decides the race is the two steps together. The test-mode fill step is 7.9 ns at ss and 7.4 ns at sf, and 2.2 to 3.0 ns at the fast and typical corners, where the window between the slow good cell and the 50 mV cell is several hundred millivolts wide (test_fill_ns and test_data_ns below). The chain first had seven and then six cells: the 50 mV cell then wrote at ss, or was left half flipped at the end of the cycle (doc/failures.md).
+The screen also depends on the length of the fill step, because the last cell flips slowly near its limit. At ss the access shift at which the last cell stays 0 is 3 mV with a 6 ns fill step, 40 mV at 8 ns, 84 mV at 9.3 ns and 127 mV at 11 ns (same word and bias, 2026-12-25). A normal write's fill step ends on an RC timer in the control, about 6.2 ns at ff and 9.6 ns at ss, which suits the write margins but not the screen, and it ended at the falling edge of clk in an earlier control, which would tie the screen to the tester's clock. With test_wa set, the control ends the fill step after a chain of five clkdlybuf4s50 cells from the start of the write, and each half of the chain is cleared by the write itself so that it is empty before the next one. The data step after it keeps wbl high for a 1 with the assist still partly on, so the time that decides the race is the two steps together. The test-mode fill step is 7.9 ns at ss and 7.4 ns at sf, and 2.2 to 3.0 ns at the fast and typical corners, where the window between the slow good cell and the 50 mV cell is several hundred millivolts wide (test_fill_ns and test_data_ns below). The chain first had seven and then six cells: the 50 mV cell then wrote at ss, or was left half flipped at the end of the cycle (doc/failures.md).
 
 wal reaches 90% of vwa within 1.2 ns of test_wa_q rising at ss and within 0.5 to 1.1 ns at the other corners (a transient of wa_bias with the sixteen row drivers and the wire of wal as load, 2026-12-25, with one pair, not rerun with eight). A write in the cycle that registers test_wa has not been simulated, so the tester should still set test_wa at least one cycle before the first write of a pattern and hold it for the whole pattern. test_wa has no effect on reads.
 
