@@ -118,19 +118,19 @@ xrd15 cap_buf d15_g vss vss vdd vdd dq15 sky130_fd_sc_hd__dfxtp_1
 * still running at the next edge only delays that access, which the capture
 * latches and registers have already taken.
 xhlow0 sel_low0_c busy vss vss vdd vdd sel_low0 sky130_fd_sc_hd__dlxtn_4  $ eight row gates and 40 um
-xhlow1 sel_low1_c busy vss vss vdd vdd sel_low1 sky130_fd_sc_hd__dlxtn_4  $ eight row gates and 40 um
-xhlow2 sel_low2_c busy vss vss vdd vdd sel_low2 sky130_fd_sc_hd__dlxtn_4  $ eight row gates and 40 um
-xhlow3 sel_low3_c busy vss vss vdd vdd sel_low3 sky130_fd_sc_hd__dlxtn_4  $ eight row gates and 40 um
-xhhigh0 sel_high0_c busy vss vss vdd vdd sel_high0 sky130_fd_sc_hd__dlxtn_4  $ eight row gates and 40 um
-xhhigh1 sel_high1_c busy vss vss vdd vdd sel_high1 sky130_fd_sc_hd__dlxtn_4  $ eight row gates and 40 um
-xhhigh2 sel_high2_c busy vss vss vdd vdd sel_high2 sky130_fd_sc_hd__dlxtn_4  $ eight row gates and 40 um
-xhhigh3 sel_high3_c busy vss vss vdd vdd sel_high3 sky130_fd_sc_hd__dlxtn_4  $ eight row gates and 40 um
+xhlow1 sel_low1_c busy vss vss vdd vdd sel_low1 sky130_fd_sc_hd__dlxtn_4
+xhlow2 sel_low2_c busy vss vss vdd vdd sel_low2 sky130_fd_sc_hd__dlxtn_4
+xhlow3 sel_low3_c busy vss vss vdd vdd sel_low3 sky130_fd_sc_hd__dlxtn_4
+xhhigh0 sel_high0_c busy vss vss vdd vdd sel_high0 sky130_fd_sc_hd__dlxtn_4
+xhhigh1 sel_high1_c busy vss vss vdd vdd sel_high1 sky130_fd_sc_hd__dlxtn_4
+xhhigh2 sel_high2_c busy vss vss vdd vdd sel_high2 sky130_fd_sc_hd__dlxtn_4
+xhhigh3 sel_high3_c busy vss vss vdd vdd sel_high3 sky130_fd_sc_hd__dlxtn_4
 xhtwa test_wa_c busy vss vss vdd vdd test_wa_q sky130_fd_sc_hd__dlxtn_1
 
 * read phase
 * The gated clock starts the read, and ren is cut as soon as sae fires. pre_n is
 * released for the whole high phase of a read, until the clock falls.
-xrd we_l busy vss vss vdd vdd read_c sky130_fd_sc_hd__nor2_1
+xread we_l busy vss vss vdd vdd read_c sky130_fd_sc_hd__nor2_1
 xren cap read_c sae_mid vss vss vdd vdd ren sky130_fd_sc_hd__and3_4  $ 17 row gates and 40 um
 cw_ren ren vss 8f
 xpre cap read_c vss vss vdd vdd pre_n sky130_fd_sc_hd__and2_4  $ 18 precharge gates and 105 um
@@ -147,7 +147,6 @@ xgoh wwl_replica_late cap_buf vss vss vdd vdd write_overrun sky130_fd_sc_hd__dlx
 xgon write_overrun wwl_replica_late vss vss vdd vdd write_free sky130_fd_sc_hd__nand2_1
 xgo cap_buf write_free vss vss vdd vdd write_clock sky130_fd_sc_hd__and2_1
 xrwrite write_clock we_l write_reset_b vss vss vdd vdd write_go sky130_fd_sc_hd__dfrtp_4  $ eight gates, on the write's path
-
 
 * sense enable
 * The first stage is our own, with a strong PMOS, so it trips near vdd/2 at
