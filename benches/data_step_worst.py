@@ -87,7 +87,7 @@ def cells(access_shift, pull_shift):
 
 def netlist(access_shift, pull_shift):
     rows = worst_bitcell().splitlines() + [""] + cells(access_shift, pull_shift)
-    return access.bench_netlist(ROOT, SCHEDULE, rows, SAVED, 20, STOP_NS, klu=True)
+    return access.bench_netlist(ROOT, SCHEDULE, rows, SAVED, 20, STOP_NS)
 
 
 def figures(table):

@@ -125,7 +125,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - `make test_mode_mismatch`, ten samples at ss and at sf (doc/test_mode.md). test_mode at every corner.
    * - The data step's replica cell has a vga of its own and a lighter wbl than a column's, so it could end the step before the array's slowest write of 0, and nothing on that path saw mismatch.
      - medium
-     - None needed. The slowest pattern into the full column load, with the written cell's access device and inverter 2's PMOS each 3 sigma against the write, flips at least 1.20 ns before its wordline closes (ff, and 1.36 to 3.42 ns at the other corners run).
+     - None needed. The slowest pattern into the full column load, with the written cell's access device and inverter 2's PMOS each 3 sigma against the write, flips at least 1.20 ns before its wordline closes (ff, and 1.36 to 3.42 ns at tt, sf and fs). At ss the run on the present control stopped in ngspice, and the earlier control gave 3.19 ns there.
      - `make data_step_worst` at every corner (doc/datasheet.md).
    * - The sense-margin search judged the probe latches' dout about 15 ns after the edge, so a decision later than the 8 ns read limit counted as right.
      - medium

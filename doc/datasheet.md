@@ -86,11 +86,11 @@ The data step ends on a replica cell in the control with a vga of its own and a 
 
 | Corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| Slowest pattern | 0xFFFD | SSPAT | 0xFFFD | 0xFFFD | 0xFFFD |
-| Worst cell written before wwl falls (ns) | 1.60 | SSMARGIN | 1.20 | 3.42 | 1.36 |
-| Data step of that pattern (ns) | 1.81 | SSDATA | 1.36 | 3.82 | 1.54 |
+| Slowest pattern | 0xFFFD | (0xFFFD) | 0xFFFD | 0xFFFD | 0xFFFD |
+| Worst cell written before wwl falls (ns) | 1.60 | (3.19) | 1.20 | 3.42 | 1.36 |
+| Data step of that pattern (ns) | 1.81 | (3.65) | 1.36 | 3.82 | 1.54 |
 
-The 3 sigma cell flips only a few picoseconds after a nominal one, because a write of 0 is set by wbl falling, and the replica ends the step well after the slowest cell has flipped.
+At ss the run on the present control stopped in ngspice with a timestep too small at 89.9 ns, in the source that shifts the weak cell's access device, with the default solver and with KLU alike (same command at ss, 2026-12-26). The ss column in parentheses is the run on the control before the present one, whose data step at ss was 0.34 ns shorter than today's 3.99 ns. The 3 sigma cell flips only a few picoseconds after a nominal one, because a write of 0 is set by wbl falling, and the replica ends the step well after the slowest cell has flipped.
 
 ## Operating range
 

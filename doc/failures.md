@@ -162,6 +162,8 @@ A later run of the same decks (commit 33774cb) took 143 core-minutes, so runs of
 
 **Setup and hold checks near the searched edges.** The first check of the recorded edges in the sign-off changed data, address and we together in each trial, each pin one step (50 ps) past its own group's edge. At ss three of its six trials failed (`signoff sim -j 1 signoff/sram16x16.toml setup_hold --corner ss`, 2026-12-26). In one, we fell 0.42 ns before the edge, where the search had seen the old value taken with we changing alone: the capture latch's output followed 0.65 ns after its input, the write register had already taken the old we, and the read gate opened on the new one, so the cycle both wrote and read. A second cut put half of an address's bits on each side, and at tt and fs that read touched no clean row. A third moved all pins of one group together two steps (0.1 ns) out, and failed at tt, ss and sf (same command, each corner). At ss the data pins that fell 0.21 ns before the edge kept their old value, where the search had put the data's setup edge at -0.117 ns: the search does not tell a pin's rising change from its falling one, and near the edge it had sampled only rising pins. The sign-off now confirms the rows' limits themselves (3 ns before the edge and 0.1 ns after it), which lie well clear of every edge, and the datasheet says which way the search's figures may be short.
 
+**data_step_worst stopped at ss.** On the present control the bench stopped at ss with "timestep too small" at 89.9 ns, in the voltage source that shifts the weak cell's access device, with the default solver and with KLU (`signoff sim -j 1 signoff/dev/data_step_worst.toml data_step_worst --corner ss`, 2026-12-26). The other four corners ran, and the earlier control's run at ss (3.19 ns of margin) stands in the datasheet in parentheses. The step at which it stops was not traced.
+
 **Kit cells missing in command benches.** A command bench's netlist holds only the cells named in its `cell` list, so kit cells used inside control failed with "unknown subckt". Every kit cell that a command bench needs is listed.
 
 **Decks run by hand.** Plain `ngspice` stopped with a BSIM4 model check on the HVT PMOS inside dlygate4sd3. signoff runs ngspice with its own start-up file (model checks off, `ngbehavior=hsa`), which a hand run must use too (SPICE_USERINIT_DIR).
