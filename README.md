@@ -86,7 +86,7 @@ The project adds rows of its own, which guard the fixes of the design reviews:
 | address_walk, every address reaches its own row alone | 0 | 0 | tt |
 | test_mode, the ten cases of doc/test_mode.md that did not behave as required | 0 | 0 at all five | |
 
-The hold and setup rows confirm the limits themselves: at every corner, six trials move every input pin 3 ns before the edge and 0.1 ns after it, and each cycle must do its access exactly. The figures themselves come from a full search outside CI (`make setup_hold_full`, doc/setup_hold.md): the worst hold is -0.019 ns (the data pins at ff) and the worst setup 1.63 ns (ce at ss). The search does not tell a pin's rising change from its falling one, so its figures may be up to about 0.1 ns short at ss, and signoff/pending lists that. Clock to dout at each corner's own supply is 2.9 to 6.9 ns (the datasheet's table).
+The hold and setup rows confirm the limits themselves: at every corner, six trials move every input pin 3 ns before the edge and 0.1 ns after it, and each cycle must do its access exactly. The measured figures come from a full search outside CI (`make setup_hold_full`, doc/setup_hold.md): the worst hold is -0.019 ns (the data pins at ff) and the worst setup 1.63 ns (ce at ss). The search does not tell a pin's rising change from its falling one, so its figures may be up to about 0.1 ns short at ss, and signoff/pending lists that. Clock to dout at each corner's own supply is 2.9 to 6.9 ns (the datasheet's table).
 
 The pattern runs also print the highest unselected wordline, 23 mV at most (fs), and the least time from wwl falling to wbl falling, 0.67 ns at least (ff).
 
