@@ -53,16 +53,22 @@ def selects(word):
     return f"sel_low{word & 3}", f"sel_high{word >> 2}"
 
 
-def write_figures(table, cycle):
-    """Step times of the write in cycle, and how early the next access's selects settled."""
+def edge_finder(table):
+    """A function giving the first mid-supply crossing of a saved node in a window, in ns."""
     time = waves.column(table, "time") * 1e9
     half = float(waves.column(table, "vdd").max()) / 2
-    word = SCHEDULE[cycle].word
-    following = SCHEDULE[cycle + 1].word
 
     def edge(name, rising, after, before=float("inf")):
         return waves.crossing(time, waves.column(table, name), half, rising, after, before)
 
+    return edge
+
+
+def write_figures(table, cycle):
+    """Step times of the write in cycle, and how early the next access's selects settled."""
+    edge = edge_finder(table)
+    word = SCHEDULE[cycle].word
+    following = SCHEDULE[cycle + 1].word
     write_edge = edge("clk", True, access.edge_ns(cycle) - 1)
     next_edge = edge("clk", True, access.edge_ns(cycle + 1) - 1)
     wwl = f"wwl{word}"
@@ -89,12 +95,7 @@ def write_figures(table, cycle):
 
 
 def read_figures(table, cycle):
-    time = waves.column(table, "time") * 1e9
-    half = float(waves.column(table, "vdd").max()) / 2
-
-    def edge(name, rising, after, before=float("inf")):
-        return waves.crossing(time, waves.column(table, name), half, rising, after, before)
-
+    edge = edge_finder(table)
     read_edge = edge("clk", True, access.edge_ns(cycle) - 1)
     read_fall = edge("clk", False, read_edge)
     word = SCHEDULE[cycle].word

@@ -98,13 +98,14 @@ def figures(table):
     supply = float(numpy.max(waves.column(table, "vdd")))
     half = supply / 2
     clock = waves.column(table, "clk")
-    found = [waves.crossing(time, clock, half, True, moment - 1, moment + 1) for moment in edges()[:-1]]
+    rises = edges()
+    found = [waves.crossing(time, clock, half, True, moment - 1, moment + 1) for moment in rises[:-1]]
 
     wrong = 0
     for cycle, item in enumerate(SCHEDULE):
         if item.kind != "read":
             continue
-        moment = edges()[cycle + 1] - SAMPLE_BEFORE_NS
+        moment = rises[cycle + 1] - SAMPLE_BEFORE_NS
         for bit in range(pattern.BITS):
             level = float(numpy.interp(moment, time, waves.column(table, f"dout{bit}")))
             expected = (item.data >> bit) & 1
