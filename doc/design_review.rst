@@ -81,7 +81,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - column_read (tbl_high_mv, tbl_low_mv and the same for ref and rbl). doc/failures.md.
    * - read_access was judged on the schematic column, whose wire loads were estimated for a 40 um column line.
      - high
-     - layout/column_pair.py draws one column and the replica column, and the pair is simulated from its extraction in both configurations. The extraction gave 15.9 fF on rbl and 27.7 fF on ref, and ref came to only eleven times rbl, so a 0 read at ff was 99 mV under ref. The MIM plate grew from 9.6 by 9.6 to 9.6 by 15 um, and the undrawn columns and the schematic replica now carry the extracted line loads.
+     - layout/column_pair.py draws one column and the replica column, and the pair is simulated from its extraction in both configurations. The extraction gave 15.9 fF on rbl and 27.7 fF on ref, and ref came to only eleven times rbl, so a 0 read at ff was 99 mV under ref. The MIM plate grew from 9.6 by 9.6 to 9.6 by 15 um, and the undrawn columns and the schematic replica now carry line loads taken from that extraction.
      - column_pair configuration (drc, lvs, pex, read_access on the extracted pair at every corner, the layout fault). column_read in signoff/sram16x16.toml (rows read_access, sense_margin_0 and sense_margin_1).
    * - read_access passed only while the kit's standard cells were simulated from their bare SPICE. With the cells from their extracted layout, the read at ss took 8.32 ns against 8 ns, 3.41 ns of it from clk to rwl through the decode-done path.
      - high
@@ -139,3 +139,7 @@ The plan was read against the specification by reviewers who had no part in it, 
      - medium
      - The clock gate stops the capture clock while ce is low, and the entry gates hold every input at 0.
      - idle at tt (row idle_power).
+   * - On the drawn column pair at ss, codes 10 and 11 let a 0 cell at 0.5625 and 0.71875 of I0 read 0.
+     - low
+     - None. The fractions are the bench's, and the datasheet says so.
+     - No bench (doc/failures.md).

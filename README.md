@@ -37,7 +37,7 @@ The engine is logic for the SoC's standard-cell area. It takes over the macro's 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 860e50b with an empty HOME, on 2026-12-26, which ran `signoff run -j 7` on both configurations. Both ended in SIGNOFF PASS. The kit's standard cells are simulated from the extraction of their layout in both configurations, and column 0 and the replica column from the extraction of theirs (capacitance only) in every bench that holds them, except test_mode and weak_read, which put a bench copy of a weakened cell into a schematic column 0 with the extracted line loads. Every other block is a schematic with estimated wire loads. Every bench launches its inputs a clock-to-Q after the rising edge, as an SoC's registers do, and the column read runs at 40% duty. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner. doc/datasheet.md has the same table with the figures at each corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 860e50b with an empty HOME, on 2026-12-26, which ran `signoff run -j 7` on both configurations. Both ended in SIGNOFF PASS. The kit's standard cells are simulated from the extraction of their layout in both configurations, and column 0 and the replica column from the extraction of theirs (capacitance only) in every bench that holds them, except test_mode and weak_read, which put a bench copy of a weakened cell into a schematic column 0 and replica column with estimated line loads. Every other block is a schematic with estimated wire loads. Every bench launches its inputs a clock-to-Q after the rising edge, as an SoC's registers do, and the column read runs at 40% duty. The worst corner is the one named, and the rows with samples take 30 fixed-seed mismatch samples at each corner. doc/datasheet.md has the same table with the figures at each corner.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
@@ -94,7 +94,7 @@ vmin searches from 1.2 V in 0.1 V steps. In this run it simulated two supplies a
 
 The four planted faults were caught: the high predecode gates wired to a1:a0 by address_walk (48 wrong rows), the sae driver typed as inv_1 by the column pair's read_access (9.58 ns at ss), the March element run upward by bist_bench (2 wrong verdicts), and the MIM plate left off ref by the column pair's LVS.
 
-signoff/column_pair.toml lists the drawn pair alone, and its column read holds the control, the decoder and the other columns' latches as the deck's own surroundings, so the row is judged on the extracted pair and the extracted kit cells. Its DRC (KLayout and Magic), LVS and extraction pass. The whole run took 37 minutes on eight cores and 190 CPU-minutes, over the 170 core-minutes that CI may take, and about 96 minutes estimated on two cores, inside the 120-minute limit (doc/ci-times.md). CI prints signoff/pending, which lists five items: the drawn latch's systematic offset at sf (3.32 mV against the 2 mV aimed for, measured outside CI after three drawings), the whole core's read, which waits for the core to be drawn, the test_wa screen over mismatch (measured outside CI, still missing in samples after three recorded attempts), the full setup and hold search's blindness to the direction of a change, and the CI time.
+signoff/column_pair.toml lists the drawn pair alone, and its column read holds the control, the decoder and the other columns' latches as the deck's own surroundings, so the row is judged on the extracted pair and the extracted kit cells. Its DRC (KLayout and Magic), LVS and extraction pass. The whole run took 37 minutes on eight cores and 190 CPU-minutes, over the 170 core-minutes that CI may take, and about 96 minutes estimated on two cores, inside the 120-minute limit (doc/ci-times.md). CI prints signoff/pending, which lists six items: the drawn latch's systematic offset at sf (3.32 mV against the 2 mV aimed for, measured outside CI after three drawings), the whole core's read, which waits for the core to be drawn, the test_wa screen over mismatch (measured outside CI, still missing in samples after three recorded attempts), the full setup and hold search's blindness to the direction of a change, the CI time, and the fill step at the fast, cold, high-supply crossing (5.06 ns against 6 ns, measured outside CI, doc/crossings.md).
 
 ## Pins
 

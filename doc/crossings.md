@@ -24,7 +24,7 @@ Bitcell, sense latch and write driver (30 mismatch samples, mean minus 3 sigma, 
 
 write_margin ran with `--samples 0` at the crossings, because its search costs about 20 core-minutes for 30 samples. At ff_cold_high it gave the same 825 mV at 1.95 V.
 
-Control, decoder and read path, nominal, on the present control (input latches, a clock-gated read wordline and a self-timed write) with the kit's cells from their extracted layout. column_read simulates the extracted column pair, and its sense margins are the offsets searched at the probe latches (doc/datasheet.md). These runs were made on 2026-12-26, after the sign-off at 36cc9b4, control_timing (all rows but the second data_step row), column_read and weak_read with the data step of that commit, and decoder_walk, test_mode and the second data_step row with its fifth buffer:
+Control, decoder and read path, nominal, on the control before the present one (input latches, a clock-gated read wordline, and a fill step that ended near the clock's falling edge) with the kit's cells from their extracted layout. column_read simulates the extracted column pair, and its sense margins are the offsets searched at the probe latches (doc/datasheet.md). These runs were made on 2026-12-26, after the sign-off at 36cc9b4, control_timing (all rows but the second data_step row), column_read and weak_read with the data step of that commit, and decoder_walk, test_mode and the second data_step row with its fifth buffer:
 
 | Bench, figure | Limit | ff_hot_low | ff_cold_high | ss_passive_low | ff_passive_high |
 |---|---|---|---|---|---|
@@ -40,6 +40,8 @@ Control, decoder and read path, nominal, on the present control (input latches, 
 | test_mode, misses, at the corner's own supply | 0 | 0 | 0 | 0 | 0 |
 | test_mode, test_wa fill / data step (ns) | | 3.82 / 1.99 | 2.10 / 1.25 | 7.98 / 3.79 | 2.19 / 1.30 |
 
-The data step missed its 1.2 ns at ff_cold_high, fast devices at 1.95 V and -40 C, with four buffers after the replica cell's detector (1.19 ns). A fifth buffer mends it (1.25 ns), and the sign-off corners keep it above 1.2 ns as well (1.31 ns at ff). The crossing gives 0.06 ns less than ff, so the row data_step at ff keeps watch on it, and the crossing itself stays a run outside CI, because a corner added to the configuration would carry every row. Everything else works at every crossing and every row is met. The rows that the specification sets at 1.5 V read the same at ff_hot_low as at ff, which is the same corner at 1.5 V.
+The data step missed its 1.2 ns at ff_cold_high, fast devices at 1.95 V and -40 C, with four buffers after the replica cell's detector (1.19 ns). A fifth buffer mends it (1.25 ns), and the sign-off corners keep it above 1.2 ns as well (1.31 ns at ff). The crossing gives 0.06 ns less than ff, so the row data_step at ff keeps watch on it, and the crossing itself stays a run outside CI, because a corner added to the configuration would carry every row. Apart from that, every bench in the two tables worked at every crossing and met its rows, on the control of those runs. The rows that the specification sets at 1.5 V read the same at ff_hot_low as at ff, which is the same corner at 1.5 V.
+
+The present control ends the fill step on an RC timer (a poly resistor into an NMOS gate), which runs fastest with fast devices in the cold. At ff_cold_high its fill step is shorter than the 6 ns of the fill_step row, so this case fails. control_timing gave 5.06 ns at every duty, while data_step (1.31 ns), write_end, wbl_hold, select_lead, single_access and written_data were met (`signoff sim -j 1 signoff/dev/crossings.toml control_timing --corner ff_cold_high`, 2026-12-26, commit 7589339). The other benches of the control table were not run again on the present control. signoff/pending lists the miss.
 
 

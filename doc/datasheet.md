@@ -116,6 +116,8 @@ The test mode lets a tester fail cells that still pass a normal read or write bu
 | 1 1 | 0 | a 0 cell with less than 0.71875 of the nominal read current |
 | 0 0 | 1 | a cell whose write-1 margin is below 50 mV |
 
+The fractions come from the test_mode bench, which holds a schematic replica column with estimated line loads. On the drawn column pair at ss, codes 10 and 11 let a 0 cell at those fractions read 0, so those two screens fail there (doc/test_mode.md).
+
 The test_mode bench checks each setting at every corner on one column in transistors, with the real control, decoder, wa_bias and replica column, and its ten cases passed at all five corners. With test_wa set, the fill step of a write ends a fixed chain of delay cells after the write starts, where a normal write's ends on the RC timer, so the screen holds for a tester's clock from 25 to 50 MHz with 40% to 60% duty. The bench passed at ss at both ends of that range (doc/test_mode.md). The model's sweep of weak cells (doc/model.md) gives the whole screening curve.
 
 ## Self-test engine
@@ -195,11 +197,11 @@ Four planted faults are caught in the same run: the high predecode gates wired t
 
 A sense margin is the largest offset against a read that the latch can take and still read right. A bench voltage source in series with a latch's rbl input makes the latch see rbl plus the offset while a 0 is read, or rbl minus the offset while a 1 is read, and the offset is raised until dout flips. The rows sense_margin_0 and sense_margin_1 (column_read) and weak_read_0 and weak_read_1 (weak_read) judge this offset, at least 100 mV at every corner.
 
-Column 0's rbl lies inside the drawn pair, where no source can be put in series with it, so the figures come from the schematic latches of columns 1 to 15 in the same run. Each of them sits on its own rbl with the cells of the rows read, the read devices of the other fourteen rows, precharge and the extracted line load, and all of them share ref with column 0. Latches 1 to 8 take the read of 0 and latches 9 to 15 the read of 1.
+Column 0's rbl lies inside the drawn pair, where no source can be put in series with it, so the figures come from the schematic latches of columns 1 to 15 in the same run. Each of them sits on its own rbl with the cells of the rows read, the read devices of the other fourteen rows, precharge and an estimated line load, and all of them share ref with column 0. Latches 1 to 8 take the read of 0 and latches 9 to 15 the read of 1.
 
 column_read first reads word 12 (1), word 3 (0) and word 12 again with every offset at 0, which gives access_ns as before, and then stops in the low phase. There each probe source is rewritten as a PWL that ramps to its offset within 0.2 ns while sae is low. A coarse pair of reads spreads the offsets from 0.2 to 1.1 times the probe columns' own difference at sae, and a fine pair splits the coarse step in which dout flipped into eight or nine. sense0_mv and sense1_mv are the largest offsets that still read right, and sense0_wrong_mv and sense1_wrong_mv the least that read wrong, 2 to 5 mV higher. Column 0's difference at the moment sae crosses vdd/2, which the rows judged before, is printed as sense0_sae_mv and sense1_sae_mv. weak_read works the same way, with the 4 sigma weak cell in row 3 of columns 0 to 8 (doc/test_mode.md). signoff/column_pair.toml and model_access run the same netlist without the search (benches/column_access.sp) and give the same access_ns to the last digit (6.09595 ns at ss in both configurations in the sign-off at 36cc9b4).
 
-The figures below are from the column_read and weak_read runs of the sign-off at 36cc9b4, at each corner and 1.5 V, with the control before the present one and the probes judged 15 ns after the edge. Each probe is now judged at the read limit, 8 ns after the clk pin's edge, and the sign-off at 860e50b gave 193.7 mV (ff) and 166.6 mV (fs) for sense_margin_0 and sense_margin_1 at their worst, and 155.2 mV (ff) and 193.5 mV (fs) for weak_read_0 and weak_read_1. column_read holds the extracted pair, and weak_read a schematic column 0 with the extracted line loads. All figures are in mV.
+The figures below are from the column_read and weak_read runs of the sign-off at 36cc9b4, at each corner and 1.5 V, with the control before the present one and the probes judged 15 ns after the edge. Each probe is now judged at the read limit, 8 ns after the clk pin's edge, and the sign-off at 860e50b gave 193.7 mV (ff) and 166.6 mV (fs) for sense_margin_0 and sense_margin_1 at their worst, and 155.2 mV (ff) and 193.5 mV (fs) for weak_read_0 and weak_read_1. column_read holds the extracted pair, and weak_read a schematic column 0 and replica with estimated line loads. All figures are in mV.
 
 | Corner | ss | tt | ff | sf | fs |
 |---|---|---|---|---|---|

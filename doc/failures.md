@@ -62,6 +62,8 @@ Each entry gives what failed, why, and what was changed. Figures are from the sc
 
 Runs of the one-word deck with the mismatch of every other group switched off put the limit between 7 and 194 mV with the row drivers alone and between 112 and 181 mV with the cells alone, so each word's own assist device and the cells' inverter-2 pull-down now set the spread, which no bias mends. The next step is the assist device's area with vwa set again, in the row driver. signoff/pending lists the miss, and the test_mode row in CI, without samples, is met at every corner. Under mismatch code 01 also read its leaky 1 as 1 in two samples at ss as built, so the read screens need a mismatch study of their own.
 
+**Read screens short on the drawn ref at ss (listed in doc/test_mode.md).** The fractions of codes 10 and 11 (0.5625 and 0.71875 of I0) hold in the test_mode bench, whose replica column is a schematic with estimated line loads (ref 28 fF, tbl 13 fF). On the macro with column 0 and the replica from their extraction at ss, a 0 cell at either fraction read 0 under its code, with rbl 7.4 mV above ref at sae under 10 and 7.6 mV below it under 11, against 55.5 and 48.8 mV above it in the test_mode table. The same case on the schematic pair with the estimated loads read both cells as 1 (34.4 and 23.0 mV), and with the extraction ref stood 21 to 31 mV higher at sae under every code. Under 11 the 0.5625 cell still read 1 and was caught, code 01 still caught the leaky 1, and every nominal cell read right. These figures come from a copy of the macro deck at ss with bench copies of the weakened cells in row 3 of columns 1 to 3, made outside the project's benches and not kept (2026-12-26), and were not run again here. The extraction gives ref 33.1 fF of wire, 4.9 fF of it to rwl_replica, against the 28 fF estimate (`signoff extract signoff/column_pair.toml column_pair`, capacitors of build/extracted/column_pair.spice summed by net, 2026-12-26). The heavier, slower ref uses up the half step that the stated fractions keep. No bench runs a test code on the drawn ref (column_read reads under 00 alone), and nothing was changed in the circuit. The specification sets no fraction, so the documents now give the fractions as the bench's and say that the two screens fail there.
+
 ## Control
 
 **sae too slow at ss.** inv_1 and buf_8 gave 0.60 ns from tbl to sae, and inv_2, inv_6 and inv_16 gave 0.54 ns, against 0.5 ns. The kit inverters trip low (0.63 V) and rise slowly at ss, -40 C. The first stage is now our own inverter (PMOS 2 um, NMOS 0.5 um), which trips at 0.71 V and gives 0.43 ns.
@@ -103,6 +105,8 @@ Runs of the one-word deck with the mismatch of every other group switched off pu
 **Overrunning writes all went to the first row.** In the first cut the write register was clocked at every edge. In the overrun bench (tt, 1.2 V, 50 MHz, `make overrun`, 2026-12-26) a write still running at the next edge ended its data step just before the register took the next write, so the hold signal never fell between the two writes, the hold latches never let the new address through, and the writes of words 5 and 10 went to word 0. The first access after the clock was slowed took the row of the write before it. The write register's clock is now held back while the write before it still holds its row, and the next write starts once the row is released.
 
 **Two writes in one cycle at ff.** That hold-off first followed the wwl replica directly. At ff the write ends before the falling edge, so the register's clock rose a second time when the replica fell, and the word was written twice in the same cycle (control_timing at ff, 60% duty, 2026-12-26). The data was the same, so no bit went wrong, and select_lead fell from 7.1 to 2.3 ns, which is how it showed. The hold-off is now taken at the edge by a latch (write_overrun), so a write that starts and ends in one high phase cannot clock the register again. control_timing counts the wordline pulses of every access (extra_pulses, row single_access).
+
+**Fill step short at a crossing (listed miss).** The RC timer that ends the fill step runs fastest with fast devices in the cold. At ff_cold_high (ff, 1.95 V, -40 C) control_timing gave a fill step of 5.06 ns at 40, 50 and 60% duty against the fill_step row's 6 ns, with the written data right, and data_step, write_end, wbl_hold, select_lead and single_access met (`signoff sim -j 1 signoff/dev/crossings.toml control_timing --corner ff_cold_high`, 2026-12-26, commit 7589339). The sign-off corners give 6.22 ns at ff, at 85 C. The crossing runs of doc/crossings.md were made on the control before this one, whose fill step ended near the falling edge, and were not repeated after the timer came in. No requirement of the specification is missed there, because the write margins are set at 1.5 V and the write at 1.95 V still wrote every cell right. No circuit change was made, and signoff/pending lists the miss.
 
 ## Sign-off runs
 

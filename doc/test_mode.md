@@ -101,7 +101,7 @@ For comparison, the weak_read bench can also put the threshold sum of both devic
 
 Schematic, nominal process at each corner, no mismatch samples.
 
-test_mode at each corner's own supply, with the ref plate and line loads that match the extracted column pair and the kit's cells from their extracted layout (`signoff sim signoff/sram16x16.toml test_mode --corner CORNER`, each corner, 2026-12-25, on the control with the five-cell fill chain):
+test_mode at each corner's own supply, with the schematic replica column and column 0, estimated line loads (ref 28 fF, tbl 13 fF, rbl 16 fF, wbl 14 fF, from spice/generate.py) and the kit's cells from their extracted layout (`signoff sim signoff/sram16x16.toml test_mode --corner CORNER`, each corner, 2026-12-25, on the control with the five-cell fill chain):
 
 | Corner | vdd (V) | I0 (uA) | 01 nominal / leaky | 10 nominal / weak | 11 nominal / weak | 11 nominal, 4 sigma against, dout1 (mV) | sae under 01 / 10 (ns) | test_wa fill / data step (ns) | test_wa q nominal / weak / slow (mV) | vwa (mV) | test_mode_misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -113,7 +113,7 @@ test_mode at each corner's own supply, with the ref plate and line loads that ma
 
 The read columns give rbl minus ref at sae in mV, so a positive value reads 1. The leaky 1 must come out negative, the nominal 0 negative and the weak 0 positive. The nominal 0 of code 11 also read 0 at every corner with 4 sigma of latch offset against it. Every read case behaves as required at every corner, and the slow cell's fifteen word-mates went to 1 as well. The sae column gives the time from the clock edge to sae for the nominal cell's read.
 
-All ten cases behave as required at every corner.
+All ten cases behave as required at every corner in this bench. On the drawn column pair at ss, codes 10 and 11 let a 0 cell at 0.5625 and 0.71875 of I0 read 0, so those two screens fail there. The drawn ref falls more slowly than the schematic replica with its estimated wire (doc/failures.md).
 
 With eight pairs in wa_bias, the same bench at the five corners (`signoff sim -j 2 --out build/runs/final_nominal signoff/sram16x16.toml test_mode --corner tt,ss,ff,sf,fs`, 2026-12-26, commit 0ca5dea) again gave test_mode_misses 0 at every corner, with the 50 mV cell at 0 and the slow cell and all its word-mates at 1. vwa was 671, 1026, 1259, 785 and 1130 mV at ss, tt, ff, sf and fs. The test_wa fill and data steps were 8.00 / 3.82 ns at ss, 3.03 / 1.69 at tt, 2.26 / 1.29 at ff, 7.44 / 3.50 at sf and 2.61 / 1.50 at fs. At ss, a run of the tree before the change (commit 72d7cb7, same command at ss alone) gave 7.95 / 3.71 ns and read figures within 0.5 mV of the table, so the eight pairs, which put eight times the gate area on test_wa_q, lengthened the two steps by 0.05 and 0.12 ns there. At the other corners the read figures differ from the table by up to 20 mV (code 10's nominal 0 at fs), and no run before the change was made there to split that from other changes since 2026-12-25. On the control that takes every input at one instant, the eight pairs missed one case at ss: the 50 mV cell stood at 481 mV just before the next edge (test_fill_ns 7.96, test_data_ns 3.95), while the single pair left it at 0 (`signoff sim -j 1 signoff/sram16x16.toml test_mode --corner ss`, 2026-12-26, before and after the merge of the two). wa_bias therefore keeps its single pair.
 
