@@ -147,6 +147,10 @@ Three levers were tried this time:
 
 The budget is missed by about 20 core-minutes, and signoff/pending lists it. The next levers are the entry stage's cells, whose delay cells could be shared between pins that need the same hold, and the test_mode and weak_read column runs (32 core-minutes), which simulate the same deck twice with different weak cells.
 
+## The run at 9f66923
+
+Commit 9f66923 changed documents and comments only, so its sign-off ran the same circuits and benches as 860e50b. `.ci/run` on a fresh clone with an empty HOME (2026-12-26, the 8-core machine with nothing else running) ended in SIGNOFF PASS for both configurations and took 1,969 s of wall time, 162.2 minutes of user time and 5.3 of system time, 167.5 CPU-minutes against the 170 that CI may take. `python3 doc/ci_times.py build/signoff/sram16x16/spec build/signoff/column_pair/spec --cores 2` gave 154 core-minutes for the benches (176 at 860e50b) and 77 minutes for them on two cores. The faults took 250 s and 171 s of wall time in the two configurations, which with the set-up and the drawn pair's checks gives about 85 minutes on two cores. On the same decks most benches ran faster than at 860e50b (macro_pattern 30.4 against 32.0 core-minutes, weak_read 11.8 against 15.8, control_timing 7.0 against 9.4), and hold_snm slower (8.6 against 7.9). That is the machine's spread between two runs, which was not traced further, and the budget stays listed in signoff/pending until a run after a change to the benches keeps it.
+
 ## Against the budget
 
 CI may take 170 core-minutes in all. The run at 36cc9b4 took 148 CPU-minutes, 143 of user time and 4.4 of system time, against 156 at adfe8cf. The sense-margin search added about 7 core-minutes to column_read and 4 to weak_read (below). The new control is quicker to simulate than the old one, whose decode-done path and delay chains switched on every access: macro_pattern fell by 6 core-minutes and test_mode by 4. The sae driver fault moved to signoff/column_pair.toml, whose column read runs without the search, which kept about 5 core-minutes of search out of the faults.
