@@ -101,7 +101,7 @@ For comparison, the weak_read bench can also put the threshold sum of both devic
 
 Schematic, nominal process at each corner, no mismatch samples.
 
-test_mode at each corner's own supply, with the schematic replica column and column 0, estimated line loads (ref 28 fF, tbl 13 fF, rbl 16 fF, wbl 14 fF, from spice/generate.py) and the kit's cells from their extracted layout (`signoff sim signoff/sram16x16.toml test_mode --corner CORNER`, each corner, 2026-12-25, on the control with the five-cell fill chain):
+test_mode at each corner's own supply, with the schematic replica column and column 0, the estimated line loads of spice/generate.py and the kit's cells from their extracted layout (`signoff sim signoff/sram16x16.toml test_mode --corner CORNER`, each corner, 2026-12-25, on the control with the five-cell fill chain):
 
 | Corner | vdd (V) | I0 (uA) | 01 nominal / leaky | 10 nominal / weak | 11 nominal / weak | 11 nominal, 4 sigma against, dout1 (mV) | sae under 01 / 10 (ns) | test_wa fill / data step (ns) | test_wa q nominal / weak / slow (mV) | vwa (mV) | test_mode_misses |
 |---|---|---|---|---|---|---|---|---|---|---|---|
